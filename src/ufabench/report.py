@@ -166,8 +166,9 @@ def write_bench(cells: list[str]) -> str:
         for corner, r in st["data"]["corners"].items():
             verdict = simr.get(corner, {})
             ok = verdict.get("function") and verdict.get("swing") and r.get("function", True)
+            sch = st["data"].get("schematic", {}).get(corner, {})
             rows.append({"cell": c, "topology": topo, "corner": corner, "area": lay.get("area_um2"),
-                         "T": lay.get("transistors"), "ok": ok, **r})
+                         "T": lay.get("transistors"), "ok": ok, "sch": sch, **r})
     lines = [
         "# The paper's bench after extraction",
         "",
@@ -192,6 +193,20 @@ def write_bench(cells: list[str]) -> str:
                      f"| {r.get('arc', '-')} ({r.get('arc_from', '-')}) | {r['power_uW']:.3f} | {r['driver_power_uW']:.3f} "
                      f"| {r.get('pdp_fJ', '-')} | {r.get('pdp_total_fJ', '-')} | {r.get('fmax_GHz', '-')} "
                      f"| {'pass' if r['ok'] else ('FUNCTION FAIL' if not r.get('function', True) else 'REJECTED')} |")
+    lines += ["", "## Schematic against layout", "",
+              "The same bench on the hand-written schematic (no wiring, no diffusion beyond the "
+              "model's defaults) beside the Magic extraction: what the layout costs.", "",
+              "| cell | corner | schematic delay ps | extracted delay ps | delay + % | schematic power uW "
+              "| extracted power uW | power + % | schematic PDP with drivers fJ | extracted fJ |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(rows, key=lambda r: (r["corner"] != "typ", r["cell"])):
+        s, d = r["sch"], r
+        if not s or not s.get("delay_ps") or not d.get("delay_ps"):
+            continue
+        pct = lambda a, b: f"{100 * (b - a) / a:+.1f}"  # noqa: E731
+        lines.append(f"| {r['cell']} | {r['corner']} | {s['delay_ps']} | {d['delay_ps']} "
+                     f"| {pct(s['delay_ps'], d['delay_ps'])} | {s['power_uW']:.3f} | {d['power_uW']:.3f} "
+                     f"| {pct(s['power_uW'], d['power_uW'])} | {s['pdp_total_fJ']} | {d['pdp_total_fJ']} |")
     typ = [r for r in rows if r["corner"] == "typ" and r["ok"] and r.get("pdp_total_fJ")
            and r["topology"] in paper.TOPOLOGY.values()]
     ours = [r["topology"] for r in sorted(typ, key=lambda r: r["pdp_total_fJ"])]

@@ -97,13 +97,18 @@ def kitxor(ctx):
 
 @step("bench", needs=("extract", "sim"), code=("bench.py",))
 def bench_step(ctx):
-    """The paper's bench (27 patterns and the transition walk) on the Magic-extracted
-    netlist at typ and slow: worst delay and its arc, average power, PDP, fmax."""
+    """The paper's bench (27 patterns and the transition walk) at typ and slow, on the
+    Magic-extracted netlist and, beside it, on the hand-written schematic: worst delay and
+    its arc, average power, PDP, fmax."""
     from . import bench
-    netlist = ctx.path("extract", f"{ctx.cell.name}.spice")
-    corners = {name: bench.bench(ctx.cell, netlist, sim.CORNERS[name], ctx.out) for name in ("typ", "slow")}
-    (ctx.out / "bench.json").write_text(json.dumps(corners, indent=1))
-    t = corners["typ"]
+    schematic = ctx.out / f"{ctx.cell.name}_schematic.spice"
+    schematic.write_text(sim.schematic_netlist(ctx.cell.cdl_path.read_text()))
+    netlists = {"magic": ctx.path("extract", f"{ctx.cell.name}.spice"), "schematic": schematic}
+    res = {kind: {name: bench.bench(ctx.cell, net, sim.CORNERS[name], ctx.out / kind)
+                  for name in ("typ", "slow")}
+           for kind, net in netlists.items()}
+    (ctx.out / "bench.json").write_text(json.dumps(res, indent=1))
+    t = res["magic"]["typ"]
     summary = (f"typ {t.get('delay_ps', '-')} ps, {t['power_uW']} uW, PDP {t.get('pdp_fJ', '-')} fJ"
-               if t.get("delay_ps") else "no transition measured")
-    return {"summary": summary, "corners": corners}
+               if t.get("delay_ps") else "no delay (function failure)")
+    return {"summary": summary, "corners": res["magic"], "schematic": res["schematic"]}
