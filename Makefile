@@ -11,7 +11,7 @@ JOBS   ?= $(shell nproc)
 CELLS  ?=
 ADDERS  = $(notdir $(wildcard cells/ufa_fa_*))
 
-.PHONY: all setup layout drc lvs extract sim kitxor build bench array waves report test clean help
+.PHONY: all setup layout drc lvs extract sim kitxor build bench size array waves report test clean help
 
 all: build array report
 
@@ -40,6 +40,9 @@ bench: setup  ## the paper's bench after extraction on every adder, typ and slow
 	$(UFA) build --steps bench -j $(JOBS) $(or $(BENCH_CELLS),$(CELLS),$(ADDERS))
 	$(UFA) report > /dev/null
 	@echo "reports/bench.md written"
+
+size: setup  ## size the passing adders for least PDP after extraction; widths into their CDL, reports/sizing.md (SIZE_CELLS=, SIZE_EVALS=)
+	$(UFA) size -j $(JOBS) $(if $(SIZE_EVALS),--max-evals $(SIZE_EVALS)) $(SIZE_CELLS)
 
 array: setup  ## abutment array of all cells beside kit cells, kit DRC
 	$(UFA) array

@@ -2,10 +2,11 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import time
 
-from . import arrays, flow, report
+from . import arrays, flow, paths, report
 from .cell import all_cells
 from .paths import SetupError, pdk_root, tool
 from .run import StepError
@@ -31,6 +32,14 @@ def main(argv: list[str] | None = None) -> int:
     w = sub.add_parser("waves", help="re-simulate and plot a cell's worst failing case")
     w.add_argument("cell")
     w.add_argument("--corner", choices=("typ", "slow"), default=None)
+    z = sub.add_parser("size", help="size the passing adders for least PDP after extraction")
+    z.add_argument("cells", nargs="*", help="cell names (default: the passing adders)")
+    z.add_argument("--max-evals", type=int, default=None, help="evaluations per cell and netlist")
+    z.add_argument("-j", "--jobs", type=int, default=None, help="evaluations in parallel (default: nproc)")
+    z.add_argument("--no-schematic", action="store_true", help="skip the search on the schematic")
+    z.add_argument("--no-apply", action="store_true", help="do not write the widths into the CDL")
+    z.add_argument("--report-only", action="store_true",
+                   help="rewrite reports/sizing.md from build/sizing/sizing.json")
     sub.add_parser("report", help="write reports/cells.md")
     sub.add_parser("cells", help="list the cells")
     args = ap.parse_args(argv)
@@ -42,8 +51,38 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "report":
             print(report.write(all_cells()), end="")
             return 0
+        if args.cmd == "size" and args.report_only:
+            from . import sizing
+            res = json.loads((paths.BUILD / "sizing" / "sizing.json").read_text())
+            (paths.REPORTS / "sizing.md").write_text(sizing.report(res))
+            print("[ufabench] reports/sizing.md written")
+            return 0
         _check_setup()
         t0 = time.time()
+        if args.cmd == "size":
+            from . import sizing
+            cells = args.cells or sizing.ADDERS
+            unknown = [c for c in cells if c not in sizing.GROUPS]
+            if unknown:
+                print(f"ufabench: size: no device groups for {', '.join(unknown)} "
+                      f"(sizing.GROUPS has {', '.join(sizing.GROUPS)})", file=sys.stderr)
+                return 2
+            res = sizing.run_all(cells, args.max_evals or sizing.MAX_EVALS, args.jobs,
+                                 schematic=not args.no_schematic)
+            (paths.REPORTS / "sizing.md").write_text(sizing.report(res))
+            for c, e in res["cells"].items():
+                s, b = e["extract"]["start"], e["extract"]["best"]
+                print(f"[ufabench] size {c}: PDP {s['pdp']} -> {b['pdp']} fJ, "
+                      f"{e['extract']['evaluations']} evaluations", flush=True)
+            if not args.no_apply:
+                changed = sizing.apply(res)
+                print(f"[ufabench] size: widths written into the CDL of {', '.join(changed) or 'no cell'}")
+            print(f"[ufabench] size: {len(cells)} cells in {time.time() - t0:.0f} s; reports/sizing.md written")
+            bad = [c for c, e in res["cells"].items() if not e["extract"]["start"]["ok"]]
+            for c in bad:
+                why = "; ".join(res["cells"][c]["extract"]["start"]["reasons"])
+                print(f"[ufabench] size {c}: the starting sizing fails: {why}", file=sys.stderr)
+            return 1 if bad else 0
         if args.cmd == "build":
             cells = args.cells or all_cells()
             unknown = set(cells) - set(all_cells())
