@@ -1,0 +1,283 @@
+"""NLDM characterisation of a cell on its extracted netlist, in the kit Liberty's terms.
+
+Arcs are found from the truth table, not declared: an input is related to an output in every
+state of the other inputs where toggling it toggles the output, and the sense in that state
+is positive or negative. Each arc is measured on the kit's own 7x7 grid (input transition
+20-80 % by output load), delay 50 % to 50 %, output transition 20-80 %. One ngspice run per
+input per corner holds a copy of the cell for every grid point; the other inputs step through
+the sensitising states, and the related input rises and falls once in each.
+
+Per grid point and edge the run also measures the energy drawn from the cell's supply and the
+charge drawn from the input source; the Liberty writer turns these into internal power and pin
+capacitance. Leakage is a DC operating point per input state."""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import paths, sim
+from .magic import TEMPLATES
+from .run import StepError, tool
+
+# The kit's TIMING_DELAY_7x7ds1 template (sg13g2_stdcell_*.lib): transition ns, load pF.
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+SLEW_LO, SLEW_HI = 0.2, 0.8          # the kit's slew thresholds
+SETTLE_NS = 6.0                      # after the other inputs change
+EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input edge
+STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
+# Time-step control, chosen against a 1 ps fixed-step reference on ufa_fa_cmos28_1: delays
+# within 0.5 %, transitions within 5 %, at a tenth of the reference's run time.
+OPTIONS = "trtol=1 reltol=1e-4"
+TMAX = "50p"
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str                    # related input
+    output: str
+    state: tuple[tuple[str, int], ...]   # the other inputs' values
+    sense: str                  # positive_unate / negative_unate
+
+    @property
+    def when(self) -> str:
+        return "&".join(p if v else f"!{p}" for p, v in self.state)
+
+    @property
+    def sdf_cond(self) -> str:
+        return " && ".join(f"{p} == 1'b{v}" for p, v in self.state)
+
+
+def arcs(cell, table: dict) -> list[Arc]:
+    """Every sensitised (input, output, state of the other inputs), with its sense."""
+    out = []
+    ins = cell.inputs
+    for i, pin in enumerate(ins):
+        others = [p for p in ins if p != pin]
+        for vals in itertools.product((0, 1), repeat=len(others)):
+            st = dict(zip(others, vals))
+            lo = tuple(st.get(p, 0) if p != pin else 0 for p in ins)
+            hi = tuple(st.get(p, 0) if p != pin else 1 for p in ins)
+            for o in cell.outputs:
+                a, b = table[lo][o], table[hi][o]
+                if a != b:
+                    out.append(Arc(pin, o, tuple(zip(others, vals)),
+                                   "positive_unate" if b > a else "negative_unate"))
+    return out
+
+
+def _ramp(t0_ns: float, slew_ns: float) -> float:
+    """Full 0-100 % ramp time (ns) of an ideal source with this 20-80 % transition."""
+    return slew_ns / (SLEW_HI - SLEW_LO)
+
+
+def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: str,
+                     pin_arcs: list[Arc], workdir: Path, si: int, step: str = "char") -> dict:
+    """One ngspice run for one related input and one input transition: every load, every
+    sensitising state, the input rising then falling. Returns raw measurements keyed by
+    (state, edge, slew index, load index)."""
+    vdd = corner.vdd
+    others = [p for p in cell.inputs if p != pin]
+    states = sorted({a.state for a in pin_arcs})
+    win = EDGE_WINDOW_NS[corner.name]
+    seg = SETTLE_NS + 2 * win
+    # other inputs: a step at the start of each segment
+    other_pwl = {}
+    for k, p in enumerate(others):
+        pts, prev = [], None
+        for s, state in enumerate(states):
+            v = dict(state)[p] * vdd
+            t = s * seg
+            if prev is None:
+                pts.append((0.0, v))
+            elif v != prev:
+                pts += [(t, prev), (t + STEP_EDGE_PS * 1e-3, v)]
+            prev = v
+        other_pwl[p] = " ".join(f"{a:.6g}n {b:g}" for a, b in pts)
+    ports = sim.subckt_ports(netlist, cell.name)
+    copies, meas = [], []
+    half = vdd / 2
+    for slew in SLEWS_NS[si:si + 1]:
+        ramp = _ramp(0, slew)
+        for li, load in enumerate(LOADS_PF):
+            k = f"_{si}{li}"
+            pts = [(0.0, 0.0)]
+            for s in range(len(states)):
+                tr = s * seg + SETTLE_NS
+                tf = tr + win
+                pts += [(tr, 0.0), (tr + ramp, vdd), (tf, vdd), (tf + ramp, 0.0)]
+            conn = {pin: f"in{k}", "VDD": f"vdd{k}", "VSS": "vss"}
+            conn.update({o: f"{o}{k}" for o in cell.outputs})
+            copies.append(dict(k=k, load=f"{load * 1e3:g}f", ports=[conn.get(p, p) for p in ports],
+                               pwl=" ".join(f"{a:.6g}n {b:g}" for a, b in pts)))
+            for s in range(len(states)):
+                for edge, t_edge in (("rise", s * seg + SETTLE_NS), ("fall", s * seg + SETTLE_NS + win)):
+                    t1, t2 = t_edge, t_edge + win
+                    tag = f"{s}{edge[0]}{k}"
+                    meas.append(f"e{tag} integ i(Vdd{k}) from={t1:.6g}n to={t2:.6g}n")
+                    meas.append(f"q{tag} integ i(Vin{k}) from={t1:.6g}n to={t2:.6g}n")
+                    direction = "rise" if edge == "rise" else "fall"
+                    for o in cell.outputs:
+                        arc = [a for a in pin_arcs if a.state == states[s] and a.output == o]
+                        if not arc:
+                            continue
+                        out_rises = (arc[0].sense == "positive_unate") == (edge == "rise")
+                        od = "rise" if out_rises else "fall"
+                        lo, hi = (SLEW_LO, SLEW_HI) if out_rises else (SLEW_HI, SLEW_LO)
+                        meas.append(f"d{tag}{o} trig v(in{k}) val={half:g} {direction}=1 td={t1:.6g}n "
+                                    f"targ v({o}{k}) val={half:g} {od}=1 td={t1:.6g}n")
+                        meas.append(f"t{tag}{o} trig v({o}{k}) val={lo * vdd:g} {od}=1 td={t1:.6g}n "
+                                    f"targ v({o}{k}) val={hi * vdd:g} {od}=1 td={t1:.6g}n")
+                        meas.append(f"v{tag}{o} find v({o}{k}) at={t2 - 0.05:.6g}n")
+    tstop = len(states) * seg
+    tag = f"char_{corner.name}_{pin}_{si}"
+    sp = workdir / f"{tag}.sp"
+    sp.write_text(TEMPLATES.get_template("char.sp.j2").render(
+        cell=cell, pin=pin, corner=corner, netlist=netlist,
+        models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib",
+        others=sorted(other_pwl.items()), copies=copies, meas=meas,
+        options=OPTIONS, tstep=TMAX, tstop=f"{tstop:g}n", tmax=TMAX))
+    log = workdir / f"{tag}.log"
+    text = tool([paths.tool("ngspice"), "-b", sp.name], log, workdir, cell.name, step, timeout=3600)
+    if "UFA-CHAR-DONE" not in text:
+        raise StepError(cell.name, step, f"ngspice did not finish {tag}", log)
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    failed = [m.split()[0] for m in meas if m.split()[0].lower() not in vals]
+    if failed:
+        raise StepError(cell.name, step, f"{len(failed)} measurements failed in {tag} "
+                        f"(first {failed[0]}: an output did not switch or settle)", log)
+    res = {}
+    for s, state in enumerate(states):
+        for edge in ("rise", "fall"):
+            for _ in (si,):
+                for li in range(len(LOADS_PF)):
+                    t = f"{s}{edge[0]}_{si}{li}"
+                    pt = {"energy": -vals[f"e{t}"] * vdd, "charge": -vals[f"q{t}"], "out": {}}
+                    for o in cell.outputs:
+                        if f"d{t}{o}".lower() in vals:
+                            final = vals[f"v{t}{o}".lower()]
+                            pt["out"][o] = {"delay": vals[f"d{t}{o}".lower()],
+                                            "transition": abs(vals[f"t{t}{o}".lower()]),
+                                            "final": final}
+                    res[(state, edge, si, li)] = pt
+    return res
+
+
+LEAK_TEMPLATE = """* {cell}: leakage per input state at the {corner} corner, generated by ufabench
+.lib {models} {lib}
+.temp {temp}
+.include {netlist}
+Vss vss 0 0
+{copies}
+.op
+.control
+run
+{prints}
+echo UFA-CHAR-DONE
+.endc
+.end
+"""
+
+
+def leakage(cell, netlist: Path, corner: sim.Corner, workdir: Path, step: str = "char") -> dict[str, float]:
+    """Static power (W) from the cell's supply in every input state: one copy per state."""
+    ports = sim.subckt_ports(netlist, cell.name)
+    n = len(cell.inputs)
+    copies, prints = [], []
+    for v in range(2 ** n):
+        k = f"_{v}"
+        bits = [(v >> (n - 1 - i)) & 1 for i in range(n)]
+        conn = {"VDD": f"vdd{k}", "VSS": "vss"}
+        conn.update({p: f"{p}{k}" for p in cell.pins})
+        copies.append(f"Vdd{k} vdd{k} 0 {corner.vdd}")
+        copies += [f"V{p}{k} {p}{k} 0 {b * corner.vdd:g}" for p, b in zip(cell.inputs, bits)]
+        copies.append(f"X{k} {' '.join(conn.get(p, p) for p in ports)} {cell.name}")
+        prints.append(f"print i(Vdd{k})")
+    workdir.mkdir(parents=True, exist_ok=True)
+    sim.spiceinit(workdir)
+    tag = f"leak_{corner.name}"
+    (workdir / f"{tag}.sp").write_text(LEAK_TEMPLATE.format(
+        cell=cell.name, corner=corner.name, lib=corner.lib, temp=corner.temp, netlist=netlist,
+        models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib",
+        copies="\n".join(copies), prints="\n".join(prints)))
+    log = workdir / f"{tag}.log"
+    text = tool([paths.tool("ngspice"), "-b", f"{tag}.sp"], log, workdir, cell.name, step)
+    got = {int(m.group(1)): float(m.group(2))
+           for m in re.finditer(r"^i\(vdd_(\d+)\)\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)}
+    if "UFA-CHAR-DONE" not in text or len(got) != 2 ** n:
+        raise StepError(cell.name, step, f"leakage run gave {len(got)} of {2 ** n} states", log)
+    return {format(v, f"0{n}b"): -got[v] * corner.vdd for v in sorted(got)}
+
+
+def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: Path,
+                 jobs: int = 1, step: str = "char") -> dict:
+    """Every arc on the 7x7 grid, pin capacitances, internal energies and leakage at one
+    corner, as plain data (seconds, farads, joules, watts) for the Liberty writer."""
+    from concurrent.futures import ThreadPoolExecutor
+    all_arcs = arcs(cell, table)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sim.spiceinit(workdir)      # once, before the parallel runs read it
+    runs = [(pin, si) for pin in cell.inputs for si in range(len(SLEWS_NS))
+            if any(a.pin == pin for a in all_arcs)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {r: ex.submit(characterise_pin, cell, netlist, corner, table, r[0],
+                             [a for a in all_arcs if a.pin == r[0]], workdir, r[1], step)
+                for r in runs}
+        raw = {r: f.result() for r, f in futs.items()}
+    leak = leakage(cell, netlist, corner, workdir, step)
+    vdd = corner.vdd
+    n7 = range(len(SLEWS_NS))
+    win = EDGE_WINDOW_NS[corner.name] * 1e-9
+    ins = cell.inputs
+
+    def vec(state, pin, v):
+        st = dict(state)
+        return tuple(v if p == pin else st[p] for p in ins)
+
+    out_arcs = []
+    caps = {p: {"rise": 0.0, "fall": 0.0} for p in ins}
+    for a in all_arcs:
+        r = {}
+        for edge in ("rise", "fall"):
+            out_rises = (a.sense == "positive_unate") == (edge == "rise")
+            key = "rise" if out_rises else "fall"
+            before = vec(a.state, a.pin, 0 if edge == "rise" else 1)
+            after = vec(a.state, a.pin, 1 if edge == "rise" else 0)
+            toggling = [o for o in cell.outputs if table[before][o] != table[after][o]]
+            p_leak = leak["".join(map(str, after))]
+            delay, trans, energy = [], [], []
+            for si in n7:
+                drow, trow, erow = [], [], []
+                for li, load in enumerate(LOADS_PF):
+                    pt = raw[(a.pin, si)][(a.state, edge, si, li)]
+                    m = pt["out"][a.output]
+                    want = vdd if out_rises else 0.0
+                    if abs(m["final"] - want) > 0.1 * vdd:
+                        raise StepError(cell.name, step, f"{a.pin}->{a.output} when {a.when}: output "
+                                        f"settles at {m['final']:.3f} V, not {want:g} V", None)
+                    drow.append(m["delay"])
+                    trow.append(m["transition"])
+                    rising = [o for o in toggling if table[after][o]]
+                    e = pt["energy"] - p_leak * win - len(rising) * load * 1e-12 * vdd * vdd
+                    erow.append(e / len(toggling))
+                delay.append(drow)
+                trans.append(trow)
+                energy.append(erow)
+            r[f"cell_{key}"] = delay
+            r[f"{key}_transition"] = trans
+            r[f"{key}_power"] = energy
+        out_arcs.append({"pin": a.pin, "output": a.output, "when": a.when, "sdf_cond": a.sdf_cond,
+                         "sense": a.sense, **r})
+    # pin capacitance: charge from the ideal source at the smallest load, worst state
+    for (pin, si), pts in raw.items():
+        for (state, edge, s2, li), pt in pts.items():
+            if li == 0:
+                c = abs(pt["charge"]) / vdd
+                caps[pin][edge] = max(caps[pin][edge], c)
+    return {"corner": corner.name, "vdd": vdd, "temp": corner.temp, "lib": corner.lib,
+            "slews_ns": list(SLEWS_NS), "loads_pF": list(LOADS_PF), "arcs": out_arcs,
+            "pin_cap_F": caps, "leakage_W": leak}

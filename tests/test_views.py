@@ -1,0 +1,197 @@
+"""The committed library views (lib/): OpenSTA reads them beside the kit, one arc per cell
+re-simulated by an independent deck lands within 10 % of its table, the LEF pins lie on the
+drawn Metal1, the Verilog models match the truth tables, and the committed files equal what
+the flow regenerates. Planted faults (a halved delay, a moved LEF pin) must be caught.
+
+CI characterises only CI_CELLS (a full `make lib` takes far longer than CI may); the
+regeneration check compares those cells' Liberty groups, their Verilog modules and the whole
+LEF byte for byte."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ufabench import flow, lefcheck, libcheck, liberty, paths, sim, views
+from ufabench.cell import LIBRARY, load
+from ufabench.flow import read_status
+
+LIB = paths.ROOT / "lib"
+CORNER_FILES = {c: LIB / f"{LIBRARY}_{liberty.CORNER_NAMES[c]}.lib" for c in views.CORNERS}
+KIT_LIB = paths.pdk_root() / "libs.ref/sg13g2_stdcell/lib"
+CI_CELLS = ["ufa_maj3_1", "ufa_xor2_6t_1"]
+
+
+def lib_cells() -> list[str]:
+    return re.findall(r"^\s*cell \((\w+)\)", CORNER_FILES["typ"].read_text(), re.M)
+
+
+LIB_CELLS = lib_cells()
+
+
+@pytest.fixture(scope="session")
+def characterised():
+    """The CI cells through the char step (and what it needs)."""
+    res = flow.run(CI_CELLS, ["char"])
+    bad = flow.failures(res)
+    assert not bad, bad
+    return CI_CELLS
+
+
+def test_library_holds_the_passing_cells():
+    rejected = {"ufa_fa_serf_1", "ufa_fa_mb12t_1"}
+    assert LIB_CELLS and not rejected & set(LIB_CELLS)
+    for f in CORNER_FILES.values():
+        assert re.findall(r"^\s*cell \((\w+)\)", f.read_text(), re.M) == LIB_CELLS
+    assert sorted(views.split_lef((LIB / f"{LIBRARY}.lef").read_text())) == sorted(LIB_CELLS)
+
+
+def test_opensta_reads_our_liberty_beside_the_kit(tmp_path):
+    script = tmp_path / "read.tcl"
+    lines = [f"read_liberty {KIT_LIB / 'sg13g2_stdcell_typ_1p20V_25C.lib'}"]
+    lines += [f"read_liberty {f}" for f in CORNER_FILES.values()]
+    lines += [f"report_lib_cell {LIBRARY}_{liberty.CORNER_NAMES['typ']}/{c}" for c in LIB_CELLS]
+    script.write_text("\n".join(lines) + "\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                       timeout=300)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out[-2000:]
+    bad = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
+    assert not bad, bad[:10]
+    for c in LIB_CELLS:
+        assert f"Cell {c}" in out
+
+
+def resim_error(lib_file: Path, cell_name: str, workdir: Path) -> tuple[float, float, float]:
+    """The first state-dependent arc of the first output at a mid-grid point (slew 0.3294 ns,
+    load 0.0648 pF), re-simulated with libcheck's own deck: (table, measured, relative error)."""
+    cell = load(cell_name)
+    out = cell.outputs[0]
+    text = lib_file.read_text()
+    start = text.index(f"cell ({cell_name})")
+    body = libcheck._group(text, start)
+    pin_body = libcheck._group(body, body.index(f"pin ({out})"))
+    m = re.search(r'related_pin : "(\w+)";\s*sdf_cond : "[^"]*";\s*timing_sense : (\w+);'
+                  r'\s*timing_type : combinational;\s*when : "([^"]*)";', pin_body)
+    pin, sense, when = m.groups()
+    state = {t.lstrip("!"): 0 if t.startswith("!") else 1 for t in when.split("&")}
+    table = libcheck.read_table(lib_file, cell_name, out, pin, when, "cell_rise")[3][3]
+    netlist = paths.cell_build(cell_name) / "extract" / f"{cell_name}.spice"
+    got = libcheck.resim_delay(cell, netlist, sim.CORNERS["typ"], pin, out, state,
+                               sense == "positive_unate", 0.3294, 0.0648, workdir)
+    return table, got, abs(table - got) / got
+
+
+@pytest.mark.parametrize("cell", LIB_CELLS)
+def test_one_arc_resimulated_within_10_percent(built, cell, tmp_path):
+    table, got, err = resim_error(CORNER_FILES["typ"], cell, tmp_path)
+    assert err < 0.10, f"{cell}: table {table:.4f} ns, re-simulated {got:.4f} ns"
+
+
+def test_halved_liberty_delay_is_caught(built, tmp_path):
+    cell = "ufa_fa_cmos28_1" if "ufa_fa_cmos28_1" in LIB_CELLS else LIB_CELLS[0]
+    bad = tmp_path / "halved.lib"
+    text = CORNER_FILES["typ"].read_text()
+    table, _, _ = resim_error(CORNER_FILES["typ"], cell, tmp_path / "good")
+    # halve the value at [3][3] of that arc's cell_rise: the first occurrence after the cell
+    start = text.index(f"cell ({cell})")
+    body = libcheck._group(text, start)
+    out = load(cell).outputs[0]
+    pin_at = body.index(f"pin ({out})")
+    rise_at = body.index("cell_rise", pin_at)
+    rows_at = body.index("values", rise_at)
+    rows = re.findall(r'"[^"]*"', body[rows_at:])[:7]
+    vals = rows[3].strip('"').split(", ")
+    vals[3] = liberty.num(float(vals[3]) / 2)
+    new_body = body[:rows_at] + body[rows_at:].replace(rows[3], '"' + ", ".join(vals) + '"', 1)
+    bad.write_text(text.replace(body, new_body))
+    t2, got, err = resim_error(bad, cell, tmp_path / "bad")
+    assert abs(t2 - table / 2) < 1e-4
+    assert err > 0.10, "a halved delay passed the re-simulation check"
+
+
+@pytest.mark.parametrize("cell", LIB_CELLS)
+def test_library_lef_pins_on_drawn_metal1(built, cell, tmp_path):
+    macro = views.split_lef((LIB / f"{LIBRARY}.lef").read_text())[cell]
+    f = tmp_path / f"{cell}.lef"
+    f.write_text(macro)
+    gds = paths.cell_build(cell) / "layout" / f"{cell}.gds"
+    assert lefcheck.check(f, gds, cell) == []
+    assert set(lefcheck.lef_pins(f)) == set(load(cell).pins) | {"VDD", "VSS"}
+    assert "SITE CoreSite ;" in macro
+
+
+def test_moved_lef_pin_is_caught(built, tmp_path):
+    cell = LIB_CELLS[0]
+    macro = views.split_lef((LIB / f"{LIBRARY}.lef").read_text())[cell]
+    pin = load(cell).inputs[0]
+    at = macro.index(f"PIN {pin}")
+    m = re.compile(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;").search(macro, at)
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    moved = f"RECT {x0:.3f} {y0 + 1.0:.3f} {x1:.3f} {y1 + 1.0:.3f} ;"
+    f = tmp_path / f"{cell}.lef"
+    f.write_text(macro[:m.start()] + moved + macro[m.end():])
+    gds = paths.cell_build(cell) / "layout" / f"{cell}.gds"
+    problems = lefcheck.check(f, gds, cell)
+    assert any(p.startswith(f"pin {pin}:") for p in problems), problems
+
+
+def test_verilog_models_match_truth_tables(tmp_path):
+    src = LIB / f"{LIBRARY}.v"
+    for c in LIB_CELLS:
+        cell = load(c)
+        n = len(cell.inputs)
+        tb = tmp_path / f"tb_{c}.v"
+        regs = ", ".join(f"r{i}" for i in range(n))
+        lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {regs};"]
+        lines += [f"  wire {o};" for o in cell.outputs]
+        lines.append(f"  {c} dut ({', '.join(f'.{p}(r{i})' for i, p in enumerate(cell.inputs))}, "
+                     f"{', '.join(f'.{o}({o})' for o in cell.outputs)});")
+        lines += ["  integer v;", "  initial begin", f"    for (v = 0; v < {2 ** n}; v = v + 1) begin",
+                  f"      {{{regs}}} = v; #5;",
+                  f'      $display("TT %b {" ".join("%b" for _ in cell.outputs)}", {{{regs}}}, '
+                  f'{", ".join(cell.outputs)});', "    end", "  end", "endmodule"]
+        tb.write_text("\n".join(lines) + "\n")
+        exe = tmp_path / f"{c}.vvp"
+        p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(src), str(tb)],
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+        want = libcheck.truth_table(cell)
+        got = [l.split()[1:] for l in out.splitlines() if l.startswith("TT ")]
+        assert len(got) == 2 ** n
+        for bits, *vals in got:
+            vec = tuple(int(b) for b in bits)
+            assert [int(v) for v in vals] == [want[vec][o] for o in cell.outputs], (c, bits, vals)
+
+
+def test_committed_views_equal_regenerated(characterised, tmp_path):
+    """LEF of every cell in the library; Liberty groups and Verilog modules of the CI cells."""
+    for c in LIB_CELLS:
+        assert read_status(c, "layout")["status"] == "ok", c
+    lef = views.write_lef(LIB_CELLS, tmp_path)
+    assert lef.read_text() == (LIB / lef.name).read_text(), "lib LEF differs from the regenerated one"
+    new = views.write_liberty(characterised, tmp_path)
+    for f in new:
+        committed = (LIB / f.name).read_text()
+        for c in characterised:
+            g_new = libcheck._group(f.read_text(), f.read_text().index(f"cell ({c})"))
+            g_old = libcheck._group(committed, committed.index(f"cell ({c})"))
+            assert g_new == g_old, f"{f.name}: {c} differs from the regenerated Liberty"
+    v = views.write_verilog(characterised, tmp_path).read_text()
+    committed = (LIB / f"{LIBRARY}.v").read_text()
+    for c in characterised:
+        mod = re.search(rf"// {c}:.*?`endcelldefine\n", v, re.S).group(0)
+        assert mod in committed, f"Verilog model of {c} differs from the regenerated one"
+
+
+def test_characteriser_reproduces_kit_xor2(tmp_path):
+    """The same method on the kit's sg13g2_xor2_1 (schematic netlist: the kit's tables include
+    its layout parasitics, so some difference is expected) lands near the kit's own table."""
+    r = libcheck.kit_reproduction(tmp_path)
+    assert r["arcs"] == 4
+    assert r["worst_rel_error"]["cell_rise"] < 0.15, r
+    assert r["worst_rel_error"]["cell_fall"] < 0.15, r
