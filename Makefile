@@ -10,6 +10,9 @@ UFA    := $(VENV)/bin/python -m ufabench
 JOBS   ?= $(shell nproc)
 CELLS  ?=
 ADDERS  = $(notdir $(wildcard cells/ufa_fa_*))
+BENCHED = $(ADDERS) ufa_xor2_6t_1 ufa_xnor2_1
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+KPEX_VENV   := .venv-kpex
 
 .PHONY: all setup layout drc lvs extract sim kitxor build bench size array waves report test clean help
 
@@ -18,7 +21,7 @@ all: build array report
 help:
 	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
 
-setup: $(VENV)/.setup-done  ## install what the project needs (idempotent)
+setup: $(VENV)/.setup-done $(KPEX_VENV)/.setup-done  ## install what the project needs (idempotent)
 
 $(VENV)/.setup-done: pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "setup: $(PYTHON) not found"; exit 2; }
@@ -30,19 +33,33 @@ $(VENV)/.setup-done: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	@touch $@
 
-layout drc lvs extract sim kitxor: setup  ## one flow step (and what it needs) for every cell, or CELLS="..."
+# klayout-pex needs Python 3.12: a venv of its own, used only by the bench (uv if present)
+$(KPEX_VENV)/.setup-done:
+	@test -x $(KPEX_PYTHON) || { echo "setup: $(KPEX_PYTHON) (Python 3.12, for klayout-pex) not found"; exit 2; }
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	if command -v uv >/dev/null; then uv pip install -q --python $(KPEX_VENV)/bin/python klayout-pex; \
+	else $(KPEX_VENV)/bin/pip install -q --upgrade pip && $(KPEX_VENV)/bin/pip install -q klayout-pex; fi
+	$(KPEX_VENV)/bin/kpex --version
+	@touch $@
+
+layout drc lvs extract sim kitxor char: setup  ## one flow step (and what it needs) for every cell, or CELLS="..."
 	$(UFA) build --steps $@ -j $(JOBS) $(CELLS)
 
 build: setup  ## every per-cell step
 	$(UFA) build -j $(JOBS) $(CELLS)
 
-bench: setup  ## the paper's bench after extraction on every adder, typ and slow (BENCH_CELLS=...)
-	$(UFA) build --steps bench -j $(JOBS) $(or $(BENCH_CELLS),$(CELLS),$(ADDERS))
+bench: setup  ## the bench on every adder, XOR and XNOR and the kit composites: 3 netlists, typ and slow, RCA, sweeps (BENCH_CELLS=...)
+	$(VENV)/bin/python -m ufabench.benchrun -j $(JOBS) $(or $(BENCH_CELLS),$(CELLS),$(BENCHED))
 	$(UFA) report > /dev/null
 	@echo "reports/bench.md written"
 
 size: setup  ## size the passing adders for least PDP after extraction; widths into their CDL, reports/sizing.md (SIZE_CELLS=, SIZE_EVALS=)
 	$(UFA) size -j $(JOBS) $(if $(SIZE_EVALS),--max-evals $(SIZE_EVALS)) $(SIZE_CELLS)
+
+lib: setup  ## characterise every passing cell (typ, slow, fast) and write lib/: LEF, Liberty, Verilog
+	@t0=$$(date +%s); \
+	$(UFA) build --steps char -j $(JOBS) $(CELLS) && \
+	$(UFA) lib --seconds $$(( $$(date +%s) - t0 ))
 
 array: setup  ## abutment array of all cells beside kit cells, kit DRC
 	$(UFA) array

@@ -40,6 +40,10 @@ def main(argv: list[str] | None = None) -> int:
     z.add_argument("--no-apply", action="store_true", help="do not write the widths into the CDL")
     z.add_argument("--report-only", action="store_true",
                    help="rewrite reports/sizing.md from build/sizing/sizing.json")
+    v = sub.add_parser("lib", help="write lib/ (LEF, Liberty x3, Verilog) from the char step")
+    v.add_argument("cells", nargs="*", help="cell names (default: all)")
+    v.add_argument("--out", default=None, help="folder (default: lib/)")
+    v.add_argument("--seconds", type=float, default=None, help="measured make lib time, for the report")
     sub.add_parser("report", help="write reports/cells.md")
     sub.add_parser("cells", help="list the cells")
     args = ap.parse_args(argv)
@@ -96,6 +100,23 @@ def main(argv: list[str] | None = None) -> int:
             for line in bad:
                 print(f"[ufabench]   {line}", file=sys.stderr)
             return 1 if bad else 0
+        if args.cmd == "lib":
+            from pathlib import Path
+            from . import views
+            try:
+                files = views.write_all(args.cells or all_cells(), Path(args.out) if args.out else views.LIB_DIR)
+            except views.ViewError as e:
+                print(f"ufabench: lib: {e}", file=sys.stderr)
+                return 1
+            for f in files:
+                print(f"[ufabench] lib: wrote {f}")
+            if not args.out:
+                from . import libcheck
+                print("[ufabench] lib: characteriser on the kit's sg13g2_xor2_1 (method check)", flush=True)
+                from .paths import BUILD
+                kit = libcheck.kit_reproduction(BUILD / "libcheck" / "kit_xor2")
+                print(f"[ufabench] lib: wrote {views.write_report(args.cells or all_cells(), args.seconds, kit)}")
+            return 0
         if args.cmd == "waves":
             from . import waves
             print(f"[ufabench] waves: {waves.plot(args.cell, args.corner)}")

@@ -37,7 +37,8 @@ class Step:
 STEPS: dict[str, Step] = {}
 # Modules that only one step uses, or only reports: kept out of the common code fingerprint,
 # so changing them reruns just that step (or nothing).
-OWN_CODE = {"bench.py", "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py"}
+OWN_CODE = {"bench.py", "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py",
+            "characterise.py", "char.sp.j2", "liberty.py", "views.py", "datasheet.py"}
 
 
 def step(name: str, needs: tuple[str, ...] = (), code: tuple[str, ...] = ()):

@@ -8,6 +8,7 @@ import json
 import re
 
 from . import cdl, kitcompare, magic, signoff, sim, verilog
+from . import flow as flow_mod
 from .flow import step
 from .layout.generate import LayoutError, generate
 
@@ -95,20 +96,96 @@ def kitxor(ctx):
     return {"summary": f"no kit cell equal ({r['compared']} compared; {near})", **r}
 
 
-@step("bench", needs=("extract", "sim"), code=("bench.py",))
+# modules only the bench step (or the bench runner outside the flow) uses: out of the common
+# fingerprint, in the bench step's own
+flow_mod.OWN_CODE.update({"pex.py", "kitbench.py", "benchrun.py", "benchreport.py"})
+
+
+@step("bench", needs=("extract", "sim"), code=("bench.py", "pex.py"))
 def bench_step(ctx):
-    """The paper's bench (27 patterns and the transition walk) at typ and slow, on the
-    Magic-extracted netlist and, beside it, on the hand-written schematic: worst delay and
-    its arc, average power, PDP, fmax."""
-    from . import bench
-    schematic = ctx.out / f"{ctx.cell.name}_schematic.spice"
-    schematic.write_text(sim.schematic_netlist(ctx.cell.cdl_path.read_text()))
-    netlists = {"magic": ctx.path("extract", f"{ctx.cell.name}.spice"), "schematic": schematic}
-    res = {kind: {name: bench.bench(ctx.cell, net, sim.CORNERS[name], ctx.out / kind)
-                  for name in ("typ", "slow")}
-           for kind, net in netlists.items()}
+    """The paper's bench (27 patterns and the transition walk) at typ and slow on three
+    netlists (Magic extraction, klayout-pex 2.5D extraction, hand-written schematic); for an
+    adder that passes function and swing, also the 4-bit ripple-carry cascade at typ and
+    slow and the supply and load sweeps (the walk alone) at typ on the Magic netlist."""
+    import time
+    from concurrent.futures import ThreadPoolExecutor, as_completed
+
+    from . import bench, pex
+    cell, name = ctx.cell, ctx.cell.name
+    t0 = time.time()
+    table = verilog.truth_table(cell, ctx.out / "truth", "bench")
+    schematic = ctx.out / f"{name}_schematic.spice"
+    schematic.write_text(sim.schematic_netlist(cell.cdl_path.read_text()))
+    kpex = pex.extract(name, ctx.path("layout", f"{name}.gds"), cell.cdl_path, ctx.out / "kpex")
+    kpex_info = pex.summary(kpex)
+    if kpex_info["devices"] != cell.transistors:
+        raise ctx.fail(f"kpex extracted {kpex_info['devices']} transistors, schematic has "
+                       f"{cell.transistors}", ctx.out / "kpex" / "kpex.log")
+    netlists = {"magic": ctx.path("extract", f"{name}.spice"), "kpex": kpex, "schematic": schematic}
+    adder = set(cell.inputs) == {"A", "B", "CI"} and set(cell.outputs) == {"CO", "S"}
+    passed = bool(ctx.result("sim").get("passed"))
+    jobs = {}
+    if adder and passed:       # the longest runs first
+        for c in ("typ", "slow"):
+            jobs[("rca", c)] = lambda c=c: bench.run_rca(cell, netlists["magic"], sim.CORNERS[c],
+                                                         ctx.out / "rca")
+    for kind, net in netlists.items():
+        for c in ("typ", "slow"):
+            jobs[(kind, c)] = lambda net=net, kind=kind, c=c: bench.bench(
+                cell, net, sim.CORNERS[c], ctx.out / kind / c, table=table)
+    if adder and passed:
+        for v in bench.SUPPLIES:
+            corner = bench.supply_corner(v)
+            if corner.name != "typ":
+                jobs[("supply", f"{v:.2f}")] = lambda corner=corner: bench.sweep_point(
+                    cell, netlists["magic"], corner, ctx.out / "supply" / corner.name, table=table)
+        for ld in bench.LOADS:
+            if ld != sim.LOAD_FF:
+                jobs[("load", f"{ld:g}")] = lambda ld=ld: bench.sweep_point(
+                    cell, netlists["magic"], sim.CORNERS["typ"], ctx.out / "load" / f"{ld:g}fF",
+                    load_ff=ld, table=table)
+    res: dict = {}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
+        futs = {ex.submit(fn): key for key, fn in jobs.items()}
+        for k, f in enumerate(as_completed(futs), 1):
+            key = futs[f]
+            res.setdefault(key[0], {})[key[1]] = f.result()
+            print(f"[ufabench] bench {name}: {key[0]} {key[1]} done ({k}/{len(jobs)}, "
+                  f"{time.time() - t0:.0f} s)", flush=True)
+    # the nominal point of each sweep is the walk of the typ bench itself
+    if "supply" in res:
+        res["supply"][f"{sim.CORNERS['typ'].vdd:.2f}"] = res["magic"]["typ"]["walk"]
+        res["supply"] = dict(sorted(res["supply"].items(), key=lambda kv: float(kv[0])))
+    if "load" in res:
+        res["load"][f"{sim.LOAD_FF:g}"] = res["magic"]["typ"]["walk"]
+        res["load"] = dict(sorted(res["load"].items(), key=lambda kv: float(kv[0])))
     (ctx.out / "bench.json").write_text(json.dumps(res, indent=1))
     t = res["magic"]["typ"]
     summary = (f"typ {t.get('delay_ps', '-')} ps, {t['power_uW']} uW, PDP {t.get('pdp_fJ', '-')} fJ"
                if t.get("delay_ps") else "no delay (function failure)")
-    return {"summary": summary, "corners": res["magic"], "schematic": res["schematic"]}
+    if "rca" in res and res["rca"]["typ"].get("carry_ps"):
+        summary += f"; RCA typ carry {res['rca']['typ']['carry_ps']} ps"
+    return {"summary": summary, "corners": res["magic"], "schematic": res["schematic"],
+            "kpex": res["kpex"], "kpex_extraction": kpex_info, "rca": res.get("rca", {}),
+            "supply": res.get("supply", {}), "load": res.get("load", {}), "adder": adder,
+            "swept": adder and passed, "seconds_wall": round(time.time() - t0, 1)}
+
+
+@step("char", needs=("extract", "sim"), code=("characterise.py", "char.sp.j2"))
+def characterise_step(ctx):
+    """NLDM tables, pin capacitance, internal power and leakage on the extracted netlist at
+    typ, slow and fast; cells rejected for function or swing get no views."""
+    from . import characterise
+    from .flow import jobs
+    if not ctx.result("sim").get("passed"):
+        return {"summary": "rejected (function or swing): no views", "rejected": True}
+    table = verilog.truth_table(ctx.cell, ctx.out, "char")
+    netlist = ctx.path("extract", f"{ctx.cell.name}.spice")
+    done = []
+    for name in ("typ", "slow", "fast"):
+        r = characterise.characterise(ctx.cell, netlist, sim.CORNERS[name], table, ctx.out / name,
+                                      jobs(), "char")
+        (ctx.out / f"char_{name}.json").write_text(json.dumps(r, indent=0, sort_keys=True))
+        worst = max(max(max(row) for row in a[k]) for a in r["arcs"] for k in ("cell_rise", "cell_fall"))
+        done.append(f"{name} {len(r['arcs'])} arcs, worst {worst * 1e9:.3f} ns")
+    return {"summary": "; ".join(done), "rejected": False}
