@@ -14,7 +14,7 @@ BENCHED = $(ADDERS) ufa_xor2_6t_1 ufa_xnor2_1
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup layout drc lvs extract sim kitxor build bench size array waves report test clean help
+.PHONY: all setup layout drc lvs extract sim kitxor build bench size lib datasheets array waves report test clean help
 
 all: build array report
 
@@ -56,10 +56,14 @@ bench: setup  ## the bench on every adder, XOR and XNOR and the kit composites: 
 size: setup  ## size the passing adders for least PDP after extraction; widths into their CDL, reports/sizing.md (SIZE_CELLS=, SIZE_EVALS=)
 	$(UFA) size -j $(JOBS) $(if $(SIZE_EVALS),--max-evals $(SIZE_EVALS)) $(SIZE_CELLS)
 
-lib: setup  ## characterise every passing cell (typ, slow, fast) and write lib/: LEF, Liberty, Verilog
+lib: setup  ## characterise every passing cell (typ, slow, fast) and write lib/: LEF, Liberty, Verilog; then the datasheets
 	@t0=$$(date +%s); \
 	$(UFA) build --steps char -j $(JOBS) $(CELLS) && \
-	$(UFA) lib --seconds $$(( $$(date +%s) - t0 ))
+	$(UFA) lib --seconds $$(( $$(date +%s) - t0 )) && \
+	$(UFA) datasheets $(CELLS)
+
+datasheets: setup  ## doc/datasheets/<cell>.md for every characterised cell; pictures into build/datasheets/ (CELLS=...)
+	$(UFA) datasheets $(CELLS)
 
 array: setup  ## abutment array of all cells beside kit cells, kit DRC
 	$(UFA) array

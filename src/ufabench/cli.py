@@ -44,6 +44,10 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("cells", nargs="*", help="cell names (default: all)")
     v.add_argument("--out", default=None, help="folder (default: lib/)")
     v.add_argument("--seconds", type=float, default=None, help="measured make lib time, for the report")
+    d = sub.add_parser("datasheets", help="write doc/datasheets/<cell>.md (pictures under build/datasheets/)")
+    d.add_argument("cells", nargs="*", help="cell names (default: all)")
+    d.add_argument("--out", default=None, help="folder (default: doc/datasheets/)")
+    d.add_argument("--no-images", action="store_true", help="only the Markdown, no pictures")
     sub.add_parser("report", help="write reports/cells.md")
     sub.add_parser("cells", help="list the cells")
     args = ap.parse_args(argv)
@@ -117,6 +121,24 @@ def main(argv: list[str] | None = None) -> int:
                 kit = libcheck.kit_reproduction(BUILD / "libcheck" / "kit_xor2")
                 print(f"[ufabench] lib: wrote {views.write_report(args.cells or all_cells(), args.seconds, kit)}")
             return 0
+        if args.cmd == "datasheets":
+            from pathlib import Path
+            from . import datasheet
+            cells = args.cells or all_cells()
+            unknown = set(cells) - set(all_cells())
+            if unknown:
+                print(f"ufabench: no such cell(s): {', '.join(sorted(unknown))}", file=sys.stderr)
+                return 2
+            try:
+                files, errors = datasheet.write(cells, Path(args.out) if args.out else datasheet.DOC_DIR,
+                                                images=not args.no_images)
+            except datasheet.DatasheetError as e:
+                print(f"ufabench: {e}", file=sys.stderr)
+                return 1
+            print(f"[ufabench] datasheets: {len(files)} written ({time.time() - t0:.0f} s)")
+            for line in errors:
+                print(f"ufabench: {line}", file=sys.stderr)
+            return 1 if errors else 0
         if args.cmd == "waves":
             from . import waves
             print(f"[ufabench] waves: {waves.plot(args.cell, args.corner)}")
