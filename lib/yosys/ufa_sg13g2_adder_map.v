@@ -4,9 +4,12 @@
 // `techmap`. This file maps every bit of yosys's `$fa` cell (ports A, B, C in; X carry,
 // Y sum out) onto our full adder ufa_fa_cmos28_1 (A, B, CI in; CO carry, S sum out).
 //
-// Why ufa_fa_cmos28_1: the choice follows reports/bench.md (the passing adder to use where a
-// synthesised design needs a full adder); change the cell name below to pick another one.
-// All our full adders have the same pins, so only the name changes.
+// Why ufa_fa_cmos28_1: the choice follows reports/bench.md. There it is the fastest of the
+// passing adders with static, buffered outputs (28T mirror adder with output inverters):
+// 331 ps typ / 525 ps slow at 10 fF. ufa_fa_16t_1 is faster at 10 fF (309 ps typ) and has a
+// lower PDP with drivers, but its outputs are transmission gates driven from its inputs,
+// which is a poor fit for a netlist of unknown loads and fanout. To pick another adder,
+// change the cell name below: all our full adders have the same pins (A, B, CI, CO, S).
 //
 // A bit with a constant input is a half adder. The kit (sg13g2_stdcell) has no half-adder
 // cell and a full adder with a tied input wastes its area, so such bits are left as plain
