@@ -60,7 +60,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
 | `kitxor` | XOR of Activ, GatPoly, Metal1 against every `sg13g2_stdcell` cell (as drawn and mirrored) |
 | `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`; kit DRC |
-| `bench` | the paper's bench on every adder (`BENCH_CELLS=` to choose): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax |
+| `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
 | `report` | `reports/cells.md`, `reports/rejected.md`, `reports/bench.md` (with the paper's Table 2 read from `../shared/references`) |
 | `waves CELL=<cell> [CORNER=slow]` | re-simulates the cell's worst case and plots it under `build/waves/` |
 
@@ -69,6 +69,33 @@ Each step writes into a fresh folder that replaces the previous result only when
 succeeds; a failure keeps the earlier result, puts its logs in `<step>.failed/`, prints one
 line naming the cell, the step and the log, and does not stop the other cells. An unchanged
 step (same sources, same code) is not run again.
+
+## The bench
+
+`make bench` (`python -m ufabench.benchrun`) runs the flow's `bench` step on the chosen cells
+in parallel and, at the same time, the kit units (`python -m ufabench.kitbench`); every
+ngspice run takes one of `JOBS` machine-wide slots (file locks under `build/`), one thread
+each, so parallel cells never run more simulators than cores. Progress is printed per cell
+and per bench point; the wall time goes into `reports/bench.md`.
+
+- **Three netlists**: Magic's extraction (the `extract` step), klayout-pex 2.5D
+  (`kpex extract --pdk ihp_sg13g2 --2.5D --mode CC`, accepted only when kpex's own LVS matches
+  the hand-written CDL) and the hand-written schematic. klayout-pex needs Python 3.12:
+  `make setup` makes `.venv-kpex` with `/root/.pyenv/versions/3.12.1/bin/python`
+  (`KPEX_PYTHON=` to change; uv is used when present).
+- **4-bit ripple-carry cascade** of each passing adder (Magic netlist): drivers on all nine
+  inputs, 10 fF on every sum and the final carry; 104 vectors that ripple the carry through all
+  four stages in both directions in all 8 propagate configurations; worst CI -> CO and worst sum
+  delay, power over the sequence, PDP; every settled output checked against A + B + CI.
+- **Sweeps** (passing adders, Magic netlist, typ models and 25 C): supply 1.0, 1.08, 1.16,
+  1.2, 1.24, 1.32 V and load 5, 10, 20, 40 fF. A sweep point is the walk alone (every ordered
+  transition), to keep the bench within its time budget; plots go to `build/bench_plots/`.
+- **Kit cells**: `sg13g2_xor2_1`, `sg13g2_xnor2_1`, `sg13g2_mux2_1`, `sg13g2_nand2_1` and
+  `sg13g2_o21ai_1` are read by Magic in place from the kit GDS, in a temporary folder outside
+  the repository, and extracted as our cells are. Two composite full adders are benched:
+  2 x xor2 + mux2 (S = A ^ B ^ CI, CO = mux(sel A ^ B; A, CI)) and the five-cell form
+  2 x xnor2 + 2 x nand2 + o21ai (S = xnor(xnor(A, B), CI), CO = nand(nand(A, B), o21ai(A, B, CI))),
+  each with the summed LEF area of its cells; and the kit's XOR2 and XNOR2 beside ours.
 
 ## What the checks mean
 
@@ -101,7 +128,8 @@ Where routing fails, the cell is widened at the congested break and routed again
 
 ## Tools and packages
 
-Python packages (from PyPI, into `.venv`): jinja2, PyYAML, klayout, matplotlib, pytest. All
+Python packages (from PyPI, into `.venv`): jinja2, PyYAML, klayout, matplotlib, pytest; and
+klayout-pex into its own Python 3.12 venv `.venv-kpex` (for the bench). All
 were served; no substitute was needed. EDA tools are used where the machine has them and none
 of their files is copied into the repository.
 
