@@ -34,7 +34,9 @@ def main(argv: list[str] | None = None) -> int:
     w.add_argument("--corner", choices=("typ", "slow"), default=None)
     z = sub.add_parser("size", help="size the passing adders for least PDP after extraction")
     z.add_argument("cells", nargs="*", help="cell names (default: the passing adders)")
-    z.add_argument("--max-evals", type=int, default=None, help="evaluations per cell and netlist")
+    z.add_argument("--max-evals", type=int, default=None, help="evaluations per cell, extraction")
+    z.add_argument("--max-evals-schematic", type=int, default=None,
+                   help="evaluations per cell, schematic")
     z.add_argument("-j", "--jobs", type=int, default=None, help="evaluations in parallel (default: nproc)")
     z.add_argument("--no-schematic", action="store_true", help="skip the search on the schematic")
     z.add_argument("--no-apply", action="store_true", help="do not write the widths into the CDL")
@@ -76,7 +78,8 @@ def main(argv: list[str] | None = None) -> int:
                       f"(sizing.GROUPS has {', '.join(sizing.GROUPS)})", file=sys.stderr)
                 return 2
             res = sizing.run_all(cells, args.max_evals or sizing.MAX_EVALS, args.jobs,
-                                 schematic=not args.no_schematic)
+                                 schematic=not args.no_schematic,
+                                 max_evals_schematic=args.max_evals_schematic or sizing.MAX_EVALS_SCHEMATIC)
             (paths.REPORTS / "sizing.md").write_text(sizing.report(res))
             for c, e in res["cells"].items():
                 s, b = e["extract"]["start"], e["extract"]["best"]

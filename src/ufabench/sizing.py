@@ -23,8 +23,10 @@ is kept unless a feasible candidate beats it.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
+import os
 import re
 import shutil
 import threading
@@ -42,7 +44,8 @@ STEP0 = 4               # first step: 20 %
 K_MIN, K_MAX = -12, 20  # scale 0.40 .. 2.00 (widths are clipped to the kit range anyway)
 TOL = 0.005             # a move must lower PDP by more than 0.5 %
 SITES_BUDGET = 2        # cell width may grow by at most this many 0.48 um sites
-MAX_EVALS = 40
+MAX_EVALS = 28             # per cell on the extraction
+MAX_EVALS_SCHEMATIC = 12   # per cell on the schematic (only to compare its optimum)
 OBJECTIVE = "pdp_total_fJ"
 ADDERS = ["ufa_fa_cmos28_1", "ufa_fa_16t_1", "ufa_fa_26t_1", "ufa_fa_n14t_1", "ufa_fa_ss16t_1"]
 
@@ -193,6 +196,7 @@ def measure(src_folder: str, cdl_text: str, mode: str, workdir: str,
         rec["seconds"] = round(time.time() - t0, 1)
         for f in wd.rglob("*.dat"):      # waveforms: 15-20 MB an evaluation, not needed
             f.unlink()
+        (wd / "record.json").write_text(json.dumps(rec, indent=1))
     return rec
 
 
@@ -303,6 +307,25 @@ def search(nparams: int, evaluate: Callable[[list[tuple[int, ...]]], list[Outcom
             "converged": step < 1}
 
 
+# --- a cache of measured candidates --------------------------------------------------------
+# A candidate is measured again only when its CDL, the netlist kind, the width budget or the
+# code that builds and measures it changed, so an interrupted `make size` resumes where it
+# stopped. The code fingerprint covers every module but this one and the command line.
+def code_fingerprint() -> str:
+    h = hashlib.sha256()
+    pkg = Path(__file__).parent
+    for f in sorted(pkg.rglob("*")):
+        if f.suffix in (".py", ".j2") and "__pycache__" not in f.parts \
+                and f.name not in ("sizing.py", "cli.py", "__main__.py"):
+            h.update(f.relative_to(pkg).as_posix().encode())
+            h.update(f.read_bytes())
+    return h.hexdigest()
+
+
+def cache_key(cdl_text: str, mode: str, budget: float | None, code: str) -> str:
+    return hashlib.sha256(f"{mode}|{budget}|{code}|{cdl_text}".encode()).hexdigest()[:24]
+
+
 # --- driving the searches for the adders --------------------------------------------------
 def _fmt_point(groups, point):
     return " ".join(f"{g}={1 + k * UNIT:.2f}" for g, k in zip(groups, point))
@@ -323,7 +346,11 @@ class CellSearch:
         self.budget: float | None = None
         self.log = log
         self.n = 0
+        self.cached = 0
         self.lock = threading.Lock()
+        self.code = code_fingerprint()
+        self.cache = root / "cache"
+        self.cache.mkdir(parents=True, exist_ok=True)
 
     def key(self, point):
         w = widths_for(self.base, self.groups, point)
@@ -336,11 +363,21 @@ class CellSearch:
                 self.n += 1
                 idx = self.n
             text = with_widths(self.text, widths_for(self.base, self.groups, p))
-            futs.append((p, idx, self.pool.submit(measure, str(self.src), text, self.mode,
-                                                  str(self.root / f"e{idx:02d}"), self.budget)))
+            ck = self.cache / f"{cache_key(text, self.mode, self.budget, self.code)}.json"
+            if ck.is_file():
+                futs.append((p, idx, ck, None))
+            else:
+                futs.append((p, idx, ck, self.pool.submit(measure, str(self.src), text, self.mode,
+                                                          str(self.root / f"e{idx:02d}"), self.budget)))
         outs = []
-        for p, idx, f in futs:
-            rec = f.result()
+        for p, idx, ck, f in futs:
+            if f is None:
+                rec = dict(json.loads(ck.read_text()), cached=True)
+                self.cached += 1
+            else:
+                rec = f.result()
+                if not rec.get("error"):       # a tool failure is not kept: it may be passing
+                    ck.write_text(json.dumps(rec))
             if self.budget is None and self.mode == "extract" and rec.get("width_um"):
                 # the start sets the budget: its width rounded up to sites, plus SITES_BUDGET
                 self.budget = round((math.ceil(rec["width_um"] / tech.SITE_W - 1e-6) + SITES_BUDGET)
@@ -351,8 +388,9 @@ class CellSearch:
             outs.append(Outcome(p, val, why, rec))
             verdict = f"PDP {val:.3f} fJ" if val is not None else "REJECTED: " + "; ".join(why)
             width = f" {rec['width_um']:.2f} um" if rec.get("width_um") else ""
+            took = "cached" if rec.get("cached") else f"{rec.get('seconds', 0):.0f}s"
             self.log(f"[size] {self.cell} {self.mode} e{idx:02d} {_fmt_point(self.groups, p)}"
-                     f"{width} {rec.get('seconds', 0):.0f}s: {verdict}")
+                     f"{width} {took}: {verdict}")
         return outs
 
     def run(self) -> dict:
@@ -360,6 +398,8 @@ class CellSearch:
         res = search(len(self.groups), self.evaluate, self.max_evals, key=self.key)
         res["seconds"] = round(time.time() - t0, 1)
         res["budget_um"] = self.budget
+        res["cached"] = self.cached
+        res["eval_seconds"] = round(sum(o.rec.get("seconds", 0) for o in res["history"]), 1)
         return res
 
 
@@ -372,7 +412,8 @@ def _outcome_json(groups, o: Outcome) -> dict:
 
 
 def run_all(cells: list[str], max_evals: int = MAX_EVALS, jobs: int | None = None,
-            schematic: bool = True, root: Path | None = None) -> dict:
+            schematic: bool = True, root: Path | None = None,
+            max_evals_schematic: int = MAX_EVALS_SCHEMATIC) -> dict:
     """Both searches for every cell at once on one process pool; then the schematic-optimal
     sizing of each cell measured after extraction too. Returns the JSON-able results."""
     import multiprocessing
@@ -386,11 +427,18 @@ def run_all(cells: list[str], max_evals: int = MAX_EVALS, jobs: int | None = Non
         with lock:
             print(msg, flush=True)
     t0 = time.time()
+    loads, done = [], threading.Event()
+
+    def sample():
+        while not done.wait(30):
+            loads.append(os.getloadavg()[0])
+    threading.Thread(target=sample, daemon=True).start()
     modes = ["extract"] + (["schematic"] if schematic else [])
     ctx = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=jobs or default_jobs(), mp_context=ctx) as pool, \
             ThreadPoolExecutor(max_workers=len(cells) * len(modes)) as threads:
-        searches = {(c, m): CellSearch(c, m, pool, root, max_evals, log=log)
+        budget = {"extract": max_evals, "schematic": max_evals_schematic}
+        searches = {(c, m): CellSearch(c, m, pool, root, budget[m], log=log)
                     for c in cells for m in modes}
         futs = {k: threads.submit(s.run) for k, s in searches.items()}
         res = {k: f.result() for k, f in futs.items()}
@@ -407,9 +455,13 @@ def run_all(cells: list[str], max_evals: int = MAX_EVALS, jobs: int | None = Non
             else:
                 cross[c] = threads.submit(s_ext.evaluate, [sch])
         cross = {c: (v.result()[0] if hasattr(v, "result") else v) for c, v in cross.items()}
+    done.set()
     out = {"objective": OBJECTIVE, "unit": UNIT, "step0": STEP0, "tol": TOL,
-           "sites_budget": SITES_BUDGET, "max_evals": max_evals, "jobs": jobs or default_jobs(),
-           "seconds": round(time.time() - t0, 1), "cells": {}}
+           "sites_budget": SITES_BUDGET, "max_evals": max_evals,
+           "max_evals_schematic": max_evals_schematic, "jobs": jobs or default_jobs(),
+           "seconds": round(time.time() - t0, 1), "cpus": os.cpu_count(),
+           "load_mean": round(sum(loads) / len(loads), 1) if loads else None,
+           "load_max": round(max(loads), 1) if loads else None, "cells": {}}
     for c in cells:
         groups = GROUPS[c]
         entry = {"groups": groups, "base_cdl": str(paths.CELLS_DIR / c / f"{c}.cdl")}
@@ -419,6 +471,7 @@ def run_all(cells: list[str], max_evals: int = MAX_EVALS, jobs: int | None = Non
                         "best": _outcome_json(groups, r["best"]),
                         "evaluations": r["evaluations"], "seconds": r["seconds"],
                         "converged": r["converged"], "budget_um": r["budget_um"],
+                        "cached": r["cached"], "eval_seconds": r["eval_seconds"],
                         "rejected": sum(1 for o in r["history"] if not o.ok),
                         "history": [_outcome_json(groups, o) for o in r["history"]]}
         if c in cross:
@@ -488,19 +541,24 @@ def report(result: dict) -> str:
         f"brings nothing, a move taken only when it lowers PDP by more than "
         f"{result['tol'] * 100:.1f} %; widths on the 0.01 um grid between {tech.W_MIN} um and "
         f"{tech.N_W_MAX} um (NMOS) / {tech.P_W_MAX} um (PMOS). At most {result['max_evals']} "
-        f"evaluations per cell and netlist; {result['jobs']} evaluations in parallel, ngspice on "
+        f"evaluations per cell on the extraction and {result.get('max_evals_schematic', '-')} on the "
+        f"schematic; {result['jobs']} evaluations in parallel, ngspice on "
         f"one thread each. Width budget: the starting cell width rounded up to whole 0.48 um "
         f"sites plus {result['sites_budget']} sites. The start is the widths in the committed "
         f"CDL when the run began; the chosen widths are written back into it.",
         "",
-        f"Whole run: {mins:.1f} min wall time.",
+        f"Whole run: {mins:.1f} min wall time; machine load average (1 min) during the run: mean "
+        f"{result.get('load_mean', 0):.1f}, max {result.get('load_max', 0):.1f} on "
+        f"{result.get('cpus', '-')} CPUs (other work on the machine shares them). Evaluations "
+        f"taken from the cache of an earlier, interrupted run with the same code and CDL: "
+        f"{sum(e[m].get('cached', 0) for e in cells.values() for m in ('extract', 'schematic') if m in e)}.",
         "",
         "## PDP before and after (typ, Magic extraction)",
         "",
         "| cell | width budget um | start width um | final width um | start PDP w/ drivers fJ "
         "| final PDP w/ drivers fJ | change % | start / final cell-only PDP fJ | start / final "
-        "delay ps | evaluations (rejected) | converged | time min |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "delay ps | evaluations (rejected) | converged | wall min | evaluation CPU min |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for c, e in cells.items():
         x = e["extract"]
@@ -512,7 +570,8 @@ def report(result: dict) -> str:
             f"{_um(s.get('width_um'))} | {_um(b.get('width_um'))} | "
             f"{_pdp(s)} | {_pdp(b)} | {ch} | {_pdp(s, 'pdp_fJ')} / {_pdp(b, 'pdp_fJ')} | "
             f"{dl(s)} / {dl(b)} | {x['evaluations']} ({x['rejected']}) | "
-            f"{'yes' if x['converged'] else 'budget spent'} | {x['seconds'] / 60:.1f} |")
+            f"{'yes' if x['converged'] else 'budget spent'} | {x['seconds'] / 60:.1f} | "
+            f"{x.get('eval_seconds', 0) / 60:.1f} |")
     lines += ["", "## Final widths (um), per device group", "",
               "| cell | group scales | widths |", "|---|---|---|"]
     for c, e in cells.items():
