@@ -25,8 +25,9 @@ from .run import StepError, tool
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 SLEW_LO, SLEW_HI = 0.2, 0.8          # the kit's slew thresholds
-SETTLE_NS = 6.0                      # after the other inputs change
 EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input edge
+# after the other inputs change, as long as an edge window: a weak output on 300 fF must
+# have settled before the related input moves (checked: the output's level at the edge)
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
 # Time-step control, chosen against a 1 ps fixed-step reference on ufa_fa_cmos28_1: delays
 # within 0.5 %, transitions within 5 %, at a tenth of the reference's run time.
@@ -82,7 +83,8 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
     others = [p for p in cell.inputs if p != pin]
     states = sorted({a.state for a in pin_arcs})
     win = EDGE_WINDOW_NS[corner.name]
-    seg = SETTLE_NS + 2 * win
+    settle = win
+    seg = settle + 2 * win
     # other inputs: a step at the start of each segment
     other_pwl = {}
     for k, p in enumerate(others):
@@ -105,7 +107,7 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
             k = f"_{si}{li}"
             pts = [(0.0, 0.0)]
             for s in range(len(states)):
-                tr = s * seg + SETTLE_NS
+                tr = s * seg + settle
                 tf = tr + win
                 pts += [(tr, 0.0), (tr + ramp, vdd), (tf, vdd), (tf + ramp, 0.0)]
             conn = {pin: f"in{k}", "VDD": f"vdd{k}", "VSS": "vss"}
@@ -113,7 +115,7 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
             copies.append(dict(k=k, load=f"{load * 1e3:g}f", ports=[conn.get(p, p) for p in ports],
                                pwl=" ".join(f"{a:.6g}n {b:g}" for a, b in pts)))
             for s in range(len(states)):
-                for edge, t_edge in (("rise", s * seg + SETTLE_NS), ("fall", s * seg + SETTLE_NS + win)):
+                for edge, t_edge in (("rise", s * seg + settle), ("fall", s * seg + settle + win)):
                     t1, t2 = t_edge, t_edge + win
                     tag = f"{s}{edge[0]}{k}"
                     meas.append(f"e{tag} integ i(Vdd{k}) from={t1:.6g}n to={t2:.6g}n")
@@ -131,6 +133,7 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
                         meas.append(f"t{tag}{o} trig v({o}{k}) val={lo * vdd:g} {od}=1 td={t1:.6g}n "
                                     f"targ v({o}{k}) val={hi * vdd:g} {od}=1 td={t1:.6g}n")
                         meas.append(f"v{tag}{o} find v({o}{k}) at={t2 - 0.05:.6g}n")
+                        meas.append(f"b{tag}{o} find v({o}{k}) at={t1:.6g}n")
     tstop = len(states) * seg
     tag = f"char_{corner.name}_{pin}_{si}"
     sp = workdir / f"{tag}.sp"
@@ -161,6 +164,7 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
                         if f"d{t}{o}".lower() in vals:
                             final = vals[f"v{t}{o}".lower()]
                             pt["out"][o] = {"delay": vals[f"d{t}{o}".lower()],
+                                            "start": vals[f"b{t}{o}".lower()],
                                             "transition": abs(vals[f"t{t}{o}".lower()]),
                                             "final": final}
                     res[(state, edge, si, li)] = pt
@@ -256,8 +260,11 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
                     pt = raw[(a.pin, si)][(a.state, edge, si, li)]
                     m = pt["out"][a.output]
                     want = vdd if out_rises else 0.0
+                    if abs(m["start"] - (vdd - want)) > 0.1 * vdd:
+                        raise StepError(cell.name, step, f"{corner.name}: {a.pin}->{a.output} when {a.when}: output "
+                                        f"at {m['start']:.3f} V when the input moves, not settled", None)
                     if abs(m["final"] - want) > 0.1 * vdd:
-                        raise StepError(cell.name, step, f"{a.pin}->{a.output} when {a.when}: output "
+                        raise StepError(cell.name, step, f"{corner.name}: {a.pin}->{a.output} when {a.when}: output "
                                         f"settles at {m['final']:.3f} V, not {want:g} V", None)
                     drow.append(m["delay"])
                     trow.append(m["transition"])
