@@ -214,6 +214,14 @@ class Builder:
                 for r in rects:
                     self.net_shape(layer, r, net)
             unfixed += [f"{layer}: {u}" for u in left]
+            if any(added.values()):
+                # a piece grown to the minimum area can end closer than the spacing rule
+                # to another piece of its own net (joined only on another layer): close again
+                added, left = geometry.close_gaps(self.drawn[layer], space, 2 * tech.HW[layer], inside, keep)
+                for net, rects in added.items():
+                    for r in rects:
+                        self.net_shape(layer, r, net)
+                unfixed += [f"{layer}: {u}" for u in left]
         if unfixed:
             x = float(unfixed[0].split("(")[-1].split(",")[0])
             raise RoutingError(f"{len(unfixed)} same-net gaps could not be closed ({unfixed[0]})", x)
