@@ -10,7 +10,7 @@ UFA    := $(VENV)/bin/python -m ufabench
 JOBS   ?= $(shell nproc)
 CELLS  ?=
 ADDERS  = $(notdir $(wildcard cells/ufa_fa_*))
-BENCHED = $(ADDERS) ufa_xor2_6t_1 ufa_xnor2_1
+BENCHED = $(filter %_1,$(ADDERS)) ufa_xor2_6t_1 ufa_xnor2_1
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 

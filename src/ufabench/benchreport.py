@@ -60,7 +60,7 @@ def plots(rows_by_cell: dict[str, dict]) -> list[str]:
         f = out / f"{sweep}_sweep.png"
         fig.savefig(f, dpi=110)
         plt.close(fig)
-        made.append(str(f.relative_to(paths.ROOT)))
+        made.append(str(f.relative_to(paths.ROOT)) if f.is_relative_to(paths.ROOT) else str(f))
     return made
 
 
@@ -118,7 +118,11 @@ def write(cells: list[str]) -> str:
               f"each), {len(tm['cells'])} cells of which {len(tm['rerun'])} were simulated in that run"
               + (" and the rest were up to date" if len(tm['rerun']) < len(tm['cells']) else "")
               + ("; kit units simulated in the same run" if tm.get("kit_rerun") else
-                 "; kit units up to date" if tm.get("kit") else "") + ".", ""]
+                 "; kit units up to date" if tm.get("kit") else "")
+              + (f". Machine: {tm['cores']} cores, 1-minute load average {tm['load_average_start_end'][0]} "
+                 f"at the start and {tm['load_average_start_end'][1]} at the end (other work shares "
+                 "the machine; a load above the core count slows the bench)" if tm.get("cores") else "")
+              + ".", ""]
     L += ["## Full adders, and the kit composites a synthesis tool would build", "",
           "Kit composites: the kit's own layouts (read in place from the kit GDS) extracted by "
           "Magic as our cells are, instances joined in one subcircuit with no wiring between "

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import threading
 import time
@@ -30,6 +31,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"ufabench: no such cell(s): {', '.join(sorted(unknown))}", file=sys.stderr)
         return 2
     t0 = time.time()
+    load0 = os.getloadavg()[0]
     before = {c: flow.read_status(c, "bench").get("fingerprint") and
               flow.status_path(c, "bench").stat().st_mtime for c in cells}
     kit: dict = {}
@@ -53,13 +55,18 @@ def main(argv: list[str] | None = None) -> int:
     if not args.no_kit:
         th.join()
     seconds = round(time.time() - t0, 1)
+    cpu = os.times()
     rerun = [c for c in cells if flow.status_path(c, "bench").is_file()
              and flow.status_path(c, "bench").stat().st_mtime != before.get(c)]
     bad = flow.failures(res) + ([kit["error"]] if "error" in kit else []) + \
         list(kit.get("data", {}).get("errors", []))
     rec = {"seconds": seconds, "cells": cells, "rerun": rerun, "slots": flow.jobs(),
            "kit": not args.no_kit, "kit_seconds": kit.get("seconds"),
-           "kit_rerun": bool(kit.get("data")) and not kit["data"].get("reused"), "failures": bad, "finished": time.strftime("%Y-%m-%d %H:%M")}
+           "kit_rerun": bool(kit.get("data")) and not kit["data"].get("reused"), "failures": bad,
+           "load_average_start_end": [round(load0, 1), round(os.getloadavg()[0], 1)],
+           "cores": os.cpu_count(),
+           "cpu_seconds": round(cpu.children_user + cpu.children_system + cpu.user + cpu.system, 1),
+           "finished": time.strftime("%Y-%m-%d %H:%M")}
     paths.BUILD.mkdir(exist_ok=True)
     (paths.BUILD / "bench_time.json").write_text(json.dumps(rec, indent=1))
     print(f"[ufabench] bench: {len(cells)} cells{' and the kit units' if not args.no_kit else ''} "
