@@ -122,6 +122,9 @@ def write(cells: list[str]) -> str:
               + (f". Machine: {tm['cores']} cores, 1-minute load average {tm['load_average_start_end'][0]} "
                  f"at the start and {tm['load_average_start_end'][1]} at the end (other work shares "
                  "the machine; a load above the core count slows the bench)" if tm.get("cores") else "")
+              + (f". CPU time of the run and its simulators: {tm['cpu_seconds']:.0f} s, "
+                 f"{tm['cpu_seconds'] / tm['cores']:.0f} s if spread evenly over {tm['cores']} free cores"
+                 if tm.get("cpu_seconds") and tm.get("cores") else "")
               + ".", ""]
     L += ["## Full adders, and the kit composites a synthesis tool would build", "",
           "Kit composites: the kit's own layouts (read in place from the kit GDS) extracted by "

@@ -98,6 +98,11 @@ and per bench point; the wall time goes into `reports/bench.md`.
   2 x xor2 + mux2 (S = A ^ B ^ CI, CO = mux(sel A ^ B; A, CI)) and the five-cell form
   2 x xnor2 + 2 x nand2 + o21ai (S = xnor(xnor(A, B), CI), CO = nand(nand(A, B), o21ai(A, B, CI))),
   each with the summed LEF area of its cells; and the kit's XOR2 and XNOR2 beside ours.
+- **Time**: `reports/bench.md` states the last run's wall time, the machine's load and the CPU
+  time. Measured once on all 9 drive-1 cells and the kit units from scratch: 1531 s wall while
+  other work held the load average at 44 on 8 cores; 3545 CPU seconds, about 7.5 minutes if the
+  8 cores had been free (not measured on a free machine). The CI test (`tests/test_bench.py`)
+  runs all of it for `ufa_fa_cmos28_1` only, plus the kit composites' walks.
 
 ## What the checks mean
 
