@@ -165,6 +165,12 @@ def write_report(cells: list[str], seconds: float | None, kit: dict | None) -> P
               "netlist, so without the layout parasitics the kit's own tables include) against the "
               "kit's typ table, largest error over all 49 points of its 4 state arcs: "
               + ", ".join(f"{k} {v * 100:.1f} %" for k, v in sorted(e.items())) + ".", ""]
+    from .cell import all_cells
+    missing = [c for c in all_cells() if c not in good and read_status(c, "sim")["data"].get("passed")
+               and read_status(c, "char")["status"] != "ok"]
+    if missing:
+        L += ["Not yet in `lib/` although they pass function and swing (their char step has not "
+              "finished): " + ", ".join(f"`{c}`" for c in missing) + ".", ""]
     s = SLEWS_NS[1]
     L += [f"Worst delay over all arcs at input transition {s} ns (ns); leakage: average over input states.", "",
           "| cell | area um2 | inputs pF (max) | typ 10 fF | typ 40 fF | slow 10 fF | slow 40 fF | fast 10 fF | fast 40 fF | leakage typ nW |",
