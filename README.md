@@ -148,3 +148,22 @@ the reduced bench: 949 s (about 16 minutes) restricted to 2 cores (`taskset -c 0
 10 minutes on 8 cores. The longest single jobs are the 4:2 compressor's layout (2 to 3.5
 minutes) and its walk over 992 transitions at two corners (about 2.5 minutes), and the
 reduced bench of one adder at both corners (about 3 minutes).
+
+Since then the suite grew (drive-2 cells, the fuller bench on one adder, the sizing tests, the
+view tests that characterise `ufa_maj3_1` and `ufa_xor2_6t_1` at three corners and run the
+method check on the kit's xor2); the CI time has not been re-measured on a quiet machine yet.
+The full `make lib` is not part of CI: it characterises every passing cell (an adder takes
+10 to 30 minutes of wall time on a loaded 8-core machine, the 4:2 compressor several times
+more), so CI regenerates the whole LEF and the Liberty groups and Verilog models of the two
+CI cells, byte for byte, and checks the rest of `lib/` by re-simulation, OpenSTA and the
+LEF-against-layout check.
+
+## Library views
+
+`make lib` writes `lib/`: `ufa_sg13g2.lef`, `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`
+(kit units and thresholds; they load beside `sg13g2_stdcell` in OpenSTA), `ufa_sg13g2.v`
+(models with specify: one conditional path per Liberty `when` arc and an `ifnone` path,
+fast:typ:slow delays), `lib/yosys/ufa_sg13g2_adder_map.v` (`ADDER_MAP_FILE` for ORFS), the
+datasheets in `doc/datasheets/`, and `reports/library.md`. Cells rejected for function or
+swing get no views. `tests/test_views.py` holds the checks, including the two planted view
+faults (a halved Liberty delay, a LEF pin moved off its Metal1).
