@@ -32,15 +32,15 @@ CI -->|              |
 
 | transistors | width um | height um | area um2 |
 |---|---|---|---|
-| 16 | 7.68 | 3.78 | 29.03 |
+| 16 | 8.16 | 3.78 | 30.84 |
 
 ## Pins (typ)
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 33.80 | 30.77 |
-| B | input | | 23.79 | 20.35 |
-| CI | input | | 13.27 | 13.28 |
+| A | input | | 32.88 | 26.29 |
+| B | input | | 22.65 | 18.23 |
+| CI | input | | 12.41 | 12.90 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 186.7 | A fall -> CO fall when !B&CI | 30.8 | CI fall -> S fall when !A&!B | 32.28 | 68.3 | -4.95 |
-| slow (1.08 V, 125 C) | 307.7 | A fall -> S rise when !B&CI | 48.0 | CI fall -> S fall when !A&!B | 29.88 | 1117.8 | -3.94 |
-| fast (1.32 V, -40 C) | 115.3 | A fall -> CO fall when !B&CI | 20.1 | CI rise -> S rise when !A&!B | 38.86 | 124.2 | -6.03 |
+| typ (1.2 V, 25 C) | 179.3 | A fall -> CO fall when !B&CI | 33.8 | CI fall -> S fall when !A&!B | 29.59 | 62.9 | -5.19 |
+| slow (1.08 V, 125 C) | 295.0 | A fall -> S rise when !B&CI | 52.9 | CI rise -> S rise when A&B | 27.87 | 1120.5 | -4.15 |
+| fast (1.32 V, -40 C) | 110.9 | A fall -> CO fall when !B&CI | 23.0 | CI fall -> S fall when !A&!B | 35.45 | 111.0 | -6.32 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_16t_1** | 29.03 | 32.28 | 186.7 | 30.8 | 68.3 |
+| **ufa_fa_16t_1** | 30.84 | 29.59 | 179.3 | 33.8 | 62.9 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

@@ -38,9 +38,9 @@ CI -->|              |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 43.33 | 46.50 |
-| B | input | | 39.44 | 42.80 |
-| CI | input | | 16.12 | 16.14 |
+| A | input | | 42.22 | 41.28 |
+| B | input | | 37.64 | 37.18 |
+| CI | input | | 15.38 | 15.39 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 309.9 | A fall -> CO fall when !B&CI | 64.6 | CI rise -> S fall when A&!B | 44.91 | 352.2 | 11.46 |
-| slow (1.08 V, 125 C) | 506.4 | A fall -> CO fall when !B&CI | 102.4 | CI rise -> S fall when A&!B | 39.14 | 2457.8 | 9.20 |
-| fast (1.32 V, -40 C) | 190.4 | A fall -> CO fall when !B&CI | 44.0 | CI rise -> S fall when A&!B | 54.50 | 575.1 | 14.21 |
+| typ (1.2 V, 25 C) | 290.9 | A rise -> CO rise when B&!CI | 65.8 | CI rise -> S fall when A&!B | 41.75 | 339.3 | 10.72 |
+| slow (1.08 V, 125 C) | 472.4 | A rise -> CO rise when B&!CI | 104.4 | CI rise -> S fall when A&!B | 36.16 | 2392.7 | 8.60 |
+| fast (1.32 V, -40 C) | 189.3 | A rise -> CO rise when B&!CI | 44.7 | CI rise -> S fall when A&!B | 50.83 | 553.0 | 13.29 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_26t_1** | 41.73 | 44.91 | 309.9 | 64.6 | 352.2 |
+| **ufa_fa_26t_1** | 41.73 | 41.75 | 290.9 | 65.8 | 339.3 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |
@@ -84,4 +84,4 @@ Layout: the cell's GDS rendered by KLayout with the kit's layer properties (sg13
 
 ![delay against load](../../build/datasheets/ufa_fa_26t_1_delay.png)
 
-Delay against load at typ, smallest input transition, for the worst arc (A fall -> CO fall when !B&CI), beside the worst arc of sg13g2_xor2_1.
+Delay against load at typ, smallest input transition, for the worst arc (A rise -> CO rise when B&!CI), beside the worst arc of sg13g2_xor2_1.

@@ -32,15 +32,15 @@ CI -->|                 |
 
 | transistors | width um | height um | area um2 |
 |---|---|---|---|
-| 28 | 11.52 | 3.78 | 43.55 |
+| 28 | 9.12 | 3.78 | 34.47 |
 
 ## Pins (typ)
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 14.18 | 14.12 |
-| B | input | | 15.37 | 15.33 |
-| CI | input | | 11.92 | 11.75 |
+| A | input | | 14.36 | 14.35 |
+| B | input | | 13.61 | 12.99 |
+| CI | input | | 11.01 | 10.82 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 309.9 | B fall -> S rise when !A&CI | 124.6 | B rise -> S rise when !A&!CI | 15.35 | 339.8 | 11.47 |
-| slow (1.08 V, 125 C) | 486.0 | B fall -> S rise when !A&CI | 196.7 | B rise -> S rise when !A&!CI | 14.82 | 1768.7 | 9.20 |
-| fast (1.32 V, -40 C) | 202.7 | B fall -> S rise when !A&CI | 86.2 | B rise -> S rise when !A&!CI | 16.01 | 623.5 | 14.28 |
+| typ (1.2 V, 25 C) | 264.6 | A fall -> S rise when !B&CI | 119.7 | B rise -> S rise when !A&!CI | 14.35 | 320.2 | 10.43 |
+| slow (1.08 V, 125 C) | 412.3 | A fall -> S rise when !B&CI | 188.0 | B rise -> S rise when !A&!CI | 13.77 | 1681.8 | 8.39 |
+| fast (1.32 V, -40 C) | 173.7 | A fall -> S rise when !B&CI | 82.0 | A rise -> S rise when !B&!CI | 15.04 | 568.2 | 12.93 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_cmos28_1** | 43.55 | 15.35 | 309.9 | 124.6 | 339.8 |
+| **ufa_fa_cmos28_1** | 34.47 | 14.35 | 264.6 | 119.7 | 320.2 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |
@@ -84,4 +84,4 @@ Layout: the cell's GDS rendered by KLayout with the kit's layer properties (sg13
 
 ![delay against load](../../build/datasheets/ufa_fa_cmos28_1_delay.png)
 
-Delay against load at typ, smallest input transition, for the worst arc (B fall -> S rise when !A&CI), beside the worst arc of sg13g2_xor2_1.
+Delay against load at typ, smallest input transition, for the worst arc (A fall -> S rise when !B&CI), beside the worst arc of sg13g2_xor2_1.

@@ -32,15 +32,15 @@ CI -->|               |
 
 | transistors | width um | height um | area um2 |
 |---|---|---|---|
-| 14 | 7.68 | 3.78 | 29.03 |
+| 14 | 6.24 | 3.78 | 23.59 |
 
 ## Pins (typ)
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 39.54 | 42.64 |
-| B | input | | 33.48 | 37.03 |
-| CI | input | | 13.32 | 13.33 |
+| A | input | | 37.02 | 36.14 |
+| B | input | | 31.94 | 30.77 |
+| CI | input | | 11.66 | 11.68 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 645.7 | A fall -> CO fall when !B&CI | 24.8 | CI rise -> S rise when A&B | 41.09 | 53.3 | -4.36 |
-| slow (1.08 V, 125 C) | 1257.0 | A fall -> CO fall when !B&CI | 38.8 | CI rise -> S rise when A&B | 36.07 | 931.9 | -3.59 |
-| fast (1.32 V, -40 C) | 303.4 | A fall -> CO fall when !B&CI | 16.7 | CI rise -> S rise when A&B | 49.65 | 127.6 | -5.16 |
+| typ (1.2 V, 25 C) | 614.4 | A rise -> CO rise when B&!CI | 28.1 | CI rise -> S rise when A&B | 36.58 | 45.3 | -4.74 |
+| slow (1.08 V, 125 C) | 1209.2 | A rise -> CO rise when B&!CI | 44.3 | CI rise -> S rise when A&B | 31.83 | 811.8 | -3.89 |
+| fast (1.32 V, -40 C) | 291.8 | A rise -> CO rise when B&!CI | 18.7 | CI rise -> S rise when A&B | 44.55 | 101.3 | -5.64 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_n14t_1** | 29.03 | 41.09 | 645.7 | 24.8 | 53.3 |
+| **ufa_fa_n14t_1** | 23.59 | 36.58 | 614.4 | 28.1 | 45.3 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |
@@ -84,4 +84,4 @@ Layout: the cell's GDS rendered by KLayout with the kit's layer properties (sg13
 
 ![delay against load](../../build/datasheets/ufa_fa_n14t_1_delay.png)
 
-Delay against load at typ, smallest input transition, for the worst arc (A fall -> CO fall when !B&CI), beside the worst arc of sg13g2_xor2_1.
+Delay against load at typ, smallest input transition, for the worst arc (A rise -> CO rise when B&!CI), beside the worst arc of sg13g2_xor2_1.
