@@ -69,7 +69,7 @@ def arcs(cell, table: dict) -> list[Arc]:
     return out
 
 
-def _ramp(t0_ns: float, slew_ns: float) -> float:
+def _ramp(slew_ns: float) -> float:
     """Full 0-100 % ramp time (ns) of an ideal source with this 20-80 % transition."""
     return slew_ns / (SLEW_HI - SLEW_LO)
 
@@ -101,39 +101,38 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
     ports = sim.subckt_ports(netlist, cell.name)
     copies, meas = [], []
     half = vdd / 2
-    for slew in SLEWS_NS[si:si + 1]:
-        ramp = _ramp(0, slew)
-        for li, load in enumerate(LOADS_PF):
-            k = f"_{si}{li}"
-            pts = [(0.0, 0.0)]
-            for s in range(len(states)):
-                tr = s * seg + settle
-                tf = tr + win
-                pts += [(tr, 0.0), (tr + ramp, vdd), (tf, vdd), (tf + ramp, 0.0)]
-            conn = {pin: f"in{k}", "VDD": f"vdd{k}", "VSS": "vss"}
-            conn.update({o: f"{o}{k}" for o in cell.outputs})
-            copies.append(dict(k=k, load=f"{load * 1e3:g}f", ports=[conn.get(p, p) for p in ports],
-                               pwl=" ".join(f"{a:.6g}n {b:g}" for a, b in pts)))
-            for s in range(len(states)):
-                for edge, t_edge in (("rise", s * seg + settle), ("fall", s * seg + settle + win)):
-                    t1, t2 = t_edge, t_edge + win
-                    tag = f"{s}{edge[0]}{k}"
-                    meas.append(f"e{tag} integ i(Vdd{k}) from={t1:.6g}n to={t2:.6g}n")
-                    meas.append(f"q{tag} integ i(Vin{k}) from={t1:.6g}n to={t2:.6g}n")
-                    direction = "rise" if edge == "rise" else "fall"
-                    for o in cell.outputs:
-                        arc = [a for a in pin_arcs if a.state == states[s] and a.output == o]
-                        if not arc:
-                            continue
-                        out_rises = (arc[0].sense == "positive_unate") == (edge == "rise")
-                        od = "rise" if out_rises else "fall"
-                        lo, hi = (SLEW_LO, SLEW_HI) if out_rises else (SLEW_HI, SLEW_LO)
-                        meas.append(f"d{tag}{o} trig v(in{k}) val={half:g} {direction}=1 td={t1:.6g}n "
-                                    f"targ v({o}{k}) val={half:g} {od}=1 td={t1:.6g}n")
-                        meas.append(f"t{tag}{o} trig v({o}{k}) val={lo * vdd:g} {od}=1 td={t1:.6g}n "
-                                    f"targ v({o}{k}) val={hi * vdd:g} {od}=1 td={t1:.6g}n")
-                        meas.append(f"v{tag}{o} find v({o}{k}) at={t2 - 0.05:.6g}n")
-                        meas.append(f"b{tag}{o} find v({o}{k}) at={t1:.6g}n")
+    ramp = _ramp(SLEWS_NS[si])
+    for li, load in enumerate(LOADS_PF):
+        k = f"_{si}{li}"
+        pts = [(0.0, 0.0)]
+        for s in range(len(states)):
+            tr = s * seg + settle
+            tf = tr + win
+            pts += [(tr, 0.0), (tr + ramp, vdd), (tf, vdd), (tf + ramp, 0.0)]
+        conn = {pin: f"in{k}", "VDD": f"vdd{k}", "VSS": "vss"}
+        conn.update({o: f"{o}{k}" for o in cell.outputs})
+        copies.append(dict(k=k, load=f"{load * 1e3:g}f", ports=[conn.get(p, p) for p in ports],
+                           pwl=" ".join(f"{a:.6g}n {b:g}" for a, b in pts)))
+        for s in range(len(states)):
+            for edge, t_edge in (("rise", s * seg + settle), ("fall", s * seg + settle + win)):
+                t1, t2 = t_edge, t_edge + win
+                tag = f"{s}{edge[0]}{k}"
+                meas.append(f"e{tag} integ i(Vdd{k}) from={t1:.6g}n to={t2:.6g}n")
+                meas.append(f"q{tag} integ i(Vin{k}) from={t1:.6g}n to={t2:.6g}n")
+                direction = "rise" if edge == "rise" else "fall"
+                for o in cell.outputs:
+                    arc = [a for a in pin_arcs if a.state == states[s] and a.output == o]
+                    if not arc:
+                        continue
+                    out_rises = (arc[0].sense == "positive_unate") == (edge == "rise")
+                    od = "rise" if out_rises else "fall"
+                    lo, hi = (SLEW_LO, SLEW_HI) if out_rises else (SLEW_HI, SLEW_LO)
+                    meas.append(f"d{tag}{o} trig v(in{k}) val={half:g} {direction}=1 td={t1:.6g}n "
+                                f"targ v({o}{k}) val={half:g} {od}=1 td={t1:.6g}n")
+                    meas.append(f"t{tag}{o} trig v({o}{k}) val={lo * vdd:g} {od}=1 td={t1:.6g}n "
+                                f"targ v({o}{k}) val={hi * vdd:g} {od}=1 td={t1:.6g}n")
+                    meas.append(f"v{tag}{o} find v({o}{k}) at={t2 - 0.05:.6g}n")
+                    meas.append(f"b{tag}{o} find v({o}{k}) at={t1:.6g}n")
     tstop = len(states) * seg
     tag = f"char_{corner.name}_{pin}_{si}"
     sp = workdir / f"{tag}.sp"
@@ -156,18 +155,17 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
     res = {}
     for s, state in enumerate(states):
         for edge in ("rise", "fall"):
-            for _ in (si,):
-                for li in range(len(LOADS_PF)):
-                    t = f"{s}{edge[0]}_{si}{li}"
-                    pt = {"energy": -vals[f"e{t}"] * vdd, "charge": -vals[f"q{t}"], "out": {}}
-                    for o in cell.outputs:
-                        if f"d{t}{o}".lower() in vals:
-                            final = vals[f"v{t}{o}".lower()]
-                            pt["out"][o] = {"delay": vals[f"d{t}{o}".lower()],
-                                            "start": vals[f"b{t}{o}".lower()],
-                                            "transition": abs(vals[f"t{t}{o}".lower()]),
-                                            "final": final}
-                    res[(state, edge, si, li)] = pt
+            for li in range(len(LOADS_PF)):
+                t = f"{s}{edge[0]}_{si}{li}"
+                pt = {"energy": -vals[f"e{t}"] * vdd, "charge": -vals[f"q{t}"], "out": {}}
+                for o in cell.outputs:
+                    if f"d{t}{o}".lower() in vals:
+                        final = vals[f"v{t}{o}".lower()]
+                        pt["out"][o] = {"delay": vals[f"d{t}{o}".lower()],
+                                        "start": vals[f"b{t}{o}".lower()],
+                                        "transition": abs(vals[f"t{t}{o}".lower()]),
+                                        "final": final}
+                res[(state, edge, si, li)] = pt
     return res
 
 

@@ -18,6 +18,14 @@ def _check_setup() -> None:
         tool(t)
 
 
+def _unknown(cells: list[str]) -> bool:
+    """Say so (one line) when a named cell does not exist."""
+    unknown = set(cells) - set(all_cells())
+    if unknown:
+        print(f"ufabench: no such cell(s): {', '.join(sorted(unknown))}", file=sys.stderr)
+    return bool(unknown)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="ufabench")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -96,9 +104,7 @@ def main(argv: list[str] | None = None) -> int:
             return 1 if bad else 0
         if args.cmd == "build":
             cells = args.cells or all_cells()
-            unknown = set(cells) - set(all_cells())
-            if unknown:
-                print(f"ufabench: no such cell(s): {', '.join(sorted(unknown))}", file=sys.stderr)
+            if _unknown(cells):
                 return 2
             res = flow.run(cells, [s for s in args.steps.split(",") if s], args.force, args.jobs)
             bad = flow.failures(res)
@@ -110,6 +116,8 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "lib":
             from pathlib import Path
             from . import views
+            if _unknown(args.cells):
+                return 2
             try:
                 files = views.write_all(args.cells or all_cells(), Path(args.out) if args.out else views.LIB_DIR)
             except views.ViewError as e:
@@ -128,9 +136,7 @@ def main(argv: list[str] | None = None) -> int:
             from pathlib import Path
             from . import datasheet
             cells = args.cells or all_cells()
-            unknown = set(cells) - set(all_cells())
-            if unknown:
-                print(f"ufabench: no such cell(s): {', '.join(sorted(unknown))}", file=sys.stderr)
+            if _unknown(cells):
                 return 2
             try:
                 files, errors = datasheet.write(cells, Path(args.out) if args.out else datasheet.DOC_DIR,

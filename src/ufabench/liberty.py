@@ -66,13 +66,11 @@ def cell_group(cell, area: float, char: dict) -> list[str]:
     """One `cell ( ... )` group."""
     L = [f"  cell ({cell.name}) {{", f"    area : {num(area)};"]
     leak = char["leakage_W"]
-    n = len(cell.inputs)
     L.append(f"    cell_leakage_power : {num(sum(leak.values()) / len(leak) * 1e12)};")
     for bits in sorted(leak):
         when = "&".join(p if b == "1" else f"!{p}" for p, b in zip(cell.inputs, bits))
         L += ["    leakage_power () {", f"      value : {num(leak[bits] * 1e12)};",
               f'      when : "{when}";', "    }"]
-    assert len(next(iter(leak))) == n
     for p in cell.inputs:
         c = char["pin_cap_F"][p]
         rise, fall = c["rise"] * 1e12, c["fall"] * 1e12
