@@ -2,7 +2,6 @@
 needed, with its own up-to-date checks), so `make test` after `make` re-runs nothing."""
 from __future__ import annotations
 
-import os
 import shutil
 from pathlib import Path
 

@@ -81,7 +81,7 @@ def test_rca_sequence_ripples_the_carry_both_ways():
     for a, b in zip(bits, bits[1:]):
         changed = [unit.inputs[i] for i in range(n) if a[i] != b[i]]
         if changed == ["CI"]:
-            va, vb = dict(zip(unit.inputs, a)), dict(zip(unit.inputs, b))
+            va = dict(zip(unit.inputs, a))
             if all(va[f"A{i}"] != va[f"B{i}"] for i in range(4)) and table[a]["CO"] != table[b]["CO"]:
                 ripples["rise" if table[b]["CO"] else "fall"] += 1
     assert ripples["rise"] >= 8 and ripples["fall"] >= 8

@@ -4,12 +4,8 @@ from __future__ import annotations
 import shutil
 
 import klayout.db as kdb
-import pytest
 
 from ufabench import flow, paths, signoff
-from ufabench.cell import all_cells
-
-from .conftest import CASES
 
 VICTIM = "ufa_fa_ss16t_1"
 

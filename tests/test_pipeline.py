@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from ufabench import lefcheck, paths, report, sim, tech
+from ufabench import lefcheck, magic, paths, report, sim, tech
 from ufabench.cell import all_cells, load
 from ufabench.flow import read_status
 
@@ -54,6 +54,23 @@ def test_extraction_keeps_parasitics(built, cell):
     d = ok(cell, "extract")
     assert d["devices"] == load(cell).transistors
     assert d["capacitors"] > 0 and d["cap_total_fF"] > 0
+
+
+def test_extraction_is_repeatable(built, tmp_path):
+    """A second extraction of the same layout gives the same netlist, byte for byte: Magic
+    writes coupling capacitors in hash order, and ngspice's answers follow element order,
+    which made regenerated Liberty differ from the committed one in the fourth digit."""
+    cell = "ufa_fa_16t_1"
+    mag = paths.cell_build(cell) / "layout" / f"{cell}.mag"
+    again = magic.extract(load(cell), mag, tmp_path)
+    assert again.read_text() == (paths.cell_build(cell) / "extract" / f"{cell}.spice").read_text()
+
+
+def test_capacitor_order_is_canonical():
+    a = ".subckt x A B\nX0 A B VSS VSS n\nC0 B A 1f\nC1 A VSS 0\nC2 VSS A 2f\n.ends\n"
+    b = ".subckt x A B\nX0 A B VSS VSS n\nC0 A VSS 2f\nC1 A B 1f\n.ends\n"
+    assert magic.canonical_caps(a) == magic.canonical_caps(b)
+    assert magic.canonical_caps(a).splitlines()[2:4] == ["C0 A B 1f", "C1 A VSS 2f"]
 
 
 @pytest.mark.parametrize("cell", CELLS)

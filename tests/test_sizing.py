@@ -11,7 +11,6 @@ from __future__ import annotations
 
 from concurrent.futures import ProcessPoolExecutor
 
-import pytest
 
 from ufabench import cdl, sizing, tech
 

@@ -9,13 +9,12 @@ LEF byte for byte."""
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from ufabench import flow, lefcheck, libcheck, liberty, paths, sim, views
+from ufabench import flow, lefcheck, libcheck, liberty, paths, sim, verilog, views
 from ufabench.cell import LIBRARY, load
 from ufabench.flow import read_status
 
@@ -160,7 +159,7 @@ def test_verilog_models_match_truth_tables(tmp_path):
                            capture_output=True, text=True)
         assert p.returncode == 0, p.stderr
         out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
-        want = libcheck.truth_table(cell)
+        want = verilog.truth_table(cell, tmp_path / f"truth_{c}")
         got = [l.split()[1:] for l in out.splitlines() if l.startswith("TT ")]
         assert len(got) == 2 ** n
         for bits, *vals in got:

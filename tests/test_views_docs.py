@@ -171,14 +171,6 @@ def test_kit_liberty_reader_on_xor2():
     assert t["table"][2][0][0] == pytest.approx(0.0718354)
 
 
-def test_truth_table_follows_the_verilog_model(tmp_path):
-    for name in ("ufa_fa_cmos28_1", "ufa_maj3_1", "ufa_xnor2_1"):
-        c = load(name)
-        ref = verilog.truth_table(c, tmp_path / name)
-        for bits, outs in datasheet.truth_table(c):
-            assert dict(zip(c.outputs, outs)) == ref[bits]
-
-
 @need_char
 def test_pictures_render_deterministically(tmp_path):
     cell = CHARED[0]

@@ -4,25 +4,18 @@ average power from the cell's own supply, PDP = worst delay x average power, and
 maximum frequency = 1 / worst delay (as the paper's Table 2 does). Also the 4-bit
 ripple-carry cascade of a full adder, and the supply and load sweeps.
 
-The simulations of one bench run in parallel threads; every ngspice run first takes one of
-a fixed number of machine-wide slots (file locks under build/, one per core by default,
-UFA_JOBS to change), so the cells the flow benches in parallel never run more simulators
-than there are cores, one thread each."""
+The simulations of one bench run in parallel threads; every ngspice run takes one of the
+machine-wide simulator slots (sim.ngspice_slot), so the cells the flow benches in parallel
+never run more simulators than there are cores, one thread each."""
 from __future__ import annotations
 
-import contextlib
-import fcntl
 import itertools
-import os
-import random
-import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import paths, sim, verilog
-from .run import StepError, tool
+from . import sim, verilog
+from .run import StepError
 from .sim import Corner, Traces
 
 FREQ_MHZ = 100.0        # f of the paper; the patterns use f, f/2 and f/4
@@ -72,68 +65,7 @@ class Unit:
     description: str = ""
 
 
-def slots() -> int:
-    return int(os.environ.get("UFA_JOBS") or os.cpu_count() or 1)
-
-
-_local: dict[int, threading.BoundedSemaphore] = {}
-_local_lock = threading.Lock()
-
-
-@contextlib.contextmanager
-def ngspice_slot():
-    """Hold one of slots() machine-wide simulator slots (flock on build/.ngspice-slots/N).
-    Within a process at most slots() threads look for one at a time."""
-    n = slots()
-    with _local_lock:
-        sem = _local.setdefault(n, threading.BoundedSemaphore(n))
-    d = paths.BUILD / ".ngspice-slots"
-    d.mkdir(parents=True, exist_ok=True)
-    with sem:
-        while True:
-            for k in range(n):
-                f = open(d / f"slot{k}", "a")
-                try:
-                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    f.close()
-                    continue
-                try:
-                    yield k
-                finally:
-                    fcntl.flock(f, fcntl.LOCK_UN)
-                    f.close()
-                return
-            time.sleep(0.1 + random.random() * 0.1)
-
-
-_init_lock = threading.Lock()
-
-
-def simulate(cell, netlist: Path, corner: Corner, sources: dict[str, str], tstop_ns: float,
-             workdir: Path, tag: str, step: str, load_ff: float, tmax: str = "20p") -> Traces:
-    """sim.simulate for runs in parallel threads: the .spiceinit is written once per folder
-    (never rewritten under a running simulator), one simulator slot is held while ngspice
-    runs, and the waveform file is dropped once read (the deck and log stay)."""
-    with _init_lock:
-        workdir.mkdir(parents=True, exist_ok=True)
-        if not (workdir / ".spiceinit").is_file():
-            sim.spiceinit(workdir)
-    out = workdir / f"{tag}.dat"
-    sp = workdir / f"{tag}.sp"
-    log = workdir / f"{tag}.log"
-    sp.write_text(sim.deck(cell, netlist, corner, sources, tstop_ns, out, tag, load_ff, tmax))
-    with ngspice_slot():
-        text = tool([paths.tool("ngspice"), "-b", sp.name], log, workdir, cell.name, step, timeout=3600)
-    if "UFA-SIM-DONE" not in text or not out.is_file():
-        raise StepError(cell.name, step, f"ngspice did not finish {tag}", log)
-    names = cell.outputs + cell.inputs + ["_icell", "_idrv"]
-    try:
-        t, v = sim.read_wrdata(out, names)
-    except ValueError as e:
-        raise StepError(cell.name, step, str(e), log) from None
-    out.unlink()
-    return Traces(t, {k: v[k] for k in cell.outputs + cell.inputs}, v["_icell"], v["_idrv"])
+BENCH_TMAX = "20p"       # finer than the walk's: delays are read from these waveforms
 
 
 def measure(cell, tr: Traces, steps: list[Step], vdd: float, table: dict, skip_first: int = 1) -> dict:
@@ -219,7 +151,8 @@ def run_pattern(cell, netlist: Path, corner: Corner, divs: tuple[int, ...], work
     bounds = [0.0] + sorted(edges) + [total]
     steps = [Step(a, b) for a, b in zip(bounds, bounds[1:])]
     tag = f"pat_{corner.name}_{''.join(map(str, divs))}"
-    tr = simulate(cell, netlist, corner, sources, total, workdir, tag, step, load_ff)
+    tr = sim.simulate(cell, netlist, corner, sources, total, workdir, tag, step, load_ff, BENCH_TMAX,
+                     keep_waves=False)
     # the first slow period settles the circuit; measure the second
     first = next(i for i, s in enumerate(steps) if s.start_ns >= total / periods - 1e-9)
     r = measure(cell, tr, steps, corner.vdd, table, skip_first=first)
@@ -233,8 +166,8 @@ def run_walk(cell, netlist: Path, corner: Corner, workdir: Path, load_ff: float,
     seq = sim.walk(n)
     sources = {p: sim.pwl(seq, i, n, corner.vdd) for i, p in enumerate(cell.inputs)}
     tstop = len(seq) * sim.STEP_NS
-    tr = simulate(cell, netlist, corner, sources, tstop, workdir, f"walkbench_{corner.name}",
-                  step, load_ff)
+    tr = sim.simulate(cell, netlist, corner, sources, tstop, workdir, f"walkbench_{corner.name}",
+                      step, load_ff, BENCH_TMAX, keep_waves=False)
     steps = [Step(k * sim.STEP_NS, (k + 1) * sim.STEP_NS) for k in range(len(seq))]
     r = measure(cell, tr, steps, corner.vdd, table, skip_first=1)
     r["pattern"] = "walk"
@@ -404,7 +337,8 @@ def run_rca(cell, netlist: Path, corner: Corner, workdir: Path, load_ff: float =
     n = len(unit.inputs)
     sources = {p: sim.pwl(seq, i, n, corner.vdd) for i, p in enumerate(unit.inputs)}
     tstop = len(seq) * sim.STEP_NS
-    tr = simulate(unit, net, corner, sources, tstop, workdir, f"rca_{corner.name}", step, load_ff)
+    tr = sim.simulate(unit, net, corner, sources, tstop, workdir, f"rca_{corner.name}", step, load_ff,
+                     BENCH_TMAX, keep_waves=False)
     steps = [Step(k * sim.STEP_NS, (k + 1) * sim.STEP_NS) for k in range(len(seq))]
     table = rca_table(unit)
     r = measure(unit, tr, steps, corner.vdd, table, skip_first=1)

@@ -84,6 +84,10 @@ def write(cells: list[str]) -> str:
                          "sch": d.get("schematic", {}).get(corner, {}),
                          "kpex": d.get("kpex", {}).get(corner, {}), **r})
     kit = _kit()
+    out = paths.REPORTS / "bench.md"
+    if not data and not kit and out.is_file():
+        # nothing benched in this build folder (a fresh clone's `make`): keep the committed report
+        return out.read_text()
     kitrows = []
     for k, u in kit.items():
         for corner, r in u["corners"].items():

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from . import paths, sim
 from .magic import TEMPLATES
-from .run import StepError, tool
+from .run import StepError
 
 # The kit's TIMING_DELAY_7x7ds1 template (sg13g2_stdcell_*.lib): transition ns, load pF.
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -27,7 +27,10 @@ LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 SLEW_LO, SLEW_HI = 0.2, 0.8          # the kit's slew thresholds
 EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input edge
 # after the other inputs change, as long as an edge window: a weak output on 300 fF must
-# have settled before the related input moves (checked: the output's level at the edge)
+# have settled before the related input moves (checked: the output's level at the edge).
+# A run in which some output has not settled is run again with the window doubled, up to
+# WINDOW_TRIES times (a pass-gate output on 300 fF at the slow corner can need longer).
+WINDOW_TRIES = 3
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
 # Time-step control, chosen against a 1 ps fixed-step reference on ufa_fa_cmos28_1: delays
 # within 0.5 %, transitions within 5 %, at a tenth of the reference's run time.
@@ -74,15 +77,47 @@ def _ramp(slew_ns: float) -> float:
     return slew_ns / (SLEW_HI - SLEW_LO)
 
 
+def unsettled(pin_arcs: list[Arc], res: dict, vdd: float) -> str | None:
+    """The first arc whose output was not at its old level when the input moved, or not at
+    its new level at the end of the window; None when every output settled."""
+    for (state, edge, si, li), pt in res.items():
+        for a in pin_arcs:
+            if a.state != state or a.output not in pt["out"]:
+                continue
+            m = pt["out"][a.output]
+            want = vdd if (a.sense == "positive_unate") == (edge == "rise") else 0.0
+            if abs(m["start"] - (vdd - want)) > 0.1 * vdd:
+                return (f"{a.pin} {edge} -> {a.output} when {a.when} (slew {si}, load {li}): output "
+                        f"at {m['start']:.3f} V when the input moves, {pt['window_ns']:g} ns window")
+            if abs(m["final"] - want) > 0.1 * vdd:
+                return (f"{a.pin} {edge} -> {a.output} when {a.when} (slew {si}, load {li}): output "
+                        f"at {m['final']:.3f} V, not {want:g} V, after the {pt['window_ns']:g} ns window")
+    return None
+
+
 def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: str,
                      pin_arcs: list[Arc], workdir: Path, si: int, step: str = "char") -> dict:
+    """The runs for one related input and one input transition, the edge window doubled until
+    every output settles (see WINDOW_TRIES)."""
+    win = EDGE_WINDOW_NS[corner.name]
+    for _ in range(WINDOW_TRIES):
+        res, failed = _pin_run(cell, netlist, corner, pin, pin_arcs, workdir, si, step, win)
+        bad = (f"{len(failed)} measurements failed (first {failed[0]}: an output did not switch "
+               f"in the {win:g} ns window)" if failed else unsettled(pin_arcs, res, corner.vdd))
+        if bad is None:
+            return res
+        win *= 2
+    raise StepError(cell.name, step, f"{corner.name}: {bad}", workdir / f"char_{corner.name}_{pin}_{si}.log")
+
+
+def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[Arc],
+             workdir: Path, si: int, step: str, win: float) -> dict:
     """One ngspice run for one related input and one input transition: every load, every
-    sensitising state, the input rising then falling. Returns raw measurements keyed by
-    (state, edge, slew index, load index)."""
+    sensitising state, the input rising then falling, each edge given win ns. Returns raw
+    measurements keyed by (state, edge, slew index, load index), and the failed measurements."""
     vdd = corner.vdd
     others = [p for p in cell.inputs if p != pin]
     states = sorted({a.state for a in pin_arcs})
-    win = EDGE_WINDOW_NS[corner.name]
     settle = win
     seg = settle + 2 * win
     # other inputs: a step at the start of each segment
@@ -142,7 +177,7 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
         others=sorted(other_pwl.items()), copies=copies, meas=meas,
         options=OPTIONS, tstep=TMAX, tstop=f"{tstop:g}n", tmax=TMAX))
     log = workdir / f"{tag}.log"
-    text = tool([paths.tool("ngspice"), "-b", sp.name], log, workdir, cell.name, step, timeout=3600)
+    text = sim.ngspice(sp.name, workdir, cell.name, step)
     if "UFA-CHAR-DONE" not in text:
         raise StepError(cell.name, step, f"ngspice did not finish {tag}", log)
     vals = {}
@@ -150,14 +185,14 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
         vals[m.group(1).lower()] = float(m.group(2))
     failed = [m.split()[0] for m in meas if m.split()[0].lower() not in vals]
     if failed:
-        raise StepError(cell.name, step, f"{len(failed)} measurements failed in {tag} "
-                        f"(first {failed[0]}: an output did not switch or settle)", log)
+        return {}, failed
     res = {}
     for s, state in enumerate(states):
         for edge in ("rise", "fall"):
             for li in range(len(LOADS_PF)):
                 t = f"{s}{edge[0]}_{si}{li}"
-                pt = {"energy": -vals[f"e{t}"] * vdd, "charge": -vals[f"q{t}"], "out": {}}
+                pt = {"energy": -vals[f"e{t}"] * vdd, "charge": -vals[f"q{t}"], "out": {},
+                      "window_ns": win}
                 for o in cell.outputs:
                     if f"d{t}{o}".lower() in vals:
                         final = vals[f"v{t}{o}".lower()]
@@ -166,7 +201,7 @@ def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: 
                                         "transition": abs(vals[f"t{t}{o}".lower()]),
                                         "final": final}
                 res[(state, edge, si, li)] = pt
-    return res
+    return res, []
 
 
 LEAK_TEMPLATE = """* {cell}: leakage per input state at the {corner} corner, generated by ufabench
@@ -200,14 +235,13 @@ def leakage(cell, netlist: Path, corner: sim.Corner, workdir: Path, step: str = 
         copies.append(f"X{k} {' '.join(conn.get(p, p) for p in ports)} {cell.name}")
         prints.append(f"print i(Vdd{k})")
     workdir.mkdir(parents=True, exist_ok=True)
-    sim.spiceinit(workdir)
     tag = f"leak_{corner.name}"
     (workdir / f"{tag}.sp").write_text(LEAK_TEMPLATE.format(
         cell=cell.name, corner=corner.name, lib=corner.lib, temp=corner.temp, netlist=netlist,
         models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib",
         copies="\n".join(copies), prints="\n".join(prints)))
     log = workdir / f"{tag}.log"
-    text = tool([paths.tool("ngspice"), "-b", f"{tag}.sp"], log, workdir, cell.name, step)
+    text = sim.ngspice(f"{tag}.sp", workdir, cell.name, step)
     got = {int(m.group(1)): float(m.group(2))
            for m in re.finditer(r"^i\(vdd_(\d+)\)\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)}
     if "UFA-CHAR-DONE" not in text or len(got) != 2 ** n:
@@ -222,7 +256,6 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
     from concurrent.futures import ThreadPoolExecutor
     all_arcs = arcs(cell, table)
     workdir.mkdir(parents=True, exist_ok=True)
-    sim.spiceinit(workdir)      # once, before the parallel runs read it
     runs = [(pin, si) for pin in cell.inputs for si in range(len(SLEWS_NS))
             if any(a.pin == pin for a in all_arcs)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
@@ -233,7 +266,6 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
     leak = leakage(cell, netlist, corner, workdir, step)
     vdd = corner.vdd
     n7 = range(len(SLEWS_NS))
-    win = EDGE_WINDOW_NS[corner.name] * 1e-9
     ins = cell.inputs
 
     def vec(state, pin, v):
@@ -257,17 +289,10 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
                 for li, load in enumerate(LOADS_PF):
                     pt = raw[(a.pin, si)][(a.state, edge, si, li)]
                     m = pt["out"][a.output]
-                    want = vdd if out_rises else 0.0
-                    if abs(m["start"] - (vdd - want)) > 0.1 * vdd:
-                        raise StepError(cell.name, step, f"{corner.name}: {a.pin}->{a.output} when {a.when}: output "
-                                        f"at {m['start']:.3f} V when the input moves, not settled", None)
-                    if abs(m["final"] - want) > 0.1 * vdd:
-                        raise StepError(cell.name, step, f"{corner.name}: {a.pin}->{a.output} when {a.when}: output "
-                                        f"settles at {m['final']:.3f} V, not {want:g} V", None)
                     drow.append(m["delay"])
                     trow.append(m["transition"])
                     rising = [o for o in toggling if table[after][o]]
-                    e = pt["energy"] - p_leak * win - len(rising) * load * 1e-12 * vdd * vdd
+                    e = pt["energy"] - p_leak * pt["window_ns"] * 1e-9 - len(rising) * load * 1e-12 * vdd * vdd
                     erow.append(e / len(toggling))
                 delay.append(drow)
                 trans.append(trow)

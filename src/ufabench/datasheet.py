@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from . import paths
+from . import paths, verilog
 from .cell import LIBRARY, Cell, load
 from .flow import read_status
 
@@ -266,20 +266,10 @@ def kit_summary(corner: str, name: str) -> dict:
 # ------------------------------------------------------------------ the page
 
 def truth_table(cell: Cell) -> list[tuple[tuple[int, ...], tuple[int, ...]]]:
-    """Every input vector (first input the most significant) and the outputs, from cell.yaml."""
-    n = len(cell.inputs)
-    rows = []
-    for v in range(2 ** n):
-        bits = tuple((v >> (n - 1 - k)) & 1 for k in range(n))
-        env = dict(zip(cell.inputs, bits))
-        outs = tuple(eval(_py(cell.function[o]), {"__builtins__": {}}, env) & 1 for o in cell.outputs)
-        rows.append((bits, outs))
-    return rows
-
-
-def _py(expr: str) -> str:
-    """A cell.yaml Verilog expression (single bits: ~ ! & | ^ and brackets) as Python."""
-    return expr.replace("!", "~")
+    """Every input vector (first input the most significant) and the outputs, as the cell's
+    Verilog model gives them in Icarus (the one reference every check uses)."""
+    table = verilog.truth_table(cell, paths.cell_build(cell.name) / "datasheet_truth", "datasheets")
+    return [(bits, tuple(table[bits][o] for o in cell.outputs)) for bits in sorted(table)]
 
 
 def symbol(cell: Cell) -> str:

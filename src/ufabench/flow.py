@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import shutil
 import time
 import traceback
@@ -35,10 +34,13 @@ class Step:
 
 
 STEPS: dict[str, Step] = {}
-# Modules that only one step uses, or only reports: kept out of the common code fingerprint,
-# so changing them reruns just that step (or nothing).
-OWN_CODE = {"bench.py", "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py",
-            "characterise.py", "char.sp.j2", "liberty.py", "views.py", "datasheet.py"}
+# Modules that only one step uses (in its own `code=`), or that no step uses (reports, views,
+# checks of the views, the bench runner): kept out of the common code fingerprint, so
+# changing them reruns just that step, or nothing.
+OWN_CODE = {"bench.py", "pex.py", "characterise.py", "char.sp.j2",
+            "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py", "liberty.py",
+            "views.py", "datasheet.py", "libcheck.py", "lefcheck.py", "kitbench.py", "benchrun.py",
+            "benchreport.py"}
 
 
 def step(name: str, needs: tuple[str, ...] = (), code: tuple[str, ...] = ()):
@@ -207,8 +209,7 @@ def run_cell(name: str, steps: list[str], force: bool = False) -> dict[str, dict
     return results
 
 
-def jobs() -> int:
-    return int(os.environ.get("UFA_JOBS") or os.cpu_count() or 1)
+jobs = paths.jobs
 
 
 def run(cells: list[str], targets: list[str], force: bool = False, njobs: int | None = None) -> dict:

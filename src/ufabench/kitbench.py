@@ -27,7 +27,7 @@ from pathlib import Path
 
 from . import bench, paths, sim, verilog
 from .bench import Unit
-from .magic import magic_cmd
+from .magic import canonical_caps, magic_cmd
 from .run import StepError, tool
 
 STEP = "kitbench"
@@ -114,7 +114,7 @@ def extract_kit(outdir: Path, cells=KIT_CELLS) -> dict[str, Path]:
             if not sp.is_file() or f".subckt {c}" not in sp.read_text():
                 raise StepError(c, STEP, "Magic wrote no subcircuit", log)
             out[c] = outdir / f"{c}.spice"
-            shutil.copyfile(sp, out[c])
+            out[c].write_text(canonical_caps(sp.read_text()))
     return out
 
 

@@ -6,14 +6,13 @@ the waveform read back and the 50 % crossings found in Python; kit_reproduction(
 characteriser on the kit's sg13g2_xor2_1 netlist and compares with the kit's own table."""
 from __future__ import annotations
 
-import itertools
 import re
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import characterise, paths, sim
+from . import characterise, paths, sim, verilog
 from .bench import crossings
-from .run import StepError, tool
+from .run import StepError
 
 
 def _group(text: str, start: int) -> str:
@@ -60,7 +59,7 @@ Vss vss 0 0
 Vin in 0 PWL(0 {v0} 1n {v0} {t1:.6g}n {v1})
 {statics}
 X1 {ports} {cell}
-Cl out 0 {load}p
+{loads}
 .control
 set wr_singlescale
 tran 1p {tstop}n 0 1p
@@ -73,7 +72,10 @@ echo UFA-RESIM-DONE
 
 def resim_delay(cell, netlist: Path, corner: sim.Corner, pin: str, output: str, state: dict,
                 input_rises: bool, slew_ns: float, load_pf: float, workdir: Path) -> float:
-    """Delay (ns) 50 % input to 50 % output of one arc at one grid point, own deck."""
+    """Delay (ns) 50 % input to 50 % output of one arc at one grid point, own deck. Every output
+    carries the grid load, as in the characteriser: in an unbuffered cell (16T, SS16T) the
+    other output's load slows this one through the shared pass gates (16T A->CO: 0.287 ns with
+    S unloaded, 0.318 ns with S at the same 64.8 fF), and Liberty has no index for it."""
     vdd = corner.vdd
     ramp = slew_ns / (characterise.SLEW_HI - characterise.SLEW_LO)
     conn = {pin: "in", output: "out", "VDD": "vdd", "VSS": "vss"}
@@ -83,15 +85,15 @@ def resim_delay(cell, netlist: Path, corner: sim.Corner, pin: str, output: str, 
     ports = [conn.get(p, p) for p in sim.subckt_ports(netlist, cell.name)]
     v0, v1 = (0, vdd) if input_rises else (vdd, 0)
     workdir.mkdir(parents=True, exist_ok=True)
-    sim.spiceinit(workdir)
     (workdir / "resim.sp").write_text(RESIM.format(
         cell=cell.name, pin=pin, output=output, when=state, edge="rising" if input_rises else "falling",
         models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib", lib=corner.lib,
         temp=corner.temp, netlist=netlist, vdd=vdd, v0=v0, v1=v1, t1=1 + ramp,
         statics="\n".join(f"V{p} s_{p} 0 {v * vdd:g}" for p, v in state.items()),
-        ports=" ".join(ports), load=load_pf, tstop=1 + ramp + 12))
+        loads="\n".join(f"C{o} {conn[o]} 0 {load_pf}p" for o in cell.outputs),
+        ports=" ".join(ports), tstop=1 + ramp + 12))
     log = workdir / "resim.log"
-    text = tool([paths.tool("ngspice"), "-b", "resim.sp"], log, workdir, cell.name, "libcheck")
+    text = sim.ngspice("resim.sp", workdir, cell.name, "libcheck")
     if "UFA-RESIM-DONE" not in text:
         raise StepError(cell.name, "libcheck", "re-simulation did not finish", log)
     t, v = sim.read_wrdata(workdir / "resim.dat", ["in", "out"])
@@ -100,16 +102,6 @@ def resim_delay(cell, netlist: Path, corner: sim.Corner, pin: str, output: str, 
     if not tin or not tout:
         raise StepError(cell.name, "libcheck", f"{output} did not switch in the re-simulation", log)
     return (tout[0] - tin[0]) * 1e9
-
-
-def _eval(expr: str, values: dict[str, int]) -> int:
-    py = re.sub(r"[~!]\s*([A-Za-z_]\w*)", r"(1^\1)", expr)
-    return int(eval(py, {"__builtins__": {}}, dict(values))) & 1  # noqa: S307 (cell.yaml syntax checked)
-
-
-def truth_table(cell) -> dict:
-    return {bits: {o: _eval(cell.function[o], dict(zip(cell.inputs, bits))) for o in cell.outputs}
-            for bits in itertools.product((0, 1), repeat=len(cell.inputs))}
 
 
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -121,13 +113,13 @@ def kit_reproduction(workdir: Path) -> dict:
     typ, against the kit's own typ table: the largest relative error per table kind."""
     kit = paths.pdk_root()
     cell = SimpleNamespace(name="sg13g2_xor2_1", inputs=["A", "B"], outputs=["X"],
-                           pins=["A", "B", "X"], function={"X": "A ^ B"})
+                           pins=["A", "B", "X"], function={"X": "A ^ B"}, description="kit XOR2")
     netlist = workdir / "sg13g2_xor2_1.spice"     # just the one subckt, extracted at run time
     text = (kit / KIT_SPICE).read_text()
     m = re.search(r"^\.subckt sg13g2_xor2_1 .*?^\.ends", text, re.M | re.S | re.I)
     workdir.mkdir(parents=True, exist_ok=True)
     netlist.write_text(m.group(0) + "\n")
-    ours = characterise.characterise(cell, netlist, sim.CORNERS["typ"], truth_table(cell), workdir,
+    ours = characterise.characterise(cell, netlist, sim.CORNERS["typ"], verilog.truth_table(cell, workdir / "truth", "libcheck"), workdir,
                                      jobs=4, step="libcheck")
     worst: dict[str, float] = {}
     for a in ours["arcs"]:

@@ -95,4 +95,30 @@ def extract(cell: Cell, mag: Path, outdir: Path) -> Path:
     sp = outdir / f"{name}.spice"
     if not sp.is_file() or ".subckt" not in sp.read_text().lower():
         raise StepError(name, "extract", "Magic wrote no subcircuit", outdir / "magic_extract.log")
+    sp.write_text(canonical_caps(sp.read_text()))
     return sp
+
+
+def canonical_caps(text: str) -> str:
+    """Magic writes its coupling capacitors in hash order, which differs run to run; ngspice's
+    matrix order and hence its time steps follow element order, so the same layout gave
+    Liberty values differing in the fourth digit. Within each subcircuit, sort the capacitors
+    by node pair, name them in that order and drop the zero-valued ones: one layout, one netlist."""
+    out, caps = [], []
+
+    def flush():
+        caps.sort()
+        out.extend(f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(caps))
+        caps.clear()
+
+    for l in text.splitlines():
+        f = l.split()
+        if len(f) == 4 and f[0][0] in "Cc":
+            if f[3] not in ("0", "0f"):
+                caps.append((min(f[1], f[2]), max(f[1], f[2]), f[3]))
+            continue
+        if f and f[0].lower() == ".ends":
+            flush()
+        out.append(l)
+    flush()
+    return "\n".join(out) + "\n"

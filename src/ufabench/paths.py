@@ -16,6 +16,11 @@ class SetupError(RuntimeError):
     """Something outside the project (kit, tool, environment) is missing or wrong."""
 
 
+def jobs() -> int:
+    """Parallel cells, and machine-wide simulator slots: UFA_JOBS, else the core count."""
+    return int(os.environ.get("UFA_JOBS") or os.cpu_count() or 1)
+
+
 def pdk_root() -> Path:
     pdk = os.environ.get("PDK")
     if pdk != PDK_NAME:

@@ -7,7 +7,13 @@ inputs), so every vector and every transition is seen; each output is read at th
 each step, when it has settled, and compared with the Verilog model."""
 from __future__ import annotations
 
+import contextlib
+import fcntl
+import os
+import random
 import re
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -69,10 +75,54 @@ def subckt_ports(netlist: Path, name: str) -> list[str]:
 
 def spiceinit(workdir: Path) -> None:
     """The kit's .spiceinit (loads the PSP OSDI models), one thread per ngspice run so that
-    runs go in parallel."""
-    src = paths.pdk_root() / "libs.tech/ngspice/.spiceinit"
-    text = src.read_text()
-    (workdir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    runs go in parallel. Written by rename and only when missing or different, so a run
+    already reading it in the same folder never sees it half-written."""
+    text = (paths.pdk_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
+    dst = workdir / ".spiceinit"
+    if dst.is_file() and dst.read_text() == text:
+        return
+    tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(text)
+    tmp.replace(dst)
+
+
+_local: dict[int, threading.BoundedSemaphore] = {}
+_local_lock = threading.Lock()
+
+
+@contextlib.contextmanager
+def ngspice_slot():
+    """Hold one of jobs() machine-wide simulator slots (flock on build/.ngspice-slots/N), so
+    cells and steps running in parallel never start more simulators than there are cores."""
+    n = paths.jobs()
+    with _local_lock:
+        sem = _local.setdefault(n, threading.BoundedSemaphore(n))
+    d = paths.BUILD / ".ngspice-slots"
+    d.mkdir(parents=True, exist_ok=True)
+    with sem:
+        while True:
+            for k in range(n):
+                f = open(d / f"slot{k}", "a")
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    f.close()
+                    continue
+                try:
+                    yield k
+                finally:
+                    fcntl.flock(f, fcntl.LOCK_UN)
+                    f.close()
+                return
+            time.sleep(0.1 + random.random() * 0.1)
+
+
+def ngspice(deck: str, workdir: Path, cell: str, step: str, timeout: int = 3600) -> str:
+    """ngspice -b on a deck in workdir (log beside it, as <deck>.log) in a simulator slot."""
+    spiceinit(workdir)
+    log = workdir / (Path(deck).stem + ".log")
+    with ngspice_slot():
+        return tool([paths.tool("ngspice"), "-b", deck], log, workdir, cell, step, timeout=timeout)
 
 
 def pwl(seq: list[int], bit: int, n: int, vdd: float) -> str:
@@ -109,15 +159,16 @@ class Traces:
 
 
 def simulate(cell, netlist: Path, corner: Corner, sources: dict[str, str], tstop_ns: float,
-             workdir: Path, tag: str, step: str, load_ff: float = LOAD_FF, tmax: str = "100p") -> Traces:
-    """One ngspice run of the cell in its harness (drivers, loads, separate supplies)."""
+             workdir: Path, tag: str, step: str, load_ff: float = LOAD_FF, tmax: str = "100p",
+             keep_waves: bool = True) -> Traces:
+    """One ngspice run of the cell in its harness (drivers, loads, separate supplies). Safe in
+    parallel threads; keep_waves=False drops the waveform file once read (deck and log stay)."""
     workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit(workdir)
     out = workdir / f"{tag}.dat"
     sp = workdir / f"{tag}.sp"
     sp.write_text(deck(cell, netlist, corner, sources, tstop_ns, out, tag, load_ff, tmax))
     log = workdir / f"{tag}.log"
-    text = tool([paths.tool("ngspice"), "-b", sp.name], log, workdir, cell.name, step, timeout=1800)
+    text = ngspice(sp.name, workdir, cell.name, step)
     if "UFA-SIM-DONE" not in text or not out.is_file():
         raise StepError(cell.name, step, f"ngspice did not finish {tag}", log)
     names = cell.outputs + cell.inputs + ["_icell", "_idrv"]
@@ -125,6 +176,8 @@ def simulate(cell, netlist: Path, corner: Corner, sources: dict[str, str], tstop
         t, v = read_wrdata(out, names)
     except ValueError as e:
         raise StepError(cell.name, step, str(e), log) from None
+    if not keep_waves:
+        out.unlink()
     return Traces(t, {k: v[k] for k in cell.outputs + cell.inputs}, v["_icell"], v["_idrv"])
 
 

@@ -481,23 +481,49 @@ def run_all(cells: list[str], max_evals: int = MAX_EVALS, jobs: int | None = Non
     return out
 
 
+def drive2_widths(cell: str, widths: dict[str, float]) -> tuple[str, dict[str, float]] | None:
+    """The drive-2 sibling of a sized cell and its widths: its device D and the parallel
+    finger Db are the drive-1 device D, on the same nets (checked), so they take D's width."""
+    from . import cdl
+    sib = cell[:-2] + "_2" if cell.endswith("_1") else None
+    path = paths.CELLS_DIR / str(sib) / f"{sib}.cdl"
+    if not sib or not path.is_file():
+        return None
+    one = {d.name: d for d in cdl.parse((paths.CELLS_DIR / cell / f"{cell}.cdl").read_text()).devices}
+    two = {d.name: d for d in cdl.parse(path.read_text()).devices}
+    out = {}
+    for name, d in two.items():
+        base = one.get(name) or one.get(name[:-1] if name.endswith("b") else name)
+        nets = lambda x: (x.g, x.b, x.kind, frozenset((x.d, x.s)))  # noqa: E731
+        if base is None or nets(base) != nets(d):
+            raise ValueError(f"{sib}: device {name} is not a finger of {cell}'s device on the same nets")
+        out[name] = widths[base.name]
+    return sib, out
+
+
 def apply(result: dict) -> list[str]:
     """Write each cell's extraction-optimal widths into its committed CDL (a comment line says
-    where they come from). Returns the cells whose CDL changed."""
+    where they come from), and into its drive-2 sibling's fingers. Returns the cells whose
+    CDL changed."""
     changed = []
+    note = "* Widths: chosen by `make size` for least PDP after extraction (reports/sizing.md)."
     for c, e in result["cells"].items():
         best = e["extract"]["best"]
         if not best["ok"]:
             continue
-        path = paths.CELLS_DIR / c / f"{c}.cdl"
-        text = path.read_text()
-        new = with_widths(text, best["widths"])
-        note = "* Widths: chosen by `make size` for least PDP after extraction (reports/sizing.md)."
-        if new != text:
-            if note not in new:
-                new = re.sub(r"^(\.SUBCKT)", note + "\n" + r"\1", new, count=1, flags=re.M)
-            path.write_text(new)
-            changed.append(c)
+        todo = [(c, best["widths"])]
+        sib = drive2_widths(c, best["widths"])
+        if sib:
+            todo.append(sib)
+        for name, widths in todo:
+            path = paths.CELLS_DIR / name / f"{name}.cdl"
+            text = path.read_text()
+            new = with_widths(text, widths)
+            if new != text:
+                if note not in new:
+                    new = re.sub(r"^(\.SUBCKT)", note + "\n" + r"\1", new, count=1, flags=re.M)
+                path.write_text(new)
+                changed.append(name)
     return changed
 
 

@@ -8,7 +8,6 @@ import json
 import re
 
 from . import cdl, kitcompare, magic, signoff, sim, verilog
-from . import flow as flow_mod
 from .flow import step
 from .layout.generate import LayoutError, generate
 
@@ -95,10 +94,6 @@ def kitxor(ctx):
     near = f"nearest {r['nearest']}, XOR {r['xor_area_um2']} um2" if r["nearest"] else "no kit cell of equal size"
     return {"summary": f"no kit cell equal ({r['compared']} compared; {near})", **r}
 
-
-# modules only the bench step (or the bench runner outside the flow) uses: out of the common
-# fingerprint, in the bench step's own
-flow_mod.OWN_CODE.update({"pex.py", "kitbench.py", "benchrun.py", "benchreport.py"})
 
 
 @step("bench", needs=("extract", "sim"), code=("bench.py", "pex.py"))

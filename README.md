@@ -56,12 +56,12 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS, LEF |
 | `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived |
 | `lvs` | `run_lvs.py --run_mode=deep` against the hand-written CDL |
-| `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor) |
+| `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
 | `kitxor` | XOR of Activ, GatPoly, Metal1 against every `sg13g2_stdcell` cell (as drawn and mirrored) |
 | `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`; kit DRC |
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
-| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state |
+| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries) |
 | `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (Magic's LEF writes), `ufa_sg13g2.v` (models with specify), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md`, `reports/bench.md` (with the paper's Table 2 read from `../shared/references`) |
 | `waves CELL=<cell> [CORNER=slow]` | re-simulates the cell's worst case and plots it under `build/waves/` |
@@ -75,9 +75,10 @@ step (same sources, same code) is not run again.
 ## The bench
 
 `make bench` (`python -m ufabench.benchrun`) runs the flow's `bench` step on the chosen cells
-in parallel and, at the same time, the kit units (`python -m ufabench.kitbench`); every
-ngspice run takes one of `JOBS` machine-wide slots (file locks under `build/`), one thread
-each, so parallel cells never run more simulators than cores. Progress is printed per cell
+in parallel and, at the same time, the kit units (`python -m ufabench.kitbench`). Every
+ngspice run of the project (walk, bench, characterisation, re-simulation) takes one of `JOBS`
+machine-wide slots (`sim.ngspice`, file locks under `build/`), one thread each, so parallel
+cells and steps never run more simulators than cores. Progress is printed per cell
 and per bench point; the wall time goes into `reports/bench.md`.
 
 - **Three netlists**: Magic's extraction (the `extract` step), klayout-pex 2.5D
