@@ -117,3 +117,43 @@ def test_an_infeasible_start_is_reported_not_searched_from():
     evaluate, calls = _evaluator(lambda p: _record(5.0, drc=2))
     res = sizing.search(2, evaluate, max_evals=20)
     assert not res["start"].ok and res["best"] is res["start"] and calls == [(0, 0)]
+
+
+def test_drive2_fingers_take_the_sized_widths_and_must_share_nets(tmp_path, monkeypatch):
+    import shutil
+    from ufabench import paths
+    for c in ("ufa_maj3_1", "ufa_maj3_2"):
+        shutil.copytree(paths.CELLS_DIR / c, tmp_path / c)
+    monkeypatch.setattr(paths, "CELLS_DIR", tmp_path)
+    one = sizing.base_widths((tmp_path / "ufa_maj3_1" / "ufa_maj3_1.cdl").read_text())
+    widths = {n: round(w + 0.05, 2) for n, (_, w) in one.items()}
+    sib, w2 = sizing.drive2_widths("ufa_maj3_1", widths)
+    two = sizing.base_widths((tmp_path / sib / f"{sib}.cdl").read_text())
+    assert sib == "ufa_maj3_2" and set(w2) == set(two)
+    for n in two:
+        assert w2[n] == widths[n[:-1] if n.endswith("b") and n not in one else n]
+    assert any(n.endswith("b") for n in two)
+    # a finger whose gate is on another net is not a finger of the drive-1 device
+    f = tmp_path / sib / f"{sib}.cdl"
+    finger = next(l for l in f.read_text().splitlines() if l.split()[:1] and l.split()[0].endswith("b"))
+    parts = finger.split()
+    parts[2] = "VSS" if parts[2] != "VSS" else "VDD"
+    f.write_text(f.read_text().replace(finger, " ".join(parts)))
+    try:
+        sizing.drive2_widths("ufa_maj3_1", widths)
+    except ValueError as e:
+        assert parts[0] in str(e)
+    else:
+        raise AssertionError("a finger on other nets was sized as the drive-1 device")
+
+
+def test_the_compressor_takes_its_adders_widths():
+    adder, _ = sizing.COMPOSED["ufa_cmp42_1"]
+    base = sizing.base_widths((sizing.paths.CELLS_DIR / adder / f"{adder}.cdl").read_text())
+    widths = {n: round(w + 0.03, 2) for n, (_, w) in base.items()}
+    got = dict(sizing.composed_widths(adder, widths))
+    cmp1 = sizing.base_widths((sizing.paths.CELLS_DIR / "ufa_cmp42_1" / "ufa_cmp42_1.cdl").read_text())
+    assert set(got["ufa_cmp42_1"]) == set(cmp1)
+    # both adders of the compressor: FA1's MN14 and FA2's MN24 are the adder's MN4
+    assert got["ufa_cmp42_1"]["MN14"] == got["ufa_cmp42_1"]["MN24"] == widths["MN4"]
+    assert set(got["ufa_cmp42_2"]) >= set(cmp1)

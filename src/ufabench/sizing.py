@@ -501,10 +501,37 @@ def drive2_widths(cell: str, widths: dict[str, float]) -> tuple[str, dict[str, f
     return sib, out
 
 
+# Cells built from copies of a sized adder take its widths: device -> the adder's device.
+# The 4:2 compressor's FA1 devices are MN1x/MP1x and FA2's MN2x/MP2x, each the adder's MNx/MPx.
+COMPOSED = {"ufa_cmp42_1": ("ufa_fa_ss16t_1", lambda d: d[:2] + d[3:])}
+
+
+def composed_widths(cell: str, widths: dict[str, float]) -> list[tuple[str, dict[str, float]]]:
+    """The cells built from copies of `cell` and their widths, each with its drive-2 sibling."""
+    from . import cdl
+    out = []
+    for comp, (adder, dev) in COMPOSED.items():
+        if adder != cell:
+            continue
+        mine = {d.name: d for d in cdl.parse((paths.CELLS_DIR / comp / f"{comp}.cdl").read_text()).devices}
+        ref = {d.name: d for d in cdl.parse((paths.CELLS_DIR / cell / f"{cell}.cdl").read_text()).devices}
+        w = {}
+        for name, d in mine.items():
+            r = ref.get(dev(name))
+            if r is None or r.kind != d.kind:
+                raise ValueError(f"{comp}: device {name} has no {d.kind}-device {dev(name)} in {cell}")
+            w[name] = widths[r.name]
+        out.append((comp, w))
+        sib = drive2_widths(comp, w)
+        if sib:
+            out.append(sib)
+    return out
+
+
 def apply(result: dict) -> list[str]:
     """Write each cell's extraction-optimal widths into its committed CDL (a comment line says
-    where they come from), and into its drive-2 sibling's fingers. Returns the cells whose
-    CDL changed."""
+    where they come from), into its drive-2 sibling's fingers and into the cells built from
+    copies of it (COMPOSED). Returns the cells whose CDL changed."""
     changed = []
     note = "* Widths: chosen by `make size` for least PDP after extraction (reports/sizing.md)."
     for c, e in result["cells"].items():
@@ -515,6 +542,7 @@ def apply(result: dict) -> list[str]:
         sib = drive2_widths(c, best["widths"])
         if sib:
             todo.append(sib)
+        todo += composed_widths(c, best["widths"])
         for name, widths in todo:
             path = paths.CELLS_DIR / name / f"{name}.cdl"
             text = path.read_text()
