@@ -157,3 +157,27 @@ def test_the_compressor_takes_its_adders_widths():
     # both adders of the compressor: FA1's MN14 and FA2's MN24 are the adder's MN4
     assert got["ufa_cmp42_1"]["MN14"] == got["ufa_cmp42_1"]["MN24"] == widths["MN4"]
     assert set(got["ufa_cmp42_2"]) >= set(cmp1)
+
+
+def test_first_sizing_is_carried_across_passes_only_from_where_the_last_pass_ended():
+    def result(pdp):
+        return {"cells": {"ufa_x_1": {"extract": {"start": {"pdp": pdp, "width_um": 7.2}}}}}
+    # a report of the older layout (13 columns): start PDP 3.4 at 11.52 um, final 2.755
+    old13 = "| ufa_x_1 | 12.48 | 11.52 | 9.12 | 3.437 | 2.755 | -19.8 | a | b | 28 (0) | no | 1 | 2 |"
+    r = sizing.carry_first(result(2.755), old13)
+    assert r["first"]["ufa_x_1"] == {"pdp": 3.437, "width_um": 11.52, "passes": 2}
+    row = sizing.report(dict(r, seconds=60, unit=0.05, step0=4, tol=0.005, max_evals=1, jobs=1,
+                             sites_budget=2, cells={"ufa_x_1": _fake_entry(2.755)}))
+    new14 = next(l for l in row.splitlines() if l.startswith("| ufa_x_1 | 3.437 (11.52), 2 |"))
+    assert sizing.carry_first(result(2.6), new14.replace("| 2.755 | 2.755 |", "| 2.755 | 2.6 |"))[
+        "first"]["ufa_x_1"]["passes"] == 3
+    # a run that did not start where the report ended starts the count again
+    assert sizing.carry_first(result(3.0), old13)["first"]["ufa_x_1"] == {"pdp": 3.0, "width_um": 7.2, "passes": 1}
+
+
+def _fake_entry(pdp):
+    o = {"pdp": pdp, "width_um": 9.12, "bench": {"pdp_total_fJ": pdp, "pdp_fJ": 1.0, "delay_ps": 300},
+         "scales": {"g": 1.0}, "widths": {"MN0": 0.5}, "ok": True}
+    return {"groups": {"g": ["MN0"]}, "extract": {"start": o, "best": o, "evaluations": 1, "rejected": 0,
+                                                  "converged": True, "budget_um": 10.0, "seconds": 60,
+                                                  "eval_seconds": 60, "cached": 0, "history": []}}

@@ -10,13 +10,13 @@ MN1 xnor B A VSS sg13_lv_nmos m=1 w=630.00n l=130.00n ng=1
 MP2 xnor xor VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MN2 xor xnor VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 * sum module: S = xor xor CI  (TG passes CI when xor=0; PMOS g=CI passes xor; NMOS g=CI passes xnor)
-MN3 S xnor CI VSS sg13_lv_nmos m=1 w=590.00n l=130.00n ng=1
-MP3 S xor CI VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MP4 S CI xor VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MN4 S CI xnor VSS sg13_lv_nmos m=1 w=590.00n l=130.00n ng=1
+MN3 S xnor CI VSS sg13_lv_nmos m=1 w=470.00n l=130.00n ng=1
+MP3 S xor CI VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
+MP4 S CI xor VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
+MN4 S CI xnor VSS sg13_lv_nmos m=1 w=470.00n l=130.00n ng=1
 * carry module: CO = xor ? CI : A  (two transmission gates)
-MN5 CO xor CI VSS sg13_lv_nmos m=1 w=590.00n l=130.00n ng=1
-MP5 CO xnor CI VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MN6 CO xnor A VSS sg13_lv_nmos m=1 w=590.00n l=130.00n ng=1
-MP6 CO xor A VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MN5 CO xor CI VSS sg13_lv_nmos m=1 w=470.00n l=130.00n ng=1
+MP5 CO xnor CI VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
+MN6 CO xnor A VSS sg13_lv_nmos m=1 w=470.00n l=130.00n ng=1
+MP6 CO xor A VDD sg13_lv_pmos m=1 w=850.00n l=130.00n ng=1
 .ENDS

@@ -5,6 +5,7 @@ import argparse
 import json
 import sys
 import time
+from pathlib import Path
 
 from . import arrays, flow, paths, report
 from .cell import all_cells
@@ -24,6 +25,10 @@ def _unknown(cells: list[str]) -> bool:
     if unknown:
         print(f"ufabench: no such cell(s): {', '.join(sorted(unknown))}", file=sys.stderr)
     return bool(unknown)
+
+
+def _read(p: Path) -> str | None:
+    return p.read_text() if p.is_file() else None
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -72,6 +77,8 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "size" and args.report_only:
             from . import sizing
             res = json.loads((paths.BUILD / "sizing" / "sizing.json").read_text())
+            if "first" not in res:
+                sizing.carry_first(res, _read(paths.REPORTS / "sizing.md"))
             (paths.REPORTS / "sizing.md").write_text(sizing.report(res))
             print("[ufabench] reports/sizing.md written")
             return 0
@@ -88,6 +95,8 @@ def main(argv: list[str] | None = None) -> int:
             res = sizing.run_all(cells, args.max_evals or sizing.MAX_EVALS, args.jobs,
                                  schematic=not args.no_schematic,
                                  max_evals_schematic=args.max_evals_schematic or sizing.MAX_EVALS_SCHEMATIC)
+            sizing.carry_first(res, _read(paths.REPORTS / "sizing.md"))
+            (paths.BUILD / "sizing" / "sizing.json").write_text(json.dumps(res, indent=1))
             (paths.REPORTS / "sizing.md").write_text(sizing.report(res))
             for c, e in res["cells"].items():
                 s, b = e["extract"]["start"], e["extract"]["best"]

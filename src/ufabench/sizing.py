@@ -573,8 +573,37 @@ def _pdp(o: dict, k: str = "pdp_total_fJ") -> str:
     return f"{b[k]:.3f}" if b.get(k) is not None else "-"
 
 
+def carry_first(result: dict, old_report: str | None) -> dict:
+    """Each cell's first sizing (the hand-picked widths), carried across `make size` passes:
+    when the committed report's final PDP for a cell is this run's start (the run began from
+    the widths that pass wrote), its first figure is kept; otherwise this run's start is the
+    first. Stored in result["first"]: cell -> {pdp, width_um, passes}."""
+    old = {}
+    for line in (old_report or "").splitlines():
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(f) == 14 and f[0].startswith("ufa_"):        # cell, first, budget, widths, PDPs, ...
+            m = re.match(r"([\d.]+) \(([\d.]+)\), (\d+)$", f[1])
+            if m:
+                old[f[0]] = (float(f[6]), float(m.group(1)), float(m.group(2)), int(m.group(3)))
+        elif len(f) == 13 and f[0].startswith("ufa_"):      # a report from before this column
+            try:
+                old[f[0]] = (float(f[5]), float(f[4]), float(f[2]), 1)
+            except ValueError:
+                pass
+    first = {}
+    for c, e in result["cells"].items():
+        s = e["extract"]["start"]
+        here = {"pdp": s.get("pdp"), "width_um": s.get("width_um"), "passes": 1}
+        if c in old and s.get("pdp") and abs(old[c][0] - s["pdp"]) <= 0.005 * s["pdp"]:
+            here = {"pdp": old[c][1], "width_um": old[c][2], "passes": old[c][3] + 1}
+        first[c] = here
+    result["first"] = first
+    return result
+
+
 def report(result: dict) -> str:
     cells = result["cells"]
+    first = result.get("first", {})
     mins = result["seconds"] / 60
     lines = [
         "# Sizing for least PDP, after extraction",
@@ -609,18 +638,26 @@ def report(result: dict) -> str:
         "",
         "## PDP before and after (typ, Magic extraction)",
         "",
-        "| cell | width budget um | start width um | final width um | start PDP w/ drivers fJ "
-        "| final PDP w/ drivers fJ | change % | start / final cell-only PDP fJ | start / final "
-        "delay ps | evaluations (rejected) | converged | wall min | evaluation CPU min |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "First sizing: the hand-picked widths before any `make size`, and the number of passes "
+        "since (a pass starts from the widths the last one wrote; figures of earlier passes were "
+        "measured by the code of their day).",
+        "",
+        "| cell | first sizing: PDP w/ drivers fJ (width um), passes | width budget um | start width um "
+        "| final width um | start PDP w/ drivers fJ | final PDP w/ drivers fJ | change % | start / "
+        "final cell-only PDP fJ | start / final delay ps | evaluations (rejected) | converged | "
+        "wall min | evaluation CPU min |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for c, e in cells.items():
         x = e["extract"]
         s, b = x["start"], x["best"]
         ch = (f"{(b['pdp'] / s['pdp'] - 1) * 100:+.1f}" if s.get("pdp") and b.get("pdp") else "-")
         dl = lambda o: f"{o['bench']['delay_ps']:.0f}" if o.get("bench") and o["bench"].get("delay_ps") else "-"  # noqa: E731
+        fs = first.get(c) or {"pdp": s.get("pdp"), "width_um": s.get("width_um"), "passes": 1}
+        fcol = (f"{fs['pdp']:.3f} ({fs['width_um']:.2f}), {fs['passes']}" if fs.get("pdp") and fs.get("width_um")
+                else "-")
         lines.append(
-            f"| {c} | {_um(x['budget_um'])} | "
+            f"| {c} | {fcol} | {_um(x['budget_um'])} | "
             f"{_um(s.get('width_um'))} | {_um(b.get('width_um'))} | "
             f"{_pdp(s)} | {_pdp(b)} | {ch} | {_pdp(s, 'pdp_fJ')} / {_pdp(b, 'pdp_fJ')} | "
             f"{dl(s)} / {dl(b)} | {x['evaluations']} ({x['rejected']}) | "

@@ -26,8 +26,9 @@ Pins: inputs alphabetical `CI X1 X2 X3 X4`, outputs alphabetical `C CO S`, then 
 
 ## Netlist notes
 Flat M-cards. FA1 devices MN1x/MP1x with internal nodes *_fa1 (cib_fa1, h_fa1, ab_fa1, sb_fa1, cob_fa1);
-FA2 devices MN2x/MP2x with nodes *_fa2; s1 is the internal FA1->FA2 sum. All devices are kit-inverter size
-(N 0.74u / P 1.12u) as a start. FA1's output inverter for s1 drives only FA2's A inverter plus the diffusion of the
+FA2 devices MN2x/MP2x with nodes *_fa2; s1 is the internal FA1->FA2 sum. Each device has the width of its
+SS16T counterpart (MN1x and MN2x are `ufa_fa_ss16t_1`'s MNx): `make size` writes the sized SS16T widths here
+too (`sizing.COMPOSED`). FA1's output inverter for s1 drives only FA2's A inverter plus the diffusion of the
 2 mux transistors, so it could be downsized.
 
 ## Verification

@@ -30,7 +30,7 @@
   which is also what HPSC uses. If the team finds the figure shows the mirror carry, add 2 devices and
   rename.
 - Alternatively the SUM might have an inverter pair (buffer) instead of a single inverter; that would exceed 26T.
-- Series stacks sized N 0.96u / P 1.24u; feedback 0.50u; inverters at kit size 0.74u/1.12u.
+- First sizes: series stacks N 0.96u / P 1.24u; feedback 0.50u; inverters at kit size 0.74u/1.12u. The widths now in the CDL were chosen by `make size` for least PDP after extraction (reports/sizing.md).
 
 ## Switch-level truth table (switch-level check of the schematic)
 ```

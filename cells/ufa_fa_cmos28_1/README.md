@@ -11,5 +11,5 @@ Source: the mirror adder of Weste and Harris, *CMOS VLSI Design* (4th ed., Fig. 
 Interpretation: the paper's figure is not in our copy of its text; the transistor netlist is
 the textbook mirror adder it names. First sizes for 1.2 V sg13_lv at L 0.13 um: stages NMOS 0.64 um,
 PMOS 0.96 um; output inverters as the kit's `inv_1` (0.74 / 1.12 um). The widths now in the CDL
-were chosen by `make size` for least PDP after extraction: stages NMOS 0.77 um, PMOS 0.96 um;
-output inverters 0.52 / 0.90 um (reports/sizing.md).
+were chosen by `make size` for least PDP after extraction (the values: the CDL and
+reports/sizing.md).

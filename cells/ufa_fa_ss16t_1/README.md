@@ -25,5 +25,4 @@ Choices: the paper's complementary nodes `sb` and `cob` carry the muxes' thresho
 they are not offered as output pins (a library output must be restored); the cell's pins are
 A, B, CI, S, CO. First sizes for 1.2 V: XOR and muxes NMOS 0.54 um, PMOS 0.80 um; output
 inverters 0.74 / 1.12 um. The widths now in the CDL were chosen by `make size` for least PDP
-after extraction: XOR and inverters 0.54 / 0.80 um, muxes NMOS 0.76 um, PMOS 0.96 um, output
-inverters 0.44 / 0.67 um (reports/sizing.md).
+after extraction (the values: the CDL and reports/sizing.md).
