@@ -113,7 +113,8 @@ def write(cells: list[str]) -> str:
         "counts them: a pass-transistor cell charges its loads through its inputs, from that "
         "supply, so its own-supply power flatters it. fmax = 1 / worst delay, as the paper's "
         "Table 2. Cells rejected in reports/rejected.md are measured and marked, never ranked. "
-        "Sizes are the first, hand-picked ones.",
+        "Sizes: the widths in each cell's committed CDL; the five passing adders' were chosen by `make size` "
+        "for least PDP after extraction (reports/sizing.md).",
         "",
     ]
     if tm:

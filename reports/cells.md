@@ -6,22 +6,22 @@ Corners: typ = mos_tt, 1.2 V, 25 C; slow = mos_ss, 1.08 V, 125 C. Function: ever
 
 | cell | topology | T | width um | area um2 | DRC errors | LVS | caps / total fF | typ function / swing | slow function / swing | kit XOR |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ufa_cmp42_1 | cmp42 | 32 | 17.28 | 65.32 | 0 | match | 134 / 17.00 | pass / pass (1198/2 mV) | pass / pass (1078/3 mV) | not equal |
-| ufa_cmp42_2 | cmp42 | 38 | 17.76 | 67.13 | 0 | match | 140 / 17.42 | pass / pass (1197/3 mV) | pass / pass (1076/4 mV) | not equal |
-| ufa_fa_16t_1 | 16t | 16 | 8.16 | 30.84 | 0 | match | 47 / 8.96 | pass / pass (1198/1 mV) | pass / pass (1078/1 mV) | not equal |
-| ufa_fa_16t_2 | 16t | 32 | 13.92 | 52.62 | 0 | match | 46 / 16.73 | pass / pass (1197/1 mV) | pass / pass (1077/1 mV) | not equal |
-| ufa_fa_26t_1 | 26t | 26 | 11.04 | 41.73 | 0 | match | 96 / 11.57 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
-| ufa_fa_26t_2 | 26t | 30 | 13.92 | 52.62 | 0 | match | 91 / 14.44 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
-| ufa_fa_cmos28_1 | cmos28 | 28 | 9.12 | 34.47 | 0 | match | 114 / 9.49 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
-| ufa_fa_cmos28_2 | cmos28 | 32 | 11.04 | 41.73 | 0 | match | 97 / 11.44 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
-| ufa_fa_mb12t_1 | mb12t | 12 | 7.20 | 27.22 | 0 | match | 55 / 7.18 | FAIL x18 / FAIL x83 (-111/1377 mV) | FAIL x21 / FAIL x87 (-97/1230 mV) | not equal |
-| ufa_fa_n14t_1 | n14t | 14 | 6.24 | 23.59 | 0 | match | 35 / 6.97 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
-| ufa_fa_n14t_2 | n14t | 28 | 11.04 | 41.73 | 0 | match | 33 / 13.16 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
-| ufa_fa_serf_1 | serf | 10 | 4.32 | 16.33 | 0 | match | 40 / 4.26 | FAIL x2 / FAIL x30 (499/406 mV) | FAIL x2 / FAIL x30 (452/374 mV) | not equal |
-| ufa_fa_ss16t_1 | ss16t | 16 | 7.20 | 27.22 | 0 | match | 61 / 7.38 | pass / pass (1199/1 mV) | pass / pass (1079/2 mV) | not equal |
-| ufa_fa_ss16t_2 | ss16t | 20 | 8.16 | 30.84 | 0 | match | 55 / 8.19 | pass / pass (1196/4 mV) | pass / pass (1075/6 mV) | not equal |
-| ufa_maj3_1 | maj3 | 12 | 4.32 | 16.33 | 0 | match | 50 / 4.06 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
-| ufa_maj3_2 | maj3 | 14 | 4.32 | 16.33 | 0 | match | 45 / 3.96 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_cmp42_1 | cmp42 | 32 | 16.32 | 61.69 | 0 | match | 111 / 17.65 | pass / pass (1198/2 mV) | pass / pass (1078/2 mV) | not equal |
+| ufa_cmp42_2 | cmp42 | 38 | 18.72 | 70.76 | 0 | match | 111 / 19.69 | pass / pass (1198/2 mV) | pass / pass (1077/3 mV) | not equal |
+| ufa_fa_16t_1 | 16t | 16 | 8.16 | 30.84 | 0 | match | 42 / 8.96 | pass / pass (1198/1 mV) | pass / pass (1078/1 mV) | not equal |
+| ufa_fa_16t_2 | 16t | 32 | 14.88 | 56.25 | 0 | match | 46 / 17.10 | pass / pass (1196/1 mV) | pass / pass (1076/1 mV) | not equal |
+| ufa_fa_26t_1 | 26t | 26 | 11.52 | 43.55 | 0 | match | 79 / 12.07 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_fa_26t_2 | 26t | 30 | 11.52 | 43.55 | 0 | match | 79 / 12.07 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_fa_cmos28_1 | cmos28 | 28 | 9.12 | 34.47 | 0 | match | 88 / 9.52 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_fa_cmos28_2 | cmos28 | 32 | 11.04 | 41.73 | 0 | match | 86 / 12.11 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_fa_mb12t_1 | mb12t | 12 | 7.20 | 27.22 | 0 | match | 51 / 7.18 | FAIL x18 / FAIL x83 (-111/1377 mV) | FAIL x21 / FAIL x87 (-97/1230 mV) | not equal |
+| ufa_fa_n14t_1 | n14t | 14 | 7.20 | 27.22 | 0 | match | 32 / 7.57 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_fa_n14t_2 | n14t | 28 | 12.00 | 45.36 | 0 | match | 34 / 14.38 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_fa_serf_1 | serf | 10 | 4.32 | 16.33 | 0 | match | 34 / 4.26 | FAIL x2 / FAIL x30 (499/406 mV) | FAIL x2 / FAIL x30 (452/374 mV) | not equal |
+| ufa_fa_ss16t_1 | ss16t | 16 | 7.20 | 27.22 | 0 | match | 51 / 7.35 | pass / pass (1198/1 mV) | pass / pass (1078/2 mV) | not equal |
+| ufa_fa_ss16t_2 | ss16t | 20 | 8.16 | 30.84 | 0 | match | 52 / 7.84 | pass / pass (1198/2 mV) | pass / pass (1078/2 mV) | not equal |
+| ufa_maj3_1 | maj3 | 12 | 4.32 | 16.33 | 0 | match | 43 / 4.06 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
+| ufa_maj3_2 | maj3 | 14 | 4.32 | 16.33 | 0 | match | 39 / 3.96 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
 | ufa_xnor2_1 | xnor6t | 6 | 3.36 | 12.70 | 0 | match | 15 / 2.94 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
 | ufa_xnor2_2 | xnor6t | 12 | 4.80 | 18.14 | 0 | match | 15 / 5.14 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |
 | ufa_xor2_6t_1 | xor6t | 6 | 3.36 | 12.70 | 0 | match | 15 / 2.77 | pass / pass (1200/0 mV) | pass / pass (1080/0 mV) | not equal |

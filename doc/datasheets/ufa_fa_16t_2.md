@@ -32,15 +32,15 @@ CI -->|              |
 
 | transistors | width um | height um | area um2 |
 |---|---|---|---|
-| 32 | 13.92 | 3.78 | 52.62 |
+| 32 | 14.88 | 3.78 | 56.25 |
 
 ## Pins (typ)
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 64.88 | 61.26 |
-| B | input | | 43.18 | 37.58 |
-| CI | input | | 27.82 | 27.85 |
+| A | input | | 63.50 | 52.20 |
+| B | input | | 40.69 | 34.85 |
+| CI | input | | 25.08 | 25.91 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 160.0 | A fall -> CO fall when !B&CI | 19.5 | CI rise -> S rise when !A&!B | 63.07 | 136.6 | -3.02 |
-| slow (1.08 V, 125 C) | 255.1 | A fall -> CO fall when !B&CI | 31.2 | CI fall -> S fall when !A&!B | 58.24 | 2235.7 | -2.35 |
-| fast (1.32 V, -40 C) | 99.2 | A fall -> CO fall when !B&CI | 12.5 | CI rise -> S rise when !A&!B | 76.04 | 248.4 | -3.71 |
+| typ (1.2 V, 25 C) | 151.6 | A fall -> CO fall when !B&CI | 22.7 | CI rise -> CO rise when !A&B | 57.85 | 125.8 | -3.46 |
+| slow (1.08 V, 125 C) | 242.9 | A fall -> S rise when !B&CI | 34.8 | CI fall -> S fall when !A&!B | 53.75 | 2240.9 | -2.71 |
+| fast (1.32 V, -40 C) | 94.2 | A fall -> CO fall when !B&CI | 15.2 | CI rise -> S rise when !A&!B | 69.89 | 222.0 | -4.23 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_16t_2** | 52.62 | 63.07 | 160.0 | 19.5 | 136.6 |
+| **ufa_fa_16t_2** | 56.25 | 57.85 | 151.6 | 22.7 | 125.8 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

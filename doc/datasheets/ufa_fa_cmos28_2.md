@@ -38,9 +38,9 @@ CI -->|                 |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 12.91 | 12.92 |
-| B | input | | 13.08 | 12.70 |
-| CI | input | | 10.97 | 10.79 |
+| A | input | | 14.20 | 14.22 |
+| B | input | | 14.60 | 14.01 |
+| CI | input | | 10.97 | 10.78 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 365.8 | B fall -> S rise when !A&CI | 139.5 | A rise -> S rise when !B&!CI | 12.92 | 459.9 | 16.25 |
-| slow (1.08 V, 125 C) | 573.5 | B fall -> S rise when !A&CI | 223.5 | A rise -> S rise when !B&!CI | 12.35 | 2377.1 | 12.88 |
-| fast (1.32 V, -40 C) | 240.0 | B fall -> S rise when !A&CI | 96.1 | A rise -> S rise when !B&!CI | 13.53 | 853.4 | 20.81 |
+| typ (1.2 V, 25 C) | 335.6 | A fall -> S rise when !B&CI | 122.8 | A rise -> S rise when !B&!CI | 14.31 | 407.5 | 14.84 |
+| slow (1.08 V, 125 C) | 526.2 | A fall -> S rise when !B&CI | 195.4 | A rise -> S rise when !B&!CI | 13.73 | 2129.2 | 11.86 |
+| fast (1.32 V, -40 C) | 219.5 | A fall -> S rise when !B&CI | 84.7 | A rise -> S rise when !B&!CI | 15.01 | 725.3 | 18.68 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_cmos28_2** | 41.73 | 12.92 | 365.8 | 139.5 | 459.9 |
+| **ufa_fa_cmos28_2** | 41.73 | 14.31 | 335.6 | 122.8 | 407.5 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |
@@ -84,4 +84,4 @@ Layout: the cell's GDS rendered by KLayout with the kit's layer properties (sg13
 
 ![delay against load](../../build/datasheets/ufa_fa_cmos28_2_delay.png)
 
-Delay against load at typ, smallest input transition, for the worst arc (B fall -> S rise when !A&CI), beside the worst arc of sg13g2_xor2_1.
+Delay against load at typ, smallest input transition, for the worst arc (A fall -> S rise when !B&CI), beside the worst arc of sg13g2_xor2_1.

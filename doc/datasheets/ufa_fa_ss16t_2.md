@@ -38,9 +38,9 @@ CI -->|                |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 13.00 | 12.70 |
-| B | input | | 10.57 | 10.58 |
-| CI | input | | 17.54 | 9.29 |
+| A | input | | 10.40 | 10.26 |
+| B | input | | 12.36 | 12.36 |
+| CI | input | | 17.61 | 9.18 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 812.9 | CI rise -> CO rise when !A&B | 61.8 | A fall -> S rise when B&!CI | 13.42 | 7962.2 | 57.34 |
-| slow (1.08 V, 125 C) | 1507.3 | CI rise -> CO rise when !A&B | 94.8 | A fall -> S rise when B&!CI | 12.87 | 7247.8 | 41.53 |
-| fast (1.32 V, -40 C) | 421.1 | CI rise -> CO rise when !A&B | 44.2 | A fall -> S rise when !B&CI | 14.78 | 57558.5 | 87.88 |
+| typ (1.2 V, 25 C) | 642.8 | CI rise -> CO rise when !A&B | 57.2 | A fall -> S rise when B&!CI | 13.40 | 2149.4 | 22.37 |
+| slow (1.08 V, 125 C) | 1179.3 | CI rise -> CO rise when !A&B | 86.8 | A fall -> S rise when B&!CI | 12.81 | 4029.0 | 15.75 |
+| fast (1.32 V, -40 C) | 336.8 | CI rise -> CO rise when !A&B | 40.2 | A fall -> S rise when B&!CI | 14.72 | 15712.5 | 36.21 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_ss16t_2** | 30.84 | 13.42 | 812.9 | 61.8 | 7962.2 |
+| **ufa_fa_ss16t_2** | 30.84 | 13.40 | 642.8 | 57.2 | 2149.4 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |
