@@ -114,6 +114,27 @@ def test_failed_step_leaves_no_view_that_looks_valid(sandbox):
     assert not (paths.cell_build("ufa_inv_demo_1") / ".layout.tmp").exists()
 
 
+def test_a_second_flow_run_waits_for_the_cell_instead_of_building_beside_it(sandbox, capsys):
+    """Two flow runs on one cell (make lib beside make bench) once swapped the same step folder
+    under each other and failed a sim with a vanished deck; the cell lock serialises them."""
+    import fcntl
+    import threading
+    sandbox("ufa_inv_demo_1")
+    lock = paths.cell_build("ufa_inv_demo_1") / ".lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    res = {}
+    with open(lock, "a") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)          # the "other" run holds the cell
+        t = threading.Thread(target=lambda: res.update(flow.run(["ufa_inv_demo_1"], ["layout"], njobs=1)))
+        t.start()
+        t.join(3)
+        assert t.is_alive() and not res, "the flow built a cell another run holds"
+        assert not (paths.cell_build("ufa_inv_demo_1") / "layout").exists()
+    t.join(600)
+    assert res["ufa_inv_demo_1"]["layout"]["status"] == "ok"
+    assert "wait ufa_inv_demo_1" in capsys.readouterr().out
+
+
 def test_a_non_restoring_output_is_rejected_for_swing(tmp_path):
     """SS16T with its S output inverter removed: the sum mux drives S directly (data inputs
     swapped so the logic stays right). The walk must reject it for swing, not function."""

@@ -8,6 +8,7 @@ a fingerprint of its inputs, so an unchanged step is not run again.
 """
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 import shutil
@@ -129,7 +130,21 @@ def _say(msg: str) -> None:
 
 
 def run_cell(name: str, steps: list[str], force: bool = False) -> dict[str, dict]:
-    """Run the steps for one cell; a failing step stops only this cell's later steps."""
+    """Run the steps for one cell; a failing step stops only this cell's later steps. Holds
+    the cell's lock, so two flow runs (say `make lib` and `make bench`) never swap the same
+    step folder under each other: the second waits, then finds the steps up to date."""
+    lock = paths.cell_build(name) / ".lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "a") as f:
+        try:
+            fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            _say(f"wait {name}: another flow run holds it")
+            fcntl.flock(f, fcntl.LOCK_EX)
+        return _run_cell(name, steps, force)
+
+
+def _run_cell(name: str, steps: list[str], force: bool) -> dict[str, dict]:
     results: dict[str, dict] = {}
     try:
         cell = load(name)
