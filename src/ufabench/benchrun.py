@@ -64,7 +64,7 @@ def main(argv: list[str] | None = None) -> int:
            "kit": not args.no_kit, "kit_seconds": kit.get("seconds"),
            "kit_rerun": bool(kit.get("data")) and not kit["data"].get("reused"), "failures": bad,
            "load_average_start_end": [round(load0, 1), round(os.getloadavg()[0], 1)],
-           "cores": os.cpu_count(),
+           "cores": paths.cores(),
            "cpu_seconds": round(cpu.children_user + cpu.children_system + cpu.user + cpu.system, 1),
            "finished": time.strftime("%Y-%m-%d %H:%M")}
     paths.BUILD.mkdir(exist_ok=True)

@@ -16,9 +16,14 @@ class SetupError(RuntimeError):
     """Something outside the project (kit, tool, environment) is missing or wrong."""
 
 
+def cores() -> int:
+    """CPUs this process may run on (as `nproc` counts them: taskset and cgroups narrow it)."""
+    return len(os.sched_getaffinity(0))
+
+
 def jobs() -> int:
     """Parallel cells, and machine-wide simulator slots: UFA_JOBS, else the core count."""
-    return int(os.environ.get("UFA_JOBS") or os.cpu_count() or 1)
+    return int(os.environ.get("UFA_JOBS") or cores())
 
 
 def pdk_root() -> Path:

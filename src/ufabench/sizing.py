@@ -459,7 +459,7 @@ def run_all(cells: list[str], max_evals: int = MAX_EVALS, jobs: int | None = Non
     out = {"objective": OBJECTIVE, "unit": UNIT, "step0": STEP0, "tol": TOL,
            "sites_budget": SITES_BUDGET, "max_evals": max_evals,
            "max_evals_schematic": max_evals_schematic, "jobs": jobs or default_jobs(),
-           "seconds": round(time.time() - t0, 1), "cpus": os.cpu_count(),
+           "seconds": round(time.time() - t0, 1), "cpus": paths.cores(),
            "load_mean": round(sum(loads) / len(loads), 1) if loads else None,
            "load_max": round(max(loads), 1) if loads else None, "cells": {}}
     for c in cells:

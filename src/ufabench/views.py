@@ -158,7 +158,7 @@ def write_report(cells: list[str], seconds: float | None, kit: dict | None) -> P
          "20-80 % x output load), delay 50 %-50 %.", ""]
     if seconds is not None:
         L += [f"`make lib` (char step of every cell, then the views): {seconds:.0f} s on "
-              f"{__import__('os').cpu_count()} cores.", ""]
+              f"{paths.cores()} cores.", ""]
     if kit:
         e = kit["worst_rel_error"]
         L += ["Method check: the characteriser run on the kit's `sg13g2_xor2_1` (its schematic "
