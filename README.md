@@ -100,10 +100,11 @@ and per bench point; the wall time goes into `reports/bench.md`.
   2 x xnor2 + 2 x nand2 + o21ai (S = xnor(xnor(A, B), CI), CO = nand(nand(A, B), o21ai(A, B, CI))),
   each with the summed LEF area of its cells; and the kit's XOR2 and XNOR2 beside ours.
 - **Time**: `reports/bench.md` states the last run's wall time, the machine's load and the CPU
-  time. Measured once on all 9 drive-1 cells and the kit units from scratch: 1531 s wall while
-  other work held the load average at 44 on 8 cores; 3545 CPU seconds, about 7.5 minutes if the
-  8 cores had been free (not measured on a free machine). The CI test (`tests/test_bench.py`)
-  runs all of it for `ufa_fa_cmos28_1` only, plus the kit composites' walks.
+  time. Last measured on all 9 drive-1 cells and the kit units from scratch: 5041 s wall while
+  the char build of every cell shared the same 8 simulator slots (load about 8.5 on 8 cores);
+  5881 CPU seconds, about 12 minutes if the 8 cores had been free (not measured on a free
+  machine). The CI test (`tests/test_bench.py`) runs all of it for `ufa_fa_cmos28_1` only, plus
+  the kit composites' walks.
 
 ## What the checks mean
 
@@ -150,14 +151,15 @@ the reduced bench: 949 s (about 16 minutes) restricted to 2 cores (`taskset -c 0
 minutes) and its walk over 992 transitions at two corners (about 2.5 minutes), and the
 reduced bench of one adder at both corners (about 3 minutes).
 
-Since then the suite grew (drive-2 cells, the fuller bench on one adder, the sizing tests, the
-view tests that characterise `ufa_maj3_1` and `ufa_xor2_6t_1` at three corners and run the
-method check on the kit's xor2); the CI time has not been re-measured on a quiet machine yet.
-The full `make lib` is not part of CI: it characterises every passing cell (an adder takes
-10 to 30 minutes of wall time on a loaded 8-core machine, the 4:2 compressor several times
-more), so CI regenerates the whole LEF and the Liberty groups and Verilog models of the two
-CI cells, byte for byte, and checks the rest of `lib/` by re-simulation, OpenSTA and the
-LEF-against-layout check.
+The full `make lib` is not part of CI: it characterises every passing cell. From scratch on
+8 cores it took 6992 s for the 20 cells' layout-to-char steps, sharing the simulator slots with
+`make bench` for 84 of those minutes (one adder alone on the free machine: 150 s at three
+corners; each 4:2 compressor about 95 minutes in the shared run). So CI regenerates the whole
+LEF and the Liberty groups and Verilog models of the two CI cells (`ufa_maj3_1`,
+`ufa_xor2_6t_1`), byte for byte, and checks the rest of `lib/` by re-simulation of one arc per
+cell, OpenSTA and the LEF-against-layout check. Byte-for-byte equality needs a deterministic
+flow: the layout generator is seeded, and the extraction sorts Magic's capacitors (their
+hash order changed ngspice's time steps and the fourth digit of internal power).
 
 ## Library views
 
