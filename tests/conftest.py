@@ -12,6 +12,8 @@ from ufabench.cell import all_cells
 
 CASES = Path(__file__).parent / "cases"
 STEPS = ["layout", "drc", "lvs", "extract", "sim", "kitxor"]
+# The cells CI characterises (a full `make lib` takes far longer than CI may)
+CI_CELLS = ["ufa_maj3_1", "ufa_xor2_6t_1"]
 
 
 @pytest.fixture(scope="session")
@@ -39,3 +41,12 @@ def sandbox(tmp_path, monkeypatch):
         shutil.copytree(src or CASES / name, dst)
         return dst
     return add
+
+
+@pytest.fixture(scope="session")
+def characterised():
+    """The CI cells through the char step (and what it needs)."""
+    res = flow.run(CI_CELLS, ["char"])
+    bad = flow.failures(res)
+    assert not bad, bad
+    return CI_CELLS

@@ -14,14 +14,14 @@ from pathlib import Path
 
 import pytest
 
-from ufabench import flow, lefcheck, libcheck, liberty, paths, sim, verilog, views
+from ufabench import lefcheck, libcheck, liberty, paths, sim, verilog, views
 from ufabench.cell import LIBRARY, load
 from ufabench.flow import read_status
+
 
 LIB = paths.ROOT / "lib"
 CORNER_FILES = {c: LIB / f"{LIBRARY}_{liberty.CORNER_NAMES[c]}.lib" for c in views.CORNERS}
 KIT_LIB = paths.pdk_root() / "libs.ref/sg13g2_stdcell/lib"
-CI_CELLS = ["ufa_maj3_1", "ufa_xor2_6t_1"]
 
 
 def lib_cells() -> list[str]:
@@ -29,15 +29,6 @@ def lib_cells() -> list[str]:
 
 
 LIB_CELLS = lib_cells()
-
-
-@pytest.fixture(scope="session")
-def characterised():
-    """The CI cells through the char step (and what it needs)."""
-    res = flow.run(CI_CELLS, ["char"])
-    bad = flow.failures(res)
-    assert not bad, bad
-    return CI_CELLS
 
 
 def test_library_holds_the_passing_cells():

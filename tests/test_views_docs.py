@@ -1,8 +1,8 @@
 """Datasheets (doc/datasheets/) and the Yosys adder map (lib/yosys/ufa_sg13g2_adder_map.v).
 
-Datasheets: every cell in the committed Liberty has one and nothing else has; for every cell
-the char step passed in this build, the committed page is what `make datasheets` regenerates
-and its figures match the char data, recomputed here independently; it names and quotes its
+Datasheets: every cell in the committed Liberty has one and nothing else has; for the CI cells
+(characterised first) and every other cell the char step passed in this build, the committed
+page is what `make datasheets` regenerates and its figures match the char data, recomputed here independently; it names and quotes its
 kit comparison cells from the kit's own Liberty; the pictures render.
 
 Adder map: yosys, in the order ORFS's synth.tcl uses (synth, extract_fa, techmap with
@@ -23,6 +23,8 @@ from ufabench import datasheet, paths, verilog
 from ufabench.cell import LIBRARY, all_cells, load
 from ufabench.flow import read_status
 
+from .conftest import CI_CELLS
+
 DOC = paths.ROOT / "doc" / "datasheets"
 LIB = paths.ROOT / "lib"
 ADDER_MAP = LIB / "yosys" / "ufa_sg13g2_adder_map.v"
@@ -30,7 +32,7 @@ FA = "ufa_fa_cmos28_1"
 KIT_LIB = paths.pdk_root() / "libs.ref/sg13g2_stdcell/lib"
 
 
-def characterised() -> list[str]:
+def chared_now() -> list[str]:
     """Cells the char step passed (not rejected) in this build."""
     out = []
     for c in all_cells():
@@ -40,9 +42,9 @@ def characterised() -> list[str]:
     return out
 
 
-CHARED = characterised()
-need_char = pytest.mark.skipif(not CHARED, reason=f"no cell has a passing char step in {paths.BUILD} "
-                                                  "(make lib, or the view tests, run it)")
+# The CI cells (characterised by the session fixture before these tests run) and whatever else
+# this build has characterised; decided at collection, so CI never skips them.
+CHARED = sorted(set(CI_CELLS) | set(chared_now()))
 
 
 def section(text: str, head: str) -> str:
@@ -73,9 +75,8 @@ def test_every_library_cell_has_a_datasheet_and_nothing_else_has():
         assert f"]({c}.md)" in index
 
 
-@need_char
 @pytest.mark.parametrize("cell", CHARED)
-def test_committed_datasheet_is_what_make_datasheets_writes(cell):
+def test_committed_datasheet_is_what_make_datasheets_writes(characterised, cell):
     f = DOC / f"{cell}.md"
     assert f.is_file(), f"{cell} passed characterisation but has no {f} (make datasheets)"
     committed, now = f.read_text(), datasheet.page(cell)
@@ -83,6 +84,7 @@ def test_committed_datasheet_is_what_make_datasheets_writes(cell):
         # this build has no bench for the cell (CI runs a reduced bench): all but that section
         committed = re.sub(r"^## Bench at 10 fF\n.*?(?=^## )", "", committed, flags=re.M | re.S)
         now = re.sub(r"^## Bench at 10 fF\n.*?(?=^## )", "", now, flags=re.M | re.S)
+        committed = committed.replace("layout, char and bench results", "layout and char results")
     assert committed == now, f"{f} is stale: run make datasheets"
     assert datasheet.page(cell) == datasheet.page(cell)
 
@@ -93,9 +95,8 @@ def _edge_delays_ps(ch: dict) -> list[float]:
             for a in ch["arcs"] for k in ("cell_rise", "cell_fall")]
 
 
-@need_char
 @pytest.mark.parametrize("cell", CHARED)
-def test_datasheet_figures_match_the_char_data(cell):
+def test_datasheet_figures_match_the_char_data(characterised, cell):
     text = (DOC / f"{cell}.md").read_text()
     c = load(cell)
     lay = read_status(cell, "layout")["data"]
@@ -171,8 +172,7 @@ def test_kit_liberty_reader_on_xor2():
     assert t["table"][2][0][0] == pytest.approx(0.0718354)
 
 
-@need_char
-def test_pictures_render_deterministically(tmp_path):
+def test_pictures_render_deterministically(characterised, tmp_path):
     cell = CHARED[0]
     a = datasheet.layout_png(cell, tmp_path)
     d = datasheet.delay_png(cell, tmp_path, datasheet.kit_names(load(cell))[0])
