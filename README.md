@@ -100,10 +100,10 @@ and per bench point; the wall time goes into `reports/bench.md`.
   2 x xnor2 + 2 x nand2 + o21ai (S = xnor(xnor(A, B), CI), CO = nand(nand(A, B), o21ai(A, B, CI))),
   each with the summed LEF area of its cells; and the kit's XOR2 and XNOR2 beside ours.
 - **Time**: `reports/bench.md` states the last run's wall time, the machine's load and the CPU
-  time. Last measured on all 9 drive-1 cells and the kit units from scratch: 5041 s wall while
-  the char build of every cell shared the same 8 simulator slots (load about 8.5 on 8 cores);
-  5881 CPU seconds, about 12 minutes if the 8 cores had been free (not measured on a free
-  machine). The CI test (`tests/test_bench.py`) runs all of it for `ufa_fa_cmos28_1` only, plus
+  time. Last measured from scratch (`benchrun --force`: layout, extraction, walk and bench of
+  all 9 drive-1 cells, and the kit units) with nothing else running: 790 s (13.2 minutes) on 8
+  cores, 5832 CPU seconds; the figures equalled the previous run's to the last digit. The CI
+  test (`tests/test_bench.py`) runs all of it for `ufa_fa_cmos28_1` only, plus
   the kit composites' walks.
 
 ## What the checks mean
@@ -145,11 +145,12 @@ of their files is copied into the repository.
 ## CI
 
 `.ci/run` runs `make setup` and `make test` on a clean clone with `../shared` beside it and
-prints its wall time. Measured on a clean clone of this repository with its eleven cells and
-the reduced bench: 949 s (about 16 minutes) restricted to 2 cores (`taskset -c 0,1`), about
-10 minutes on 8 cores. The longest single jobs are the 4:2 compressor's layout (2 to 3.5
-minutes) and its walk over 992 transitions at two corners (about 2.5 minutes), and the
-reduced bench of one adder at both corners (about 3 minutes).
+prints its wall time. Last measured on a clean clone of this repository (20 cells, 256 tests
+including the reduced bench, the char of the two CI cells at three corners and the view
+checks), restricted to 2 cores with `taskset -c 0,1`: 2461 s (41 minutes), of which the build
+took 1555 s and the tests 906 s. The longest single jobs are the 4:2 compressors' layouts
+(about 6 minutes each on 2 cores), their walks over 992 transitions at two corners, and the
+reduced bench of one adder at both corners.
 
 The full `make lib` is not part of CI: it characterises every passing cell. From scratch on
 8 cores it took 6992 s for the 20 cells' layout-to-char steps, sharing the simulator slots with
