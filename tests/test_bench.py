@@ -113,6 +113,31 @@ def test_rca_of_a_broken_cell_fails_the_addition(tmp_path):
     assert not r["function"] and r["n_wrong"] > 0 and "carry_ps" not in r
 
 
+def test_rca_netlist_is_never_read_half_written(tmp_path):
+    """The typ and slow cascades write the same netlist at once; a reader must always see a
+    whole subcircuit (it once saw an empty file in CI)."""
+    import threading
+    cell = load(CELL)
+    net = tmp_path / "cell.spice"
+    net.write_text(sim.schematic_netlist(cell.cdl_path.read_text()))
+    path = tmp_path / "rca.spice"
+    seen = []
+
+    def work():
+        for _ in range(300):
+            bench.rca_netlist(cell, net, path)
+            try:
+                seen.append(len(sim.subckt_ports(path, bench.rca_unit(cell).name)))
+            except ValueError as e:
+                seen.append(str(e))
+    threads = [threading.Thread(target=work) for _ in range(4)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert set(seen) == {16}, sorted(set(map(str, seen)))[:3]
+
+
 # ------------------------------------------------------------ sweeps
 
 def test_supply_and_load_sweeps(benched_all):
