@@ -145,10 +145,11 @@ of their files is copied into the repository.
 ## CI
 
 `.ci/run` runs `make setup` and `make test` on a clean clone with `../shared` beside it and
-prints its wall time. Last measured on a clean clone of this repository (20 cells, 256 tests
-including the reduced bench, the char of the two CI cells at three corners and the view
-checks), restricted to 2 cores with `taskset -c 0,1`: 2461 s (41 minutes), of which the build
-took 1555 s and the tests 906 s. The longest single jobs are the 4:2 compressors' layouts
+prints its wall time. Last measured on a clean clone of this repository (20 cells, 259 tests,
+none skipped, including the reduced bench, the char of the two CI cells at three corners and
+the view checks), restricted to 2 cores with `taskset -c 0,1` on an otherwise quiet machine:
+1946 s (32 minutes), of which the tests took 737 s; an earlier run while other work used the
+remaining cores took 2461 s. The longest single jobs are the 4:2 compressors' layouts
 (about 6 minutes each on 2 cores), their walks over 992 transitions at two corners, and the
 reduced bench of one adder at both corners.
 
