@@ -18,7 +18,6 @@ from ufabench import lefcheck, libcheck, liberty, paths, sim, verilog, views
 from ufabench.cell import LIBRARY, load
 from ufabench.flow import read_status
 
-
 LIB = paths.ROOT / "lib"
 CORNER_FILES = {c: LIB / f"{LIBRARY}_{liberty.CORNER_NAMES[c]}.lib" for c in views.CORNERS}
 KIT_LIB = paths.pdk_root() / "libs.ref/sg13g2_stdcell/lib"

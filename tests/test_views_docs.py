@@ -2,8 +2,9 @@
 
 Datasheets: every cell in the committed Liberty has one and nothing else has; for the CI cells
 (characterised first) and every other cell the char step passed in this build, the committed
-page is what `make datasheets` regenerates and its figures match the char data, recomputed here independently; it names and quotes its
-kit comparison cells from the kit's own Liberty; the pictures render.
+page is what `make datasheets` regenerates and its figures match the char data, recomputed
+here independently; it names and quotes its kit comparison cells from the kit's own Liberty;
+the pictures render.
 
 Adder map: yosys, in the order ORFS's synth.tcl uses (synth, extract_fa, techmap with
 ADDER_MAP_FILE, techmap), maps an adder onto ufa_fa_cmos28_1 and the mapped netlist is proved

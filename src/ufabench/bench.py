@@ -10,13 +10,11 @@ never run more simulators than there are cores, one thread each."""
 from __future__ import annotations
 
 import itertools
-import os
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import sim, verilog
+from . import paths, sim, verilog
 from .run import StepError
 from .sim import Corner, Traces
 
@@ -284,11 +282,8 @@ def rca_netlist(cell, netlist: Path, path: Path) -> Path:
                 "VDD": "VDD", "VSS": "VSS"}
         lines.append(f"Xfa{i} {' '.join(conn[p] for p in ports)} {cell.name}")
     lines += [".ends", ""]
-    # the typ and slow cascades run at once on this one file: write it whole, then rename,
-    # so neither reads it half-written (a CI run failed on an empty file)
-    tmp = path.with_name(f".{path.name}.{threading.get_ident()}")
-    tmp.write_text("\n".join(lines))
-    os.replace(tmp, path)
+    # the typ and slow cascades run at once on this one file (a CI run once read it empty)
+    paths.write_whole(path, "\n".join(lines))
     return path
 
 

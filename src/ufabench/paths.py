@@ -16,6 +16,15 @@ class SetupError(RuntimeError):
     """Something outside the project (kit, tool, environment) is missing or wrong."""
 
 
+def write_whole(path: Path, text: str) -> None:
+    """Write by rename, so a reader in another thread or process never sees the file
+    half-written (parallel runs share .spiceinit and the RCA netlist)."""
+    import threading
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
 def cores() -> int:
     """CPUs this process may run on (as `nproc` counts them: taskset and cgroups narrow it)."""
     return len(os.sched_getaffinity(0))

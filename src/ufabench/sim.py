@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import contextlib
 import fcntl
-import os
 import random
 import re
 import threading
@@ -81,9 +80,7 @@ def spiceinit(workdir: Path) -> None:
     dst = workdir / ".spiceinit"
     if dst.is_file() and dst.read_text() == text:
         return
-    tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    tmp.write_text(text)
-    tmp.replace(dst)
+    paths.write_whole(dst, text)
 
 
 _local: dict[int, threading.BoundedSemaphore] = {}
