@@ -4,6 +4,7 @@ from __future__ import annotations
 import shutil
 
 import klayout.db as kdb
+import pytest
 
 from ufabench import flow, paths, signoff
 
@@ -185,3 +186,63 @@ def test_swapped_inputs_of_the_compressor_fail_lvs(built, tmp_path):
     ly.write(str(bad))
     ok, line = signoff.lvs(bad, paths.CELLS_DIR / cell / f"{cell}.cdl", cell, tmp_path / "lvs", cell, "fault")
     assert not ok, line
+
+
+# The two faults the users named for SS16T. The generator is deterministic, so regenerating
+# the cell gives the built layout's shapes with their nets (checked against the built Tcl);
+# the fault is then cut out of a copy of the built GDS and the kit's LVS must fail.
+
+@pytest.fixture(scope="module")
+def ss16t_shapes():
+    from ufabench import magic
+    from ufabench.cell import load
+    from ufabench.layout.generate import generate
+    cell = load(VICTIM)
+    lay = generate(cell)
+    built = (paths.cell_build(VICTIM) / "layout" / f"{VICTIM}.tcl").read_text()
+    assert magic.render_layout(cell, lay) == built, "the regenerated layout is not the built one"
+    return lay
+
+
+def _cut_contacts(rects, tag: str, tmp_path) -> tuple[bool, str]:
+    """Erase every Cont cut inside the given contact areas from a copy of the GDS; LVS it."""
+    ly, top = _layout(VICTIM)
+    cont = ly.find_layer(6, 0)
+    dbu = ly.dbu
+    boxes = [kdb.Box(round(r.x0 / dbu), round(r.y0 / dbu), round(r.x1 / dbu), round(r.y1 / dbu))
+             for r in rects]
+    victims = [s for s in top.shapes(cont).each() if any(b.contains(s.bbox().center()) for b in boxes)]
+    assert victims, f"no Cont cut inside {rects}"
+    for s in victims:
+        top.shapes(cont).erase(s)
+    bad = tmp_path / f"{VICTIM}_{tag}.gds"
+    ly.write(str(bad))
+    return signoff.lvs(bad, paths.CELLS_DIR / VICTIM / f"{VICTIM}.cdl", VICTIM, tmp_path / tag,
+                       VICTIM, "fault")
+
+
+def test_ss16t_xor_output_cut_from_the_mux_selects_fails_lvs(built, ss16t_shapes, tmp_path):
+    """h (B xor CI) reaches the gates of both 2T muxes only through its poly contacts: take
+    them all out, so the selects float apart from the XOR's output."""
+    pcs = [s.rect for s in ss16t_shapes.shapes if s.net == "h" and s.layer == "pc"]
+    gates = [s.rect for s in ss16t_shapes.shapes if s.net == "h" and s.layer == "poly"]
+    assert pcs and len(gates) >= 2                     # two select columns (MN4/MP4, MN5/MP5)
+    ok, line = _cut_contacts(pcs, "hcut", tmp_path)
+    assert not ok, line
+
+
+def test_ss16t_only_contact_on_a_pass_gate_output_removed_fails_lvs(built, ss16t_shapes, tmp_path):
+    """A mux output (sb or cob) whose diffusion on one side has a single contact: remove it,
+    so that pass transistor no longer reaches its output."""
+    found = None
+    for net in ("sb", "cob"):
+        for layer in ("ndc", "pdc"):
+            cs = [s.rect for s in ss16t_shapes.shapes if s.net == net and s.layer == layer]
+            if len(cs) == 1:
+                found = (net, layer, cs)
+                break
+        if found:
+            break
+    assert found, "every pass-gate output has several contacts on each side"
+    ok, line = _cut_contacts(found[2], f"{found[0]}_{found[1]}", tmp_path)
+    assert not ok, (found[:2], line)
