@@ -4,11 +4,13 @@ drawn Metal1, the Verilog models match the truth tables, and the committed files
 the flow regenerates. Planted faults (a halved delay, a moved LEF pin) must be caught.
 
 CI characterises only CI_CELLS (a full `make lib` takes far longer than CI may); the
-regeneration check compares those cells' Liberty groups, their Verilog modules and the whole
-LEF byte for byte."""
+regeneration check compares those cells' Liberty groups, their Verilog modules, their lines
+of the fingerprint file and the whole LEF byte for byte. Every other cell is checked against
+the fingerprint file: its views must come from today's sources and flow code, unedited."""
 from __future__ import annotations
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -175,6 +177,52 @@ def test_committed_views_equal_regenerated(characterised, tmp_path):
     for c in characterised:
         mod = re.search(rf"// {c}:.*?`endcelldefine\n", v, re.S).group(0)
         assert mod in committed, f"Verilog model of {c} differs from the regenerated one"
+    fp = views.write_fingerprints(characterised, tmp_path).read_text().splitlines()[1:]
+    committed = (LIB / f"{LIBRARY}.fingerprints").read_text().splitlines()
+    for line in fp:
+        assert line in committed, f"fingerprint line differs from the committed one: {line}"
+
+
+def test_every_cell_views_come_from_current_sources():
+    """CI regenerates only the CI cells; every other cell's committed views must carry the
+    fingerprint of today's sources and flow code (see views.write_fingerprints)."""
+    rows = [l.split()[0] for l in (LIB / f"{LIBRARY}.fingerprints").read_text().splitlines()
+            if l and not l.startswith("#")]
+    assert rows == LIB_CELLS
+    assert views.stale() == []
+
+
+def test_changed_source_or_edited_view_is_caught(sandbox, tmp_path):
+    """A width changed in a cell's CDL after `make lib`, and a Liberty value edited by hand."""
+    cell = LIB_CELLS[0]
+    lib = tmp_path / "lib"
+    shutil.copytree(LIB, lib)
+    folder = sandbox(cell, paths.ROOT / "cells" / cell)
+    assert views.stale(lib, [cell]) == []
+    edited = lib / CORNER_FILES["slow"].name
+    text = edited.read_text()
+    at = text.index("cell_rise", text.index(f"cell ({cell})"))
+    m = re.compile(r'"([0-9.]+),').search(text, at)
+    edited.write_text(text[:m.start(1)] + liberty.num(float(m.group(1)) * 0.5) + text[m.end(1):])
+    assert views.stale(lib, [cell]) == [f"{cell}: its views in lib/ differ from what `make lib` wrote"]
+    cdl = folder / f"{cell}.cdl"
+    cdl.write_text(re.sub(r"w=(\d+)", lambda w: f"w={int(w.group(1)) + 10}", cdl.read_text(), count=1))
+    assert views.stale(lib, [cell])[0].startswith(f"{cell}: its sources or the flow code changed")
+
+
+def test_views_refuse_char_results_older_than_the_sources(sandbox):
+    """`ufabench lib` on char results made before a CDL change would stamp old data with a new
+    fingerprint: it must stop instead, naming the cell."""
+    from ufabench import flow
+    cell = "ufa_maj3_1"
+    folder = sandbox(cell, paths.ROOT / "cells" / cell)
+    flow._write_status(cell, "char", {"status": "ok", "data": {"rejected": False},
+                                      "fingerprint": flow.fingerprint(load(cell), "char")})
+    assert views.passing([cell]) == [cell]
+    cdl = folder / f"{cell}.cdl"
+    cdl.write_text(re.sub(r"w=(\d+)", lambda w: f"w={int(w.group(1)) + 10}", cdl.read_text(), count=1))
+    with pytest.raises(views.ViewError, match=f"{cell}: char: its results predate"):
+        views.passing([cell])
 
 
 def test_characteriser_reproduces_kit_xor2(tmp_path):

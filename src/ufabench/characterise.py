@@ -32,10 +32,14 @@ EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input
 # WINDOW_TRIES times (a pass-gate output on 300 fF at the slow corner can need longer).
 WINDOW_TRIES = 3
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
-# Time-step control, chosen against a 1 ps fixed-step reference on ufa_fa_cmos28_1: delays
-# within 0.5 %, transitions within 5 %, at a tenth of the reference's run time.
+# Time-step control: ngspice's own truncation-error control with tight tolerances, and no
+# small maximum step (a 50 ps cap made most time points in the quiet parts of the windows).
+# Against a 2 ps maximum-step reference (ufa_fa_cmos28_1 A at typ, ufa_fa_ss16t_1 CI at
+# slow, 7 loads): delays within 0.9 %, transitions within 5.5 %, supply energy within 0.3 fJ,
+# input charge within 0.2 %, at 2 to 3 times the speed of the 50 ps cap. Looser tolerances
+# (trtol 2, reltol 2e-4) doubled the transition error and saved nothing.
 OPTIONS = "trtol=1 reltol=1e-4"
-TMAX = "50p"
+TSTEP, TMAX = "50p", "1n"
 
 
 @dataclass(frozen=True)
@@ -152,8 +156,10 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
             for edge, t_edge in (("rise", s * seg + settle), ("fall", s * seg + settle + win)):
                 t1, t2 = t_edge, t_edge + win
                 tag = f"{s}{edge[0]}{k}"
-                meas.append(f"e{tag} integ i(Vdd{k}) from={t1:.6g}n to={t2:.6g}n")
-                meas.append(f"q{tag} integ i(Vin{k}) from={t1:.6g}n to={t2:.6g}n")
+                # charges integrated in the circuit (see char.sp.j2): 1 V is 1 pC
+                for q, node in (("e", "qdd"), ("q", "qin")):
+                    meas.append(f"{q}{tag}a find v({node}{k}) at={t1:.6g}n")
+                    meas.append(f"{q}{tag}b find v({node}{k}) at={t2:.6g}n")
                 direction = "rise" if edge == "rise" else "fall"
                 for o in cell.outputs:
                     arc = [a for a in pin_arcs if a.state == states[s] and a.output == o]
@@ -175,7 +181,7 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
         cell=cell, pin=pin, corner=corner, netlist=netlist,
         models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib",
         others=sorted(other_pwl.items()), copies=copies, meas=meas,
-        options=OPTIONS, tstep=TMAX, tstop=f"{tstop:g}n", tmax=TMAX))
+        options=OPTIONS, tstep=TSTEP, tstop=f"{tstop:g}n", tmax=TMAX))
     log = workdir / f"{tag}.log"
     text = sim.ngspice(sp.name, workdir, cell.name, step)
     if "UFA-CHAR-DONE" not in text:
@@ -191,7 +197,8 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
         for edge in ("rise", "fall"):
             for li in range(len(LOADS_PF)):
                 t = f"{s}{edge[0]}_{si}{li}"
-                pt = {"energy": -vals[f"e{t}"] * vdd, "charge": -vals[f"q{t}"], "out": {},
+                e, q = ((vals[f"{x}{t}b".lower()] - vals[f"{x}{t}a".lower()]) * 1e-12 for x in "eq")
+                pt = {"energy": e * vdd, "charge": q, "out": {},
                       "window_ns": win}
                 for o in cell.outputs:
                     if f"d{t}{o}".lower() in vals:

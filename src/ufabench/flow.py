@@ -109,6 +109,16 @@ def _cell_hash(folder: Path) -> str:
     return h.hexdigest()
 
 
+def fingerprint(cell: Cell, step: str) -> str:
+    """What a step's result depends on: the package code outside OWN_CODE, the cell's sources,
+    the step's own code and, through their fingerprints, every step it needs."""
+    base = hashlib.sha256((_code_hash() + _cell_hash(cell.folder)).encode()).hexdigest()
+    spec = STEPS[step]
+    own = _code_hash(spec.code) if spec.code else ""
+    return hashlib.sha256((base + own + step + "".join(fingerprint(cell, d) for d in spec.needs))
+                          .encode()).hexdigest()
+
+
 def order(targets: list[str]) -> list[str]:
     """Steps in dependency order, closing over what the targets need."""
     seen: list[str] = []
@@ -155,14 +165,9 @@ def _run_cell(name: str, steps: list[str], force: bool) -> dict[str, dict]:
             results[s] = st
         _say(f"FAIL {name}: cell source: {e}")
         return results
-    base = hashlib.sha256((_code_hash() + _cell_hash(cell.folder)).encode()).hexdigest()
-    prints = {}
     for s in steps:
         spec = STEPS[s]
-        own = _code_hash(spec.code) if spec.code else ""
-        fp = hashlib.sha256((base + own + s + "".join(prints.get(d, read_status(name, d).get("fingerprint", ""))
-                                                      for d in spec.needs)).encode()).hexdigest()
-        prints[s] = fp
+        fp = fingerprint(cell, s)
         blocked = [d for d in spec.needs if results.get(d, read_status(name, d))["status"] != "ok"]
         if blocked:
             st = {"status": "skipped", "message": f"needs {', '.join(blocked)}", "data": {},

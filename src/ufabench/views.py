@@ -4,6 +4,7 @@ Cells that lose function or swing get no views. Everything is written in name or
 fixed number formats, so a rebuild gives the same bytes."""
 from __future__ import annotations
 
+import hashlib
 import json
 import re
 from pathlib import Path
@@ -14,6 +15,7 @@ from .flow import read_status
 
 LIB_DIR = paths.ROOT / "lib"
 CORNERS = ("typ", "slow", "fast")
+VIEW_CODE = ("liberty.py", "views.py")   # the writers of the views' text
 
 
 class ViewError(RuntimeError):
@@ -21,14 +23,19 @@ class ViewError(RuntimeError):
 
 
 def passing(cells: list[str]) -> list[str]:
-    """Cells whose char step ran and did not reject them; a cell whose step failed stops the
-    views (a library silently missing a cell is worse than no new library)."""
+    """Cells whose char step ran and did not reject them; a cell whose step failed, or whose
+    char results are out of date, stops the views (a library silently missing a cell, or
+    stamped with a fingerprint its data was not made from, is worse than no new library)."""
+    from .flow import fingerprint
     out = []
     for c in sorted(cells):
         st = read_status(c, "char")
         if st["status"] != "ok":
             raise ViewError(f"{c}: char: {st.get('message', 'not run')}"
                             + (f" (log: {st['log']})" if st.get("log") else ""))
+        if st["fingerprint"] != fingerprint(load(c), "char"):
+            raise ViewError(f"{c}: char: its results predate a change of its sources or the flow "
+                            "code; run `make lib` (it reruns the char step)")
         if not st["data"].get("rejected"):
             out.append(c)
     return out
@@ -124,11 +131,69 @@ def _write(f: Path, text: str) -> None:
     tmp.replace(f)
 
 
+def sources_fingerprint(cell: str, char_fingerprint: str | None = None) -> str:
+    """What a cell's views are made from: its char step's fingerprint (its sources, and the
+    code of every step up to char; today's unless given) and the code of the view writers."""
+    from .flow import _code_hash, fingerprint
+    fp = char_fingerprint or fingerprint(load(cell), "char")
+    return hashlib.sha256((fp + _code_hash(VIEW_CODE)).encode()).hexdigest()
+
+
+def cell_views(cell: str, folder: Path = LIB_DIR) -> str:
+    """The cell's part of every view in a lib folder: its three Liberty groups, its Verilog
+    module and its LEF macro, as one text (for the fingerprint file)."""
+    from .libcheck import _group
+    parts = []
+    for corner in CORNERS:
+        text = (folder / f"{LIBRARY}_{liberty.CORNER_NAMES[corner]}.lib").read_text()
+        parts.append(_group(text, text.index(f"cell ({cell})")))
+    v = re.search(rf"^// {cell}:.*?^`endcelldefine\n", (folder / f"{LIBRARY}.v").read_text(), re.S | re.M)
+    parts.append(v.group(0) if v else "")
+    parts.append(split_lef((folder / f"{LIBRARY}.lef").read_text()).get(cell, ""))
+    return "\n".join(parts)
+
+
+def write_fingerprints(cells: list[str], out: Path) -> Path:
+    """lib/<lib>.fingerprints: per cell, the fingerprint of what its views were made from and
+    a hash of the views themselves. A full `make lib` takes hours, more than CI may take, so CI
+    regenerates a few cells and checks every other cell's views against this file: a cell
+    whose sources or flow code changed since `make lib`, or whose views were edited by hand,
+    no longer matches."""
+    lines = [f"# {LIBRARY}: cell, sha256 of its sources and flow code (char step and view writers), "
+             "sha256 of its Liberty groups, Verilog module and LEF macro; written by `make lib`"]
+    for c in cells:
+        # the fingerprint the char data was made with, not today's: see passing()
+        lines.append(f"{c} {sources_fingerprint(c, read_status(c, 'char')['fingerprint'])} "
+                     f"{hashlib.sha256(cell_views(c, out).encode()).hexdigest()}")
+    f = out / f"{LIBRARY}.fingerprints"
+    _write(f, "\n".join(lines) + "\n")
+    return f
+
+
+def stale(folder: Path = LIB_DIR, cells: list[str] | None = None) -> list[str]:
+    """Cells (all in the fingerprint file, or the named ones) whose committed views no longer
+    match it: one line each."""
+    rows = {}
+    for line in (folder / f"{LIBRARY}.fingerprints").read_text().splitlines():
+        if line and not line.startswith("#"):
+            c, src, views = line.split()
+            if cells is None or c in cells:
+                rows[c] = (src, views)
+    out = []
+    for c, (src, views) in sorted(rows.items()):
+        if sources_fingerprint(c) != src:
+            out.append(f"{c}: its sources or the flow code changed since `make lib` wrote its views")
+        elif hashlib.sha256(cell_views(c, folder).encode()).hexdigest() != views:
+            out.append(f"{c}: its views in {folder.name}/ differ from what `make lib` wrote")
+    return out
+
+
 def write_all(cells: list[str], out: Path = LIB_DIR) -> list[Path]:
     good = passing(cells)
     if not good:
         raise ViewError("no cell passed characterisation")
-    return write_liberty(good, out) + [write_lef(good, out), write_verilog(good, out)]
+    files = write_liberty(good, out) + [write_lef(good, out), write_verilog(good, out)]
+    return files + [write_fingerprints(good, out)]
 
 
 def _interp_load(row: list[float], load_pf: float) -> float:
@@ -146,6 +211,18 @@ def worst_delay_ns(char: dict, load_pf: float, slew_index: int = 1) -> float:
                for a in char["arcs"] for k in ("cell_rise", "cell_fall"))
 
 
+def crossover_ff(ch1: dict, ch2: dict) -> str:
+    """The smallest load (fF, 1 fF steps over the grid) from which the second cell's worst
+    delay stays at or below the first's; '-' when it never does."""
+    from .characterise import LOADS_PF
+    loads = [l / 1000 for l in range(round(LOADS_PF[0] * 1000), round(LOADS_PF[-1] * 1000) + 1)]
+    faster = [worst_delay_ns(ch2, l) <= worst_delay_ns(ch1, l) for l in loads]
+    for k in range(len(loads)):
+        if all(faster[k:]):
+            return f"{loads[k] * 1000:.0f}"
+    return "-"
+
+
 def write_report(cells: list[str], seconds: float | None, kit: dict | None) -> Path:
     """reports/library.md: what lib/ holds, per cell and corner, drive 1 against drive 2."""
     from .characterise import SLEWS_NS
@@ -157,8 +234,9 @@ def write_report(cells: list[str], seconds: float | None, kit: dict | None) -> P
          "ngspice on each cell's Magic-extracted netlist on the kit's 7x7 grid (input transition "
          "20-80 % x output load), delay 50 %-50 %.", ""]
     if seconds is not None:
-        L += [f"`make lib` (char step of every cell, then the views): {seconds:.0f} s on "
-              f"{paths.cores()} cores.", ""]
+        L += [f"Last `make lib` (the char steps that were out of date, then the views): "
+              f"{seconds:.0f} s on {paths.cores()} cores. A run of every cell's layout, walk and "
+              "char steps is timed in the README.", ""]
     if kit:
         e = kit["worst_rel_error"]
         L += ["Method check: the characteriser run on the kit's `sg13g2_xor2_1` (its schematic "
@@ -185,13 +263,18 @@ def write_report(cells: list[str], seconds: float | None, kit: dict | None) -> P
     pairs = [(c, c[:-2] + "_2") for c in good if c.endswith("_1") and c[:-2] + "_2" in good]
     if pairs:
         L += ["", "## Drive 1 against drive 2 (typ)", "",
-              "| cell | area _1 | area _2 | delay _1 10 fF | delay _2 10 fF | delay _1 40 fF | delay _2 40 fF |",
-              "|---|---|---|---|---|---|---|"]
+              "Worst delay (ns) over all arcs at input transition 0.0966 ns. A drive-2 cell's larger "
+              "output stage loads its own inner nodes, so at small loads it can be the slower one "
+              "(as the kit's and other libraries' _2 cells are); the last column is the load, on the "
+              "grid's linear interpolation, from which _2 is the faster.", "",
+              "| cell | area _1 | area _2 | delay _1 10 fF | delay _2 10 fF | delay _1 40 fF | delay _2 40 fF | delay _1 300 fF | delay _2 300 fF | _2 faster from fF |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
         for a, b in pairs:
             ca, cb = char_result(a, "typ"), char_result(b, "typ")
             ar = [read_status(x, "layout")["data"]["area_um2"] for x in (a, b)]
-            L.append(f"| {a[:-2]} | {ar[0]:.2f} | {ar[1]:.2f} | {worst_delay_ns(ca, 0.01):.3f} | "
-                     f"{worst_delay_ns(cb, 0.01):.3f} | {worst_delay_ns(ca, 0.04):.3f} | {worst_delay_ns(cb, 0.04):.3f} |")
+            d = [f"{worst_delay_ns(c, l):.3f}" for l in (0.01, 0.04, 0.3) for c in (ca, cb)]
+            L.append(f"| {a[:-2]} | {ar[0]:.2f} | {ar[1]:.2f} | " + " | ".join(d)
+                     + f" | {crossover_ff(ca, cb)} |")
     f = paths.REPORTS / "library.md"
     _write(f, "\n".join(L) + "\n")
     return f

@@ -61,8 +61,8 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `kitxor` | XOR of Activ, GatPoly, Metal1 against every `sg13g2_stdcell` cell (as drawn and mirrored) |
 | `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`; kit DRC |
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
-| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries) |
-| `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (Magic's LEF writes), `ufa_sg13g2.v` (models with specify), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
+| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves: against a 2 ps maximum-step reference, delays within 0.9 %, transitions within 5.5 %, energies within 0.3 fJ |
+| `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (Magic's LEF writes), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md`, `reports/bench.md` (with the paper's Table 2 read from `../shared/references`) |
 | `waves CELL=<cell> [CORNER=slow]` | re-simulates the cell's worst case and plots it under `build/waves/` |
 
@@ -153,13 +153,20 @@ remaining cores took 2461 s. The longest single jobs are the 4:2 compressors' la
 (about 6 minutes each on 2 cores), their walks over 992 transitions at two corners, and the
 reduced bench of one adder at both corners.
 
-The full `make lib` is not part of CI: it characterises every passing cell. From scratch on
-8 cores it took 6992 s for the 20 cells' layout-to-char steps, sharing the simulator slots with
-`make bench` for 84 of those minutes (one adder alone on the free machine: 150 s at three
-corners; each 4:2 compressor about 95 minutes in the shared run). So CI regenerates the whole
-LEF and the Liberty groups and Verilog models of the two CI cells (`ufa_maj3_1`,
-`ufa_xor2_6t_1`), byte for byte, and checks the rest of `lib/` by re-simulation of one arc per
-cell, OpenSTA and the LEF-against-layout check. Byte-for-byte equality needs a deterministic
+The full `make lib` is not part of CI: it characterises every passing cell. Last run, on 6
+cores (`taskset -c 2-7 make lib JOBS=6`, 17 of the 20 cells' layouts, walks and char steps,
+then the views and datasheets): 2945 s wall, 17310 CPU seconds, so about 2.4 hours on 2 cores,
+more than twice what CI may take (an earlier characteriser with a 50 ps maximum time step took
+6992 s on 8 cores). So CI regenerates the whole
+LEF and the Liberty groups and Verilog models of the two CI cells (`ufa_maj3_1`, a static
+cell, and `ufa_xor2_6t_1`, a pass-gate cell), byte for byte, and checks every other cell
+against `lib/ufa_sg13g2.fingerprints`: `make lib` writes there, per cell, a hash of what its
+views were made from (its char step's fingerprint: its CDL and cell.yaml, and the code of every
+flow step up to char; and the view writers' code) and a hash of the views themselves (its
+Liberty groups, Verilog module and LEF macro). A cell whose sources or flow code changed
+since `make lib`, or whose views were edited by hand, fails `test_views.py`; the rest of
+`lib/` is checked by re-simulation of one arc per cell, OpenSTA and the LEF-against-layout
+check. Byte-for-byte equality needs a deterministic
 flow: the layout generator is seeded, and the extraction sorts Magic's capacitors (their
 hash order changed ngspice's time steps and the fourth digit of internal power).
 

@@ -38,9 +38,9 @@ CI -->|                 |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 14.08 | 14.07 |
-| B | input | | 13.35 | 12.72 |
-| CI | input | | 10.79 | 10.60 |
+| A | input | | 14.09 | 14.08 |
+| B | input | | 13.34 | 12.72 |
+| CI | input | | 10.79 | 10.61 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 264.8 | A fall -> S rise when !B&CI | 122.4 | B rise -> S rise when !A&!CI | 14.08 | 317.0 | 10.28 |
-| slow (1.08 V, 125 C) | 412.8 | B fall -> S rise when !A&CI | 192.6 | B rise -> S rise when !A&!CI | 13.51 | 1664.1 | 8.28 |
-| fast (1.32 V, -40 C) | 174.2 | B fall -> S rise when !A&CI | 83.5 | A rise -> S rise when !B&!CI | 14.74 | 564.1 | 12.76 |
+| typ (1.2 V, 25 C) | 265.0 | B fall -> S rise when !A&CI | 122.5 | B rise -> S rise when !A&!CI | 14.08 | 317.0 | 10.35 |
+| slow (1.08 V, 125 C) | 413.0 | B fall -> S rise when !A&CI | 192.6 | B rise -> S rise when !A&!CI | 13.51 | 1664.1 | 8.33 |
+| fast (1.32 V, -40 C) | 174.3 | B fall -> S rise when !A&CI | 83.6 | A rise -> S rise when !B&!CI | 14.75 | 564.1 | 12.84 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_cmos28_1** | 34.47 | 14.08 | 264.8 | 122.4 | 317.0 |
+| **ufa_fa_cmos28_1** | 34.47 | 14.08 | 265.0 | 122.5 | 317.0 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |
@@ -89,4 +89,4 @@ Layout: the cell's GDS rendered by KLayout with the kit's layer properties (sg13
 
 ![delay against load](../../build/datasheets/ufa_fa_cmos28_1_delay.png)
 
-Delay against load at typ, smallest input transition, for the worst arc (A fall -> S rise when !B&CI), beside the worst arc of sg13g2_xor2_1.
+Delay against load at typ, smallest input transition, for the worst arc (B fall -> S rise when !A&CI), beside the worst arc of sg13g2_xor2_1.
