@@ -106,6 +106,17 @@ and per bench point; the wall time goes into `reports/bench.md`.
   test (`tests/test_bench.py`) runs all of it for `ufa_fa_cmos28_1` only, plus
   the kit composites' walks.
 
+## Planted faults
+
+CI damages copies and each damage must be caught (`tests/test_faults.py`, `tests/test_views.py`):
+a Metal1 spacing cut below the rule (kit DRC, M1.b); the only poly contact of a gate removed
+(kit LVS); SS16T's XOR output `h` cut from both mux selects, and the only contact on a
+pass-gate output (`sb`, NMOS side) removed (kit LVS, both; the shapes' nets come from
+regenerating the deterministic layout); X1 and X4 of the asymmetric 4:2 compressor swapped
+(kit LVS); SS16T without its S inverter (rejected for swing); a Liberty delay halved
+(re-simulation); a LEF pin moved off its Metal1 (LEF-against-layout check); a CDL width
+changed after `make lib`, and a Liberty value edited by hand (fingerprint check).
+
 ## What the checks mean
 
 - **Corners**: typ = `mos_tt`, 1.20 V, 25 C; slow = `mos_ss`, 1.08 V, 125 C (the kit Liberty's).
@@ -145,11 +156,12 @@ of their files is copied into the repository.
 ## CI
 
 `.ci/run` runs `make setup` and `make test` on a clean clone with `../shared` beside it and
-prints its wall time. Last measured on a clean clone of this repository (20 cells, 259 tests,
-none skipped, including the reduced bench, the char of the two CI cells at three corners and
-the view checks), restricted to 2 cores with `taskset -c 0,1` on an otherwise quiet machine:
-1946 s (32 minutes), of which the tests took 737 s; an earlier run while other work used the
-remaining cores took 2461 s. The longest single jobs are the 4:2 compressors' layouts
+prints its wall time. Last measured on a clean clone of this repository (20 cells, 264 tests,
+none skipped, including the reduced bench, the char of the two CI cells at three corners, the
+view checks and the planted faults), restricted to 2 cores with `taskset -c 0,1` on an
+otherwise quiet machine: 1373 s (23 minutes), of which the cells' flow took 707 s and the
+tests 604 s (before the characteriser's speed-up: 1946 s; a run while other work used the
+remaining cores once took 2461 s). The longest single jobs are the 4:2 compressors' layouts
 (about 6 minutes each on 2 cores), their walks over 992 transitions at two corners, and the
 reduced bench of one adder at both corners.
 
