@@ -32,13 +32,14 @@ EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input
 # WINDOW_TRIES times (a pass-gate output on 300 fF at the slow corner can need longer).
 WINDOW_TRIES = 3
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
-# Time-step control: ngspice's own truncation-error control with tight tolerances, and no
-# small maximum step (a 50 ps cap made most time points in the quiet parts of the windows).
-# Against a 2 ps maximum-step reference (ufa_fa_cmos28_1 A at typ, ufa_fa_ss16t_1 CI at
-# slow, 7 loads): delays within 0.9 %, transitions within 5.5 %, supply energy within 0.3 fJ,
-# input charge within 0.2 %, at 2 to 3 times the speed of the 50 ps cap. Looser tolerances
-# (trtol 2, reltol 2e-4) doubled the transition error and saved nothing.
-OPTIONS = "trtol=1 reltol=1e-4"
+# Time-step control: ngspice's own truncation-error control, tight, with its charge tolerance
+# lowered from 10 fC to 0.1 fC (the default let the error on a node of a few fF go unchecked:
+# a pass-gate output at 1 fF tracking a slow input was 7 % late) and no small maximum step.
+# Against a 2 ps maximum-step reference on five (cell, corner, input, transition) runs of
+# seven loads each (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %,
+# transitions within 0.6 %, supply energy within 0.5 fJ, in the time the earlier 50 ps cap
+# took (whose errors there reached 6.7 % and 4.9 %).
+OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"
 TSTEP, TMAX = "50p", "1n"
 
 

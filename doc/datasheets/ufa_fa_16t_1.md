@@ -38,9 +38,9 @@ CI -->|              |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 32.86 | 26.30 |
-| B | input | | 22.82 | 18.52 |
-| CI | input | | 12.41 | 13.11 |
+| A | input | | 32.85 | 26.29 |
+| B | input | | 22.81 | 18.53 |
+| CI | input | | 12.41 | 13.12 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 179.3 | A fall -> CO fall when !B&CI | 33.7 | CI fall -> S fall when !A&!B | 29.58 | 62.9 | -5.17 |
-| slow (1.08 V, 125 C) | 295.3 | A fall -> S rise when !B&CI | 52.8 | CI rise -> S rise when A&B | 27.92 | 1120.5 | -4.13 |
-| fast (1.32 V, -40 C) | 110.9 | A fall -> CO fall when !B&CI | 23.0 | CI fall -> S fall when !A&!B | 35.48 | 111.0 | -6.31 |
+| typ (1.2 V, 25 C) | 179.4 | A fall -> CO fall when !B&CI | 34.0 | CI fall -> S fall when !A&!B | 29.57 | 62.9 | -5.17 |
+| slow (1.08 V, 125 C) | 296.2 | A fall -> S rise when !B&CI | 53.0 | CI rise -> S rise when A&B | 27.92 | 1120.5 | -4.13 |
+| fast (1.32 V, -40 C) | 110.9 | A fall -> CO fall when !B&CI | 23.2 | CI fall -> S fall when !A&!B | 35.48 | 111.0 | -6.31 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_16t_1** | 30.84 | 29.58 | 179.3 | 33.7 | 62.9 |
+| **ufa_fa_16t_1** | 30.84 | 29.57 | 179.4 | 34.0 | 62.9 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

@@ -38,8 +38,8 @@ CI -->|              |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 40.44 | 40.32 |
-| B | input | | 35.72 | 37.07 |
+| A | input | | 40.54 | 40.26 |
+| B | input | | 35.96 | 37.25 |
 | CI | input | | 14.06 | 14.05 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 293.8 | A fall -> CO fall when !B&CI | 70.0 | CI rise -> S fall when A&!B | 40.38 | 307.8 | 9.98 |
-| slow (1.08 V, 125 C) | 483.3 | A fall -> CO fall when !B&CI | 112.2 | CI rise -> S fall when A&!B | 35.05 | 2182.9 | 8.02 |
-| fast (1.32 V, -40 C) | 189.3 | A rise -> CO rise when B&!CI | 47.5 | CI rise -> S fall when A&!B | 49.16 | 494.6 | 12.35 |
+| typ (1.2 V, 25 C) | 294.8 | A fall -> CO fall when !B&CI | 69.9 | CI rise -> S fall when A&!B | 40.40 | 307.8 | 9.97 |
+| slow (1.08 V, 125 C) | 484.4 | A fall -> CO fall when !B&CI | 112.0 | CI rise -> S fall when A&!B | 35.01 | 2182.9 | 8.02 |
+| fast (1.32 V, -40 C) | 189.3 | A rise -> CO rise when B&!CI | 47.4 | CI rise -> S fall when A&!B | 49.22 | 494.6 | 12.33 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_26t_1** | 43.55 | 40.38 | 293.8 | 70.0 | 307.8 |
+| **ufa_fa_26t_1** | 43.55 | 40.40 | 294.8 | 69.9 | 307.8 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

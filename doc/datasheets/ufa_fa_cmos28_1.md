@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 265.0 | B fall -> S rise when !A&CI | 122.5 | B rise -> S rise when !A&!CI | 14.08 | 317.0 | 10.35 |
-| slow (1.08 V, 125 C) | 413.0 | B fall -> S rise when !A&CI | 192.6 | B rise -> S rise when !A&!CI | 13.51 | 1664.1 | 8.33 |
-| fast (1.32 V, -40 C) | 174.3 | B fall -> S rise when !A&CI | 83.6 | A rise -> S rise when !B&!CI | 14.75 | 564.1 | 12.84 |
+| typ (1.2 V, 25 C) | 264.8 | B fall -> S rise when !A&CI | 122.5 | B rise -> S rise when !A&!CI | 14.08 | 317.0 | 10.33 |
+| slow (1.08 V, 125 C) | 412.6 | B fall -> S rise when !A&CI | 192.6 | B rise -> S rise when !A&!CI | 13.51 | 1664.1 | 8.32 |
+| fast (1.32 V, -40 C) | 174.2 | B fall -> S rise when !A&CI | 83.7 | A rise -> S rise when !B&!CI | 14.75 | 564.1 | 12.81 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_cmos28_1** | 34.47 | 14.08 | 265.0 | 122.5 | 317.0 |
+| **ufa_fa_cmos28_1** | 34.47 | 14.08 | 264.8 | 122.5 | 317.0 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

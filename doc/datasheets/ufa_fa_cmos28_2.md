@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 335.8 | A fall -> S rise when !B&CI | 122.9 | A rise -> S rise when !B&!CI | 14.31 | 407.5 | 14.91 |
-| slow (1.08 V, 125 C) | 526.3 | A fall -> S rise when !B&CI | 195.7 | A rise -> S rise when !B&!CI | 13.72 | 2129.2 | 11.91 |
-| fast (1.32 V, -40 C) | 219.6 | A fall -> S rise when !B&CI | 84.8 | A rise -> S rise when !B&!CI | 15.01 | 725.3 | 18.76 |
+| typ (1.2 V, 25 C) | 335.6 | A fall -> S rise when !B&CI | 123.1 | A rise -> S rise when !B&!CI | 14.31 | 407.5 | 14.88 |
+| slow (1.08 V, 125 C) | 526.0 | A fall -> S rise when !B&CI | 195.8 | A rise -> S rise when !B&!CI | 13.72 | 2129.2 | 11.88 |
+| fast (1.32 V, -40 C) | 219.5 | A fall -> S rise when !B&CI | 85.0 | A rise -> S rise when !B&!CI | 15.00 | 725.3 | 18.72 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_cmos28_2** | 41.73 | 14.31 | 335.8 | 122.9 | 407.5 |
+| **ufa_fa_cmos28_2** | 41.73 | 14.31 | 335.6 | 123.1 | 407.5 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

@@ -38,8 +38,8 @@ CI -->|               |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 35.67 | 34.97 |
-| B | input | | 31.43 | 30.05 |
+| A | input | | 35.70 | 35.11 |
+| B | input | | 31.47 | 30.29 |
 | CI | input | | 11.14 | 11.14 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 603.4 | A rise -> CO rise when B&!CI | 31.6 | CI rise -> S rise when !A&!B | 35.32 | 41.8 | -4.96 |
-| slow (1.08 V, 125 C) | 1270.9 | A rise -> S rise when B&CI | 49.4 | CI rise -> S rise when !A&!B | 30.41 | 782.8 | -4.07 |
-| fast (1.32 V, -40 C) | 285.5 | A rise -> CO rise when B&!CI | 21.0 | CI rise -> S rise when !A&!B | 43.28 | 88.0 | -5.91 |
+| typ (1.2 V, 25 C) | 609.9 | A rise -> CO rise when B&!CI | 31.8 | CI rise -> S rise when A&B | 35.41 | 41.8 | -4.96 |
+| slow (1.08 V, 125 C) | 1292.1 | A rise -> S rise when B&CI | 49.7 | CI rise -> S rise when A&B | 30.45 | 782.8 | -4.07 |
+| fast (1.32 V, -40 C) | 288.0 | A rise -> CO rise when B&!CI | 21.1 | CI rise -> S rise when A&B | 43.41 | 88.0 | -5.92 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_n14t_1** | 27.22 | 35.32 | 603.4 | 31.6 | 41.8 |
+| **ufa_fa_n14t_1** | 27.22 | 35.41 | 609.9 | 31.8 | 41.8 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

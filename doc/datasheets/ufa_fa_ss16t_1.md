@@ -40,7 +40,7 @@ CI -->|                |
 |---|---|---|---|---|
 | A | input | | 9.19 | 9.11 |
 | B | input | | 12.50 | 12.50 |
-| CI | input | | 17.73 | 9.29 |
+| CI | input | | 17.70 | 9.31 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 683.1 | CI rise -> CO rise when !A&B | 79.7 | A fall -> S rise when B&!CI | 13.51 | 767.4 | 10.86 |
-| slow (1.08 V, 125 C) | 1248.2 | CI rise -> CO rise when !A&B | 122.0 | A fall -> S rise when B&!CI | 12.92 | 2493.2 | 7.88 |
-| fast (1.32 V, -40 C) | 353.8 | CI rise -> CO rise when !A&B | 54.1 | A fall -> S rise when B&!CI | 14.82 | 4925.4 | 16.96 |
+| typ (1.2 V, 25 C) | 683.8 | CI rise -> CO rise when !A&B | 79.6 | A fall -> S rise when B&!CI | 13.51 | 767.4 | 10.87 |
+| slow (1.08 V, 125 C) | 1249.5 | CI rise -> CO rise when !A&B | 121.8 | A fall -> S rise when B&!CI | 12.92 | 2493.2 | 7.88 |
+| fast (1.32 V, -40 C) | 354.0 | CI rise -> CO rise when !A&B | 54.1 | A fall -> S rise when B&!CI | 14.83 | 4925.4 | 16.97 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_ss16t_1** | 27.22 | 13.51 | 683.1 | 79.7 | 767.4 |
+| **ufa_fa_ss16t_1** | 27.22 | 13.51 | 683.8 | 79.6 | 767.4 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

@@ -48,9 +48,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 148.3 | B fall -> CO fall when A&!CI | 111.9 | CI rise -> CO rise when A&!B | 7.33 | 151.8 | 9.66 |
-| slow (1.08 V, 125 C) | 231.4 | B fall -> CO fall when A&!CI | 177.7 | CI rise -> CO rise when A&!B | 7.01 | 810.9 | 7.80 |
-| fast (1.32 V, -40 C) | 97.2 | B fall -> CO fall when A&!CI | 76.5 | CI rise -> CO rise when A&!B | 7.70 | 269.7 | 11.92 |
+| typ (1.2 V, 25 C) | 148.5 | B fall -> CO fall when A&!CI | 112.1 | CI rise -> CO rise when A&!B | 7.33 | 151.8 | 9.65 |
+| slow (1.08 V, 125 C) | 231.7 | B fall -> CO fall when A&!CI | 178.1 | CI rise -> CO rise when A&!B | 7.01 | 810.9 | 7.79 |
+| fast (1.32 V, -40 C) | 97.3 | B fall -> CO fall when A&!CI | 76.7 | CI rise -> CO rise when A&!B | 7.70 | 269.7 | 11.91 |
 
 ## Beside the kit (typ)
 
@@ -60,7 +60,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_maj3_1** | 16.33 | 7.33 | 148.3 | 111.9 | 151.8 |
+| **ufa_maj3_1** | 16.33 | 7.33 | 148.5 | 112.1 | 151.8 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |
 | sg13g2_o21ai_1 | 9.07 | 3.37 | 68.7 | 57.4 | 126.6 |
 | sg13g2_nand2_1 | 7.26 | 2.98 | 72.5 | 48.5 | 81.2 |

@@ -48,9 +48,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 169.7 | A fall -> CO fall when !B&CI | 117.1 | CI rise -> CO rise when A&!B | 7.23 | 211.9 | 13.83 |
-| slow (1.08 V, 125 C) | 261.8 | A fall -> CO fall when !B&CI | 186.6 | CI rise -> CO rise when A&!B | 6.91 | 1114.9 | 10.96 |
-| fast (1.32 V, -40 C) | 110.7 | A fall -> CO fall when !B&CI | 81.3 | CI rise -> CO rise when A&!B | 7.59 | 384.7 | 17.54 |
+| typ (1.2 V, 25 C) | 169.8 | A fall -> CO fall when !B&CI | 117.6 | CI rise -> CO rise when A&!B | 7.23 | 211.9 | 13.80 |
+| slow (1.08 V, 125 C) | 262.0 | A fall -> CO fall when !B&CI | 187.2 | CI rise -> CO rise when A&!B | 6.91 | 1114.9 | 10.95 |
+| fast (1.32 V, -40 C) | 110.8 | A fall -> CO fall when !B&CI | 81.5 | CI rise -> CO rise when A&!B | 7.59 | 384.7 | 17.52 |
 
 ## Beside the kit (typ)
 
@@ -60,7 +60,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_maj3_2** | 16.33 | 7.23 | 169.7 | 117.1 | 211.9 |
+| **ufa_maj3_2** | 16.33 | 7.23 | 169.8 | 117.6 | 211.9 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |
 | sg13g2_o21ai_1 | 9.07 | 3.37 | 68.7 | 57.4 | 126.6 |
 | sg13g2_nand2_2 | 10.89 | 5.71 | 53.1 | 33.5 | 160.6 |

@@ -33,7 +33,7 @@ B -->|             |
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
 | A | input | | 7.47 | 7.46 |
-| B | input | | 8.33 | 12.74 |
+| B | input | | 8.35 | 12.71 |
 | X | output | `~(A ^ B)` | | |
 
 ## Delay and power at each corner
@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 109.8 | B fall -> X rise when !A | 22.6 | A fall -> X fall when B | 10.54 | 90.2 | -0.32 |
-| slow (1.08 V, 125 C) | 169.6 | B fall -> X rise when !A | 34.4 | A fall -> X fall when B | 10.19 | 784.7 | -0.20 |
-| fast (1.32 V, -40 C) | 71.4 | B fall -> X rise when !A | 15.7 | A fall -> X fall when B | 11.73 | 89.4 | -0.43 |
+| typ (1.2 V, 25 C) | 109.9 | B fall -> X rise when !A | 22.7 | A fall -> X fall when B | 10.53 | 90.2 | -0.32 |
+| slow (1.08 V, 125 C) | 169.8 | B fall -> X rise when !A | 34.6 | A fall -> X fall when B | 10.19 | 784.7 | -0.20 |
+| fast (1.32 V, -40 C) | 71.5 | B fall -> X rise when !A | 15.7 | A fall -> X fall when B | 11.71 | 89.4 | -0.43 |
 
 ## Beside the kit (typ)
 
@@ -54,7 +54,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_xnor2_1** | 12.70 | 10.54 | 109.8 | 22.6 | 90.2 |
+| **ufa_xnor2_1** | 12.70 | 10.53 | 109.9 | 22.7 | 90.2 |
 | sg13g2_xnor2_1 | 14.52 | 5.62 | 110.1 | 80.0 | 194.8 |
 
 ## Bench at 10 fF

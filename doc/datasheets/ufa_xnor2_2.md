@@ -33,7 +33,7 @@ B -->|             |
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
 | A | input | | 13.75 | 13.75 |
-| B | input | | 15.96 | 24.71 |
+| B | input | | 15.96 | 24.65 |
 | X | output | `~(A ^ B)` | | |
 
 ## Delay and power at each corner
@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 80.6 | B fall -> X rise when !A | 15.5 | A fall -> X fall when B | 20.33 | 180.3 | 3.10 |
-| slow (1.08 V, 125 C) | 123.8 | B fall -> X rise when !A | 22.4 | A fall -> X fall when B | 19.74 | 1569.3 | 2.64 |
-| fast (1.32 V, -40 C) | 53.1 | B fall -> X rise when !A | 11.2 | A fall -> X fall when B | 22.71 | 178.8 | 3.63 |
+| typ (1.2 V, 25 C) | 80.7 | B fall -> X rise when !A | 15.6 | A fall -> X fall when B | 20.31 | 180.3 | 3.09 |
+| slow (1.08 V, 125 C) | 123.9 | B fall -> X rise when !A | 22.5 | A fall -> X fall when B | 19.72 | 1569.3 | 2.64 |
+| fast (1.32 V, -40 C) | 53.1 | B fall -> X rise when !A | 11.2 | A fall -> X fall when B | 22.69 | 178.8 | 3.62 |
 
 ## Beside the kit (typ)
 
@@ -54,7 +54,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_xnor2_2** | 18.14 | 20.33 | 80.6 | 15.5 | 180.3 |
+| **ufa_xnor2_2** | 18.14 | 20.31 | 80.7 | 15.6 | 180.3 |
 | sg13g2_xnor2_1 | 14.52 | 5.62 | 110.1 | 80.0 | 194.8 |
 
 ## Bench at 10 fF

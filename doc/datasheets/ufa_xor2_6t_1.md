@@ -32,7 +32,7 @@ B -->|               |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 10.45 | 6.77 |
+| A | input | | 10.41 | 6.79 |
 | B | input | | 6.19 | 6.19 |
 | X | output | `A ^ B` | | |
 
@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 104.9 | A rise -> X fall when B | 30.9 | B rise -> X rise when !A | 8.61 | 41.9 | -5.46 |
-| slow (1.08 V, 125 C) | 171.3 | A rise -> X fall when B | 48.1 | B rise -> X rise when !A | 8.23 | 404.8 | -4.40 |
-| fast (1.32 V, -40 C) | 72.9 | A rise -> X fall when B | 20.4 | B rise -> X rise when !A | 9.68 | 59.5 | -6.64 |
+| typ (1.2 V, 25 C) | 105.1 | A rise -> X fall when B | 31.1 | B rise -> X rise when !A | 8.60 | 41.9 | -5.47 |
+| slow (1.08 V, 125 C) | 171.7 | A rise -> X fall when B | 48.3 | B rise -> X rise when !A | 8.22 | 404.8 | -4.40 |
+| fast (1.32 V, -40 C) | 73.0 | A rise -> X fall when B | 20.5 | B rise -> X rise when !A | 9.66 | 59.5 | -6.64 |
 
 ## Beside the kit (typ)
 
@@ -54,7 +54,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_xor2_6t_1** | 12.70 | 8.61 | 104.9 | 30.9 | 41.9 |
+| **ufa_xor2_6t_1** | 12.70 | 8.60 | 105.1 | 31.1 | 41.9 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 
 ## Bench at 10 fF
