@@ -99,6 +99,10 @@ and per bench point; the wall time goes into `reports/bench.md`.
   2 x xor2 + mux2 (S = A ^ B ^ CI, CO = mux(sel A ^ B; A, CI)) and the five-cell form
   2 x xnor2 + 2 x nand2 + o21ai (S = xnor(xnor(A, B), CI), CO = nand(nand(A, B), o21ai(A, B, CI))),
   each with the summed LEF area of its cells; and the kit's XOR2 and XNOR2 beside ours.
+- **Accuracy**: the bench runs ngspice's default tolerances under a 20 ps maximum step. On the
+  walk at typ of four adders (cmos28, ss16t, 16t, n14t), the characteriser's tighter settings
+  (reltol 1e-4, trtol 1, chgtol 0.1 fC) moved the worst delay by at most 1.9 ps (0.6 %) and
+  the cell's power by at most 1.9 %.
 - **Time**: `reports/bench.md` states the last run's wall time, the machine's load and the CPU
   time. Last measured from scratch (`benchrun --force`: layout, extraction, walk and bench of
   all 9 drive-1 cells, and the kit units) with nothing else running: 790 s (13.2 minutes) on 8
@@ -159,9 +163,10 @@ of their files is copied into the repository.
 prints its wall time. Last measured on a clean clone of this repository (20 cells, 264 tests,
 none skipped, including the reduced bench, the char of the two CI cells at three corners, the
 view checks and the planted faults), restricted to 2 cores with `taskset -c 0,1` on an
-otherwise quiet machine: 1373 s (23 minutes), of which the cells' flow took 707 s and the
-tests 604 s (before the characteriser's speed-up: 1946 s; a run while other work used the
-remaining cores once took 2461 s). The longest single jobs are the 4:2 compressors' layouts
+otherwise quiet machine: 2065 s (34 minutes), of which the cells' flow took 1006 s and the
+tests 976 s. Earlier runs of the same checks took 1373 s to 1946 s (with a faster but less
+accurate characteriser in the first), and 2461 s once while other work used the remaining
+cores. The longest single jobs are the 4:2 compressors' layouts
 (about 6 minutes each on 2 cores), their walks over 992 transitions at two corners, and the
 reduced bench of one adder at both corners.
 
