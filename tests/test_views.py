@@ -160,23 +160,17 @@ def test_verilog_models_match_truth_tables(tmp_path):
 
 
 def test_committed_views_equal_regenerated(characterised, tmp_path):
-    """LEF of every cell in the library; Liberty groups and Verilog modules of the CI cells."""
+    """LEF of every cell in the library; Liberty groups, Verilog modules and fingerprint lines
+    of the CI cells."""
     for c in LIB_CELLS:
         assert read_status(c, "layout")["status"] == "ok", c
     lef = views.write_lef(LIB_CELLS, tmp_path)
     assert lef.read_text() == (LIB / lef.name).read_text(), "lib LEF differs from the regenerated one"
-    new = views.write_liberty(characterised, tmp_path)
-    for f in new:
-        committed = (LIB / f.name).read_text()
-        for c in characterised:
-            g_new = libcheck._group(f.read_text(), f.read_text().index(f"cell ({c})"))
-            g_old = libcheck._group(committed, committed.index(f"cell ({c})"))
-            assert g_new == g_old, f"{f.name}: {c} differs from the regenerated Liberty"
-    v = views.write_verilog(characterised, tmp_path).read_text()
-    committed = (LIB / f"{LIBRARY}.v").read_text()
+    views.write_liberty(characterised, tmp_path)
+    views.write_verilog(characterised, tmp_path)
     for c in characterised:
-        mod = re.search(rf"// {c}:.*?`endcelldefine\n", v, re.S).group(0)
-        assert mod in committed, f"Verilog model of {c} differs from the regenerated one"
+        assert views.cell_views(c, tmp_path) == views.cell_views(c, LIB), \
+            f"{c}: its regenerated Liberty groups or Verilog model differ from the committed ones"
     fp = views.write_fingerprints(characterised, tmp_path).read_text().splitlines()[1:]
     committed = (LIB / f"{LIBRARY}.fingerprints").read_text().splitlines()
     for line in fp:
@@ -201,8 +195,8 @@ def test_changed_source_or_edited_view_is_caught(sandbox, tmp_path):
     assert views.stale(lib, [cell]) == []
     edited = lib / CORNER_FILES["slow"].name
     text = edited.read_text()
-    at = text.index("cell_rise", text.index(f"cell ({cell})"))
-    m = re.compile(r'"([0-9.]+),').search(text, at)
+    at = text.index("values", text.index("cell_rise", text.index(f"cell ({cell})")))
+    m = re.compile(r'"([0-9.]+),').search(text, at)     # the table's first delay
     edited.write_text(text[:m.start(1)] + liberty.num(float(m.group(1)) * 0.5) + text[m.end(1):])
     assert views.stale(lib, [cell]) == [f"{cell}: its views in lib/ differ from what `make lib` wrote"]
     cdl = folder / f"{cell}.cdl"

@@ -34,11 +34,11 @@ WINDOW_TRIES = 3
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
 # Time-step control: ngspice's own truncation-error control, tight, with its charge tolerance
 # lowered from 10 fC to 0.1 fC (the default let the error on a node of a few fF go unchecked:
-# a pass-gate output at 1 fF tracking a slow input was 7 % late) and no small maximum step.
+# a pass-gate output at 1 fF tracking a slow input came out 7 % early) and no small maximum step.
 # Against a 2 ps maximum-step reference on five (cell, corner, input, transition) runs of
 # seven loads each (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %,
-# transitions within 0.6 %, supply energy within 0.5 fJ, in the time the earlier 50 ps cap
-# took (whose errors there reached 6.7 % and 4.9 %).
+# transitions within 0.6 %, supply energy within 0.5 fJ, in about the run time of the earlier
+# 50 ps cap (whose errors there reached 6.7 % and 4.9 %).
 OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"
 TSTEP, TMAX = "50p", "1n"
 

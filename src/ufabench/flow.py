@@ -109,14 +109,19 @@ def _cell_hash(folder: Path) -> str:
     return h.hexdigest()
 
 
-def fingerprint(cell: Cell, step: str) -> str:
+def fingerprint(cell: Cell, step: str, memo: dict | None = None) -> str:
     """What a step's result depends on: the package code outside OWN_CODE, the cell's sources,
-    the step's own code and, through their fingerprints, every step it needs."""
-    base = hashlib.sha256((_code_hash() + _cell_hash(cell.folder)).encode()).hexdigest()
-    spec = STEPS[step]
-    own = _code_hash(spec.code) if spec.code else ""
-    return hashlib.sha256((base + own + step + "".join(fingerprint(cell, d) for d in spec.needs))
-                          .encode()).hexdigest()
+    the step's own code and, through their fingerprints, every step it needs. `memo` keeps
+    what one caller has hashed already, so a chain of steps reads the code once."""
+    memo = {} if memo is None else memo
+    if step not in memo:
+        if "" not in memo:
+            memo[""] = hashlib.sha256((_code_hash() + _cell_hash(cell.folder)).encode()).hexdigest()
+        spec = STEPS[step]
+        own = _code_hash(spec.code) if spec.code else ""
+        needs = "".join(fingerprint(cell, d, memo) for d in spec.needs)
+        memo[step] = hashlib.sha256((memo[""] + own + step + needs).encode()).hexdigest()
+    return memo[step]
 
 
 def order(targets: list[str]) -> list[str]:
@@ -165,9 +170,10 @@ def _run_cell(name: str, steps: list[str], force: bool) -> dict[str, dict]:
             results[s] = st
         _say(f"FAIL {name}: cell source: {e}")
         return results
+    prints: dict = {}
     for s in steps:
         spec = STEPS[s]
-        fp = fingerprint(cell, s)
+        fp = fingerprint(cell, s, prints)
         blocked = [d for d in spec.needs if results.get(d, read_status(name, d))["status"] != "ok"]
         if blocked:
             st = {"status": "skipped", "message": f"needs {', '.join(blocked)}", "data": {},

@@ -131,12 +131,11 @@ def _write(f: Path, text: str) -> None:
     tmp.replace(f)
 
 
-def sources_fingerprint(cell: str, char_fingerprint: str | None = None) -> str:
+def sources_fingerprint(char_fingerprint: str) -> str:
     """What a cell's views are made from: its char step's fingerprint (its sources, and the
-    code of every step up to char; today's unless given) and the code of the view writers."""
-    from .flow import _code_hash, fingerprint
-    fp = char_fingerprint or fingerprint(load(cell), "char")
-    return hashlib.sha256((fp + _code_hash(VIEW_CODE)).encode()).hexdigest()
+    code of every step up to char) and the code of the view writers."""
+    from .flow import _code_hash
+    return hashlib.sha256((char_fingerprint + _code_hash(VIEW_CODE)).encode()).hexdigest()
 
 
 def cell_views(cell: str, folder: Path = LIB_DIR) -> str:
@@ -162,8 +161,8 @@ def write_fingerprints(cells: list[str], out: Path) -> Path:
     lines = [f"# {LIBRARY}: cell, sha256 of its sources and flow code (char step and view writers), "
              "sha256 of its Liberty groups, Verilog module and LEF macro; written by `make lib`"]
     for c in cells:
-        # the fingerprint the char data was made with, not today's: see passing()
-        lines.append(f"{c} {sources_fingerprint(c, read_status(c, 'char')['fingerprint'])} "
+        # the fingerprint the char data was made with (passing() refuses stale data)
+        lines.append(f"{c} {sources_fingerprint(read_status(c, 'char')['fingerprint'])} "
                      f"{hashlib.sha256(cell_views(c, out).encode()).hexdigest()}")
     f = out / f"{LIBRARY}.fingerprints"
     _write(f, "\n".join(lines) + "\n")
@@ -181,7 +180,8 @@ def stale(folder: Path = LIB_DIR, cells: list[str] | None = None) -> list[str]:
                 rows[c] = (src, views)
     out = []
     for c, (src, views) in sorted(rows.items()):
-        if sources_fingerprint(c) != src:
+        from .flow import fingerprint
+        if sources_fingerprint(fingerprint(load(c), "char")) != src:
             out.append(f"{c}: its sources or the flow code changed since `make lib` wrote its views")
         elif hashlib.sha256(cell_views(c, folder).encode()).hexdigest() != views:
             out.append(f"{c}: its views in {folder.name}/ differ from what `make lib` wrote")
