@@ -14,7 +14,7 @@ BENCHED = $(filter %_1,$(ADDERS)) ufa_xor2_6t_1 ufa_xnor2_1
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup layout drc lvs extract sim kitxor build bench size lib datasheets array waves report test clean help
+.PHONY: all setup layout access drc lvs extract sim kitxor build bench size lib datasheets array waves report test clean help
 
 all: build array report
 
@@ -42,7 +42,7 @@ $(KPEX_VENV)/.setup-done:
 	$(KPEX_VENV)/bin/kpex --version
 	@touch $@
 
-layout drc lvs extract sim kitxor char: setup  ## one flow step (and what it needs) for every cell, or CELLS="..."
+layout access drc lvs extract sim kitxor char: setup  ## one flow step (and what it needs) for every cell, or CELLS="..."
 	$(UFA) build --steps $@ -j $(JOBS) $(CELLS)
 
 build: setup  ## every per-cell step

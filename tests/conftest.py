@@ -11,7 +11,7 @@ from ufabench import arrays, flow, paths
 from ufabench.cell import all_cells
 
 CASES = Path(__file__).parent / "cases"
-STEPS = ["layout", "drc", "lvs", "extract", "sim", "kitxor"]
+STEPS = ["layout", "access", "drc", "lvs", "extract", "sim", "kitxor"]
 # The cells CI characterises (a full `make lib` takes far longer than CI may)
 CI_CELLS = ["ufa_maj3_1", "ufa_xor2_6t_1"]
 

@@ -31,11 +31,88 @@ def test_layout_abuts_the_kit_row(built, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_lef_pins_lie_on_their_metal1(built, cell):
+def test_lef_is_true_to_the_layout(built, cell):
+    """Pins hold all of their net's metal, OBS every other net's metal and every Via1 cut."""
     d = paths.cell_build(cell) / "layout"
     assert lefcheck.check(d / f"{cell}.lef", d / f"{cell}.gds", cell) == []
     pins = lefcheck.lef_pins(d / f"{cell}.lef")
     assert set(pins) == set(load(cell).pins) | {"VDD", "VSS"}
+    for p in load(cell).pins:
+        assert len(re.findall(r"^    PORT$", _pin_block(d / f"{cell}.lef", p), re.M)) == 1, f"{p}: one PORT"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_router_reaches_every_pin(built, cell):
+    """OpenROAD's pin_access at 28 placements: every pin, its Via1 clear of the side edges."""
+    d = ok(cell, "access")
+    assert d["placements"] == 28
+    assert min(d["fewest"].values()) >= 1
+    assert d["via1_edge_um"] is None or d["via1_edge_um"] >= tech.PIN_EDGE
+
+
+def _pin_block(lef, pin):
+    return re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", lef.read_text(), re.S | re.M).group(0)
+
+
+# A cell with Metal2 of its inner nets in OBS, for the planted LEF faults
+LEF_VICTIM = "ufa_fa_cmos28_1"
+
+
+def _lef_fault(tmp_path, edit):
+    d = paths.cell_build(LEF_VICTIM) / "layout"
+    text = (d / f"{LEF_VICTIM}.lef").read_text()
+    bad = tmp_path / f"{LEF_VICTIM}.lef"
+    bad.write_text(edit(text))
+    assert bad.read_text() != text, "the fault was not planted"
+    return lefcheck.check(bad, d / f"{LEF_VICTIM}.gds", LEF_VICTIM)
+
+
+def _obs_layer(text, layer):
+    obs = re.search(r"^  OBS\n(.*?)^  END\n", text, re.S | re.M).group(1)
+    m = re.search(rf"    LAYER {layer} ;\n((?:      RECT .*\n)+)", obs)
+    assert m, f"no {layer} in OBS"
+    return m.group(1).splitlines(keepends=True)
+
+
+def test_lef_check_catches_a_pin_shape_moved_off_its_metal(built, tmp_path):
+    pin = load(LEF_VICTIM).inputs[0]
+
+    def move(text):
+        block = _pin_block(paths.cell_build(LEF_VICTIM) / "layout" / f"{LEF_VICTIM}.lef", pin)
+        m = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", block)
+        x0, y0, x1, y1 = map(float, m.groups())
+        moved = block.replace(m.group(0), f"RECT {x0:.3f} {y0 + 0.5:.3f} {x1:.3f} {y1 + 0.5:.3f} ;", 1)
+        return text.replace(block, moved)
+    problems = _lef_fault(tmp_path, move)
+    assert any(p.startswith(f"pin {pin}: Metal1 shape") and "off its net's metal" in p for p in problems), problems
+
+
+def test_lef_check_catches_a_foreign_metal2_left_out_of_obs(built, tmp_path):
+    def drop(text):
+        return text.replace(_obs_layer(text, "Metal2")[0], "", 1)
+    problems = _lef_fault(tmp_path, drop)
+    assert any(p.startswith("net ") and "Metal2" in p and "neither in a pin nor in OBS" in p
+               for p in problems), problems
+
+
+def test_lef_check_catches_a_via1_cut_left_out_of_obs(built, tmp_path):
+    def drop(text):
+        return text.replace(_obs_layer(text, "Via1")[0], "", 1)
+    problems = _lef_fault(tmp_path, drop)
+    assert any(p.startswith("Via1 (") and p.endswith("not in OBS") for p in problems), problems
+
+
+def test_lef_check_catches_a_pin_net_metal_left_in_obs(built, tmp_path):
+    """The router must never see a pin's own net as a blockage."""
+    pin = load(LEF_VICTIM).inputs[0]
+
+    def to_obs(text):
+        block = _pin_block(paths.cell_build(LEF_VICTIM) / "layout" / f"{LEF_VICTIM}.lef", pin)
+        m = re.search(r"      RECT [-\d.]+ [-\d.]+ [-\d.]+ [-\d.]+ ;\n", block)
+        first = _obs_layer(text, "Metal1")[0]
+        return text.replace(block, block.replace(m.group(0), "", 1)).replace(first, first + m.group(0), 1)
+    problems = _lef_fault(tmp_path, to_obs)
+    assert any(p.startswith(f"net {pin}: Metal1") and "not in its pin" in p for p in problems), problems
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -13,6 +13,9 @@ from .run import StepError
 
 TOP = "ufa_abutment_array"
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_xor2_1")
+# What the flow puts beside our cells after placement and routing: the kit's decaps (Metal1
+# 0.13 um from their edges) and fill cells
+KIT_FILLERS = ("sg13g2_decap_4", "sg13g2_fill_1", "sg13g2_decap_8", "sg13g2_fill_2")
 H = 3780  # nm
 
 
@@ -32,21 +35,27 @@ def build(gds_files: dict[str, Path], out: Path, rows: int = 4) -> dict:
         c.copy_tree(src.cell(name))
     kit = kdb.Layout()
     kit.read(str(paths.stdcell_gds()))
-    for name in KIT_NEIGHBOURS:
+    for name in KIT_NEIGHBOURS + KIT_FILLERS:
         c = ly.create_cell(name)
         c.copy_tree(kit.cell(name))
     top = ly.create_cell(TOP)
     ours = sorted(gds_files)
     placed = 0
-    for r in range(rows):
+    for r in range(rows + 2):
         y = r * H
         flipped = r % 2 == 1
-        # kit | ours | kit | ours mirrored | kit ; the order rotates per row so every cell
-        # meets different neighbours
         shift = r % max(1, len(ours))
         seq = ours[shift:] + ours[:shift]
-        row = ([(KIT_NEIGHBOURS[0], False)] + [(c, False) for c in seq] + [(KIT_NEIGHBOURS[1], False)]
-               + [(c, True) for c in reversed(seq)] + [(KIT_NEIGHBOURS[0], True)])
+        if r < rows:
+            # kit | ours | kit | ours mirrored | kit ; the order rotates per row so every
+            # cell meets different neighbours
+            row = ([(KIT_NEIGHBOURS[0], False)] + [(c, False) for c in seq] + [(KIT_NEIGHBOURS[1], False)]
+                   + [(c, True) for c in reversed(seq)] + [(KIT_NEIGHBOURS[0], True)])
+        else:
+            # every cell between decaps and fill cells, as drawn and mirrored
+            row = [(KIT_FILLERS[0], False)]
+            for k, c in enumerate(seq + seq):
+                row += [(c, k >= len(seq)), (KIT_FILLERS[(k + r) % len(KIT_FILLERS)], k % 2 == 1)]
         x = 0
         for name, mirror in row:
             cell = ly.cell(name)
@@ -60,7 +69,7 @@ def build(gds_files: dict[str, Path], out: Path, rows: int = 4) -> dict:
             x += w
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
-    return {"instances": placed, "rows": rows}
+    return {"instances": placed, "rows": rows + 2}
 
 
 def run(cells: list[str], force: bool = False) -> dict:

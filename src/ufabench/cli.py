@@ -36,7 +36,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="run flow steps for cells")
     b.add_argument("cells", nargs="*", help="cell names (default: all)")
-    b.add_argument("--steps", default="layout,drc,lvs,extract,sim,kitxor",
+    b.add_argument("--steps", default="layout,access,drc,lvs,extract,sim,kitxor",
                    help="comma-separated targets; what they need runs first")
     b.add_argument("--force", action="store_true", help="rerun steps even if up to date")
     b.add_argument("-j", "--jobs", type=int, default=None, help="cells in parallel (default: nproc)")

@@ -38,7 +38,7 @@ STEPS: dict[str, Step] = {}
 # Modules that only one step uses (in its own `code=`), or that no step uses (reports, views,
 # checks of the views, the bench runner): kept out of the common code fingerprint, so
 # changing them reruns just that step, or nothing.
-OWN_CODE = {"bench.py", "pex.py", "characterise.py", "char.sp.j2",
+OWN_CODE = {"access.py", "bench.py", "pex.py", "characterise.py", "char.sp.j2",
             "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py", "liberty.py",
             "views.py", "datasheet.py", "libcheck.py", "lefcheck.py", "kitbench.py", "benchrun.py",
             "benchreport.py"}

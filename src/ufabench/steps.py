@@ -6,9 +6,11 @@ from __future__ import annotations
 
 import json
 import re
+from pathlib import Path
 
 from . import cdl, kitcompare, magic, signoff, sim, verilog
 from .flow import step
+from .layout import lef
 from .layout.generate import LayoutError, generate
 
 
@@ -21,12 +23,44 @@ def layout(ctx):
         raise ctx.fail(f"generator: {e}") from None
     tcl = ctx.out / f"{ctx.cell.name}.tcl"
     tcl.write_text(magic.render_layout(ctx.cell, lay))
-    magic.draw(ctx.cell, tcl, ctx.out)
+    files = magic.draw(ctx.cell, tcl, ctx.out)
+    # Magic's LEF frame, with whole-net pins and the obstructions written from the generator
+    magic_lef = files["lef"].with_suffix(".magic.lef")
+    files["lef"].replace(magic_lef)
+    try:
+        files["lef"].write_text(lef.rewrite(magic_lef.read_text(), lay, ctx.cell.pins))
+    except lef.LefError as e:
+        raise ctx.fail(f"LEF: {e}", magic_lef) from None
     stats = dict(lay.stats)
     w = lay.width
     return {"summary": f"{w:.2f} um wide, {ctx.cell.transistors} transistors",
             "width_um": w, "height_um": 3.78, "area_um2": round(w * 3.78, 4),
             "transistors": ctx.cell.transistors, **stats}
+
+
+@step("access", needs=("layout",), code=("access.py",))
+def access_step(ctx):
+    """OpenROAD's pin_access at every offset of the platform's Metal2 tracks, in every row
+    orientation: each pin of each placement needs an access point, its Via1 clear of the
+    cell's side edges."""
+    from . import access
+    name = ctx.cell.name
+    r = access.run(name, ctx.path("layout", f"{name}.lef"), ctx.result("layout")["width_um"],
+                   ctx.cell.pins, ctx.out)
+    (ctx.out / "placements.json").write_text(json.dumps(r["placements"], indent=1))
+    bad = access.judge(r["placements"])
+    if bad:
+        more = f" (and {len(bad) - 1} more)" if len(bad) > 1 else ""
+        raise ctx.fail(f"{bad[0]}{more}", Path(r["log"]))
+    fewest = access.fewest(r["placements"])
+    seconds = round(sum(p["seconds"] for p in r["placements"]), 1)
+    edge = access.nearest_edge(r["placements"])
+    return {"summary": f"every pin reached at {len(r['placements'])} placements, fewest access "
+                       "points " + ", ".join(f"{p} {n}" for p, n in fewest.items())
+                       + (f", nearest Via1 {edge:.3f} um from an edge" if edge is not None else "")
+                       + f" ({seconds} s)",
+            "placements": len(r["placements"]), "fewest": fewest, "via1_edge_um": edge,
+            "seconds": seconds}
 
 
 @step("drc", needs=("layout",))

@@ -63,7 +63,23 @@ W_MIN = 0.30              # one contact with Cnt.c enclosure fits
 # Metal1 wires and slim contact pads fit on every row.
 PITCH_X = 0.26
 PITCH_Y = M1_W + M1_SPACE  # 0.34
-X0 = 0.26                 # first diffusion column (Activ 0.11 from the cell edge)
+
+# Pin metal and the block router. OpenROAD's router lands a Via1 anywhere on a pin's Metal1
+# (its via stays inside the cell), and the flow places filler and decap cells after routing,
+# where the router could not see them. The kit's decaps keep their Metal1 FILLER_M1_INSET from
+# their edge; the platform's widest Via1 has Metal1 VIA1_M1_HALF either side of its centre. So
+# a router via on our pin clears a decap placed beside us (M1.b) only when its centre, and so
+# every piece of pin Metal1, stays PIN_EDGE from our left and right edges. (The kit's own
+# cells let the router come to 0.18 um.)
+FILLER_M1_INSET = 0.13    # sg13g2_decap_4/_8: Metal1 0.13 um from the cell edge
+VIA1_M1_HALF = 0.145      # Via1_XX / Via1_s: Metal1 0.29 um wide
+PIN_EDGE = round(M1_SPACE - FILLER_M1_INSET + VIA1_M1_HALF, 3)   # 0.195
+# The router accepts a Via1 landing only if Metal2 can leave it: it checks a Metal2 wire of
+# three Metal2 widths from the via centre in at least one of the four directions.
+PIN_ESCAPE = 3 * M2_W     # 0.6
+
+X0 = 0.275                # first diffusion column: a Metal1 wire on it lies PIN_EDGE from the edge
+X_MARGIN = X0             # the last column lies as far from the right edge
 Y0 = 0.70                 # rows 0.70 .. 3.08, symmetric between the rails
 NROWS = 8
 M2_ROWS = range(0, NROWS)

@@ -27,7 +27,7 @@ def gate_x(k: int) -> float:
 
 
 def cell_width(nslots: int) -> float:
-    need = diff_x(nslots) + 0.255
+    need = diff_x(nslots) + tech.X_MARGIN
     return tech.snap(math.ceil(round(need / tech.SITE_W, 6)) * tech.SITE_W)
 
 
@@ -37,12 +37,16 @@ class Builder:
         self.pins = set(cell.pins)
         self.refs = place.terminal_refs(cell.netlist)
         self.width = cell_width(pl.nslots)
-        self.nx = int(math.floor((self.width - 0.255 - tech.X0) / tech.PITCH_X + 1e-6)) + 1
+        self.nx = int(math.floor((self.width - tech.X_MARGIN - tech.X0) / tech.PITCH_X + 1e-6)) + 1
         self.lay = CellLayout(cell.name, self.width)
         self.fixed: list[Fixed] = []
         self.terms: list[Terminal] = []
         self.grid = Grid(self.nx)
         self.drawn: dict[str, dict[str, list[Rect]]] = {"poly": {}, "m1": {}, "m2": {}}
+
+    def pin_room(self, x0: float, x1: float) -> bool:
+        """Does pin Metal1 from x0 to x1 keep PIN_EDGE from the left and right edges?"""
+        return x0 >= tech.PIN_EDGE - 1e-6 and x1 <= self.width - tech.PIN_EDGE + 1e-6
 
     def net_shape(self, layer: str, r: Rect, net: str) -> None:
         self.lay.add(layer, r, net)
@@ -120,14 +124,17 @@ class Builder:
         # takes the ones it needs.
         term = Terminal(net, f"{kind}-diffusion column {k}", kind="diff")
         i = 2 * k
+        hx, hy = tech.DC_M1
+        if net in self.pins and not self.pin_room(x - hx, x + hx):
+            hx, hy = hy, hx       # end caps above and below: the pad keeps PIN_EDGE from the edge
         for j in range(tech.NROWS):
             y = tech.row_y(j)
             yc = min(max(y, lo + tech.CONT / 2), hi - tech.CONT / 2)
             if abs(yc - y) > tech.CONT / 2 + 1e-9:
                 continue
             cut = Rect.around(x, yc, tech.CONT / 2)
-            pad = Rect(tech.snap(x - tech.DC_M1[0]), tech.snap(min(yc - tech.DC_M1[1], y - tech.HW["m1"])),
-                       tech.snap(x + tech.DC_M1[0]), tech.snap(max(yc + tech.DC_M1[1], y + tech.HW["m1"])))
+            pad = Rect(tech.snap(x - hx), tech.snap(min(yc - hy, y - tech.HW["m1"])),
+                       tech.snap(x + hx), tech.snap(max(yc + hy, y + tech.HW["m1"])))
             rid = self.grid.add("dc", [("dcont", cut), ("m1", pad)], [(ctype, cut), ("m1", pad)], at=(i, j))
             term.arcs.append((rid, self.grid.vid[("m1", i, j)]))
         if not term.arcs:
@@ -172,7 +179,7 @@ class Builder:
             if not any(t.net == net for t in self.terms):
                 raise LayoutError(f"pin {net} has no device terminal in the layout")
             self.terms.append(Terminal(net, f"pin {net}", list(self.grid.pin_arcs), kind="pin"))
-        result = Router(self.grid, self.fixed, self.terms).run()
+        result = Router(self.grid, self.fixed, self.terms, self.pins, self.width).run()
         self.lay.stats["route_iterations"] = result.iterations
         cuts: dict[tuple[str, str], list[Rect]] = {}
         space = {"pc": tech.CONT_SPACE, "ndc": tech.CONT_SPACE, "pdc": tech.CONT_SPACE,
@@ -204,12 +211,16 @@ class Builder:
             # half the spacing rule from the cell edge, so any neighbour can abut
             m = tech.snap(space / 2 + 0.005)
             inside = Rect(m, -1.0, tech.snap(self.width - m), tech.CELL_H + 1.0)
-            added, left = geometry.close_gaps(self.drawn[layer], space, 2 * tech.HW[layer], inside, keep)
+            # pin Metal1 keeps PIN_EDGE from the side edges (see tech.PIN_EDGE)
+            pin_inside = Rect(tech.PIN_EDGE, -1.0, tech.snap(self.width - tech.PIN_EDGE), tech.CELL_H + 1.0)
+            own = {net: pin_inside for net in self.pins} if layer == "m1" else {}
+            added, left = geometry.close_gaps(self.drawn[layer], space, 2 * tech.HW[layer], inside, keep, own)
             for net, rects in added.items():
                 for r in rects:
                     self.net_shape(layer, r, net)
             unfixed += [f"{layer}: {u}" for u in left]
-            added, left = geometry.fix_min_area(self.drawn[layer], tech.MIN_AREA[layer], space, inside)
+            added, left = geometry.fix_min_area(self.drawn[layer], tech.MIN_AREA[layer], space, inside,
+                                                inside_net=own)
             for net, rects in added.items():
                 for r in rects:
                     self.net_shape(layer, r, net)
@@ -217,7 +228,7 @@ class Builder:
             if any(added.values()):
                 # a piece grown to the minimum area can end closer than the spacing rule
                 # to another piece of its own net (joined only on another layer): close again
-                added, left = geometry.close_gaps(self.drawn[layer], space, 2 * tech.HW[layer], inside, keep)
+                added, left = geometry.close_gaps(self.drawn[layer], space, 2 * tech.HW[layer], inside, keep, own)
                 for net, rects in added.items():
                     for r in rects:
                         self.net_shape(layer, r, net)

@@ -25,21 +25,24 @@ def region(rects) -> kdb.Region:
 
 
 def close_gaps(by_net: dict[str, list[Rect]], spacing: float, width: float, inside: Rect,
-               keep_out: list[tuple[Rect, float]] = ()) -> tuple[dict[str, list[Rect]], list[str]]:
+               keep_out: list[tuple[Rect, float]] = (), inside_net: dict[str, Rect] | None = None
+               ) -> tuple[dict[str, list[Rect]], list[str]]:
     """Close same-net gaps and notches below `spacing` (a morphological closing of each
     net's shapes). A patch is the closing's own piece, or its box grown to `width` where the
     piece would leave a neck narrower than the width rule; it is kept only where it stays
-    inside `inside`, `spacing` from other nets and the given distance from keep-out
-    rectangles. Returns the patches per net and the gaps that remain."""
+    inside `inside` (or the net's own limit in `inside_net`), `spacing` from other nets and
+    the given distance from keep-out rectangles. Returns the patches per net and the gaps
+    that remain."""
     d = round(spacing / DBU)
     wmin = round(width / DBU)
     h = (d + 1) // 2 + 1
-    limit = box(inside)
+    inside_net = inside_net or {}
     regs = {n: region(rs) for n, rs in by_net.items()}
     added: dict[str, list[Rect]] = {n: [] for n in by_net}
     unfixed: list[str] = []
     keep = [(kdb.Region(box(k)), round(s / DBU)) for k, s in keep_out]
     for net in sorted(regs):
+        limit = box(inside_net.get(net, inside))
         others = kdb.Region()
         for m, r in regs.items():
             if m != net:
@@ -73,10 +76,12 @@ def close_gaps(by_net: dict[str, list[Rect]], spacing: float, width: float, insi
 
 
 def fix_min_area(by_net: dict[str, list[Rect]], min_area: float, spacing: float, inside: Rect,
-                 grid: float = 0.005) -> tuple[dict[str, list[Rect]], list[str]]:
+                 grid: float = 0.005, inside_net: dict[str, Rect] | None = None
+                 ) -> tuple[dict[str, list[Rect]], list[str]]:
     """Grow pieces smaller than `min_area` (M1.d, M2.d) along their longer side, or across,
-    where the growth stays inside `inside` and keeps `spacing` to other nets."""
-    limit = box(inside)
+    where the growth stays inside `inside` (or the net's own limit in `inside_net`) and keeps
+    `spacing` to other nets."""
+    inside_net = inside_net or {}
     d = round(spacing / DBU)
     amin = min_area / DBU / DBU
     step = round(grid / DBU)
@@ -84,6 +89,7 @@ def fix_min_area(by_net: dict[str, list[Rect]], min_area: float, spacing: float,
     added: dict[str, list[Rect]] = {n: [] for n in by_net}
     small: list[str] = []
     for net in sorted(regs):
+        limit = box(inside_net.get(net, inside))
         others = kdb.Region()
         for m, r in regs.items():
             if m != net:
@@ -112,12 +118,12 @@ def fix_min_area(by_net: dict[str, list[Rect]], min_area: float, spacing: float,
 
 def pin_rects(m1: list[Rect], cuts: list[Rect], min_w: float) -> list[Rect]:
     """The plain Metal1 of a net (outside its contact and via cuts, which Magic keeps as
-    contact tiles, not Metal1), as rectangles at least min_w wide: the net's LEF pin."""
+    contact tiles, not Metal1), as rectangles at least min_w wide that lie inside it: the
+    places for the net's labels. (The plain Metal1 eroded by half the width, in slabs, each
+    grown back: a pad beside a cut is found whole, not as slabs too thin to hold a label.)"""
     free = region(m1) - region(cuts)
-    w = round(min_w / DBU)
+    h = round(min_w / DBU / 2)
     out = []
-    for t in free.decompose_trapezoids_to_region().each():
-        b = t.bbox()
-        if b.width() >= w and b.height() >= w:
-            out.append(rect(b))
+    for t in free.sized(-h, -h, 2).decompose_trapezoids_to_region().each():
+        out.append(rect(t.bbox().enlarged(h, h)))
     return sorted(out, key=lambda r: (r.y0, r.x0))

@@ -142,10 +142,20 @@ class Grid:
                     c = self.vid[("m2", i, j)]
                     self.adj[b].append((c, v1))
                     self.adj[c].append((b, v1))
-                    # A pin keeps room for the block router's Via1 and Metal2 landing;
+                    # A pin keeps room for the block router's Via1 and Metal2 landing, and
+                    # for a Metal2 wire to leave it (tech.PIN_ESCAPE) one way or another;
                     # only its Metal1 pad is drawn.
-                    pin = self.add("pin", via, [("m1", m1pad)], at=(i, j))
-                    self.pin_arcs.append((pin, b))
+                    for escape in _escapes(x, y):
+                        pin = self.add("pin", via + [("m2", escape)], [("m1", m1pad)], at=(i, j))
+                        self.pin_arcs.append((pin, b))
+
+
+def _escapes(x: float, y: float) -> list[Rect]:
+    """Metal2 wires leaving a via at (x, y) north, south, east and west, PIN_ESCAPE from its
+    centre plus a half-width end."""
+    hw, n = tech.HW["m2"], tech.PIN_ESCAPE + tech.HW["m2"]
+    return [Rect.around(x, y + n / 2, hw, n / 2), Rect.around(x, y - n / 2, hw, n / 2),
+            Rect.around(x + n / 2, y, n / 2, hw), Rect.around(x - n / 2, y, n / 2, hw)]
 
 
 def _conflicts(shapes_a, shapes_b) -> bool:
@@ -173,9 +183,17 @@ def _obstacle_hit(shapes, fx: Fixed) -> bool:
 
 
 class Router:
-    def __init__(self, grid: Grid, fixed: list[Fixed], terminals: list[Terminal]):
+    def __init__(self, grid: Grid, fixed: list[Fixed], terminals: list[Terminal],
+                 pin_nets: set[str] | tuple = (), width: float | None = None):
         self.g = grid
         self.fixed = fixed
+        # Pin nets keep their Metal1 PIN_EDGE from the side edges (see tech.PIN_EDGE)
+        self.pin_nets = set(pin_nets)
+        self.edge = set()
+        if width is not None:
+            lo, hi = tech.PIN_EDGE - 1e-6, width - tech.PIN_EDGE + 1e-6
+            self.edge = {rid for rid, r in enumerate(grid.res)
+                         if any(l == "m1" and (rc.x0 < lo or rc.x1 > hi) for l, rc in r.shapes)}
         self.terms: dict[str, list[Terminal]] = defaultdict(list)
         for t in terminals:
             self.terms[t.net].append(t)
@@ -295,6 +313,8 @@ class Router:
         a = self.allowed[rid]
         if a is not None and a != net:
             return INF
+        if rid in self.edge and net in self.pin_nets:
+            return INF
         occ = sum(1 for m, k in self.near[rid].items() if m != net and k > 0)
         return self.g.res[rid].base * (1 + self.hist[rid]) * (1 + pf * occ)
 
@@ -328,6 +348,10 @@ class Router:
     def _search(self, net, pf, tree, remaining, used):
         res = self.g.res
         cut_at = {res[r].at for r in used if res[r].kind in ("pc", "v1", "dc")}
+        # the block router's Via1 keeps V1.b from the net's own Via1 cuts too: not on the
+        # next grid point across or along (0.26 / 0.34 um apart)
+        near_v1 = {(i + di, j + dj) for r in used if res[r].kind == "v1" for i, j in [res[r].at]
+                   for di, dj in ((0, 0), (1, 0), (-1, 0), (0, 1), (0, -1))}
         dist = {v: 0.0 for v in tree}
         prev: dict[int, tuple[int, int | None]] = {}
         heap = [(0.0, v) for v in sorted(tree)]
@@ -349,7 +373,8 @@ class Router:
                         continue
                     if self.tid[w].kind == "pin":
                         came = prev.get(v, (None, None))[1]
-                        if res[arc].at in cut_at or (came is not None and res[came].kind in ("pc", "v1", "dc")):
+                        if (res[arc].at in cut_at or res[arc].at in near_v1
+                                or (came is not None and res[came].kind in ("pc", "v1", "dc"))):
                             continue
                 c = self._cost(arc, net, pf)
                 if c == INF:

@@ -53,13 +53,14 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 
 | make target | what it does, per cell |
 |---|---|
-| `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS, LEF |
+| `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
+| `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time. Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
 | `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived |
 | `lvs` | `run_lvs.py --run_mode=deep` against the hand-written CDL |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
 | `kitxor` | XOR of Activ, GatPoly, Metal1 against every `sg13g2_stdcell` cell (as drawn and mirrored) |
-| `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`; kit DRC |
+| `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`, and 2 rows with every cell between the kit's `decap_4`, `decap_8`, `fill_1` and `fill_2`; kit DRC |
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
 | `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves; its charge tolerance is lowered to 0.1 fC, without which a pass-gate output on 1 fF tracking a slow input came out 7 % early. Against a 2 ps maximum-step reference on five runs of seven loads (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %, transitions within 0.6 %, energies within 0.5 fJ (the earlier 50 ps step cap, at about the same run time: 6.7 % and 4.9 %) |
 | `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (Magic's LEF writes), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
@@ -118,8 +119,11 @@ a Metal1 spacing cut below the rule (kit DRC, M1.b); the only poly contact of a 
 pass-gate output (`sb`, NMOS side) removed (kit LVS, both; the shapes' nets come from
 regenerating the deterministic layout); X1 and X4 of the asymmetric 4:2 compressor swapped
 (kit LVS); SS16T without its S inverter (rejected for swing); a Liberty delay halved
-(re-simulation); a LEF pin moved off its Metal1 (LEF-against-layout check); a CDL width
-changed after `make lib`, and a Liberty value edited by hand (fingerprint check).
+(re-simulation); a LEF pin shape moved off its metal, another net's Metal2 left out of OBS,
+a Via1 cut left out of OBS, and a pin's own Metal1 put in OBS (LEF-against-layout check,
+`tests/test_pipeline.py`); a cell's one pin landing covered by a foreign Metal2 (pin access,
+`tests/test_access.py`); a CDL width changed after `make lib`, and a Liberty value edited by
+hand (fingerprint check).
 
 ## What the checks mean
 
@@ -146,9 +150,27 @@ transistors, transmission gates and muxes place the same way; P/N pairs on one g
 a poly column. A router on a 0.26 x 0.34 um grid over GatPoly, Metal1 and Metal2 connects the
 gates, the diffusion contacts it chooses and one pin access per signal; each routing resource
 carries its real rectangles and no two nets may hold resources closer than the kit's spacing
-rules. Same-net gaps and small pieces are closed afterwards. LEF pins are every plain Metal1
-piece of the net; the router keeps one Via1 landing on each pin free of other nets' Metal2.
-Where routing fails, the cell is widened at the congested break and routed again.
+rules. Same-net gaps and small pieces are closed afterwards. Where routing fails, the cell is
+widened at the congested break and routed again.
+
+What the block router needs is built in: each pin keeps one Via1 landing (its Metal1 pad,
+and room for the via's Metal2) clear of other nets and of its own net's Via1 cuts, from
+which a Metal2 wire can leave 0.6 um in at least one direction (OpenROAD's pin access checks
+three Metal2 widths before it accepts a via); and a pin's Metal1 stays 0.195 um from the
+side edges, so that a router via on it (Metal1 0.145 um either side of its centre) clears
+the Metal1 of a kit decap (0.13 um inside its edge) that the flow places beside the cell
+after routing. The kit's own cells let the router come to 0.18 um.
+
+The LEF is Magic's frame (class, size, site, symmetry, directions, antenna areas) with pins
+and obstructions that the project writes from the generator's net of every shape: each signal
+pin is all Metal1 and Metal2 of its net in one PORT; VDD and VSS are all Metal1 of their nets
+(rail and straps, the rail the abutment shape), as the kit has them; OBS holds every other
+net's Metal1 and Metal2 and every Via1 cut. The check (`lefcheck.py`) takes the nets from the
+GDS itself (KLayout's connectivity from diffusion to Metal2, named by the labels): every pin
+shape lies on its own net's metal, every signal net's metal is all in its pin, every other
+metal and every Via1 cut lies under OBS, and no pin shape overlaps OBS. GatPoly is not in
+OBS (Magic's LEF had it; the kit's has not): the router works from Metal1 up, and
+`pin_access` found the same access points without it, in half the time.
 
 ## Tools and packages
 
@@ -194,4 +216,4 @@ hash order changed ngspice's time steps and the fourth digit of internal power).
 fast:typ:slow delays), `lib/yosys/ufa_sg13g2_adder_map.v` (`ADDER_MAP_FILE` for ORFS), the
 datasheets in `doc/datasheets/`, and `reports/library.md`. Cells rejected for function or
 swing get no views. `tests/test_views.py` holds the checks, including the two planted view
-faults (a halved Liberty delay, a LEF pin moved off its Metal1).
+faults (a halved Liberty delay, a LEF pin moved off its metal).
