@@ -262,7 +262,9 @@ class Router:
             self.allowed.append(owner)
 
     # -- negotiated congestion ----------------------------------------------------------
-    def run(self, max_iter: int = 40) -> RouteResult:
+    def run(self, max_iter: int = 80) -> RouteResult:
+        # 40 iterations left ufa_cmp42_2 (38 devices, 8 pins, each with its Via1 landing and
+        # Metal2 escape) congested at every width the widening tried
         res = self.g.res
         self.near: list[Counter] = [Counter() for _ in res]
         self.hist = [0.0] * len(res)

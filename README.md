@@ -63,7 +63,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`, and 2 rows with every cell between the kit's `decap_4`, `decap_8`, `fill_1` and `fill_2`; kit DRC |
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
 | `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves; its charge tolerance is lowered to 0.1 fC, without which a pass-gate output on 1 fF tracking a slow input came out 7 % early. Against a 2 ps maximum-step reference on five runs of seven loads (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %, transitions within 0.6 %, energies within 0.5 fJ (the earlier 50 ps step cap, at about the same run time: 6.7 % and 4.9 %) |
-| `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (Magic's LEF writes), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
+| `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md`, `reports/bench.md` (with the paper's Table 2 read from `../shared/references`) |
 | `waves CELL=<cell> [CORNER=slow]` | re-simulates the cell's worst case and plots it under `build/waves/` |
 
