@@ -32,15 +32,15 @@ CI -->|                 |
 
 | transistors | width um | height um | area um2 |
 |---|---|---|---|
-| 32 | 11.04 | 3.78 | 41.73 |
+| 32 | 11.52 | 3.78 | 43.55 |
 
 ## Pins (typ)
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 14.21 | 14.22 |
-| B | input | | 14.61 | 14.01 |
-| CI | input | | 10.97 | 10.79 |
+| A | input | | 14.81 | 14.80 |
+| B | input | | 14.99 | 14.69 |
+| CI | input | | 11.57 | 11.39 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 335.6 | A fall -> S rise when !B&CI | 123.1 | A rise -> S rise when !B&!CI | 14.31 | 407.5 | 14.88 |
-| slow (1.08 V, 125 C) | 526.0 | A fall -> S rise when !B&CI | 195.8 | A rise -> S rise when !B&!CI | 13.72 | 2129.2 | 11.88 |
-| fast (1.32 V, -40 C) | 219.5 | A fall -> S rise when !B&CI | 85.0 | A rise -> S rise when !B&!CI | 15.00 | 725.3 | 18.72 |
+| typ (1.2 V, 25 C) | 335.5 | A fall -> S rise when !B&CI | 118.2 | A rise -> S rise when !B&!CI | 14.84 | 407.5 | 14.84 |
+| slow (1.08 V, 125 C) | 525.2 | A fall -> S rise when !B&CI | 187.0 | A rise -> S rise when !B&!CI | 14.23 | 2129.1 | 11.84 |
+| fast (1.32 V, -40 C) | 219.4 | A fall -> S rise when !B&CI | 81.9 | A rise -> S rise when !B&!CI | 15.54 | 725.3 | 18.69 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_cmos28_2** | 41.73 | 14.31 | 335.6 | 123.1 | 407.5 |
+| **ufa_fa_cmos28_2** | 43.55 | 14.84 | 335.5 | 118.2 | 407.5 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

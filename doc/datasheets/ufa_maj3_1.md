@@ -37,9 +37,9 @@ CI -->|            |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 7.33 | 7.33 |
-| B | input | | 6.85 | 6.76 |
-| CI | input | | 3.66 | 3.66 |
+| A | input | | 7.05 | 7.05 |
+| B | input | | 7.25 | 7.15 |
+| CI | input | | 3.61 | 3.61 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 
 ## Delay and power at each corner
@@ -48,9 +48,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 148.5 | B fall -> CO fall when A&!CI | 112.1 | CI rise -> CO rise when A&!B | 7.33 | 151.8 | 9.65 |
-| slow (1.08 V, 125 C) | 231.7 | B fall -> CO fall when A&!CI | 178.1 | CI rise -> CO rise when A&!B | 7.01 | 810.9 | 7.79 |
-| fast (1.32 V, -40 C) | 97.3 | B fall -> CO fall when A&!CI | 76.7 | CI rise -> CO rise when A&!B | 7.70 | 269.7 | 11.91 |
+| typ (1.2 V, 25 C) | 148.6 | B fall -> CO fall when !A&CI | 110.7 | CI rise -> CO rise when A&!B | 7.20 | 151.8 | 9.56 |
+| slow (1.08 V, 125 C) | 231.3 | B fall -> CO fall when !A&CI | 175.5 | CI rise -> CO rise when A&!B | 6.90 | 810.9 | 7.70 |
+| fast (1.32 V, -40 C) | 97.4 | B fall -> CO fall when !A&CI | 75.8 | CI rise -> CO rise when A&!B | 7.55 | 269.7 | 11.80 |
 
 ## Beside the kit (typ)
 
@@ -60,7 +60,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_maj3_1** | 16.33 | 7.33 | 148.5 | 112.1 | 151.8 |
+| **ufa_maj3_1** | 16.33 | 7.20 | 148.6 | 110.7 | 151.8 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |
 | sg13g2_o21ai_1 | 9.07 | 3.37 | 68.7 | 57.4 | 126.6 |
 | sg13g2_nand2_1 | 7.26 | 2.98 | 72.5 | 48.5 | 81.2 |
@@ -82,4 +82,4 @@ Layout: the cell's GDS rendered by KLayout with the kit's layer properties (sg13
 
 ![delay against load](../../build/datasheets/ufa_maj3_1_delay.png)
 
-Delay against load at typ, smallest input transition, for the worst arc (B fall -> CO fall when A&!CI), beside the worst arc of sg13g2_a21o_1.
+Delay against load at typ, smallest input transition, for the worst arc (B fall -> CO fall when !A&CI), beside the worst arc of sg13g2_a21o_1.

@@ -37,9 +37,9 @@ CI -->|            |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 7.26 | 7.20 |
-| B | input | | 6.27 | 6.20 |
-| CI | input | | 3.83 | 3.83 |
+| A | input | | 7.07 | 7.04 |
+| B | input | | 6.12 | 6.03 |
+| CI | input | | 3.70 | 3.70 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 
 ## Delay and power at each corner
@@ -48,9 +48,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 169.8 | A fall -> CO fall when !B&CI | 117.6 | CI rise -> CO rise when A&!B | 7.23 | 211.9 | 13.80 |
-| slow (1.08 V, 125 C) | 262.0 | A fall -> CO fall when !B&CI | 187.2 | CI rise -> CO rise when A&!B | 6.91 | 1114.9 | 10.95 |
-| fast (1.32 V, -40 C) | 110.8 | A fall -> CO fall when !B&CI | 81.5 | CI rise -> CO rise when A&!B | 7.59 | 384.7 | 17.52 |
+| typ (1.2 V, 25 C) | 167.4 | A fall -> CO fall when !B&CI | 116.1 | CI rise -> CO rise when A&!B | 7.05 | 211.9 | 13.66 |
+| slow (1.08 V, 125 C) | 258.1 | A fall -> CO fall when !B&CI | 184.8 | CI rise -> CO rise when A&!B | 6.73 | 1114.9 | 10.83 |
+| fast (1.32 V, -40 C) | 109.3 | A fall -> CO fall when !B&CI | 80.6 | CI rise -> CO rise when A&!B | 7.41 | 384.7 | 17.33 |
 
 ## Beside the kit (typ)
 
@@ -60,7 +60,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_maj3_2** | 16.33 | 7.23 | 169.8 | 117.6 | 211.9 |
+| **ufa_maj3_2** | 16.33 | 7.05 | 167.4 | 116.1 | 211.9 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |
 | sg13g2_o21ai_1 | 9.07 | 3.37 | 68.7 | 57.4 | 126.6 |
 | sg13g2_nand2_2 | 10.89 | 5.71 | 53.1 | 33.5 | 160.6 |

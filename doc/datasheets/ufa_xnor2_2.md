@@ -26,14 +26,14 @@ B -->|             |
 
 | transistors | width um | height um | area um2 |
 |---|---|---|---|
-| 12 | 4.80 | 3.78 | 18.14 |
+| 12 | 5.28 | 3.78 | 19.96 |
 
 ## Pins (typ)
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 13.75 | 13.75 |
-| B | input | | 15.96 | 24.65 |
+| A | input | | 13.92 | 13.91 |
+| B | input | | 16.65 | 25.48 |
 | X | output | `~(A ^ B)` | | |
 
 ## Delay and power at each corner
@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 80.7 | B fall -> X rise when !A | 15.6 | A fall -> X fall when B | 20.31 | 180.3 | 3.09 |
-| slow (1.08 V, 125 C) | 123.9 | B fall -> X rise when !A | 22.5 | A fall -> X fall when B | 19.72 | 1569.3 | 2.64 |
-| fast (1.32 V, -40 C) | 53.1 | B fall -> X rise when !A | 11.2 | A fall -> X fall when B | 22.69 | 178.8 | 3.62 |
+| typ (1.2 V, 25 C) | 82.2 | B fall -> X rise when !A | 15.8 | A fall -> X fall when B | 21.06 | 180.3 | 3.23 |
+| slow (1.08 V, 125 C) | 126.4 | B fall -> X rise when !A | 22.8 | A fall -> X fall when B | 20.53 | 1569.3 | 2.76 |
+| fast (1.32 V, -40 C) | 54.0 | B fall -> X rise when !A | 11.4 | A fall -> X fall when B | 23.44 | 178.8 | 3.78 |
 
 ## Beside the kit (typ)
 
@@ -54,7 +54,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_xnor2_2** | 18.14 | 20.31 | 80.7 | 15.6 | 180.3 |
+| **ufa_xnor2_2** | 19.96 | 21.06 | 82.2 | 15.8 | 180.3 |
 | sg13g2_xnor2_1 | 14.52 | 5.62 | 110.1 | 80.0 | 194.8 |
 
 ## Bench at 10 fF
