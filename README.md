@@ -159,7 +159,8 @@ which a Metal2 wire can leave 0.6 um in at least one direction (OpenROAD's pin a
 three Metal2 widths before it accepts a via); and a pin's Metal1 stays 0.195 um from the
 side edges, so that a router via on it (Metal1 0.145 um either side of its centre) clears
 the Metal1 of a kit decap (0.13 um inside its edge) that the flow places beside the cell
-after routing. The kit's own cells let the router come to 0.18 um.
+after routing. (The kit's own cells let it come to 0.18 um: the same `pin_access` run, once, on
+every sg13g2_stdcell core cell as drawn.)
 
 The LEF is Magic's frame (class, size, site, symmetry, directions, antenna areas) with pins
 and obstructions that the project writes from the generator's net of every shape: each signal
@@ -193,8 +194,8 @@ cores. The longest single jobs are the 4:2 compressors' layouts
 reduced bench of one adder at both corners.
 
 The full `make lib` is not part of CI: it characterises every passing cell. Last run, with
-every cell's char step out of date and the layouts and walks up to date, on 8 cores: 3292 s
-wall, 25800 CPU seconds, so about 3.6 hours on 2 cores, several times what CI may take.
+every cell's layout, walk and char step out of date, on 8 cores: 3275 s wall, 25070 CPU
+seconds, so about 3.5 hours on 2 cores, several times what CI may take.
 So CI regenerates the whole
 LEF and the Liberty groups and Verilog models of the two CI cells (`ufa_maj3_1`, a static
 cell, and `ufa_xor2_6t_1`, a pass-gate cell), byte for byte, and checks every other cell
