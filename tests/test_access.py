@@ -42,6 +42,12 @@ def test_every_placement_is_judged():
     assert access.nearest_edge([ok, placement(edge={"X": 0.25})]) == 0.25
 
 
+def test_the_track_pitch_is_the_platforms():
+    tracks = (access.platform() / "make_tracks.tcl").read_text()
+    m = re.search(r"make_tracks Metal2 -x_offset ([\d.]+) -x_pitch ([\d.]+)", tracks)
+    assert m and float(m.group(1)) == 0 and round(float(m.group(2)) * 1000) == access.M2_PITCH
+
+
 def test_placements_cover_every_track_offset_in_every_orientation():
     pl = access.placements()
     assert len(pl) == 28

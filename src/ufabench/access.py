@@ -31,10 +31,6 @@ OFFSETS = 7                 # 0.48 k mod 0.42, k = 0..6: every offset of the tra
 FIRST_SITE = 2
 
 
-class AccessError(RuntimeError):
-    pass
-
-
 def platform() -> Path:
     p = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
     if not (p / "lef" / "sg13g2_tech.lef").is_file():
