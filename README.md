@@ -183,15 +183,17 @@ of their files is copied into the repository.
 ## CI
 
 `.ci/run` runs `make setup` and `make test` on a clean clone with `../shared` beside it and
-prints its wall time. Last measured on a clean clone of this repository (20 cells, 264 tests,
-none skipped, including the reduced bench, the char of the two CI cells at three corners, the
-view checks and the planted faults), restricted to 2 cores with `taskset -c 0,1` on an
-otherwise quiet machine: 2065 s (34 minutes), of which the cells' flow took 1006 s and the
-tests 976 s. Earlier runs of the same checks took 1373 s to 1946 s (with a faster but less
-accurate characteriser in the first), and 2461 s once while other work used the remaining
-cores. The longest single jobs are the 4:2 compressors' layouts
-(about 6 minutes each on 2 cores), their walks over 992 transitions at two corners, and the
-reduced bench of one adder at both corners.
+prints its wall time. Last measured on a clean clone of this repository (20 cells, 296 tests,
+none skipped, including the pin access of every cell at 28 placements, the reduced bench, the
+char of the two CI cells at three corners, the view checks and the planted faults),
+restricted to 2 cores with `taskset -c 0,1`, with an empty HOME, on an otherwise quiet
+machine: 2458 s (41 minutes), of which the cells' flow took 1591 s and the tests 790 s. The
+run before the pin-access step (264 tests) took 2065 s, of which the flow 1006 s; the access
+step adds 600 to 650 CPU seconds (6 to 99 s a cell, reports/cells.md), and the layouts take
+longer with the router's 80 iterations. The longest single jobs are the 4:2 compressors'
+layouts (about 5 minutes each on 2 cores), their walks over 992 transitions at two corners,
+and the reduced bench of one adder at both corners. A CI run still rewrites two committed
+reports: `reports/bench.md` (the reduced bench) and the access times in `reports/cells.md`.
 
 The full `make lib` is not part of CI: it characterises every passing cell. Last run, with
 every cell's layout, walk and char step out of date, on 8 cores: 3275 s wall, 25070 CPU
