@@ -115,7 +115,7 @@ def test_failed_step_leaves_no_view_that_looks_valid(sandbox):
     assert not (paths.cell_build("ufa_inv_demo_1") / ".layout.tmp").exists()
 
 
-def test_a_second_flow_run_waits_for_the_cell_instead_of_building_beside_it(sandbox, capsys):
+def test_a_second_flow_run_waits_for_the_cell_instead_of_building_beside_it(sandbox, capsys, monkeypatch):
     """Two flow runs on one cell (make lib beside make bench) once swapped the same step folder
     under each other and failed a sim with a vanished deck; the cell lock serialises them."""
     import fcntl
@@ -124,14 +124,22 @@ def test_a_second_flow_run_waits_for_the_cell_instead_of_building_beside_it(sand
     lock = paths.cell_build("ufa_inv_demo_1") / ".lock"
     lock.parent.mkdir(parents=True, exist_ok=True)
     res = {}
+    waiting = threading.Event()
+    say = flow._say
+
+    def spy(msg):
+        say(msg)
+        if msg.startswith("wait ufa_inv_demo_1"):
+            waiting.set()
+    monkeypatch.setattr(flow, "_say", spy)
     with open(lock, "a") as f:
         fcntl.flock(f, fcntl.LOCK_EX)          # the "other" run holds the cell
         t = threading.Thread(target=lambda: res.update(flow.run(["ufa_inv_demo_1"], ["layout"], njobs=1)))
         t.start()
-        t.join(3)
+        waiting.wait()                         # the flow says it waits, then blocks on the lock
         assert t.is_alive() and not res, "the flow built a cell another run holds"
         assert not (paths.cell_build("ufa_inv_demo_1") / "layout").exists()
-    t.join(600)
+    t.join()
     assert res["ufa_inv_demo_1"]["layout"]["status"] == "ok"
     assert "wait ufa_inv_demo_1" in capsys.readouterr().out
 

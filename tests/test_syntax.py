@@ -78,8 +78,8 @@ def test_pwl_follows_the_walk():
 
 
 def test_wrong_pdk_is_one_clear_line(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
-    with pytest.raises(paths.SetupError, match="PDK is 'sky130A'; ufabench needs PDK=ihp-sg13g2"):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(paths.SetupError, match="PDK is 'nokit'; ufabench needs PDK=ihp-sg13g2"):
         paths.pdk_root()
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")

@@ -66,8 +66,7 @@ def row(text: str, first: str) -> list[str]:
 
 def test_every_library_cell_has_a_datasheet_and_nothing_else_has():
     lib_typ = LIB / f"{LIBRARY}_typ_1p20V_25C.lib"
-    if not lib_typ.is_file():
-        pytest.skip(f"{lib_typ} not written yet (make lib)")
+    assert lib_typ.is_file(), f"{lib_typ} is missing (make lib writes it)"
     in_lib = sorted(re.findall(r"^\s*cell \((\w+)\)", lib_typ.read_text(), re.M))
     have = sorted(f.stem for f in DOC.glob("ufa_*.md"))
     assert have == in_lib
@@ -258,8 +257,7 @@ def test_adder_map_names_the_chosen_cell_and_its_reason():
 def test_mapped_adder_simulates_with_the_library_models(tmp_path):
     """Icarus, every input vector of a 4-bit adder with carry-in, lib/ufa_sg13g2.v as the cells."""
     models = LIB / f"{LIBRARY}.v"
-    if not models.is_file():
-        pytest.skip(f"{models} not written yet (make lib)")
+    assert models.is_file(), f"{models} is missing (make lib writes it)"
     src = ("module add4c(input [3:0] a, b, input ci, output [4:0] s);\n"
            "  assign s = a + b + ci;\nendmodule\n")
     ADDERS["add4c"] = (src, 4, 9)
