@@ -1,7 +1,8 @@
 # ufabench: make setup ; make ; make test        (README.md explains each target)
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
-export PDK_ROOT PDK
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 export TMPDIR ?= /tmp
 
 PYTHON ?= python3.11
@@ -11,10 +12,11 @@ JOBS   ?= $(shell nproc)
 CELLS  ?=
 ADDERS  = $(notdir $(wildcard cells/ufa_fa_*))
 BENCHED = $(filter %_1,$(ADDERS)) ufa_xor2_6t_1 ufa_xnor2_1
+BLOCKS  = $(notdir $(patsubst %/,%,$(dir $(wildcard blocks/*/config.mk))))
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup layout access drc lvs extract sim kitxor build bench size lib datasheets array waves report test clean help
+.PHONY: all setup layout access drc lvs extract sim kitxor build bench size lib datasheets array block blocks-report waves report test clean help
 
 all: build array report
 
@@ -25,9 +27,10 @@ setup: $(VENV)/.setup-done $(KPEX_VENV)/.setup-done  ## install what the project
 
 $(VENV)/.setup-done: pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "setup: $(PYTHON) not found"; exit 2; }
-	@for t in magic ngspice iverilog vvp netgen klayout; do \
+	@for t in magic ngspice iverilog vvp netgen klayout openroad sta yosys; do \
 	  command -v $$t >/dev/null || { echo "setup: tool '$$t' is not on PATH"; exit 2; }; done
 	@test -d $(PDK_ROOT)/$(PDK)/libs.tech || { echo "setup: no $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
+	@test -d $(FLOW_HOME)/platforms/$(PDK) || { echo "setup: no OpenROAD-flow-scripts with the $(PDK) platform at FLOW_HOME=$(FLOW_HOME)"; exit 2; }
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -e '.[test]'
@@ -68,6 +71,13 @@ datasheets: setup  ## doc/datasheets/<cell>.md for every characterised cell; pic
 array: setup  ## abutment array of all cells beside kit cells, kit DRC
 	$(UFA) array
 
+block: setup  ## place, route and sign off a block of blocks/: make block BLOCK=rca8 (ORFS; kit DRC and LVS; OpenRCX and OpenSTA at the three corner/RC pairs; gate-level simulation)
+	@test -n "$(BLOCK)" || { echo "usage: make block BLOCK=<name>   (blocks: $(BLOCKS))"; exit 2; }
+	$(UFA) block -j $(JOBS) $(BLOCK)
+
+blocks-report: setup  ## reports/blocks.md from the blocks' last runs in build/
+	$(UFA) blocks-report
+
 waves: setup  ## plot a cell's worst failing case: make waves CELL=ufa_fa_ss16t_1 [CORNER=slow]
 	@test -n "$(CELL)" || { echo "usage: make waves CELL=<cell> [CORNER=typ|slow]"; exit 2; }
 	$(UFA) waves $(CELL) $(if $(CORNER),--corner $(CORNER))
@@ -76,8 +86,9 @@ report: setup  ## regenerate reports/cells.md and reports/rejected.md
 	$(UFA) report > /dev/null
 	@echo "reports/cells.md written"
 
-test: setup  ## build everything, then the test suite (also what CI runs)
+test: setup  ## build everything and every block, then the test suite (also what CI runs)
 	-$(MAKE) --no-print-directory all
+	-for b in $(BLOCKS); do $(MAKE) --no-print-directory block BLOCK=$$b; done
 	$(VENV)/bin/python -m pytest -q
 
 clean:  ## remove the build folder

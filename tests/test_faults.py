@@ -8,6 +8,8 @@ import pytest
 
 from ufabench import flow, paths, signoff
 
+from .plant import metal1_spacing_cut, remove_lone_poly_contact
+
 VICTIM = "ufa_fa_ss16t_1"
 
 
@@ -20,24 +22,7 @@ def _layout(cell):
 def test_drc_catches_a_metal1_spacing_cut_below_the_rule(built, tmp_path):
     """Grow one Metal1 shape toward its neighbour until only 0.10 um is left (rule 0.18)."""
     ly, top = _layout(VICTIM)
-    li = ly.find_layer(8, 0)
-    m1 = kdb.Region(top.shapes(li)).merged()
-    pairs = m1.space_check(400, False, kdb.Metrics.Projection)   # neighbours within 0.40 um
-    target = None
-    for ep in pairs.each():
-        a, b = ep.first, ep.second
-        if a.dx() == 0 and b.dx() == 0 and min(a.length(), b.length()) >= 160:
-            target = ep
-            break
-    assert target is not None, "no facing Metal1 edges to plant the fault on"
-    a, b = target.first, target.second
-    gap = abs(a.p1.x - b.p1.x)
-    lo = max(min(a.p1.y, a.p2.y), min(b.p1.y, b.p2.y))
-    hi = min(max(a.p1.y, a.p2.y), max(b.p1.y, b.p2.y))
-    x_from = a.p1.x
-    step = (gap - 100) * (1 if b.p1.x > a.p1.x else -1)
-    grow = kdb.Box(min(x_from, x_from + step), lo, max(x_from, x_from + step), hi)
-    top.shapes(li).insert(grow)
+    metal1_spacing_cut(ly, top)
     bad = tmp_path / f"{VICTIM}_m1cut.gds"
     ly.write(str(bad))
     counts = signoff.drc(bad, VICTIM, tmp_path / "drc", VICTIM, "fault")
@@ -47,19 +32,7 @@ def test_drc_catches_a_metal1_spacing_cut_below_the_rule(built, tmp_path):
 def test_lvs_catches_the_only_contact_of_a_node_removed(built, tmp_path):
     """Delete a poly contact that is the only one on its GatPoly island."""
     ly, top = _layout(VICTIM)
-    cont, poly = ly.find_layer(6, 0), ly.find_layer(5, 0)
-    act = kdb.Region(top.shapes(ly.find_layer(1, 0)))
-    polys = kdb.Region(top.shapes(poly)).merged()
-    gate_conts = [s for s in top.shapes(cont).each() if act.interacting(kdb.Region(s.bbox())).is_empty()]
-    victim = None
-    for s in gate_conts:
-        island = polys.interacting(kdb.Region(s.bbox()))
-        on_island = [c for c in gate_conts if not island.interacting(kdb.Region(c.bbox())).is_empty()]
-        if len(on_island) == 1:
-            victim = s
-            break
-    assert victim is not None, "no poly island with a single contact"
-    top.shapes(cont).erase(victim)
+    remove_lone_poly_contact(ly, top)
     bad = tmp_path / f"{VICTIM}_nocont.gds"
     ly.write(str(bad))
     ok, line = signoff.lvs(bad, paths.CELLS_DIR / VICTIM / f"{VICTIM}.cdl", VICTIM,

@@ -44,6 +44,25 @@ class Cell:
     def transistors(self) -> int:
         return len(self.netlist.devices)
 
+    @property
+    def pass_inputs(self) -> list[str]:
+        """Inputs that carry an output's charge: joined to an output through transistor
+        channels alone (source to drain, not through VDD or VSS), as in a pass-gate XOR or a
+        transmission-gate output. Such an input's load depends on the output's load, which an
+        NLDM pin capacitance taken at one load does not follow."""
+        parent = {n: n for n in self.netlist.nets()}
+
+        def root(n: str) -> str:
+            while parent[n] != n:
+                parent[n] = parent[parent[n]]
+                n = parent[n]
+            return n
+        for d in self.netlist.devices:
+            if d.d not in POWER and d.s not in POWER:
+                parent[root(d.d)] = root(d.s)
+        outs = {root(o) for o in self.outputs}
+        return [i for i in self.inputs if root(i) in outs]
+
 
 _EXPR = re.compile(r"^[A-Za-z0-9_ ()~&|^!]+$")
 

@@ -63,6 +63,11 @@ def main(argv: list[str] | None = None) -> int:
     d.add_argument("cells", nargs="*", help="cell names (default: all)")
     d.add_argument("--out", default=None, help="folder (default: doc/datasheets/)")
     d.add_argument("--no-images", action="store_true", help="only the Markdown, no pictures")
+    k = sub.add_parser("block", help="place, route and sign off a block of blocks/ (ORFS, DRC, LVS, STA, simulation)")
+    k.add_argument("block", help="block name (a folder of blocks/)")
+    k.add_argument("--force", action="store_true", help="rerun even if up to date")
+    k.add_argument("-j", "--jobs", type=int, default=None, help="cells in parallel for their flow steps")
+    sub.add_parser("blocks-report", help="write reports/blocks.md from the blocks' results in build/")
     sub.add_parser("report", help="write reports/cells.md")
     sub.add_parser("cells", help="list the cells")
     args = ap.parse_args(argv)
@@ -160,6 +165,26 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "waves":
             from . import waves
             print(f"[ufabench] waves: {waves.plot(args.cell, args.corner)}")
+            return 0
+        if args.cmd == "block":
+            from . import block
+            if args.block not in block.all_blocks():
+                print(f"ufabench: no block '{args.block}' (blocks/: {', '.join(block.all_blocks()) or 'none'})",
+                      file=sys.stderr)
+                return 2
+            # the library cells through every step, so that admission reads this build
+            lib = [c for c in block.library_cells() if c in all_cells()]
+            res = flow.run(lib, list(block.ADMISSION_STEPS), False, args.jobs)
+            for line in flow.failures(res):
+                print(f"[ufabench]   {line}", file=sys.stderr)
+            r = block.run(args.block, args.force)
+            print(block.summary(r))
+            for line in r["failures"]:
+                print(f"ufabench: {args.block}: {line}", file=sys.stderr)
+            return 1 if r["failures"] else 0
+        if args.cmd == "blocks-report":
+            from . import block
+            print(f"[ufabench] {block.write_report()} written")
             return 0
         if args.cmd == "array":
             st = arrays.run(all_cells(), args.force)

@@ -41,7 +41,7 @@ STEPS: dict[str, Step] = {}
 OWN_CODE = {"access.py", "bench.py", "pex.py", "characterise.py", "char.sp.j2",
             "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py", "liberty.py",
             "views.py", "datasheet.py", "libcheck.py", "lefcheck.py", "kitbench.py", "benchrun.py",
-            "benchreport.py"}
+            "benchreport.py", "block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2"}
 
 
 def step(name: str, needs: tuple[str, ...] = (), code: tuple[str, ...] = ()):

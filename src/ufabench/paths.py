@@ -9,6 +9,9 @@ ROOT = Path(os.environ.get("UFA_ROOT", Path(__file__).resolve().parents[2]))
 CELLS_DIR = Path(os.environ.get("UFA_CELLS", ROOT / "cells"))
 BUILD = Path(os.environ.get("UFA_BUILD", ROOT / "build"))
 REPORTS = ROOT / "reports"
+BLOCKS_DIR = Path(os.environ.get("UFA_BLOCKS", ROOT / "blocks"))
+# what the project is given beside it: the specification, the reference documents
+SHARED = Path(os.environ.get("UFA_SHARED", ROOT.parent / "shared"))
 PDK_NAME = "ihp-sg13g2"
 
 
@@ -76,8 +79,21 @@ def magicrc() -> Path:
 
 
 def stdcell_gds() -> Path:
-    return pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    return stdcell_ref("gds") / "sg13g2_stdcell.gds"
 
 
 def cell_build(name: str) -> Path:
     return BUILD / "cells" / name
+
+
+def flow_home() -> Path:
+    """OpenROAD-flow-scripts (FLOW_HOME) with its ihp-sg13g2 platform."""
+    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (home / "Makefile").is_file() or not (home / "platforms" / PDK_NAME).is_dir():
+        raise SetupError(f"no OpenROAD-flow-scripts with the {PDK_NAME} platform at FLOW_HOME={home}")
+    return home
+
+
+def stdcell_ref(kind: str) -> Path:
+    """The kit's sg13g2_stdcell views (libs.ref): kind is cdl, gds, lef, lib, verilog."""
+    return pdk_root() / "libs.ref" / "sg13g2_stdcell" / kind

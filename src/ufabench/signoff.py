@@ -27,12 +27,14 @@ def drc_counts(run_dir: Path) -> Counter:
     return counts
 
 
-def drc(gds: Path, top: str, run_dir: Path, cell: str, step: str = "drc") -> Counter:
+def drc(gds: Path, top: str, run_dir: Path, cell: str, step: str = "drc", mp: int = 1) -> Counter:
+    """The deck on one top cell; `mp` processes (the deck's --mp) for a large layout."""
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "run_drc.log"
     try:
         out = tool([paths.kit_python(), str(_deck("drc")), f"--path={gds}", f"--topcell={top}",
-                    "--no_density", f"--run_dir={run_dir}"], log, run_dir, cell, step, timeout=3600)
+                    "--no_density", f"--run_dir={run_dir}"] + ([f"--mp={mp}"] if mp > 1 else []),
+                   log, run_dir, cell, step, timeout=3600)
     except StepError as e:
         # the deck exits non-zero when it finds violations; that is a result
         out = log.read_text() if log.is_file() else ""

@@ -1,0 +1,918 @@
+"""Blocks: a design in blocks/<name>/ (config.mk, <name>.v, constraint.sdc) placed and routed by
+OpenROAD-flow-scripts on the ihp-sg13g2 platform with the ufa_sg13g2 views beside the kit's
+cells, then signed off as a tapeout is: the kit's DRC and LVS on the merged GDS, SPEF from
+OpenRCX and OpenSTA at the specification's three corner/RC pairs, and a gate-level simulation
+of the routed netlist against the block's reference function.
+
+`run(name)` works in build/blocks/.<name>.tmp and swaps it in for build/blocks/<name> only when
+every stage produced its result, so a failed run keeps the last good one (the failed folder
+stays beside it as <name>.failed, for its logs). What the checks find (DRC errors, a mismatch,
+negative slack, a wrong sum) is data, judged by the pure functions `judge_*` below; a stage
+that cannot produce its result raises StepError naming the block, the stage and the log.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import random
+import re
+import shutil
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from . import paths, signoff, spec as specmod
+from .cell import LIBRARY, load
+from .liberty import CORNER_NAMES
+from .magic import TEMPLATES
+from .paths import SetupError
+from .run import StepError, tool
+
+ORFS_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+STAGES = ("prepare",) + ORFS_STAGES + ("drc", "lvs", "rcx", "sta", "sim")
+LIB = paths.ROOT / "lib"
+ADDER_MAP = LIB / "yosys" / f"{LIBRARY}_adder_map.v"
+LCU_MAP = LIB / "yosys" / f"{LIBRARY}_lcu_ripple.v"
+# the steps whose results admit a library cell into a block, in this build
+ADMISSION_STEPS = ("layout", "drc", "lvs", "access", "sim", "kitxor")
+PERIOD_SEARCH_STEPS = 12      # bisections of the least closing period (5 ns / 2^12 = 1.2 ps)
+PERIOD_SEARCH_GROW = 6        # doublings tried when the stated period does not close
+
+
+def _say(msg: str) -> None:
+    print(f"[ufabench] {msg}", flush=True)
+
+
+# --- where things are ------------------------------------------------------------------
+
+def source_dir(name: str) -> Path:
+    return paths.BLOCKS_DIR / name
+
+
+def work_dir(name: str) -> Path:
+    return paths.BUILD / "blocks" / name
+
+
+def all_blocks() -> list[str]:
+    if not paths.BLOCKS_DIR.is_dir():
+        return []
+    return sorted(p.name for p in paths.BLOCKS_DIR.iterdir() if (p / "config.mk").is_file())
+
+
+def orfs_results(work: Path, name: str) -> Path:
+    return work / "orfs" / "results" / "ihp-sg13g2" / name / "base"
+
+
+def library_files() -> dict[str, Path]:
+    """The library views a block uses: LEF, Liberty per corner, Verilog, the two Yosys maps."""
+    f = {"lef": LIB / f"{LIBRARY}.lef", "verilog": LIB / f"{LIBRARY}.v",
+         "adder_map": ADDER_MAP, "lcu_map": LCU_MAP}
+    for c, suffix in CORNER_NAMES.items():
+        f[f"lib_{c}"] = LIB / f"{LIBRARY}_{suffix}.lib"
+    return f
+
+
+def library_cells() -> list[str]:
+    """The cells of the committed Liberty (typ), in its order."""
+    text = library_files()["lib_typ"].read_text()
+    return re.findall(r"^\s*cell \((\w+)\)", text, re.M)
+
+
+# --- admission and the library's place in the flow --------------------------------------
+
+def admission(results: dict[str, dict]) -> list[str]:
+    """Why a cell may not enter a block (empty: admitted), from its flow steps' status in this
+    build: layout drawn, DRC 0, LVS match, every pin reached, function and swing at typ and
+    slow, no kit cell equal."""
+    why = []
+    for s in ADMISSION_STEPS:
+        st = results.get(s) or {"status": "missing"}
+        if st.get("status") != "ok":
+            why.append(f"{s} {st.get('status', 'missing')}")
+    if why:
+        return why
+    d = {s: results[s].get("data", {}) for s in ADMISSION_STEPS}
+    if d["drc"].get("errors") != 0:
+        why.append(f"DRC {d['drc'].get('errors')} errors")
+    if d["lvs"].get("match") is not True:
+        why.append("LVS mismatch")
+    if d["sim"].get("passed") is not True:
+        why.append("function or swing fails")
+    if d["kitxor"].get("equal") is not False:
+        why.append(f"equal to kit cell {d['kitxor'].get('nearest')}")
+    return why
+
+
+def dont_use(lib_cells: list[str], refused: dict[str, list[str]],
+             pass_inputs: dict[str, list[str]]) -> dict[str, str]:
+    """Library cells the flow must not use, and why: those not admitted in this build, and
+    (until the Liberty is shown true when a real cell drives them) those whose inputs carry an
+    output's charge: ABC would otherwise map freely onto their XOR, XNOR and majority."""
+    out = {}
+    for c in lib_cells:
+        if refused.get(c):
+            out[c] = "not admitted: " + ", ".join(refused[c])
+        elif pass_inputs.get(c):
+            out[c] = f"inputs {', '.join(pass_inputs[c])} carry an output's charge"
+    return out
+
+
+def adder_cells(map_text: str) -> list[str]:
+    """Our cells that the adder map instantiates."""
+    return sorted(set(re.findall(rf"^\s*({LIBRARY.split('_')[0]}_\w+)\s+\w+\s*\(", map_text, re.M)))
+
+
+def library_mk(files: dict[str, Path], gds: Path, avoid: dict[str, str], sp: specmod.Spec) -> str:
+    """The ORFS settings through which the library enters a block: the platform's variables
+    for extra views, the adder maps, DONT_USE, the repair corners and ABC's driver and load
+    (the specification's)."""
+    corners = f"{sp.setup_corner} {sp.hold_corner}"
+    L = ["# Written by `ufabench block` from lib/, this build's cell results and the",
+         f"# specification ({specmod.path()}); do not edit.",
+         f"export ADDITIONAL_LEFS = {files['lef']}",
+         f"export ADDITIONAL_GDS = {gds}"]
+    L += [f"export ADDITIONAL_{c.upper()}_LIBS = {files[f'lib_{c}']}" for c in CORNER_NAMES]
+    L += [f"export ADDER_MAP_FILE = {files['adder_map']}",
+          f"export SYNTH_OPERATIONS_ARGS = -extra-map {files['lcu_map']}",
+          "# the repairs see the setup and the hold sign-off corners (ORFS defines both from",
+          "# SLOW_LIB_FILES and FAST_LIB_FILES)",
+          f"export CORNERS = {corners}",
+          f"export ABC_DRIVER_CELL = {sp.driving_cell}",
+          f"export ABC_LOAD_IN_FF = {sp.output_load_pf * 1000:g}"]
+    for c, why in sorted(avoid.items()):
+        L.append(f"# {c}: {why}")
+    if avoid:
+        L.append("export DONT_USE_CELLS += " + " ".join(sorted(avoid)))
+    return "\n".join(L) + "\n"
+
+
+def merge_gds(cells: dict[str, Path], out: Path) -> None:
+    """One GDS with every admitted cell, for ADDITIONAL_GDS; no cell of it may bear a kit
+    name (the flow's merge would put the kit's cell in its place)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    for name, f in sorted(cells.items()):
+        src = kdb.Layout()
+        src.read(str(f))
+        if src.cell(name) is None:
+            raise ValueError(f"{f} has no cell {name}")
+        ly.create_cell(name).copy_tree(src.cell(name))
+    kit = [c.name for c in ly.each_cell() if c.name.startswith("sg13g2_")]
+    if kit:
+        raise ValueError(f"cells with kit names in our GDS: {', '.join(kit)}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+
+
+# --- the reference function of each block ----------------------------------------------
+
+@dataclass(frozen=True)
+class Reference:
+    inputs: tuple[tuple[str, int], ...]     # (port, width), clock excluded
+    outputs: tuple[tuple[str, int], ...]
+    latency: int                            # clock edges from input port to output port
+    vectors: Callable[[random.Random], list[dict[str, int]]]
+    function: Callable[[dict[str, int]], dict[str, int]]
+
+
+REFERENCES: dict[str, Reference] = {}
+RANDOM_VECTORS = 4096
+SEED = 20261217
+
+
+def reference(name: str, inputs, outputs, latency: int, function):
+    def deco(vectors):
+        REFERENCES[name] = Reference(tuple(inputs), tuple(outputs), latency, vectors, function)
+        return vectors
+    return deco
+
+
+def _rca8(v: dict[str, int]) -> dict[str, int]:
+    t = v["a"] + v["b"] + v["ci"]
+    return {"s": t & 0xFF, "co": t >> 8}
+
+
+@reference("rca8", inputs=(("a", 8), ("b", 8), ("ci", 1)), outputs=(("s", 8), ("co", 1)),
+           latency=2, function=_rca8)
+def _rca8_vectors(rng: random.Random) -> list[dict[str, int]]:
+    """The carry-ripple cases first: a carry made at each bit (and by ci) that propagates to
+    co, each followed by the vector that kills it; the extremes; then seeded random vectors."""
+    vs = []
+    for k in range(8):                                   # generate at bit k, propagate above
+        vs.append({"a": (0xFF << k) & 0xFF, "b": 1 << k, "ci": 0})
+        vs.append({"a": 0, "b": 0, "ci": 0})
+    for a, b in ((0xFF, 0x00), (0x00, 0xFF), (0xAA, 0x55), (0x55, 0xAA)):
+        vs += [{"a": a, "b": b, "ci": 1}, {"a": a, "b": b, "ci": 0}]   # ci ripples to co
+    vs += [{"a": 0xFF, "b": 0xFF, "ci": 1}, {"a": 0xFF, "b": 0xFF, "ci": 0},
+           {"a": 0xFF, "b": 0x01, "ci": 0}, {"a": 0x01, "b": 0xFF, "ci": 0},
+           {"a": 0x80, "b": 0x80, "ci": 0}, {"a": 0, "b": 0, "ci": 1}]
+    vs += [{"a": rng.getrandbits(8), "b": rng.getrandbits(8), "ci": rng.getrandbits(1)}
+           for _ in range(RANDOM_VECTORS)]
+    return vs
+
+
+# --- the flow ------------------------------------------------------------------------
+
+def _orfs_env() -> dict[str, str]:
+    env = paths.tool_env()
+    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):   # ours are not ORFS's
+        env.pop(k, None)
+    env["TMPDIR"] = "/tmp"          # Yosys's abc hangs with a long TMPDIR
+    env["FLOW_HOME"] = str(paths.flow_home())
+    return env
+
+
+def orfs(name: str, stage: str, work: Path, mk: Path, log: Path) -> None:
+    home = paths.flow_home()
+    cmd = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={source_dir(name) / 'config.mk'}",
+           f"WORK_HOME={work / 'orfs'}", f"UFA_LIBRARY_MK={mk}", f"NUM_CORES={paths.cores()}", stage]
+    tool(cmd, log, home, name, stage, timeout=7200, env=_orfs_env())
+
+
+def openroad(script: Path, log: Path, cwd: Path, name: str, stage: str) -> str:
+    return tool([paths.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], log, cwd,
+                name, stage, timeout=3600)
+
+
+def rcx_script(odb: Path, rules: Path, spef: Path) -> str:
+    return "\n".join([f"read_db {odb}", "define_process_corner -ext_model_index 0 X",
+                      f"extract_parasitics -ext_model_file {rules}", f"write_spef {spef}", "exit", ""])
+
+
+def rcx_rules(sp: specmod.Spec) -> dict[str, Path]:
+    return {c: paths.pdk_root() / k.rcx_rules for c, k in sp.corners.items()}
+
+
+def sta_script(name: str, work: Path, sdc: Path, sp: specmod.Spec, netlist: Path | None = None,
+               spefs: dict[str, Path] | None = None) -> str:
+    """The sign-off STA: one scene per corner/RC pair of the specification, the kit's and our
+    Liberty of that corner, the SPEF that OpenRCX extracted with that corner's rules; the
+    block's own SDC with the routed clock tree propagated."""
+    kit = {c: paths.stdcell_ref("lib") / f"sg13g2_stdcell_{k.liberty}.lib" for c, k in sp.corners.items()}
+    ours = {c: LIB / f"{LIBRARY}_{k.liberty}.lib" for c, k in sp.corners.items()}
+    spefs = spefs or {c: work / "rcx" / f"{c}.spef" for c in sp.corners}
+    return TEMPLATES.get_template("block_sta.tcl.j2").render(
+        block=name, corners=list(sp.corners.values()), kit=kit, ours=ours, spefs=spefs,
+        netlist=netlist or orfs_results(work, name) / "6_final.v", sdc=sdc,
+        setup=sp.setup_corner, hold=sp.hold_corner, spec=specmod.path())
+
+
+def lvs_netlist(name: str, work: Path, masters: list[Path], out: Path) -> None:
+    """The routed block as CDL (fillers and decaps included), then the kit's and our cells'
+    schematics appended: the schematic side of the block's LVS."""
+    script = out.parent / "write_cdl.tcl"
+    body = out.parent / f"{name}_top.cdl"
+    script.write_text(f"read_db {orfs_results(work, name) / '6_final.odb'}\n"
+                      f"write_cdl -include_fillers -masters \"{' '.join(map(str, masters))}\" {body}\nexit\n")
+    openroad(script, out.parent / "write_cdl.log", out.parent, name, "lvs")
+    out.write_text(body.read_text() + "".join(m.read_text() + "\n" for m in masters))
+
+
+# --- reading what the tools wrote -------------------------------------------------------
+
+def netlist_instances(text: str) -> dict[str, tuple[str, dict[str, str]]]:
+    """A flat structural Verilog netlist: instance -> (master, {pin: net})."""
+    out = {}
+    body = re.sub(r"//.*", "", text)
+    for m in re.finditer(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", body, re.M | re.S):
+        master, inst, conns = m.groups()
+        if master in ("module", "input", "output", "wire", "assign", "inout", "reg"):
+            continue
+        pins = {p: n.strip() for p, n in re.findall(r"\.(\w+)\s*\(([^()]*)\)", conns)}
+        out[inst.strip().lstrip("\\")] = (master, pins)
+    return out
+
+
+def def_components(text: str) -> dict[str, int]:
+    """Cell count by master from a DEF's COMPONENTS section (fillers and decaps included)."""
+    m = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not m:
+        raise ValueError("no COMPONENTS section")
+    counts: dict[str, int] = {}
+    comps = re.findall(r"^\s*-\s+\S+\s+(\S+)", m.group(2), re.M)
+    if len(comps) != int(m.group(1)):
+        raise ValueError(f"COMPONENTS says {m.group(1)}, lists {len(comps)}")
+    for c in comps:
+        counts[c] = counts.get(c, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+class ParseError(ValueError):
+    pass
+
+
+def parse_sta(out: str) -> dict:
+    """The sections the sign-off script prints between 'UFA section <kind> <scene>' markers:
+    worst slack per path group (setup, hold), limit violators, unannotated drivers. A section
+    missing, or a line in it that is not understood, is an error."""
+    parts = re.split(r"^UFA section (\S+) (\S+)\s*$", out, flags=re.M)
+    if len(parts) < 3:
+        raise ParseError("no 'UFA section' in the STA output")
+    res: dict = {}
+    for kind, scene, body in zip(parts[1::3], parts[2::3], parts[3::3]):
+        body = body.split("UFA end", 1)[0]
+        sc = res.setdefault(scene, {})
+        lines = [l.rstrip() for l in body.splitlines() if l.strip()]
+        if kind in ("setup", "hold"):
+            slacks = []
+            for l in lines:
+                if l.startswith(("Group", "---")) or l.strip() == "No paths found.":
+                    continue
+                m = re.fullmatch(r"\s*(\S+)\s+(-?\d+(?:\.\d+)?)", l)
+                if not m:
+                    raise ParseError(f"{kind} {scene}: cannot read '{l}'")
+                slacks.append(float(m.group(2)))
+            sc[kind] = min(slacks) if slacks else None
+        elif kind == "limits":
+            counts = {"max slew": 0, "max capacitance": 0, "max fanout": 0}
+            cur = None
+            for l in lines:
+                if l.strip() in counts:
+                    cur = l.strip()
+                elif l.startswith(("Pin", "---")):
+                    continue
+                elif cur and re.search(r"\(VIOLATED\)\s*$", l):
+                    counts[cur] += 1
+                else:
+                    raise ParseError(f"limits {scene}: cannot read '{l}'")
+            sc["violations"] = {k.replace("max ", ""): v for k, v in counts.items()}
+        elif kind == "annotation":
+            un, part = None, None
+            pins: list[str] = []
+            for l in lines:
+                m = re.fullmatch(r"Found (\d+) (partially )?unannotated drivers\.", l.strip())
+                if m:
+                    if m.group(2):
+                        part = int(m.group(1))
+                    else:
+                        un = int(m.group(1))
+                elif re.fullmatch(r"\s+\S+", l):
+                    pins.append(l.strip())
+                else:
+                    raise ParseError(f"annotation {scene}: cannot read '{l}'")
+            if un is None or part is None:
+                raise ParseError(f"annotation {scene}: no 'Found N unannotated drivers' lines")
+            if len(pins) != un + part:
+                raise ParseError(f"annotation {scene}: {un} + {part} drivers counted, {len(pins)} listed")
+            sc["unannotated"] = pins
+        else:
+            raise ParseError(f"unknown section '{kind}'")
+    return res
+
+
+def parse_sim(out: str) -> dict:
+    m = re.search(r"^UFA result vectors=(\d+) checked=(\d+) errors=(\d+)$", out, re.M)
+    if not m:
+        raise ParseError("the testbench printed no 'UFA result' line")
+    bad = re.findall(r"^UFA mismatch (.*)$", out, re.M)
+    return {"vectors": int(m.group(1)), "checked": int(m.group(2)), "errors": int(m.group(3)),
+            "mismatches": bad[:10]}
+
+
+# --- judges: values in, verdict out (a list of what fails; empty passes) -----------------
+
+def judge_drc(counts: dict[str, int]) -> list[str]:
+    return [f"DRC {r}: {n}" for r, n in sorted(counts.items()) if n]
+
+
+def judge_lvs(match: bool, line: str) -> list[str]:
+    return [] if match else [f"LVS: {line}"]
+
+
+def judge_timing(scenes: dict, sp: specmod.Spec) -> list[str]:
+    """Setup met (worst slack >= 0) at the setup corner and hold met at the hold corner; a
+    scene or a slack missing fails."""
+    bad = []
+    for kind, c in (("setup", sp.setup_corner), ("hold", sp.hold_corner)):
+        v = scenes.get(c, {}).get(kind)
+        if v is None:
+            bad.append(f"STA {c}: no {kind} path reported")
+        elif v < 0:
+            bad.append(f"STA {c}: {kind} slack {v:.4f} ns")
+    return bad
+
+
+def judge_sta(scenes: dict, sp: specmod.Spec, connected: Callable[[str], bool]) -> list[str]:
+    """judge_timing, and at every scene no max slew, capacitance or fanout violation and no
+    unannotated driver that drives a net (`connected(pin)`). A scene or a section missing
+    fails."""
+    bad = judge_timing(scenes, sp)
+    for c in sp.corners:
+        s = scenes.get(c)
+        if s is None:
+            bad.append(f"STA {c}: no results")
+            continue
+        viol = s.get("violations")
+        if viol is None:
+            bad.append(f"STA {c}: no limit check")
+        else:
+            bad += [f"STA {c}: {n} max {k} violation(s)" for k, n in sorted(viol.items()) if n]
+        un = s.get("unannotated")
+        if un is None:
+            bad.append(f"STA {c}: no parasitic annotation check")
+        else:
+            bad += [f"STA {c}: {p} drives a net without parasitics" for p in un if connected(p)]
+    return bad
+
+
+def judge_sim(r: dict, expected_vectors: int) -> list[str]:
+    bad = []
+    if r["vectors"] != expected_vectors or r["checked"] != expected_vectors:
+        bad.append(f"simulation: {r['checked']} of {expected_vectors} vectors checked")
+    if r["errors"]:
+        bad.append(f"simulation: {r['errors']} wrong outputs (first: {'; '.join(r['mismatches'][:3])})")
+    return bad
+
+
+def least_period(closes: Callable[[float], bool], stated: float,
+                 steps: int = PERIOD_SEARCH_STEPS, grow: int = PERIOD_SEARCH_GROW) -> float | None:
+    """The least period at which `closes(period)` holds, by bisection over a fixed number of
+    steps between 0 and the first closing period found from the stated one (doubling it up
+    to `grow` times). None when none of those closes."""
+    lo, hi = 0.0, stated
+    for _ in range(grow + 1):
+        if closes(hi):
+            break
+        lo, hi = hi, hi * 2
+    else:
+        return None
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if closes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+# --- the SDC, flow settings and STA script against the specification ---------------------
+
+_NUM = r"(-?\d+(?:\.\d+)?)"
+
+
+def sdc_values(text: str) -> dict:
+    """The values our block SDC sets, read from its fixed form; a statement missing or in
+    another form is left out (and so is reported as a mismatch)."""
+    v: dict = {}
+    pats = {
+        "period": rf"^set clk_period {_NUM}\s*$",
+        "io_fraction": rf"^set clk_io_pct {_NUM}\s*$",
+        "uncertainty": rf"^set_clock_uncertainty {_NUM} \[get_clocks \$clk_name\]\s*$",
+        "clock_transition": rf"^set_clock_transition {_NUM} \[get_clocks \$clk_name\]\s*$",
+        "output_load": rf"^set_load {_NUM} \[all_outputs\]\s*$",
+        "derate_early": rf"^set_timing_derate -early {_NUM}\s*$",
+        "derate_late": rf"^set_timing_derate -late {_NUM}\s*$",
+        "max_fanout": rf"^set_max_fanout {_NUM} \[current_design\]\s*$",
+        "max_transition": rf"^set_max_transition {_NUM} \[current_design\]\s*$",
+    }
+    for k, p in pats.items():
+        found = re.findall(p, text, re.M)
+        if len(found) == 1:
+            v[k] = float(found[0])
+    m = re.findall(r"^set clk_port_name (\S+)\s*$", text, re.M)
+    if len(m) == 1:
+        v["clock_port"] = m[0]
+    m = re.findall(r"^set_driving_cell -lib_cell (\S+) -pin (\S+) \$non_clock_inputs\s*$", text, re.M)
+    if len(m) == 1:
+        v["driving_cell"], v["driving_pin"] = m[0]
+    io = r"\[expr \$clk_period \* \$clk_io_pct\] -clock \$clk_name"
+    v["io_inputs"] = bool(re.search(rf"^set_input_delay {io} \$non_clock_inputs\s*$", text, re.M))
+    v["io_outputs"] = bool(re.search(rf"^set_output_delay {io} \[all_outputs\]\s*$", text, re.M))
+    v["max_capacitance_set"] = bool(re.search(r"^\s*set_max_capacitance", text, re.M))
+    return v
+
+
+def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
+                    sp: specmod.Spec) -> list[str]:
+    """Every value of the block's SDC, flow settings, RC extraction and sign-off STA script
+    that differs from the specification (empty: all agree)."""
+    bad = []
+    v = sdc_values(sdc)
+
+    def eq(key, want, what):
+        got = v.get(key)
+        if got is None or (abs(got - want) > 1e-9 if isinstance(want, float) else got != want):
+            bad.append(f"{what}: SDC has {got}, specification {want}")
+    eq("period", sp.period(name), "clock period (ns)")
+    eq("clock_port", sp.clock_port, "clock port")
+    eq("uncertainty", sp.uncertainty_ns, "clock uncertainty (ns)")
+    eq("clock_transition", sp.clock_transition_ns, "clock transition (ns)")
+    eq("io_fraction", sp.io_fraction, "IO delay (fraction of the period)")
+    if not (v["io_inputs"] and v["io_outputs"]):
+        bad.append("IO delay: set_input_delay / set_output_delay not the period times clk_io_pct")
+    eq("driving_cell", sp.driving_cell, "driving cell")
+    eq("driving_pin", sp.driving_pin, "driving pin")
+    eq("output_load", sp.output_load_pf, "output load (pF)")
+    eq("derate_early", sp.derate_early, "early derate")
+    eq("derate_late", sp.derate_late, "late derate")
+    eq("max_fanout", float(sp.max_fanout), "max fanout")
+    eq("max_transition", sp.max_transition_ns, "max transition (ns)")
+    if sp.max_capacitance == "liberty" and v["max_capacitance_set"]:
+        bad.append("max capacitance: the SDC sets one; the specification takes each pin's Liberty value")
+
+    def mk_value(key):
+        m = re.findall(rf"^export {key} \+?= (.*)$", mk, re.M)
+        return m[-1].strip() if m else None
+    if mk_value("CORNERS") != f"{sp.setup_corner} {sp.hold_corner}":
+        bad.append(f"flow corners: {mk_value('CORNERS')}, specification {sp.setup_corner} {sp.hold_corner}")
+    if mk_value("ABC_DRIVER_CELL") != sp.driving_cell:
+        bad.append(f"flow driving cell: {mk_value('ABC_DRIVER_CELL')}, specification {sp.driving_cell}")
+    load = mk_value("ABC_LOAD_IN_FF")
+    if load is None or abs(float(load) - sp.output_load_pf * 1000) > 1e-9:
+        bad.append(f"flow output load: {load} fF, specification {sp.output_load_pf * 1000:g} fF")
+
+    rules = rcx_rules(sp)
+    spef_of: dict[str, str] = {}
+    for c in sp.corners:
+        text = rcx.get(c, "")
+        got = re.findall(r"^extract_parasitics -ext_model_file (\S+)$", text, re.M)
+        out = re.findall(r"^write_spef (\S+)$", text, re.M)
+        if got != [str(rules[c])]:
+            bad.append(f"RC rules of {c}: {got}, specification {rules[c]}")
+        if len(out) == 1:
+            spef_of[c] = out[0]
+        else:
+            bad.append(f"RC extraction of {c}: writes {out}")
+    scenes = re.findall(r"^define_corners (.*)$", sta, re.M)
+    if scenes != [" ".join(sp.corners)]:
+        bad.append(f"STA scenes: {scenes}, specification {' '.join(sp.corners)}")
+    for c, k in sp.corners.items():
+        libs = re.findall(rf"^read_liberty -corner {c} (\S+)$", sta, re.M)
+        want = {f"sg13g2_stdcell_{k.liberty}.lib", f"{LIBRARY}_{k.liberty}.lib"}
+        if {Path(x).name for x in libs} != want or len(libs) != 2:
+            bad.append(f"STA {c} Liberty: {[Path(x).name for x in libs]}, specification {sorted(want)}")
+        spef = re.findall(rf"^read_spef -corner {c} (\S+)$", sta, re.M)
+        if c in spef_of and spef != [spef_of[c]]:
+            bad.append(f"STA {c} SPEF: {spef}, extracted with {c}'s rules: {spef_of[c]}")
+    for kind, want in (("max", sp.setup_corner), ("min", sp.hold_corner)):
+        got = re.findall(rf"^report_checks -path_delay {kind} -scenes (\S+)", sta, re.M)
+        if want not in got:
+            bad.append(f"STA: no {kind} check at {want}")
+    return bad
+
+
+# --- one run ----------------------------------------------------------------------------
+
+def fingerprint(name: str) -> str:
+    """What a block's result depends on: its sources, the library views, the cells' GDS and
+    CDL, the specification and the package code."""
+    from .flow import _code_hash, read_status
+    h = hashlib.sha256(_code_hash().encode())
+    h.update(_code_hash(("block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2")).encode())
+    files = sorted(source_dir(name).iterdir()) + sorted(library_files().values()) + [specmod.path()]
+    for c in library_cells():
+        files += [paths.cell_build(c) / "layout" / f"{c}.gds", paths.CELLS_DIR / c / f"{c}.cdl"]
+    for f in files:
+        h.update(str(f.name).encode())
+        h.update(f.read_bytes() if f.is_file() else b"(missing)")
+    for c in library_cells():
+        for s in ADMISSION_STEPS:
+            st = read_status(c, s)
+            h.update(json.dumps([st.get("status"), st.get("data")], sort_keys=True, default=str).encode())
+    return h.hexdigest()
+
+
+def read_result(name: str) -> dict | None:
+    f = work_dir(name) / "result.json"
+    return json.loads(f.read_text()) if f.is_file() else None
+
+
+def run(name: str, force: bool = False) -> dict:
+    """The whole block: flow, sign-off, simulation, verdicts. Reuses the last result when
+    nothing it depends on changed."""
+    if not (source_dir(name) / "config.mk").is_file():
+        raise StepError(name, "prepare", f"no block '{name}' (blocks/: {', '.join(all_blocks()) or 'none'})")
+    fp = fingerprint(name)
+    old = read_result(name)
+    if not force and old and old.get("fingerprint") == fp:
+        _say(f"block {name}: up to date ({'pass' if not old['failures'] else 'FAIL'})")
+        return old
+    final = work_dir(name)
+    tmp = final.with_name(f".{name}.tmp")
+    failed = final.with_name(f"{name}.failed")
+    shutil.rmtree(tmp, ignore_errors=True)
+    tmp.mkdir(parents=True)
+    try:
+        res = _run(name, tmp)
+    except (StepError, SetupError, specmod.SpecError) as e:
+        shutil.rmtree(failed, ignore_errors=True)
+        tmp.rename(failed)
+        if isinstance(e, StepError):
+            log = e.log
+            if log is not None and str(log).startswith(str(tmp)):
+                log = failed / Path(log).relative_to(tmp)
+            raise StepError(e.cell, e.step, e.msg, log) from None
+        raise StepError(name, "prepare", str(e)) from None
+    res["fingerprint"] = fp
+    (tmp / "result.json").write_text(json.dumps(res, indent=1, sort_keys=True))
+    old_dir = final.with_name(f".{name}.old")
+    shutil.rmtree(old_dir, ignore_errors=True)
+    if final.exists():
+        final.rename(old_dir)
+    tmp.rename(final)
+    shutil.rmtree(old_dir, ignore_errors=True)
+    shutil.rmtree(failed, ignore_errors=True)
+    return res
+
+
+def _timed(times: dict, name: str, stage: str, fn):
+    t0 = time.time()
+    _say(f"block {name}: {stage} ...")
+    r = fn()
+    times[stage] = round(time.time() - t0, 1)
+    _say(f"block {name}: {stage} done in {times[stage]} s")
+    return r
+
+
+def prepare(name: str, work: Path, sp: specmod.Spec) -> dict:
+    from .flow import read_status
+    for f in ("config.mk", f"{name}.v", "constraint.sdc"):
+        if not (source_dir(name) / f).is_file():
+            raise StepError(name, "prepare", f"no blocks/{name}/{f}")
+    if name not in REFERENCES:
+        raise StepError(name, "prepare", f"no reference function for '{name}' in block.REFERENCES")
+    files = library_files()
+    missing = [str(f) for f in files.values() if not f.is_file()]
+    if missing:
+        raise StepError(name, "prepare", f"library views missing: {', '.join(missing)}")
+    lib_cells = library_cells()
+    refused = {c: admission({s: read_status(c, s) for s in ADMISSION_STEPS}) for c in lib_cells}
+    admitted = [c for c in lib_cells if not refused[c]]
+    avoid = dont_use(lib_cells, refused, {c: load(c).pass_inputs for c in lib_cells})
+    adders = adder_cells(files["adder_map"].read_text())
+    blocked = [a for a in adders if a in avoid]
+    if not adders or blocked:
+        raise StepError(name, "prepare", f"the adder map's cell {', '.join(blocked or ['(none)'])} "
+                        f"cannot be used: {'; '.join(avoid.get(a, 'not in the map') for a in blocked)}",
+                        files["adder_map"])
+    gds = work / f"{LIBRARY}.gds"
+    try:
+        merge_gds({c: paths.cell_build(c) / "layout" / f"{c}.gds" for c in admitted}, gds)
+    except (ValueError, RuntimeError, OSError) as e:
+        raise StepError(name, "prepare", f"merging the cells' GDS: {e}") from None
+    mk = work / f"{LIBRARY}.mk"
+    mk.write_text(library_mk(files, gds, avoid, sp))
+    return {"admitted": admitted, "dont_use": avoid, "adder_cells": adders, "mk": str(mk)}
+
+
+def drc_block(name: str, gds: Path, run_dir: Path) -> dict[str, int]:
+    return dict(signoff.drc(gds, name, run_dir, name, "drc", mp=paths.cores()))
+
+
+def lvs_block(name: str, gds: Path, cdl: Path, run_dir: Path) -> tuple[bool, str]:
+    return signoff.lvs(gds, cdl, name, run_dir, name, "lvs")
+
+
+def lvs_masters(cells: list[str]) -> list[Path]:
+    return [paths.stdcell_ref("cdl") / "sg13g2_stdcell.cdl"] + [paths.CELLS_DIR / c / f"{c}.cdl" for c in cells]
+
+
+def sta(name: str, work: Path, sdc: Path, sp: specmod.Spec, run_dir: Path,
+        netlist: Path | None = None, spefs: dict[str, Path] | None = None) -> dict:
+    """Run the sign-off STA script on the routed block and read its sections."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    script = run_dir / "signoff.tcl"
+    script.write_text(sta_script(name, work, sdc, sp, netlist, spefs))
+    log = run_dir / "sta.log"
+    out = tool([paths.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], log, run_dir,
+               name, "sta", timeout=3600)
+    errs = [l for l in out.splitlines() if re.match(r"^(Error|Warning)\b", l)]
+    if errs:
+        raise StepError(name, "sta", f"OpenSTA: {errs[0][:160]}", log)
+    try:
+        return parse_sta(out)
+    except ParseError as e:
+        raise StepError(name, "sta", str(e), log) from None
+
+
+def sdc_at_period(sdc_text: str, period: float) -> str:
+    new, n = re.subn(r"^set clk_period \S+\s*$", f"set clk_period {period:.6f}", sdc_text, flags=re.M)
+    if n != 1:
+        raise ValueError("no single 'set clk_period' line in the SDC")
+    return new
+
+
+def simulate(name: str, netlist: Path, run_dir: Path) -> dict:
+    """The routed netlist in Icarus with our models and the kit's, on the block's reference
+    vectors; returns what the testbench counted."""
+    ref = REFERENCES[name]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vecs = ref.vectors(random.Random(SEED))
+    exp = [ref.function(v) for v in vecs]
+    win = sum(w for _, w in ref.inputs)
+    wout = sum(w for _, w in ref.outputs)
+
+    def pack(d, ports):
+        x = 0
+        for p, w in ports:
+            x = (x << w) | (d[p] & ((1 << w) - 1))
+        return x
+    (run_dir / "vectors.hex").write_text("".join(f"{pack(v, ref.inputs):x}\n" for v in vecs))
+    (run_dir / "expected.hex").write_text("".join(f"{pack(e, ref.outputs):x}\n" for e in exp))
+    tb = run_dir / "tb.v"
+    tb.write_text(TEMPLATES.get_template("block_tb.v.j2").render(
+        block=name, ref=ref, n=len(vecs), win=win, wout=wout, clock=specmod.load().clock_port))
+    kitv = paths.stdcell_ref("verilog")
+    exe = run_dir / "tb.vvp"
+    tool([paths.tool("iverilog"), "-g2012", "-o", str(exe), "-s", "tb", str(tb), str(netlist),
+          str(LIB / f"{LIBRARY}.v"), str(kitv / "sg13g2_stdcell.v"), str(kitv / "sg13g2_udp.v")],
+         run_dir / "iverilog.log", run_dir, name, "sim")
+    out = tool([paths.tool("vvp"), "-n", str(exe)], run_dir / "vvp.log", run_dir, name, "sim")
+    try:
+        r = parse_sim(out)
+    except ParseError as e:
+        raise StepError(name, "sim", str(e), run_dir / "vvp.log") from None
+    r["expected_vectors"] = len(vecs)
+    return r
+
+
+def _run(name: str, work: Path) -> dict:
+    sp = specmod.load()
+    sp.period(name)
+    times: dict[str, float] = {}
+    res: dict = {"block": name, "cores": paths.cores(), "commit": commit(),
+                 "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
+    prep = _timed(times, name, "prepare", lambda: prepare(name, work, sp))
+    res["library"] = prep
+    mk = Path(prep["mk"])
+    logs = work / "logs"
+    for st in ORFS_STAGES:
+        _timed(times, name, st, lambda st=st: orfs(name, st, work, mk, logs / f"orfs_{st}.log"))
+    r = orfs_results(work, name)
+    final = {k: r / f"6_final.{k}" for k in ("gds", "odb", "v", "def")}
+    for k, f in final.items():
+        if not f.is_file():
+            raise StepError(name, "finish", f"the flow wrote no {f.name}", logs / "orfs_finish.log")
+    report = work / "orfs" / "logs" / "ihp-sg13g2" / name / "base" / "6_report.json"
+    try:
+        m = json.loads(report.read_text())
+        res["cells"] = def_components(final["def"].read_text())
+        res["area"] = {"instances_um2": m["finish__design__instance__area"],
+                       "core_um2": m["finish__design__core__area"],
+                       "die_um2": m["finish__design__die__area"],
+                       "utilisation": m["finish__design__instance__utilization"]}
+    except (OSError, KeyError, ValueError) as e:
+        raise StepError(name, "finish", f"cannot read the flow's figures: {e}", report) from None
+    inst = netlist_instances(final["v"].read_text())
+    res["ours"] = sorted(m for m, _ in inst.values() if m.startswith(LIBRARY.split("_")[0] + "_"))
+
+    counts = _timed(times, name, "drc", lambda: drc_block(name, final["gds"], work / "drc"))
+    res["drc"] = {"errors": sum(counts.values()), "by_rule": counts}
+
+    def do_lvs():
+        (work / "lvs").mkdir()
+        cdl = work / "lvs" / f"{name}.cdl"
+        lvs_netlist(name, work, lvs_masters(prep["admitted"]), cdl)
+        return lvs_block(name, final["gds"], cdl, work / "lvs")
+    ok, line = _timed(times, name, "lvs", do_lvs)
+    res["lvs"] = {"match": ok, "result": line}
+
+    def do_rcx():
+        d = work / "rcx"
+        d.mkdir()
+        out = {}
+        for c, rules in rcx_rules(sp).items():
+            if not rules.is_file():
+                raise StepError(name, "rcx", f"no RC rules {rules}")
+            s = d / f"rcx_{c}.tcl"
+            s.write_text(rcx_script(final["odb"], rules, d / f"{c}.spef"))
+            openroad(s, d / f"rcx_{c}.log", d, name, "rcx")
+            spef = d / f"{c}.spef"
+            if not spef.is_file() or "*D_NET" not in spef.read_text():
+                raise StepError(name, "rcx", f"OpenRCX wrote no nets into {spef.name}", d / f"rcx_{c}.log")
+            out[c] = spef.stat().st_size
+        return out
+    _timed(times, name, "rcx", do_rcx)
+
+    sdc = source_dir(name) / "constraint.sdc"
+
+    def do_sta():
+        scenes = sta(name, work, sdc, sp, work / "sta")
+        sdc_text = sdc.read_text()
+        n = [0]
+
+        def closes(p):
+            n[0] += 1
+            d = work / "sta" / "period" / f"{n[0]:02d}"
+            d.mkdir(parents=True)
+            f = d / "constraint.sdc"
+            f.write_text(sdc_at_period(sdc_text, p))
+            return not judge_timing(sta(name, work, f, sp, d), sp)
+        least = least_period(closes, sp.period(name))
+        return scenes, least, n[0]
+    scenes, least, probes = _timed(times, name, "sta", do_sta)
+    res["sta"] = {"scenes": scenes, "least_period_ns": least, "period_probes": probes,
+                  "period_ns": sp.period(name)}
+
+    def connected(pin: str) -> bool:
+        """Does this driver pin drive a net? An instance the netlist does not have counts as
+        yes, so that a pin that cannot be looked up fails the check."""
+        i, _, p = pin.rpartition("/")
+        return i not in inst or bool(inst[i][1].get(p))
+    res["sta"]["unannotated_connected"] = sorted(p for s in scenes.values()
+                                                 for p in s.get("unannotated", []) if connected(p))
+    res["sim"] = _timed(times, name, "sim", lambda: simulate(name, final["v"], work / "sim"))
+    res["seconds"] = times
+    res["failures"] = verdict(res, sp, connected)
+    return res
+
+
+def verdict(res: dict, sp: specmod.Spec, connected: Callable[[str], bool]) -> list[str]:
+    bad = judge_drc(res["drc"]["by_rule"]) + judge_lvs(res["lvs"]["match"], res["lvs"]["result"])
+    bad += judge_sta(res["sta"]["scenes"], sp, connected)
+    bad += judge_sim(res["sim"], res["sim"]["expected_vectors"])
+    return bad
+
+
+# --- what a run says ------------------------------------------------------------------
+
+def commit() -> str:
+    """The commit the run was made from, '+' when the work tree differs from it."""
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, text=True,
+                              capture_output=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=paths.ROOT,
+                               text=True, capture_output=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+" if dirty else "")
+
+
+def _slack(v) -> str:
+    return "-" if v is None else f"{v:+.3f}"
+
+
+def summary(r: dict) -> str:
+    s = r["sta"]["scenes"]
+    least = r["sta"]["least_period_ns"]
+    return (f"[ufabench] block {r['block']}: {len(r['ours'])} of our cells "
+            f"({', '.join(sorted(set(r['ours'])))}); DRC {r['drc']['errors']}; "
+            f"LVS {'match' if r['lvs']['match'] else 'MISMATCH'}; "
+            + "; ".join(f"{c} setup {_slack(v.get('setup'))} hold {_slack(v.get('hold'))}" for c, v in s.items())
+            + f"; least period {least if least is None else f'{least:.3f}'} ns; simulation "
+            f"{r['sim']['checked']} vectors, {r['sim']['errors']} wrong; "
+            + ("PASS" if not r["failures"] else f"FAIL ({len(r['failures'])})"))
+
+
+def report(r: dict) -> str:
+    """One block's section of reports/blocks.md."""
+    name, sp = r["block"], specmod.load()
+    s = r["sta"]["scenes"]
+    lib = r["library"]
+    L = [f"## {name}", "",
+         f"Run: `make block BLOCK={name}`, {r['date']}, commit {r['commit']}, {r['cores']} cores. "
+         f"Period {r['sta']['period_ns']} ns (the specification's).", "",
+         f"Admitted library cells in this build: {len(lib['admitted'])}. DONT_USE: "
+         + ("; ".join(f"{c} ({w})" for c, w in sorted(lib["dont_use"].items())) or "none") + ".", "",
+         "| cell | count |", "|---|---|"]
+    L += [f"| {c} | {n} |" for c, n in r["cells"].items()]
+    a = r["area"]
+    L += ["", f"Area (the flow's figures): instances {a['instances_um2']:.1f} um2 in a core of "
+              f"{a['core_um2']:.1f} um2 (die {a['die_um2']:.0f} um2), utilisation {100 * a['utilisation']:.1f} %.", "",
+          "| scene (Liberty / RC) | setup slack ns | hold slack ns | slew / cap / fanout violations |",
+          "|---|---|---|---|"]
+    for c, k in sp.corners.items():
+        v = s.get(c, {})
+        viol = v.get("violations", {})
+        mark = {sp.setup_corner: " (setup sign-off)", sp.hold_corner: " (hold sign-off)"}
+        L.append(f"| {c} ({k.liberty} / {k.rc}){mark.get(c, '')} | {_slack(v.get('setup'))} | "
+                 f"{_slack(v.get('hold'))} | {viol.get('slew', '-')} / {viol.get('capacitance', '-')} / "
+                 f"{viol.get('fanout', '-')} |")
+    least = r["sta"]["least_period_ns"]
+    L += ["", f"Least period that closes (setup at {sp.setup_corner}, hold at {sp.hold_corner}, IO "
+              f"delays {100 * sp.io_fraction:g} % of the period, routed netlist fixed; bisection, "
+              f"{r['sta']['period_probes']} OpenSTA runs): "
+          + ("none up to the search's limit" if least is None else f"{least:.3f} ns") + ".", "",
+          f"Kit DRC (`run_drc.py --no_density`) on the merged GDS: {r['drc']['errors']} errors"
+          + (f" ({', '.join(f'{k} {n}' for k, n in r['drc']['by_rule'].items())})" if r['drc']['errors'] else "")
+          + f". Kit LVS (`run_lvs.py --run_mode=deep`) against the routed netlist's CDL (the kit's "
+            f"CDL and our hand-written ones, fillers included): {r['lvs']['result'].rstrip('.')}.",
+          f"Unannotated drivers that drive a net: {len(r['sta']['unannotated_connected'])}.",
+          f"Gate-level simulation (Icarus, routed netlist): {r['sim']['checked']} of "
+          f"{r['sim']['expected_vectors']} vectors checked, {r['sim']['errors']} wrong.", "",
+          "Time per stage (s): " + ", ".join(f"{k} {r['seconds'][k]}" for k in STAGES if k in r["seconds"])
+          + f"; total {sum(r['seconds'].values()):.0f} s.", "",
+          "Verdict: " + ("pass" if not r["failures"] else "FAIL: " + "; ".join(r["failures"])), ""]
+    return "\n".join(L)
+
+
+def write_report() -> Path:
+    parts = ["# Blocks: placed, routed and signed off", "",
+             "Generated by `make blocks-report` from the last `make block` run of each block in build/; "
+             "do not edit. Flow: OpenROAD-flow-scripts on its ihp-sg13g2 platform with lib/ beside the "
+             "kit's cells. Sign-off: the kit's DRC and LVS decks on the merged GDS, SPEF from OpenRCX "
+             "with the specification's rules per corner, OpenSTA with the kit's Liberty (libs.ref) and "
+             "ours, one scene per corner/RC pair of the specification (../shared/spec/blocks.yaml).", ""]
+    done = [r for r in (read_result(b) for b in all_blocks()) if r]
+    missing = [b for b in all_blocks() if not read_result(b)]
+    for r in done:
+        parts.append(report(r))
+    if missing:
+        parts += [f"Not run in this build: {', '.join(missing)}.", ""]
+    f = paths.REPORTS / "blocks.md"
+    f.write_text("\n".join(parts))
+    return f

@@ -13,11 +13,14 @@ Library `ufa_sg13g2`, cells `ufa_<function>_<topology>_<drive>`, 3.78 um rows on
 ## Quick start
 
 On a machine with Magic, KLayout (and `/opt/eda/bin/python` with its `klayout` module for the
-kit's scripts), ngspice, Icarus Verilog, netgen and the kit in `$PDK_ROOT/ihp-sg13g2`:
+kit's scripts), ngspice, Icarus Verilog, netgen, OpenROAD, OpenSTA (`sta`), Yosys,
+OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the kit in
+`$PDK_ROOT/ihp-sg13g2`:
 
     make setup      # Python 3.11 venv in .venv with the packages the project imports (idempotent)
     make            # build every cell, the abutment array, and reports/
-    make test       # build what is out of date, then the test suite (what CI runs: .ci/run)
+    make test       # build what is out of date and every block, then the test suite (what CI runs: .ci/run)
+    make block BLOCK=rca8   # one block through OpenROAD-flow-scripts and sign-off (see "Blocks")
 
 `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the machine
 default is `sky130A`). `make help` lists the targets. Results: `reports/cells.md` (one row per
@@ -40,11 +43,19 @@ cell) and `reports/rejected.md` (cells that lose function or swing, with the num
       steps.py, flow.py        the registered per-cell steps and their runner
       bench.py, paper.py       the paper's bench; its Table 2 read from the reference text
       report.py, waves.py      reports/*.md, make waves
+      spec.py                  the block specification (../shared/spec/blocks.yaml): SDC values,
+                               derates, limits, corner/RC pairs, periods
+      block.py                 blocks: ORFS, the kit's DRC and LVS on the merged GDS, OpenRCX and
+                               OpenSTA per corner/RC pair, gate-level simulation; the judges
+    blocks/<block>/          one folder per block: config.mk, <block>.v, constraint.sdc
+    lib/yosys/               ADDER_MAP_FILE (our full adder for Yosys's $fa) and the ripple $lcu map
     tests/                   pytest: test_syntax (sources), test_pipeline (every cell, every
                              check), test_faults (planted faults, bad input), test_bench (a
-                             reduced bench: one adder, both corners); inputs the project wrote
-                             itself in tests/cases/
-    build/                   everything generated (ignored): build/cells/<cell>/<step>/
+                             reduced bench: one adder, both corners), test_blocks (the blocks,
+                             their specification, planted faults, judges); inputs the project
+                             wrote itself in tests/cases/
+    build/                   everything generated (ignored): build/cells/<cell>/<step>/,
+                             build/blocks/<block>/
     reports/                 generated, committed: cells.md, rejected.md
 
 Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` regenerates them.
@@ -65,6 +76,8 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves; its charge tolerance is lowered to 0.1 fC, without which a pass-gate output on 1 fF tracking a slow input came out 7 % early. Against a 2 ps maximum-step reference on five runs of seven loads (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %, transitions within 0.6 %, energies within 0.5 fJ (the earlier 50 ps step cap, at about the same run time: 6.7 % and 4.9 %) |
 | `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md`, `reports/bench.md` (with the paper's Table 2 read from `../shared/references`) |
+| `block BLOCK=<block>` | a block of `blocks/` through OpenROAD-flow-scripts and sign-off (see "Blocks"); the library cells' flow steps first, so admission reads this build |
+| `blocks-report` | `reports/blocks.md` from each block's last run in `build/blocks/` |
 | `waves CELL=<cell> [CORNER=slow]` | re-simulates the cell's worst case and plots it under `build/waves/` |
 
 `CELLS="a b"` limits a target to some cells; `JOBS` (default `nproc`) cells run in parallel.
@@ -111,9 +124,79 @@ and per bench point; the wall time goes into `reports/bench.md`.
   test (`tests/test_bench.py`) runs all of it for `ufa_fa_cmos28_1` only, plus
   the kit composites' walks.
 
+## Blocks
+
+A block is `blocks/<block>/{config.mk, <block>.v, constraint.sdc}`, as an ORFS design is;
+nothing else in it is hand-written. `make block BLOCK=<block>` (`python -m ufabench block`) runs
+it in `build/blocks/.<block>.tmp`, printing each stage and its time, and swaps that folder in for
+`build/blocks/<block>` only when every stage produced its result (a failed run keeps the last
+result, leaves its logs in `build/blocks/<block>.failed` and prints one line naming the block,
+the stage and the log). A block that nothing it depends on has changed since (its sources,
+lib/, the cells' GDS and CDL and admission results, the specification, the code) is not run
+again. Stages:
+
+- **prepare**: admission. A library cell (one of the committed Liberty) enters a block only when
+  this build's flow steps give layout drawn, DRC 0, LVS match, every pin reached at every
+  placement, function and swing at typ and slow, and no kit cell equal (`block.admission`).
+  The admitted cells' GDS are merged into one file. `DONT_USE_CELLS` holds the library cells
+  not admitted and, until the Liberty is shown true when a real cell drives them, the cells
+  with an input that carries an output's charge: derived from the hand-written CDL as inputs
+  joined to an output through transistor channels alone (`Cell.pass_inputs`): today
+  ufa_fa_16t_*, ufa_fa_n14t_*, ufa_xor2_6t_* and ufa_xnor2_*. The library enters ORFS through
+  a generated `ufa_sg13g2.mk` that the block's `config.mk` includes: `ADDITIONAL_LEFS`
+  (lib/ufa_sg13g2.lef), `ADDITIONAL_GDS`, `ADDITIONAL_{TYP,SLOW,FAST}_LIBS`, `ADDER_MAP_FILE`
+  (lib/yosys/ufa_sg13g2_adder_map.v: each `$fa` becomes ufa_fa_cmos28_1),
+  `SYNTH_OPERATIONS_ARGS = -extra-map lib/yosys/ufa_sg13g2_lcu_ripple.v` (a ripple `$lcu`, so
+  that `extract_fa` finds a full adder in every bit; ORFS's default Kogge-Stone map leaves 4 of
+  8), `CORNERS` = the specification's setup and hold corners (slow fast: ORFS's repairs, hold
+  buffers included, see both), and ABC's driving cell and load from the specification.
+- **synth, floorplan, place, cts, route, finish**: ORFS (`make -f $FLOW_HOME/Makefile`, one
+  target each, `NUM_CORES` = the cores this process may use), the platform's fill (decaps
+  included).
+- **drc**: the kit's `run_drc.py --no_density` on the merged `6_final.gds`, errors counted from
+  every report database.
+- **lvs**: OpenROAD's `write_cdl -include_fillers` of the routed block (instances connected by
+  the order of each master's `.SUBCKT` line), the kit's CDL and our hand-written CDLs appended;
+  the kit's `run_lvs.py --run_mode=deep`, its "Comparison mode" line read (the script exits 0 on
+  a mismatch).
+- **rcx**: OpenRCX SPEF at each of the specification's RC corners with the rules it names
+  (nom: IHP_rcx_patterns.rules, max and min: ihp-sg13g2.{max,min}.magic.rules).
+- **sta**: OpenSTA (`sta`), one scene per corner/RC pair (typ/nom, slow/max, fast/min), the
+  kit's Liberty from libs.ref and ours, the block's own SDC with the clock propagated
+  (`build/blocks/<block>/sta/signoff.tcl`). Setup must be met at slow/max and hold at
+  fast/min (typ/nom is reported), with no max slew, capacitance or fanout violation and no
+  driver of a net without parasitics at any scene (CTS's dummy loads `clkload*` drive no net).
+  The least period that closes: 12 bisections of the SDC's period (IO delays scale with it) on
+  the routed netlist.
+- **sim**: the routed netlist in Icarus with lib/ufa_sg13g2.v and the kit's models, against the
+  block's reference function in `block.REFERENCES`: for rca8 4096 seeded random vectors after a
+  carry made at every bit and by `ci` rippling to `co`, and the extremes (4126 in all).
+
+The SDC and the flow take their values from `../shared/spec/blocks.yaml` (`spec.py`): period,
+clock uncertainty and transition, IO delays (20 % of the period), driving cell, output load,
+derates (0.95 / 1.05), max fanout and transition (max capacitance: each pin's Liberty value).
+`tests/test_blocks.py` reads the committed SDC, the generated flow settings, RC extraction
+scripts and STA script and compares every value with the specification; a copy with one value
+off (period, uncertainty, IO delay, each derate, fanout limit, flow corners, an RC rule file of
+the wrong corner, a SPEF read into the wrong scene, a statement missing) must fail.
+
+Each check has its case just past the limit, which must fail: the merged GDS with our adder
+replaced by a copy with a Metal1 spacing cut (kit DRC: M1.b); with a lone poly contact removed
+(kit LVS); the SDC at 0.5 ns (setup at slow/max); the routed netlist with one adder's S and CO
+swapped (simulation). The judges (`block.judge_*`, values in, verdict out) are tested at their
+limits (slack 0 passes, -0.0001 ns fails, at the sign-off corner only; one violation at one
+scene fails) and the readers of the tools' output fail on a missing or garbled section.
+
+rca8 (`make block BLOCK=rca8`, 2026-12-17, on the work tree before this README's commit, 8
+cores, the machine also running a test suite): 8 ufa_fa_cmos28_1 and 26 kit flip-flops, 16
+hold buffers; kit DRC 0, LVS match; setup slack at slow/max +0.207 ns, hold at fast/min
++0.105 ns (typ/nom +1.958 / +0.278); least closing period 4.794 ns; 4126 vectors, 0 wrong;
+160 s (ORFS 90 s, DRC 47 s). `reports/blocks.md` has the last run's figures and times.
+
 ## Planted faults
 
-CI damages copies and each damage must be caught (`tests/test_faults.py`, `tests/test_views.py`):
+CI damages copies and each damage must be caught (`tests/test_faults.py`, `tests/test_views.py`,
+`tests/test_blocks.py`):
 a Metal1 spacing cut below the rule (kit DRC, M1.b); the only poly contact of a gate removed
 (kit LVS); SS16T's XOR output `h` cut from both mux selects, and the only contact on a
 pass-gate output (`sb`, NMOS side) removed (kit LVS, both; the shapes' nets come from
@@ -123,7 +206,9 @@ regenerating the deterministic layout); X1 and X4 of the asymmetric 4:2 compress
 a Via1 cut left out of OBS, and a pin's own Metal1 put in OBS (LEF-against-layout check,
 `tests/test_pipeline.py`); a cell's one pin landing covered by a foreign Metal2 (pin access,
 `tests/test_access.py`); a CDL width changed after `make lib`, and a Liberty value edited by
-hand (fingerprint check).
+hand (fingerprint check); in the routed rca8, our adder with a Metal1 spacing cut (kit DRC on
+the merged GDS), with a lone poly contact removed (kit LVS), an SDC period that cannot close
+(STA) and one adder's S and CO swapped in the netlist (gate-level simulation).
 
 ## What the checks mean
 
