@@ -60,7 +60,8 @@ def test_rca8_signs_off(rca8):
     assert rca8["lvs"]["match"], rca8["lvs"]["result"]
     assert rca8["sim"]["checked"] == rca8["sim"]["expected_vectors"] >= block.RANDOM_VECTORS
     assert rca8["sim"]["errors"] == 0, rca8["sim"]["mismatches"]
-    assert rca8["sta"]["unannotated_connected"] == []
+    assert all(rca8["sta"]["scenes"][c]["unannotated"] == [] for c in SP.corners)
+    assert rca8["sta"]["nets"] > 100
     assert rca8["failures"] == [], rca8["failures"]
     scenes = rca8["sta"]["scenes"]
     assert set(scenes) == set(SP.corners)
@@ -118,8 +119,8 @@ def test_an_rc_rule_file_paired_with_the_wrong_corner_is_caught(rca8):
 
 def test_a_spef_read_into_the_wrong_scene_is_caught(rca8):
     t = _texts()
-    slow = re.search(r"^read_spef -corner slow (\S+)$", t["sta"], re.M).group(1)
-    fast = re.search(r"^read_spef -corner fast (\S+)$", t["sta"], re.M).group(1)
+    slow = re.search(r"^read_spef -name slow (\S+)$", t["sta"], re.M).group(1)
+    fast = re.search(r"^read_spef -name fast (\S+)$", t["sta"], re.M).group(1)
     t["sta"] = t["sta"].replace(slow, "@").replace(fast, slow).replace("@", fast)
     bad = block.spec_mismatches(BLOCK, **t, sp=SP)
     assert sorted(b.split(":")[0] for b in bad) == ["STA fast SPEF", "STA slow SPEF"], bad
@@ -192,6 +193,62 @@ def test_block_simulation_catches_one_adder_with_s_and_co_swapped(rca8, tmp_path
     assert block.judge_sim(r, r["expected_vectors"])
 
 
+def test_block_sta_counts_real_limit_violations_at_every_scene(rca8, tmp_path):
+    """Limits below what the routed block has: OpenSTA's own violator lists must be read."""
+    text = (block.source_dir(BLOCK) / "constraint.sdc").read_text()
+    text = _sub(text, "set_max_transition 2.5074", "set_max_transition 0.001")
+    text = _sub(text, "set_max_fanout 10", "set_max_fanout 1")
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(text + "set_max_capacitance 0.0001 [current_design]\n")
+    scenes = block.sta(BLOCK, _work(), sdc, SP, tmp_path / "sta")
+    for c in SP.corners:
+        v = scenes[c]["violations"]
+        assert v["slew"] > 0 and v["fanout"] > 0 and v["capacitance"] > 0, (c, v)
+    assert len(block.judge_sta(scenes, SP)) >= 9
+
+
+def test_block_sta_catches_a_net_without_parasitics(rca8, tmp_path):
+    """The first net of the slow SPEF removed: that net, in that scene only, fails."""
+    spef = (_work() / "rcx" / "slow.spef").read_text()
+    start = spef.index("*D_NET")
+    end = spef.index("*END", start) + len("*END\n")
+    ref = spef[start:end].split()[1]
+    names = dict(re.findall(r"^\*(\d+) (\S+)$", spef, re.M))
+    net = names[ref[1:]].replace("\\", "")
+    bad = tmp_path / "slow.spef"
+    bad.write_text(spef[:start] + spef[end:])
+    spefs = {c: _work() / "rcx" / f"{c}.spef" for c in SP.corners}
+    spefs["slow"] = bad
+    scenes = block.sta(BLOCK, _work(), block.source_dir(BLOCK) / "constraint.sdc", SP, tmp_path / "sta",
+                       spefs=spefs)
+    assert block.judge_sta(scenes, SP) == [f"STA slow: net {net} has no parasitics in the SPEF"]
+
+
+def test_each_scene_times_with_its_own_spef(rca8, tmp_path):
+    """Every capacitance of the slow SPEF tripled: slow's setup slack drops, the other scenes'
+    slacks stay as they were."""
+    out, section, scaled = [], None, 0
+    for line in (_work() / "rcx" / "slow.spef").read_text().splitlines():
+        if line.startswith("*"):
+            section = line.split()[0]
+        elif section == "*CAP" and line.strip():
+            *nodes, value = line.split()
+            line = " ".join(nodes + [f"{float(value) * 3:g}"])
+            scaled += 1
+        out.append(line)
+    assert scaled > 100
+    heavy = tmp_path / "slow.spef"
+    heavy.write_text("\n".join(out) + "\n")
+    spefs = {c: _work() / "rcx" / f"{c}.spef" for c in SP.corners}
+    spefs["slow"] = heavy
+    sdc = block.source_dir(BLOCK) / "constraint.sdc"
+    ref = block.sta(BLOCK, _work(), sdc, SP, tmp_path / "ref")
+    new = block.sta(BLOCK, _work(), sdc, SP, tmp_path / "heavy", spefs=spefs)
+    assert new["slow"]["setup"] < ref["slow"]["setup"] - 0.005, (new["slow"], ref["slow"])
+    for c in ("typ", "fast"):
+        assert new[c]["setup"] == ref[c]["setup"] and new[c]["hold"] == ref[c]["hold"], c
+
+
 # --- inputs removed or garbled must fail -------------------------------------------------------
 
 def test_sta_without_its_spef_fails(rca8, tmp_path):
@@ -209,11 +266,8 @@ def test_sta_output_missing_or_garbled_fails():
         block.parse_sta("UFA section setup slow\nGroup  Slack\nclk  0.1x\nUFA end\n")
     with pytest.raises(block.ParseError, match="cannot read"):
         block.parse_sta("UFA section limits slow\nmax slew\nsomething else\nUFA end\n")
-    with pytest.raises(block.ParseError, match="no 'Found N"):
+    with pytest.raises(block.ParseError, match="unknown section"):
         block.parse_sta("UFA section annotation slow\nUFA end\n")
-    with pytest.raises(block.ParseError, match="2 \\+ 0 drivers counted, 1 listed"):
-        block.parse_sta("UFA section annotation slow\nFound 2 unannotated drivers.\n x/Y\n"
-                        "Found 0 partially unannotated drivers.\nUFA end\n")
     # no path at all is None, which the judge fails
     s = block.parse_sta("UFA section setup slow\nNo paths found.\nUFA end\n")
     assert s["slow"]["setup"] is None
@@ -222,6 +276,16 @@ def test_sta_output_missing_or_garbled_fails():
 def test_simulation_output_without_its_result_fails():
     with pytest.raises(block.ParseError):
         block.parse_sim("UFA mismatch vector 3\n")
+
+
+def test_lvs_without_its_schematic_fails(rca8, tmp_path):
+    with pytest.raises(StepError, match="rca8: lvs"):
+        block.lvs_block(BLOCK, _final("gds"), tmp_path / "none.cdl", tmp_path / "lvs")
+
+
+def test_simulation_of_a_missing_netlist_fails(rca8, tmp_path):
+    with pytest.raises(StepError, match="rca8: sim: iverilog"):
+        block.simulate(BLOCK, tmp_path / "none.v", tmp_path / "sim")
 
 
 def test_drc_of_a_missing_gds_fails(tmp_path):
@@ -252,6 +316,14 @@ def test_a_block_whose_flow_fails_names_the_stage_and_log_and_keeps_the_last_res
     assert e.value.cell == BLOCK and e.value.step == "synth", str(e.value)
     assert e.value.log and Path(e.value.log).is_file() and "rca8.failed" in str(e.value.log)
     assert (work / "result.json").read_text() == '{"kept": true}'
+
+
+def test_a_block_without_the_flow_fails_at_prepare_with_one_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(block, "work_dir", lambda name: tmp_path / name)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    with pytest.raises(StepError, match=r"^rca8: prepare: no OpenROAD-flow-scripts .*noflow"):
+        block.run(BLOCK, force=True)
+    assert not (tmp_path / BLOCK).exists() and (tmp_path / f"{BLOCK}.failed").is_dir()
 
 
 # --- judges at their limits (values in, verdict out) -------------------------------------------
@@ -285,18 +357,27 @@ def test_timing_judge_at_its_limits():
 @pytest.mark.parametrize("kind", ["slew", "capacitance", "fanout"])
 def test_one_limit_violation_at_one_scene_fails(scene, kind):
     s = _scenes()
-    assert block.judge_sta(s, SP, lambda p: True) == []
+    assert block.judge_sta(s, SP) == []
     s[scene]["violations"] = dict(s[scene]["violations"], **{kind: 1})
-    assert block.judge_sta(s, SP, lambda p: True) == [f"STA {scene}: 1 max {kind} violation(s)"]
+    assert block.judge_sta(s, SP) == [f"STA {scene}: 1 max {kind} violation(s)"]
 
 
-def test_unannotated_driver_fails_only_when_it_drives_a_net():
-    s = _scenes(typ__unannotated=["clkload0/Y", "u1/X"])
-    assert block.judge_sta(s, SP, lambda p: p == "u1/X") == ["STA typ: u1/X drives a net without parasitics"]
-    assert block.judge_sta(s, SP, lambda p: False) == []
+def test_a_net_without_parasitics_at_one_scene_fails():
+    s = _scenes(typ__unannotated=["n1"])
+    assert block.judge_sta(s, SP) == ["STA typ: net n1 has no parasitics in the SPEF"]
     s = _scenes()
     del s["typ"]["unannotated"]
-    assert block.judge_sta(s, SP, lambda p: False) == ["STA typ: no parasitic annotation check"]
+    assert block.judge_sta(s, SP) == ["STA typ: no parasitic annotation check"]
+
+
+def test_routed_nets_and_spef_nets_are_read_alike():
+    v = ("module t (a, y);\n input [1:0] a;\n output y;\n wire \\q[0] ;\n wire lone;\n"
+         " sg13g2_and2_1 u1 (.A(a[0]), .B(a[1]), .X(\\q[0] ));\n"
+         " sg13g2_buf_1 u2 (.A(\\q[0] ), .X(y));\n sg13g2_buf_1 u3 (.A(a[0]), .X(lone));\nendmodule\n")
+    assert block.routed_nets(v) == ["a[0]", "a[1]", "q[0]", "y"]
+    spef = ("*NAME_MAP\n*1 q\\[0\\]\n*2 y\n\n*PORTS\na[0] I\n\n"
+            "*D_NET *1 0.1\n*END\n*D_NET *2 0.1\n*END\n*D_NET a[0] 0.1\n*END\n")
+    assert block.spef_nets(spef) == {"q[0]", "y", "a[0]"}
 
 
 def test_worst_slack_is_the_least_over_path_groups_in_either_order():

@@ -304,10 +304,43 @@ class ParseError(ValueError):
     pass
 
 
+def _plain(net: str) -> str:
+    """A net name as Verilog (escaped: leading backslash) and SPEF (bus brackets escaped)
+    both spell it."""
+    return net.strip().lstrip("\\").replace("\\", "")
+
+
+def routed_nets(text: str) -> list[str]:
+    """Nets of a flat netlist that join two or more pins (ports count as pins)."""
+    ports = []
+    for width, names in re.findall(r"^\s*(?:input|output|inout)\s+(\[\d+:\d+\])?\s*([^;]+);", text, re.M):
+        for n in (x.strip() for x in names.split(",")):
+            if width:
+                hi, lo = map(int, width[1:-1].split(":"))
+                ports += [f"{n}[{i}]" for i in range(min(hi, lo), max(hi, lo) + 1)]
+            else:
+                ports.append(n)
+    count = {p: 1 for p in ports}
+    for _, pins in netlist_instances(text).values():
+        for n in pins.values():
+            if n and "'" not in n:
+                count[_plain(n)] = count.get(_plain(n), 0) + 1
+    return sorted(n for n, k in count.items() if k >= 2)
+
+
+def spef_nets(text: str) -> set[str]:
+    """The nets a SPEF gives parasitics for (*D_NET), by name."""
+    names = dict(re.findall(r"^\*(\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
+    out = set()
+    for ref in re.findall(r"^\*D_NET (\S+) ", text, re.M):
+        out.add(_plain(names.get(ref[1:], ref) if ref.startswith("*") else ref))
+    return out
+
+
 def parse_sta(out: str) -> dict:
     """The sections the sign-off script prints between 'UFA section <kind> <scene>' markers:
-    worst slack per path group (setup, hold), limit violators, unannotated drivers. A section
-    missing, or a line in it that is not understood, is an error."""
+    worst slack per path group (setup, hold) and limit violators. A line in a section that is
+    not understood is an error; a section missing leaves its value out (the judges fail it)."""
     parts = re.split(r"^UFA section (\S+) (\S+)\s*$", out, flags=re.M)
     if len(parts) < 3:
         raise ParseError("no 'UFA section' in the STA output")
@@ -339,25 +372,6 @@ def parse_sta(out: str) -> dict:
                 else:
                     raise ParseError(f"limits {scene}: cannot read '{l}'")
             sc["violations"] = {k.replace("max ", ""): v for k, v in counts.items()}
-        elif kind == "annotation":
-            un, part = None, None
-            pins: list[str] = []
-            for l in lines:
-                m = re.fullmatch(r"Found (\d+) (partially )?unannotated drivers\.", l.strip())
-                if m:
-                    if m.group(2):
-                        part = int(m.group(1))
-                    else:
-                        un = int(m.group(1))
-                elif re.fullmatch(r"\s+\S+", l):
-                    pins.append(l.strip())
-                else:
-                    raise ParseError(f"annotation {scene}: cannot read '{l}'")
-            if un is None or part is None:
-                raise ParseError(f"annotation {scene}: no 'Found N unannotated drivers' lines")
-            if len(pins) != un + part:
-                raise ParseError(f"annotation {scene}: {un} + {part} drivers counted, {len(pins)} listed")
-            sc["unannotated"] = pins
         else:
             raise ParseError(f"unknown section '{kind}'")
     return res
@@ -395,10 +409,9 @@ def judge_timing(scenes: dict, sp: specmod.Spec) -> list[str]:
     return bad
 
 
-def judge_sta(scenes: dict, sp: specmod.Spec, connected: Callable[[str], bool]) -> list[str]:
+def judge_sta(scenes: dict, sp: specmod.Spec) -> list[str]:
     """judge_timing, and at every scene no max slew, capacitance or fanout violation and no
-    unannotated driver that drives a net (`connected(pin)`). A scene or a section missing
-    fails."""
+    routed net without parasitics in its SPEF. A scene or a section missing fails."""
     bad = judge_timing(scenes, sp)
     for c in sp.corners:
         s = scenes.get(c)
@@ -414,7 +427,7 @@ def judge_sta(scenes: dict, sp: specmod.Spec, connected: Callable[[str], bool]) 
         if un is None:
             bad.append(f"STA {c}: no parasitic annotation check")
         else:
-            bad += [f"STA {c}: {p} drives a net without parasitics" for p in un if connected(p)]
+            bad += [f"STA {c}: net {n} has no parasitics in the SPEF" for n in un]
     return bad
 
 
@@ -536,17 +549,19 @@ def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
             spef_of[c] = out[0]
         else:
             bad.append(f"RC extraction of {c}: writes {out}")
-    scenes = re.findall(r"^define_corners (.*)$", sta, re.M)
-    if scenes != [" ".join(sp.corners)]:
-        bad.append(f"STA scenes: {scenes}, specification {' '.join(sp.corners)}")
+    scenes = {m[0]: m[1:] for m in re.findall(
+        r"^define_scene (\S+) -mode \S+ -liberty \{([^}]*)\} -spef (\S+)$", sta, re.M)}
+    if list(scenes) != list(sp.corners):
+        bad.append(f"STA scenes: {list(scenes)}, specification {list(sp.corners)}")
+    read_libs = {Path(x).stem for x in re.findall(r"^read_liberty (\S+)$", sta, re.M)}
+    read_spefs = dict(re.findall(r"^read_spef -name (\S+) (\S+)$", sta, re.M))
     for c, k in sp.corners.items():
-        libs = re.findall(rf"^read_liberty -corner {c} (\S+)$", sta, re.M)
-        want = {f"sg13g2_stdcell_{k.liberty}.lib", f"{LIBRARY}_{k.liberty}.lib"}
-        if {Path(x).name for x in libs} != want or len(libs) != 2:
-            bad.append(f"STA {c} Liberty: {[Path(x).name for x in libs]}, specification {sorted(want)}")
-        spef = re.findall(rf"^read_spef -corner {c} (\S+)$", sta, re.M)
-        if c in spef_of and spef != [spef_of[c]]:
-            bad.append(f"STA {c} SPEF: {spef}, extracted with {c}'s rules: {spef_of[c]}")
+        libs, spef = scenes.get(c, ("", ""))
+        want = {f"sg13g2_stdcell_{k.liberty}", f"{LIBRARY}_{k.liberty}"}
+        if set(libs.split()) != want or not want <= read_libs:
+            bad.append(f"STA {c} Liberty: {libs.split()}, specification {sorted(want)}")
+        if c in spef_of and read_spefs.get(spef) != spef_of[c]:
+            bad.append(f"STA {c} SPEF: {read_spefs.get(spef)}, extracted with {c}'s rules: {spef_of[c]}")
     for kind, want in (("max", sp.setup_corner), ("min", sp.hold_corner)):
         got = re.findall(rf"^report_checks -path_delay {kind} -scenes (\S+)", sta, re.M)
         if want not in got:
@@ -619,9 +634,13 @@ def run(name: str, force: bool = False) -> dict:
 
 
 def _timed(times: dict, name: str, stage: str, fn):
+    """Run one stage, print it and its time; a tool or kit missing fails this stage."""
     t0 = time.time()
     _say(f"block {name}: {stage} ...")
-    r = fn()
+    try:
+        r = fn()
+    except SetupError as e:
+        raise StepError(name, stage, str(e)) from None
     times[stage] = round(time.time() - t0, 1)
     _say(f"block {name}: {stage} done in {times[stage]} s")
     return r
@@ -629,6 +648,7 @@ def _timed(times: dict, name: str, stage: str, fn):
 
 def prepare(name: str, work: Path, sp: specmod.Spec) -> dict:
     from .flow import read_status
+    paths.flow_home()
     for f in ("config.mk", f"{name}.v", "constraint.sdc"):
         if not (source_dir(name) / f).is_file():
             raise StepError(name, "prepare", f"no blocks/{name}/{f}")
@@ -683,9 +703,15 @@ def sta(name: str, work: Path, sdc: Path, sp: specmod.Spec, run_dir: Path,
     if errs:
         raise StepError(name, "sta", f"OpenSTA: {errs[0][:160]}", log)
     try:
-        return parse_sta(out)
+        scenes = parse_sta(out)
     except ParseError as e:
         raise StepError(name, "sta", str(e), log) from None
+    nets = routed_nets((netlist or orfs_results(work, name) / "6_final.v").read_text())
+    spefs = spefs or {c: work / "rcx" / f"{c}.spef" for c in sp.corners}
+    for c, f in spefs.items():
+        have = spef_nets(f.read_text())
+        scenes.setdefault(c, {})["unannotated"] = [n for n in nets if n not in have]
+    return scenes
 
 
 def sdc_at_period(sdc_text: str, period: float) -> str:
@@ -805,24 +831,17 @@ def _run(name: str, work: Path) -> dict:
         return scenes, least, n[0]
     scenes, least, probes = _timed(times, name, "sta", do_sta)
     res["sta"] = {"scenes": scenes, "least_period_ns": least, "period_probes": probes,
-                  "period_ns": sp.period(name)}
+                  "period_ns": sp.period(name), "nets": len(routed_nets(final["v"].read_text()))}
 
-    def connected(pin: str) -> bool:
-        """Does this driver pin drive a net? An instance the netlist does not have counts as
-        yes, so that a pin that cannot be looked up fails the check."""
-        i, _, p = pin.rpartition("/")
-        return i not in inst or bool(inst[i][1].get(p))
-    res["sta"]["unannotated_connected"] = sorted(p for s in scenes.values()
-                                                 for p in s.get("unannotated", []) if connected(p))
     res["sim"] = _timed(times, name, "sim", lambda: simulate(name, final["v"], work / "sim"))
     res["seconds"] = times
-    res["failures"] = verdict(res, sp, connected)
+    res["failures"] = verdict(res, sp)
     return res
 
 
-def verdict(res: dict, sp: specmod.Spec, connected: Callable[[str], bool]) -> list[str]:
+def verdict(res: dict, sp: specmod.Spec) -> list[str]:
     bad = judge_drc(res["drc"]["by_rule"]) + judge_lvs(res["lvs"]["match"], res["lvs"]["result"])
-    bad += judge_sta(res["sta"]["scenes"], sp, connected)
+    bad += judge_sta(res["sta"]["scenes"], sp)
     bad += judge_sim(res["sim"], res["sim"]["expected_vectors"])
     return bad
 
@@ -891,7 +910,9 @@ def report(r: dict) -> str:
           + (f" ({', '.join(f'{k} {n}' for k, n in r['drc']['by_rule'].items())})" if r['drc']['errors'] else "")
           + f". Kit LVS (`run_lvs.py --run_mode=deep`) against the routed netlist's CDL (the kit's "
             f"CDL and our hand-written ones, fillers included): {r['lvs']['result'].rstrip('.')}.",
-          f"Unannotated drivers that drive a net: {len(r['sta']['unannotated_connected'])}.",
+          "Routed nets without parasitics: " + ", ".join(
+              f"{c} {len(r['sta']['scenes'][c].get('unannotated', []))}" for c in sp.corners)
+          + f" (of {r['sta']['nets']} nets that join two or more pins).",
           f"Gate-level simulation (Icarus, routed netlist): {r['sim']['checked']} of "
           f"{r['sim']['expected_vectors']} vectors checked, {r['sim']['errors']} wrong.", "",
           "Time per stage (s): " + ", ".join(f"{k} {r['seconds'][k]}" for k in STAGES if k in r["seconds"])

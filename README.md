@@ -161,13 +161,17 @@ again. Stages:
   a mismatch).
 - **rcx**: OpenRCX SPEF at each of the specification's RC corners with the rules it names
   (nom: IHP_rcx_patterns.rules, max and min: ihp-sg13g2.{max,min}.magic.rules).
-- **sta**: OpenSTA (`sta`), one scene per corner/RC pair (typ/nom, slow/max, fast/min), the
-  kit's Liberty from libs.ref and ours, the block's own SDC with the clock propagated
-  (`build/blocks/<block>/sta/signoff.tcl`). Setup must be met at slow/max and hold at
-  fast/min (typ/nom is reported), with no max slew, capacitance or fanout violation and no
-  driver of a net without parasitics at any scene (CTS's dummy loads `clkload*` drive no net).
-  The least period that closes: 12 bisections of the SDC's period (IO delays scale with it) on
-  the routed netlist.
+- **sta**: OpenSTA (`sta`), one scene per corner/RC pair (`define_scene` with that corner's
+  kit Liberty from libs.ref and ours, and the SPEF read under the corner's name), the block's
+  own SDC with the clock propagated (`build/blocks/<block>/sta/signoff.tcl`). Setup must be met
+  at slow/max and hold at fast/min (typ/nom is reported), with no max slew, capacitance or
+  fanout violation at any scene, and every routed net that joins two or more pins must have
+  parasitics in each corner's SPEF (read from the SPEF and the netlist: OpenSTA's
+  `report_parasitic_annotation` reported the same drivers whichever SPEF was named, and a
+  SPEF read with `-name` but in no scene left the timing without parasitics, so neither is
+  relied on; a test triples one scene's capacitances and checks that only that scene's slack
+  moves). Any OpenSTA warning or error fails the stage. The least period that closes: 12
+  bisections of the SDC's period (IO delays scale with it) on the routed netlist.
 - **sim**: the routed netlist in Icarus with lib/ufa_sg13g2.v and the kit's models, against the
   block's reference function in `block.REFERENCES`: for rca8 4096 seeded random vectors after a
   carry made at every bit and by `ci` rippling to `co`, and the extremes (4126 in all).
