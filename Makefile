@@ -86,10 +86,11 @@ report: setup  ## regenerate reports/cells.md and reports/rejected.md
 	$(UFA) report > /dev/null
 	@echo "reports/cells.md written"
 
-test: setup  ## build everything and every block, then the test suite (also what CI runs)
-	-$(MAKE) --no-print-directory all
-	-for b in $(BLOCKS); do $(MAKE) --no-print-directory block BLOCK=$$b; done
-	$(VENV)/bin/python -m pytest -q
+test: setup  ## build everything and every block, then the test suite (also what CI runs); prints each stage's time
+	@t=$$(date +%s); $(MAKE) --no-print-directory all; echo "[time] cells, array, reports: $$(( $$(date +%s) - t )) s"
+	@for b in $(BLOCKS); do t=$$(date +%s); $(MAKE) --no-print-directory block BLOCK=$$b; \
+	  echo "[time] block $$b: $$(( $$(date +%s) - t )) s"; done
+	@t=$$(date +%s); $(VENV)/bin/python -m pytest -q; rc=$$?; echo "[time] tests: $$(( $$(date +%s) - t )) s"; exit $$rc
 
 clean:  ## remove the build folder
 	rm -rf build
