@@ -848,16 +848,16 @@ def verdict(res: dict, sp: specmod.Spec) -> list[str]:
 # --- what a run says ------------------------------------------------------------------
 
 def commit() -> str:
-    """The commit the run was made from, '+' when the work tree differs from it."""
+    """The commit the run was made from, and the tracked files the work tree had changed."""
     import subprocess
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, text=True,
                               capture_output=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=paths.ROOT,
-                               text=True, capture_output=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "diff", "--name-only", "HEAD"], cwd=paths.ROOT, text=True,
+                                 capture_output=True, check=True).stdout.split()
     except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + ("+" if dirty else "")
+        return "unknown (no git)"
+    return head + (f" (work tree changed: {', '.join(changed)})" if changed else "")
 
 
 def _slack(v) -> str:

@@ -267,7 +267,9 @@ OBS (Magic's LEF had it; the kit's has not): the router works from Metal1 up, an
 Python packages (from PyPI, into `.venv`): jinja2, PyYAML, klayout, matplotlib, pytest; and
 klayout-pex into its own Python 3.12 venv `.venv-kpex` (for the bench). All
 were served; no substitute was needed. EDA tools are used where the machine has them and none
-of their files is copied into the repository.
+of their files is copied into the repository: the blocks run OpenROAD-flow-scripts from
+`$FLOW_HOME` as installed (its ihp-sg13g2 platform's views for the flow; the kit's libs.ref
+Liberty and CDL for sign-off), OpenROAD for the CDL and OpenRCX, OpenSTA as `sta`.
 
 ## CI
 
