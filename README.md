@@ -56,7 +56,7 @@ cell) and `reports/rejected.md` (cells that lose function or swing, with the num
                              wrote itself in tests/cases/
     build/                   everything generated (ignored): build/cells/<cell>/<step>/,
                              build/blocks/<block>/
-    reports/                 generated, committed: cells.md, rejected.md
+    reports/                 generated, committed: cells.md, rejected.md, blocks.md, ...
 
 Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` regenerates them.
 
@@ -191,11 +191,13 @@ swapped (simulation). The judges (`block.judge_*`, values in, verdict out) are t
 limits (slack 0 passes, -0.0001 ns fails, at the sign-off corner only; one violation at one
 scene fails) and the readers of the tools' output fail on a missing or garbled section.
 
-rca8 (`make block BLOCK=rca8`, 2026-12-17, on the work tree before this README's commit, 8
-cores, the machine also running a test suite): 8 ufa_fa_cmos28_1 and 26 kit flip-flops, 16
-hold buffers; kit DRC 0, LVS match; setup slack at slow/max +0.207 ns, hold at fast/min
-+0.105 ns (typ/nom +1.958 / +0.278); least closing period 4.794 ns; 4126 vectors, 0 wrong;
-160 s (ORFS 90 s, DRC 47 s). `reports/blocks.md` has the last run's figures and times.
+rca8, from `.ci/run` on a clean clone of commit ffefca0 (2026-12-17, 2 cores by `taskset -c 0,1`,
+empty HOME): 8 ufa_fa_cmos28_1, 26 kit flip-flops and 16 hold buffers among 301 instances
+(fillers and decaps included); kit DRC 0, LVS match; setup slack at slow/max +0.207 ns, hold
+at fast/min +0.105 ns (typ/nom +1.958 / +0.278); least closing period 4.794 ns; 4126 vectors,
+0 wrong; 223 s (ORFS 109 s, DRC 97 s). The same figures to the last digit came from two runs
+on 8 cores in the work tree. `reports/blocks.md` (`make blocks-report`) has the figures and
+times of the run it names.
 
 ## Planted faults
 
@@ -274,21 +276,28 @@ Liberty and CDL for sign-off), OpenROAD for the CDL and OpenRCX, OpenSTA as `sta
 ## CI
 
 `.ci/run` runs `make setup` and `make test` on a clean clone with `../shared` beside it and
-prints its wall time. Last measured on a clean clone of this repository (20 cells, 296 tests,
-none skipped, including the pin access of every cell at 28 placements, the reduced bench, the
-char of the two CI cells at three corners, the view checks and the planted faults),
-restricted to 2 cores with `taskset -c 0,1`, with an empty HOME, on an otherwise quiet
-machine: 2458 s (41 minutes), of which the cells' flow took 1591 s and the tests 790 s. The
-run before the pin-access step (264 tests) took 2065 s, of which the flow 1006 s; the access
-step adds 600 to 650 CPU seconds (6 to 99 s a cell, reports/cells.md), and the layouts take
-longer with the router's 80 iterations. The longest single jobs are the 4:2 compressors'
-layouts (about 5 minutes each on 2 cores), their walks over 992 transitions at two corners,
-and the reduced bench of one adder at both corners. A CI run still rewrites two committed
-reports: `reports/bench.md` (the reduced bench) and the access times in `reports/cells.md`.
+prints the time of each stage and its total. Last measured on a clean clone of commit ffefca0
+(2026-12-17; 20 cells, the rca8 block, 348 tests, none skipped), restricted to 2 cores with
+`taskset -c 0,1`, with an empty HOME, nothing else running on those cores: 3862 s (64
+minutes): setup 57 s, the cells' flow with the array and reports 2471 s, `make block
+BLOCK=rca8` 224 s, the tests 1110 s (of which the block's, with a second kit DRC of the block
+for its planted fault, about 200 s). **This is over the 60 minutes CI may take on 2 cores**,
+and the blocks still to come (mul8, allcells) will add to it; the cells' flow alone took 2406 s
+here against 1591 s in the earlier run the README quoted (same 2 cores; this machine is
+slower), so the run without the block would have taken about 57 minutes. Making CI fit is the
+subject of the CI-speed issue; until then the limit is not met. The longest single jobs are
+the 4:2 compressors' layouts (about 8 to 9 minutes each on 2 cores), their walks over 992
+transitions at two corners, the reduced bench of one adder at both corners, and the block's two
+kit DRC runs (about 100 s each). A CI run still rewrites two committed reports:
+`reports/bench.md` (the reduced bench) and the access times in `reports/cells.md`.
 
-The full `make lib` is not part of CI: it characterises every passing cell. Last run, with
+The full `make lib` is not part of CI: it characterises every passing cell. Last run with
 every cell's layout, walk and char step out of date, on 8 cores: 3275 s wall, 25070 CPU
-seconds, so about 3.5 hours on 2 cores, several times what CI may take.
+seconds, so about 3.5 hours on 2 cores, several times what CI may take. (The last `make lib`,
+2026-12-17 on the work tree of commit 6971447, re-ran the 18 char steps alone after a
+change to the flow's common code: 4018 s on 8 cores, Liberty, LEF and Verilog unchanged to the
+byte, the fingerprint file rewritten. Any change to a module of `src/ufabench` outside
+`flow.OWN_CODE` stales every cell's fingerprint in this way.)
 So CI regenerates the whole
 LEF and the Liberty groups and Verilog models of the two CI cells (`ufa_maj3_1`, a static
 cell, and `ufa_xor2_6t_1`, a pass-gate cell), byte for byte, and checks every other cell
