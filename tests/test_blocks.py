@@ -126,6 +126,22 @@ def test_a_spef_read_into_the_wrong_scene_is_caught(rca8):
     assert sorted(b.split(":")[0] for b in bad) == ["STA fast SPEF", "STA slow SPEF"], bad
 
 
+def test_a_scene_with_another_corner_s_liberty_is_caught(rca8):
+    t = _texts()
+    t["sta"] = _sub(t["sta"], "{sg13g2_stdcell_slow_1p08V_125C ufa_sg13g2_slow_1p08V_125C}",
+                    "{sg13g2_stdcell_typ_1p20V_25C ufa_sg13g2_typ_1p20V_25C}")
+    bad = block.spec_mismatches(BLOCK, **t, sp=SP)
+    assert len(bad) == 1 and bad[0].startswith("STA slow Liberty"), bad
+
+
+def test_a_sign_off_check_at_the_wrong_scene_is_caught(rca8):
+    t = _texts()
+    t["sta"] = _sub(t["sta"], "report_checks -path_delay min -scenes fast",
+                    "report_checks -path_delay min -scenes typ_again")
+    bad = block.spec_mismatches(BLOCK, **t, sp=SP)
+    assert bad == ["STA: no min check at fast"], bad
+
+
 def test_a_missing_sdc_statement_is_caught(rca8):
     t = _texts()
     t["sdc"] = _sub(t["sdc"], "set_load 0.006 [all_outputs]\n", "")
