@@ -16,7 +16,7 @@ BLOCKS  = $(notdir $(patsubst %/,%,$(dir $(wildcard blocks/*/config.mk))))
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup layout access drc lvs extract sim kitxor build bench size lib datasheets array block blocks-report waves report test clean help
+.PHONY: all setup layout access drc lvs extract sim kitxor admit build bench size lib datasheets array block blocks-report waves report unmet release test clean help
 
 all: build array report
 
@@ -25,10 +25,8 @@ help:
 
 setup: $(VENV)/.setup-done $(KPEX_VENV)/.setup-done  ## install what the project needs (idempotent)
 
-$(VENV)/.setup-done: pyproject.toml
-	@command -v $(PYTHON) >/dev/null || { echo "setup: $(PYTHON) not found"; exit 2; }
-	@for t in magic ngspice iverilog vvp netgen klayout openroad sta yosys; do \
-	  command -v $$t >/dev/null || { echo "setup: tool '$$t' is not on PATH"; exit 2; }; done
+$(VENV)/.setup-done: pyproject.toml scripts/setup-tools.sh
+	@sh scripts/setup-tools.sh $(PYTHON)
 	@test -d $(PDK_ROOT)/$(PDK)/libs.tech || { echo "setup: no $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
 	@test -d $(FLOW_HOME)/platforms/$(PDK) || { echo "setup: no OpenROAD-flow-scripts with the $(PDK) platform at FLOW_HOME=$(FLOW_HOME)"; exit 2; }
 	$(PYTHON) -m venv $(VENV)
@@ -45,7 +43,7 @@ $(KPEX_VENV)/.setup-done:
 	$(KPEX_VENV)/bin/kpex --version
 	@touch $@
 
-layout access drc lvs extract sim kitxor char: setup  ## one flow step (and what it needs) for every cell, or CELLS="..."
+layout access drc lvs extract sim kitxor admit char: setup  ## one flow step (and what it needs) for every cell, or CELLS="..."
 	$(UFA) build --steps $@ -j $(JOBS) $(CELLS)
 
 build: setup  ## every per-cell step
@@ -53,15 +51,14 @@ build: setup  ## every per-cell step
 
 bench: setup  ## the bench on every adder, XOR and XNOR and the kit composites: 3 netlists, typ and slow, RCA, sweeps (BENCH_CELLS=...)
 	$(VENV)/bin/python -m ufabench.benchrun -j $(JOBS) $(or $(BENCH_CELLS),$(CELLS),$(BENCHED))
-	$(UFA) report > /dev/null
-	@echo "reports/bench.md written"
+	$(UFA) bench-report
 
 size: setup  ## size the passing adders for least PDP after extraction; widths into their CDL, reports/sizing.md (SIZE_CELLS=, SIZE_EVALS=)
 	$(UFA) size -j $(JOBS) $(if $(SIZE_EVALS),--max-evals $(SIZE_EVALS)) $(SIZE_CELLS)
 
 lib: setup  ## characterise every passing cell (typ, slow, fast) and write lib/: LEF, Liberty, Verilog; then the datasheets
 	@t0=$$(date +%s); \
-	$(UFA) build --steps char -j $(JOBS) $(CELLS) && \
+	$(UFA) build --steps admit,char -j $(JOBS) $(CELLS) && \
 	$(UFA) lib --seconds $$(( $$(date +%s) - t0 )) && \
 	$(UFA) datasheets $(CELLS)
 
@@ -82,15 +79,28 @@ waves: setup  ## plot a cell's worst failing case: make waves CELL=ufa_fa_ss16t_
 	@test -n "$(CELL)" || { echo "usage: make waves CELL=<cell> [CORNER=typ|slow]"; exit 2; }
 	$(UFA) waves $(CELL) $(if $(CORNER),--corner $(CORNER))
 
-report: setup  ## regenerate reports/cells.md and reports/rejected.md
+report: setup  ## regenerate reports/cells.md and reports/rejected.md (deterministic: a rebuild writes the same bytes)
 	$(UFA) report > /dev/null
-	@echo "reports/cells.md written"
+	@echo "reports/cells.md and reports/rejected.md written"
 
-test: setup  ## build everything and every block, then the test suite (also what CI runs); prints each stage's time
-	@t=$$(date +%s); $(MAKE) --no-print-directory all; echo "[time] cells, array, reports: $$(( $$(date +%s) - t )) s"
-	@for b in $(BLOCKS); do t=$$(date +%s); $(MAKE) --no-print-directory block BLOCK=$$b; \
-	  echo "[time] block $$b: $$(( $$(date +%s) - t )) s"; done
-	@t=$$(date +%s); $(VENV)/bin/python -m pytest -q; rc=$$?; echo "[time] tests: $$(( $$(date +%s) - t )) s"; exit $$rc
+unmet: setup  ## the one list: every item of brief.yaml that this build has not met, with its measured value
+	$(UFA) unmet
+
+release: setup  ## refused while the one list holds a row; else lib/, doc/ and reports/ packed into build/release/
+	$(UFA) unmet --release
+	mkdir -p build/release
+	tar czf build/release/ufa_sg13g2-$$(git rev-parse --short HEAD).tar.gz lib doc reports brief.yaml
+	@echo "build/release/ufa_sg13g2-$$(git rev-parse --short HEAD).tar.gz written"
+
+test: setup  ## build everything and every block, then the test suite (also what CI runs); each stage's time into build/stage_times.txt
+	@mkdir -p build/tests && : > build/stage_times.txt
+	@t=$$(date +%s); $(MAKE) --no-print-directory all || { echo "make test: make all failed (a step could not run): see the lines above"; exit 1; }; \
+	  s=$$(( $$(date +%s) - t )); echo "[time] cells, array, reports: $$s s"; echo "cells $$s" >> build/stage_times.txt
+	@for b in $(BLOCKS); do t=$$(date +%s); \
+	  $(MAKE) --no-print-directory block BLOCK=$$b || { echo "make test: block $$b failed: see the lines above"; exit 1; }; \
+	  s=$$(( $$(date +%s) - t )); echo "[time] block $$b: $$s s"; echo "block $$b $$s" >> build/stage_times.txt; done
+	@t=$$(date +%s); $(VENV)/bin/python -m pytest -q --junitxml=build/tests/junit.xml; rc=$$?; \
+	  s=$$(( $$(date +%s) - t )); echo "[time] tests: $$s s"; echo "tests $$s" >> build/stage_times.txt; exit $$rc
 
 clean:  ## remove the build folder
 	rm -rf build

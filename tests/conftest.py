@@ -11,7 +11,7 @@ from ufabench import arrays, flow, paths
 from ufabench.cell import all_cells
 
 CASES = Path(__file__).parent / "cases"
-STEPS = ["layout", "access", "drc", "lvs", "extract", "sim", "kitxor"]
+STEPS = ["layout", "access", "drc", "lvs", "extract", "sim", "kitxor", "admit"]
 # The cells CI characterises (a full `make lib` takes far longer than CI may)
 CI_CELLS = ["ufa_maj3_1", "ufa_xor2_6t_1"]
 
@@ -46,7 +46,7 @@ def sandbox(tmp_path, monkeypatch):
 @pytest.fixture(scope="session")
 def characterised():
     """The CI cells through the char step (and what it needs)."""
-    res = flow.run(CI_CELLS, ["char"])
+    res = flow.run(CI_CELLS, ["admit", "char"])
     bad = flow.failures(res)
     assert not bad, bad
     return CI_CELLS

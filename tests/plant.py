@@ -38,3 +38,34 @@ def remove_lone_poly_contact(ly: kdb.Layout, cell: kdb.Cell) -> kdb.Box:
             cell.shapes(cont).erase(s)
             return box
     raise AssertionError(f"{cell.name}: no poly island with a single contact")
+
+
+
+def kit_cell_as_ours(kit_gds: str, kit_cell: str, name: str, out: str, pad_sites: int = 0,
+                     site_nm: int = 480) -> None:
+    """A kit cell's layout, flattened and renamed `name`, written to `out`: the copy the kit
+    check must find. With pad_sites > 0 it sits one site in from the left of a boundary that
+    many sites wider, its Metal1 rails and its well-tie Activ strips drawn over the full new
+    width, as a copy disguised by padding would be."""
+    src = kdb.Layout()
+    src.read(kit_gds)
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    top = ly.create_cell(name)
+    shift = kdb.Trans(site_nm if pad_sites else 0, 0)
+    for li in src.layer_indexes():
+        dst = ly.layer(src.get_info(li))
+        region = kdb.Region(src.cell(kit_cell).begin_shapes_rec(li))
+        top.shapes(dst).insert(region.transformed(shift))
+    if pad_sites:
+        bnd = ly.layer(189, 4)
+        h = kdb.Region(top.shapes(bnd)).bbox().height()
+        w = kdb.Region(top.shapes(bnd)).bbox().right + (pad_sites - 1) * site_nm
+        top.shapes(bnd).clear()
+        top.shapes(bnd).insert(kdb.Box(0, 0, w, h))
+        m1, act = ly.layer(8, 0), ly.layer(1, 0)
+        for y0, y1 in ((-220, 220), (h - 220, h + 220)):        # rails, 0.44 um on the edges
+            top.shapes(m1).insert(kdb.Box(0, y0, w, y1))
+        for y0, y1 in ((-150, 150), (h - 150, h + 150)):        # substrate and n-well ties
+            top.shapes(act).insert(kdb.Box(0, y0, w, y1))
+    ly.write(out)

@@ -3,9 +3,7 @@ harness on a kit cell, and a cell whose one pin landing is covered by a foreign 
 from __future__ import annotations
 
 import re
-import shutil
 
-import pytest
 
 from ufabench import access, paths, tech
 from ufabench.cell import load

@@ -422,24 +422,6 @@ def test_least_period_bisects_to_the_threshold_and_grows_past_the_stated_period(
     assert block.least_period(lambda p: False, 5.0) is None
 
 
-def test_admission_refuses_a_cell_on_any_one_failing_step():
-    good = {"layout": {"status": "ok", "data": {}}, "drc": {"status": "ok", "data": {"errors": 0}},
-            "lvs": {"status": "ok", "data": {"match": True}}, "access": {"status": "ok", "data": {}},
-            "sim": {"status": "ok", "data": {"passed": True}},
-            "kitxor": {"status": "ok", "data": {"equal": False}}}
-    assert block.admission(good) == []
-    for step, data, why in (("drc", {"errors": 1}, "DRC 1 errors"), ("lvs", {"match": False}, "LVS mismatch"),
-                            ("sim", {"passed": False}, "function or swing fails"),
-                            ("kitxor", {"equal": True, "nearest": "sg13g2_inv_1"}, "equal to kit cell sg13g2_inv_1")):
-        r = dict(good, **{step: {"status": "ok", "data": data}})
-        assert block.admission(r) == [why]
-    for step in block.ADMISSION_STEPS:
-        r = dict(good, **{step: {"status": "fail", "data": {}}})
-        assert block.admission(r) == [f"{step} fail"]
-        r = {k: v for k, v in good.items() if k != step}
-        assert block.admission(r) == [f"{step} missing"]
-
-
 def test_dont_use_takes_the_refused_and_the_pass_input_cells():
     out = block.dont_use(["a", "b", "c"], {"a": ["DRC 1 errors"], "b": [], "c": []}, {"b": ["A"], "c": []})
     assert set(out) == {"a", "b"} and "DRC" in out["a"] and "A" in out["b"]

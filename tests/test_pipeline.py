@@ -169,8 +169,9 @@ def test_function_and_swing_after_extraction(built, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_no_cell_equals_a_kit_cell(built, cell):
-    assert not ok(cell, "kitxor")["equal"]
+def test_no_kit_cell_inside_any_cell(built, cell):
+    d = ok(cell, "kitxor")
+    assert d["copy"] is False and d["placements"] > 0 and d["kit_cells"] > 70, d
 
 
 def test_abutment_array_is_clean(built):
@@ -180,8 +181,12 @@ def test_abutment_array_is_clean(built):
     assert a["errors"] == 0, a["by_rule"]
 
 
-def test_report_has_a_row_per_cell(built):
-    text = report.write(CELLS)
+def test_committed_reports_are_what_this_build_writes(built, tmp_path):
+    """cells.md and rejected.md rendered into a temporary folder from this build's results
+    equal the committed ones (the reports hold no times, so a rebuild gives the same bytes)."""
+    text = report.write(CELLS, tmp_path)
     for c in CELLS:
         assert re.search(rf"^\| {c} \|", text, re.M)
-    assert (paths.REPORTS / "cells.md").read_text() == text
+    for name in ("cells.md", "rejected.md"):
+        assert (tmp_path / name).read_text() == (paths.REPORTS / name).read_text(), \
+            f"reports/{name} is not what this build writes (make report)"

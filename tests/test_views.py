@@ -16,9 +16,11 @@ from pathlib import Path
 
 import pytest
 
-from ufabench import lefcheck, libcheck, liberty, paths, sim, verilog, views
-from ufabench.cell import LIBRARY, load
+from ufabench import admission, lefcheck, libcheck, liberty, paths, sim, verilog, views
+from ufabench.cell import LIBRARY, all_cells, load
 from ufabench.flow import read_status
+
+from .conftest import CI_CELLS
 
 LIB = paths.ROOT / "lib"
 CORNER_FILES = {c: LIB / f"{LIBRARY}_{liberty.CORNER_NAMES[c]}.lib" for c in views.CORNERS}
@@ -32,9 +34,9 @@ def lib_cells() -> list[str]:
 LIB_CELLS = lib_cells()
 
 
-def test_library_holds_the_passing_cells():
-    rejected = {"ufa_fa_serf_1", "ufa_fa_mb12t_1"}
-    assert LIB_CELLS and not rejected & set(LIB_CELLS)
+def test_library_holds_the_admitted_cells(built):
+    """lib/ holds exactly the cells admitted in this build (admission.py), in every view."""
+    assert LIB_CELLS and LIB_CELLS == admission.admitted(sorted(all_cells()))
     for f in CORNER_FILES.values():
         assert re.findall(r"^\s*cell \((\w+)\)", f.read_text(), re.M) == LIB_CELLS
     assert sorted(views.split_lef((LIB / f"{LIBRARY}.lef").read_text())) == sorted(LIB_CELLS)
@@ -159,19 +161,23 @@ def test_verilog_models_match_truth_tables(tmp_path):
             assert [int(v) for v in vals] == [want[vec][o] for o in cell.outputs], (c, bits, vals)
 
 
-def test_committed_views_equal_regenerated(characterised, tmp_path):
-    """LEF of every cell in the library; Liberty groups, Verilog modules and fingerprint lines
-    of the CI cells."""
+def test_committed_lef_equals_regenerated(built, tmp_path):
+    """The LEF of every cell in the library, regenerated from this build's layout steps."""
     for c in LIB_CELLS:
         assert read_status(c, "layout")["status"] == "ok", c
     lef = views.write_lef(LIB_CELLS, tmp_path)
     assert lef.read_text() == (LIB / lef.name).read_text(), "lib LEF differs from the regenerated one"
-    views.write_liberty(characterised, tmp_path)
-    views.write_verilog(characterised, tmp_path)
-    for c in characterised:
-        assert views.cell_views(c, tmp_path) == views.cell_views(c, LIB), \
-            f"{c}: its regenerated Liberty groups or Verilog model differ from the committed ones"
-    fp = views.write_fingerprints(characterised, tmp_path).read_text().splitlines()[1:]
+
+
+@pytest.mark.parametrize("cell", CI_CELLS)
+def test_committed_cell_views_equal_regenerated(characterised, cell, tmp_path):
+    """A CI cell's Liberty groups (typ, slow, fast), Verilog module and fingerprint line,
+    regenerated from this build's char step, byte for byte."""
+    views.write_liberty([cell], tmp_path)
+    views.write_verilog([cell], tmp_path)
+    assert views.cell_views(cell, tmp_path) == views.cell_views(cell, LIB), \
+        f"{cell}: its regenerated Liberty groups or Verilog model differ from the committed ones"
+    fp = views.write_fingerprints([cell], tmp_path).read_text().splitlines()[1:]
     committed = (LIB / f"{LIBRARY}.fingerprints").read_text().splitlines()
     for line in fp:
         assert line in committed, f"fingerprint line differs from the committed one: {line}"

@@ -22,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from . import paths, signoff, spec as specmod
+from . import admission, paths, signoff, spec as specmod
 from .cell import LIBRARY, load
 from .liberty import CORNER_NAMES
 from .magic import TEMPLATES
@@ -34,8 +34,6 @@ STAGES = ("prepare",) + ORFS_STAGES + ("drc", "lvs", "rcx", "sta", "sim")
 LIB = paths.ROOT / "lib"
 ADDER_MAP = LIB / "yosys" / f"{LIBRARY}_adder_map.v"
 LCU_MAP = LIB / "yosys" / f"{LIBRARY}_lcu_ripple.v"
-# the steps whose results admit a library cell into a block, in this build
-ADMISSION_STEPS = ("layout", "drc", "lvs", "access", "sim", "kitxor")
 PERIOD_SEARCH_STEPS = 12      # bisections of the least closing period (5 ns / 2^12 = 1.2 ps)
 PERIOD_SEARCH_GROW = 6        # doublings tried when the stated period does not close
 
@@ -80,29 +78,6 @@ def library_cells() -> list[str]:
 
 
 # --- admission and the library's place in the flow --------------------------------------
-
-def admission(results: dict[str, dict]) -> list[str]:
-    """Why a cell may not enter a block (empty: admitted), from its flow steps' status in this
-    build: layout drawn, DRC 0, LVS match, every pin reached, function and swing at typ and
-    slow, no kit cell equal."""
-    why = []
-    for s in ADMISSION_STEPS:
-        st = results.get(s) or {"status": "missing"}
-        if st.get("status") != "ok":
-            why.append(f"{s} {st.get('status', 'missing')}")
-    if why:
-        return why
-    d = {s: results[s].get("data", {}) for s in ADMISSION_STEPS}
-    if d["drc"].get("errors") != 0:
-        why.append(f"DRC {d['drc'].get('errors')} errors")
-    if d["lvs"].get("match") is not True:
-        why.append("LVS mismatch")
-    if d["sim"].get("passed") is not True:
-        why.append("function or swing fails")
-    if d["kitxor"].get("equal") is not False:
-        why.append(f"equal to kit cell {d['kitxor'].get('nearest')}")
-    return why
-
 
 def dont_use(lib_cells: list[str], refused: dict[str, list[str]],
              pass_inputs: dict[str, list[str]]) -> dict[str, str]:
@@ -583,9 +558,9 @@ def fingerprint(name: str) -> str:
         h.update(str(f.name).encode())
         h.update(f.read_bytes() if f.is_file() else b"(missing)")
     for c in library_cells():
-        for s in ADMISSION_STEPS:
-            st = read_status(c, s)
-            h.update(json.dumps([st.get("status"), st.get("data")], sort_keys=True, default=str).encode())
+        st = read_status(c, "admit")
+        h.update(json.dumps([st.get("status"), st.get("data"), st.get("fingerprint")],
+                            sort_keys=True, default=str).encode())
     return h.hexdigest()
 
 
@@ -646,7 +621,6 @@ def _timed(times: dict, name: str, stage: str, fn):
 
 
 def prepare(name: str, work: Path, sp: specmod.Spec) -> dict:
-    from .flow import read_status
     paths.flow_home()
     for f in ("config.mk", f"{name}.v", "constraint.sdc"):
         if not (source_dir(name) / f).is_file():
@@ -658,7 +632,7 @@ def prepare(name: str, work: Path, sp: specmod.Spec) -> dict:
     if missing:
         raise StepError(name, "prepare", f"library views missing: {', '.join(missing)}")
     lib_cells = library_cells()
-    refused = {c: admission({s: read_status(c, s) for s in ADMISSION_STEPS}) for c in lib_cells}
+    refused = {c: admission.refusal(c) for c in lib_cells}
     admitted = [c for c in lib_cells if not refused[c]]
     avoid = dont_use(lib_cells, refused, {c: load(c).pass_inputs for c in lib_cells})
     adders = adder_cells(files["adder_map"].read_text())

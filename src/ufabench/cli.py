@@ -31,12 +31,38 @@ def _read(p: Path) -> str | None:
     return p.read_text() if p.is_file() else None
 
 
+def _unmet(ci_seconds: float | None, release: bool, brief: Path | None = None) -> int:
+    """Print the stage times this build measured and the one list of what is not met."""
+    from . import unmet
+    try:
+        items = unmet.load_brief(brief or unmet.BRIEF)
+        facts = unmet.gather(ci_seconds)
+    except unmet.BriefError as e:
+        print(f"ufabench: unmet: {e}", file=sys.stderr)
+        return 2
+    times = facts["times"]
+    if times:
+        order = sorted(times, key=lambda k: k != "setup")          # setup first, then as run
+        print("[ufabench] stage times: " + ", ".join(f"{k} {times[k]:.0f} s" for k in order)
+              + (f"; CI so far {ci_seconds:.0f} s on {paths.cores()} cores" if ci_seconds else ""))
+    rows = unmet.unmet(items, facts)
+    print(f"[ufabench] not met: {len(rows)} of {len(items)} items of {(brief or unmet.BRIEF).name} "
+          "(judged from this build)")
+    for line in unmet.lines(rows):
+        print(f"  {line}")
+    if release and rows:
+        print(f"ufabench: release refused: {len(rows)} items of {(brief or unmet.BRIEF).name} are not "
+              "met (listed above)", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="ufabench")
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="run flow steps for cells")
     b.add_argument("cells", nargs="*", help="cell names (default: all)")
-    b.add_argument("--steps", default="layout,access,drc,lvs,extract,sim,kitxor",
+    b.add_argument("--steps", default="layout,access,drc,lvs,extract,sim,kitxor,admit",
                    help="comma-separated targets; what they need runs first")
     b.add_argument("--force", action="store_true", help="rerun steps even if up to date")
     b.add_argument("-j", "--jobs", type=int, default=None, help="cells in parallel (default: nproc)")
@@ -68,7 +94,13 @@ def main(argv: list[str] | None = None) -> int:
     k.add_argument("--force", action="store_true", help="rerun even if up to date")
     k.add_argument("-j", "--jobs", type=int, default=None, help="cells in parallel for their flow steps")
     sub.add_parser("blocks-report", help="write reports/blocks.md from the blocks' results in build/")
-    sub.add_parser("report", help="write reports/cells.md")
+    sub.add_parser("report", help="write reports/cells.md and reports/rejected.md")
+    sub.add_parser("bench-report", help="write reports/bench.md from this build's bench results")
+    u = sub.add_parser("unmet", help="the one list: every item of brief.yaml not met by this build")
+    u.add_argument("--ci-seconds", type=float, default=None, help="this CI run's time so far (.ci/run)")
+    u.add_argument("--brief", default=None, help="the list's source (default: brief.yaml)")
+    u.add_argument("--release", action="store_true",
+                   help="exit 1, saying why, while the list holds a row (make release)")
     sub.add_parser("cells", help="list the cells")
     args = ap.parse_args(argv)
 
@@ -79,6 +111,13 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "report":
             print(report.write(all_cells()), end="")
             return 0
+        if args.cmd == "bench-report":
+            from . import benchreport
+            benchreport.write(all_cells())
+            print("[ufabench] reports/bench.md written")
+            return 0
+        if args.cmd == "unmet":
+            return _unmet(args.ci_seconds, args.release, Path(args.brief) if args.brief else None)
         if args.cmd == "size" and args.report_only:
             from . import sizing
             res = json.loads((paths.BUILD / "sizing" / "sizing.json").read_text())
@@ -122,13 +161,17 @@ def main(argv: list[str] | None = None) -> int:
                 return 2
             res = flow.run(cells, [s for s in args.steps.split(",") if s], args.force, args.jobs)
             bad = flow.failures(res)
+            refused = {c: r["admit"]["data"]["refused"] for c, r in sorted(res.items())
+                       if r.get("admit", {}).get("status") == "ok" and not r["admit"]["data"]["admitted"]}
             print(f"[ufabench] build: {len(cells)} cells in {time.time() - t0:.0f} s, "
-                  f"{len(bad)} failed steps", flush=True)
+                  f"{len(bad)} failed steps" + (f", {len(refused)} refused admission" if refused else ""),
+                  flush=True)
+            for c, why in refused.items():
+                print(f"[ufabench]   refused {c}: {'; '.join(why)}")
             for line in bad:
                 print(f"[ufabench]   {line}", file=sys.stderr)
             return 1 if bad else 0
         if args.cmd == "lib":
-            from pathlib import Path
             from . import views
             if _unknown(args.cells):
                 return 2
@@ -147,7 +190,6 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"[ufabench] lib: wrote {views.write_report(args.cells or all_cells(), args.seconds, kit)}")
             return 0
         if args.cmd == "datasheets":
-            from pathlib import Path
             from . import datasheet
             cells = args.cells or all_cells()
             if _unknown(cells):
@@ -174,7 +216,7 @@ def main(argv: list[str] | None = None) -> int:
                 return 2
             # the library cells through every step, so that admission reads this build
             lib = [c for c in block.library_cells() if c in all_cells()]
-            res = flow.run(lib, list(block.ADMISSION_STEPS), False, args.jobs)
+            res = flow.run(lib, ["admit"], False, args.jobs)
             for line in flow.failures(res):
                 print(f"[ufabench]   {line}", file=sys.stderr)
             r = block.run(args.block, args.force)

@@ -492,11 +492,19 @@ def delay_png(name: str, out: Path, kit_name: str) -> Path:
 # ------------------------------------------------------------------ the command
 
 def status(cells: list[str]) -> tuple[list[str], list[str], list[str]]:
-    """(passing, rejected, errors): cells whose char step passed, rejected, or is missing/failed."""
+    """(passing, rejected, errors): cells whose char step passed and that are admitted in this
+    build; cells rejected by char or refused admission; cells whose char step is missing or
+    failed."""
+    from .admission import NOT_RUN, refusal
     good, rejected, errors = [], [], []
     for c in sorted(cells):
+        why = refusal(c)
         st = read_status(c, "char")
-        if st["status"] != "ok":
+        if why and why[0].startswith(NOT_RUN):
+            errors.append(f"{c}: datasheet: needs the admit step ({why[0]})")
+        elif why:
+            rejected.append(c)
+        elif st["status"] != "ok":
             errors.append(f"{c}: datasheet: needs the char step ({st['status']}: "
                           f"{st.get('message', 'not run')})")
         elif st["data"].get("rejected"):

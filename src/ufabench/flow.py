@@ -11,6 +11,7 @@ from __future__ import annotations
 import fcntl
 import hashlib
 import json
+import resource
 import shutil
 import time
 import traceback
@@ -41,7 +42,8 @@ STEPS: dict[str, Step] = {}
 OWN_CODE = {"access.py", "bench.py", "pex.py", "characterise.py", "char.sp.j2",
             "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py", "liberty.py",
             "views.py", "datasheet.py", "libcheck.py", "lefcheck.py", "kitbench.py", "benchrun.py",
-            "benchreport.py", "block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2"}
+            "benchreport.py", "block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2",
+            "kitcompare.py", "admission.py", "unmet.py"}
 
 
 def step(name: str, needs: tuple[str, ...] = (), code: tuple[str, ...] = ()):
@@ -140,6 +142,12 @@ def order(targets: list[str]) -> list[str]:
     return seen
 
 
+def _cpu() -> float:
+    """CPU seconds of this process and of the children it has waited for (tools, simulators)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
 def _say(msg: str) -> None:
     print(f"[ufabench] {msg}", flush=True)
 
@@ -191,7 +199,7 @@ def _run_cell(name: str, steps: list[str], force: bool) -> dict[str, dict]:
         failed = paths.cell_build(name) / f"{s}.failed"
         shutil.rmtree(tmp, ignore_errors=True)
         tmp.mkdir(parents=True)
-        t0 = time.time()
+        t0, c0 = time.time(), _cpu()
         ctx = Context(cell, s, tmp)
         try:
             data = spec.fn(ctx) or {}
@@ -228,7 +236,8 @@ def _run_cell(name: str, steps: list[str], force: bool) -> dict[str, dict]:
         shutil.rmtree(failed, ignore_errors=True)
         data = json.loads(json.dumps(data, default=str))
         st = {"status": "ok", "message": data.pop("summary", ""), "data": data, "log": None,
-              "fingerprint": fp, "seconds": round(time.time() - t0, 1)}
+              "fingerprint": fp, "seconds": round(time.time() - t0, 1),
+              "cpu_seconds": round(_cpu() - c0, 1)}
         _write_status(name, s, st)
         results[s] = st
         _say(f"ok   {name} {s} {st['seconds']}s {st['message']}")

@@ -1,9 +1,12 @@
-"""reports/cells.md: one generated row per cell, from the flow's status files."""
+"""reports/cells.md and reports/rejected.md: one generated row per cell, from the flow's
+status files. Both are deterministic (no times), so a rebuild from the same sources writes the
+same bytes and a test can compare them with the committed ones."""
 from __future__ import annotations
 
 import json
+from pathlib import Path
 
-from . import paths, sim
+from . import admission, paths, sim
 from .cell import load
 from .flow import read_status
 
@@ -23,7 +26,8 @@ def _corner(s: dict, name: str) -> str:
 def rows(cells: list[str]) -> list[dict]:
     out = []
     for c in cells:
-        st = {s: read_status(c, s) for s in ("layout", "access", "drc", "lvs", "extract", "sim", "kitxor")}
+        st = {s: read_status(c, s) for s in ("layout", "access", "drc", "lvs", "extract", "sim", "kitxor",
+                                             "admit")}
         lay, acc, drc, lvs, ext, simr, xor = (st[k] for k in ("layout", "access", "drc", "lvs", "extract",
                                                               "sim", "kitxor"))
         try:
@@ -36,19 +40,24 @@ def rows(cells: list[str]) -> list[dict]:
             "width": f"{lay['data']['width_um']:.2f}" if lay["status"] == "ok" else lay["status"],
             "area": f"{lay['data']['area_um2']:.2f}" if lay["status"] == "ok" else "-",
             "access": (" ".join(f"{p} {n}" for p, n in acc["data"]["fewest"].items())
-                       + f" ({acc['data']['seconds']:.0f} s)" if acc["status"] == "ok" else acc["status"]),
+                       if acc["status"] == "ok" else acc["status"]),
             "drc": str(drc["data"]["errors"]) if drc["status"] == "ok" else drc["status"],
             "lvs": ("match" if lvs["data"]["match"] else "MISMATCH") if lvs["status"] == "ok" else lvs["status"],
             "caps": (f"{ext['data']['capacitors']} / {ext['data']['cap_total_fF']:.2f}"
                      if ext["status"] == "ok" else ext["status"]),
             "typ": _corner(simr, "typ"), "slow": _corner(simr, "slow"),
-            "kit": ("not equal" if not xor["data"]["equal"] else "EQUAL") if xor["status"] == "ok" else xor["status"],
+            "kit": (("none inside" if xor["data"].get("copy") is False else
+                     f"FOUND {xor['data'].get('found')}") if xor["status"] == "ok" else xor["status"]),
+            "admitted": "yes" if not admission.refusal(c) else "NO",
+            "refused": admission.refusal(c),
             "problems": [f"{s}: {v['message']}" for s, v in st.items() if v["status"] in ("fail", "skipped")],
         })
     return out
 
 
-def write(cells: list[str]) -> str:
+def write(cells: list[str], out_dir: Path | None = None) -> str:
+    """Write cells.md and rejected.md into out_dir (default reports/); return cells.md's text."""
+    out_dir = out_dir or paths.REPORTS
     rs = rows(cells)
     lines = [
         "# Cells: sign-off and function after extraction",
@@ -58,9 +67,13 @@ def write(cells: list[str]) -> str:
         "and `run_lvs.py` (deep, against the hand-written CDL), reached by OpenROAD's `pin_access` "
         "at every placement a block can give it (7 offsets of the platform's 0.42 um Metal2 tracks "
         "against the 0.48 um site, in R0, MY, MX and R180: 28 placements; the column gives each "
-        "pin's fewest access points over them, and the CPU time), extracted by Magic with every "
+        "pin's fewest access points over them), extracted by Magic with every "
         "capacitance (`cthresh 0`), and simulated with ngspice over every input vector and every "
-        "ordered input transition, inputs through two inverters, 10 fF on each output.",
+        "ordered input transition, inputs through two inverters, 10 fF on each output. Kit cells "
+        "inside: every sg13g2_stdcell cell with a transistor looked for in the cell's Activ, "
+        "GatPoly and Metal1 at every site offset, as drawn and mirrored. Admitted: the cell may "
+        "enter lib/, the bench's ranking, the datasheets and the blocks (DRC 0, LVS match, every "
+        "pin reached, function and swing at typ and slow, no kit cell inside, all in this build).",
         "",
         f"Corners: typ = {sim.CORNERS['typ'].lib}, {sim.CORNERS['typ'].vdd} V, {sim.CORNERS['typ'].temp:g} C; "
         f"slow = {sim.CORNERS['slow'].lib}, {sim.CORNERS['slow'].vdd} V, {sim.CORNERS['slow'].temp:g} C. "
@@ -68,14 +81,14 @@ def write(cells: list[str]) -> str:
         f"Swing: settled highs >= {100 - 100 * sim.SWING:.0f} % and lows <= {100 * sim.SWING:.0f} % of VDD. "
         "Levels in brackets: the lowest settled high / the highest settled low over all outputs.",
         "",
-        "| cell | topology | T | width um | area um2 | pin access points (time) | DRC errors | LVS "
-        "| caps / total fF | typ function / swing | slow function / swing | kit XOR |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | topology | T | width um | area um2 | pin access points | DRC errors | LVS "
+        "| caps / total fF | typ function / swing | slow function / swing | kit cells inside | admitted |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in rs:
         lines.append(f"| {r['cell']} | {r['topology']} | {r['transistors']} | {r['width']} | {r['area']} "
                      f"| {r['access']} | {r['drc']} | {r['lvs']} | {r['caps']} | {r['typ']} | {r['slow']} "
-                     f"| {r['kit']} |")
+                     f"| {r['kit']} | {r['admitted']} |")
     arr = paths.BUILD / "array" / "status.json"
     lines.append("")
     if arr.is_file():
@@ -95,10 +108,9 @@ def write(cells: list[str]) -> str:
     if probs:
         lines += ["", "Problems:", ""] + [f"- {c}: {p}" for c, p in probs]
     text = "\n".join(lines) + "\n"
-    paths.REPORTS.mkdir(exist_ok=True)
-    (paths.REPORTS / "cells.md").write_text(text)
-    write_rejected(cells)
-    write_bench(cells)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "cells.md").write_text(text)
+    write_rejected(cells, out_dir)
     return text
 
 
@@ -133,8 +145,10 @@ def rejections(cells: list[str]) -> list[dict]:
     return out
 
 
-def write_rejected(cells: list[str]) -> str:
+def write_rejected(cells: list[str], out_dir: Path | None = None) -> str:
     rs = rejections(cells)
+    sims = {r["cell"] for r in rs}
+    other = [(c, why) for c in cells if c not in sims for why in admission.refusal(c)]
     lines = [
         "# Rejected cells",
         "",
@@ -154,12 +168,11 @@ def write_rejected(cells: list[str]) -> str:
                      f"| {r['reason']} |")
     if not rs:
         lines.append("| (none) | | | | | | | | |")
+    lines += ["", "## Not admitted for another reason", "",
+              "Cells that pass function and swing but are kept out of lib/, the bench's ranking, "
+              "the datasheets and the blocks by another check of admission (see reports/cells.md).", ""]
+    lines += [f"- {c}: {why}" for c, why in other] or ["(none)"]
     text = "\n".join(lines) + "\n"
-    (paths.REPORTS / "rejected.md").write_text(text)
+    (out_dir or paths.REPORTS).mkdir(parents=True, exist_ok=True)
+    ((out_dir or paths.REPORTS) / "rejected.md").write_text(text)
     return text
-
-
-def write_bench(cells: list[str]) -> str:
-    """reports/bench.md: the paper's bench after extraction (benchreport.py writes it)."""
-    from . import benchreport
-    return benchreport.write(cells)

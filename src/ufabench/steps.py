@@ -1,15 +1,17 @@
-"""The per-cell steps, in flow order: layout -> drc, lvs -> extract -> sim; kitxor.
+"""The per-cell steps, in flow order: layout -> access, drc, lvs, kitxor -> extract -> sim;
+admit (from those); bench and char.
 
-A step fails only when it cannot produce its result (a tool or input problem); what it
-finds (DRC errors, an LVS mismatch, a lost swing) is data, judged by the report and tests."""
+A step fails only when it cannot produce its result (a tool or input problem), and the access
+step also when a pin has no access point; what a step finds (DRC errors, an LVS mismatch, a
+lost swing, a kit cell inside) is data, judged by the admit step."""
 from __future__ import annotations
 
 import json
 import re
 from pathlib import Path
 
-from . import cdl, kitcompare, magic, signoff, sim, verilog
-from .flow import step
+from . import admission, cdl, kitcompare, magic, signoff, sim, verilog
+from .flow import read_status, step
 from .layout import lef
 from .layout.generate import LayoutError, generate
 
@@ -119,15 +121,30 @@ def simulate(ctx):
             "passed": all(r["function"] and r["swing"] for r in corners.values())}
 
 
-@step("kitxor", needs=("layout",))
+@step("kitxor", needs=("layout",), code=("kitcompare.py",))
 def kitxor(ctx):
-    """XOR of Activ, GatPoly and Metal1 against every sg13g2_stdcell cell."""
-    r = kitcompare.compare(ctx.path("layout", f"{ctx.cell.name}.gds"), ctx.cell.name)
-    if r["equal"]:
-        return {"summary": f"EQUAL to kit cell {r['nearest']}", **r}
-    near = f"nearest {r['nearest']}, XOR {r['xor_area_um2']} um2" if r["nearest"] else "no kit cell of equal size"
-    return {"summary": f"no kit cell equal ({r['compared']} compared; {near})", **r}
+    """Every sg13g2_stdcell cell with a transistor looked for inside ours: Activ, GatPoly and
+    Metal1, at every site offset, as drawn and mirrored."""
+    try:
+        r = kitcompare.compare(ctx.path("layout", f"{ctx.cell.name}.gds"), ctx.cell.name)
+    except ValueError as e:
+        raise ctx.fail(f"kit check: {e}") from None
+    if r["copy"]:
+        return {"summary": f"KIT CELL INSIDE: {r['found']}", **r}
+    near = (f"nearest {r['nearest']} with {r['nearest_outside_um2']} um2 outside ours"
+            if r["nearest"] else "no kit cell fits")
+    return {"summary": f"no kit cell inside ({r['placements']} placements of {r['kit_cells']} "
+                       f"kit cells; {near})", **r}
 
+
+@step("admit", needs=admission.STEPS, code=("admission.py",))
+def admit(ctx):
+    """Admission into lib/, the bench's ranking, the datasheets and the blocks, from this
+    build's steps: DRC 0, LVS match, pins reached, function and swing at typ and slow, no
+    kit cell inside."""
+    why = admission.judge({s: read_status(ctx.cell.name, s) for s in admission.STEPS})
+    return {"summary": "admitted" if not why else "REFUSED: " + "; ".join(why),
+            "admitted": not why, "refused": why}
 
 
 @step("bench", needs=("extract", "sim"), code=("bench.py", "pex.py"))

@@ -1,7 +1,7 @@
 """The library views under lib/: one LEF of every passing cell (the layout step's LEF: Magic's
 frame, the project's pins and OBS), Liberty at typ, slow and fast (from the char step), and
 Verilog models with specify blocks.
-Cells that lose function or swing get no views. Everything is written in name order with
+Only cells admitted in this build (admission.py) get views. Everything is written in name order with
 fixed number formats, so a rebuild gives the same bytes."""
 from __future__ import annotations
 
@@ -24,12 +24,20 @@ class ViewError(RuntimeError):
 
 
 def passing(cells: list[str]) -> list[str]:
-    """Cells whose char step ran and did not reject them; a cell whose step failed, or whose
-    char results are out of date, stops the views (a library silently missing a cell, or
-    stamped with a fingerprint its data was not made from, is worse than no new library)."""
+    """Cells admitted in this build (admission.py) whose char step ran and did not reject
+    them; a cell whose char step failed, or whose char results are out of date, stops the views
+    (a library silently missing a cell, or stamped with a fingerprint its data was not made
+    from, is worse than no new library). A cell refused admission is left out; one whose
+    admission has not been judged on today's sources stops the views too."""
+    from .admission import NOT_RUN, refusal
     from .flow import fingerprint
     out = []
     for c in sorted(cells):
+        why = refusal(c)
+        if why and why[0].startswith(NOT_RUN):
+            raise ViewError(f"{c}: {why[0]}; run `make lib` (it runs the admit step first)")
+        if why:
+            continue
         st = read_status(c, "char")
         if st["status"] != "ok":
             raise ViewError(f"{c}: char: {st.get('message', 'not run')}"

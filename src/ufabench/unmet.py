@@ -1,0 +1,418 @@
+"""The one list of what is not met: every item of brief.yaml judged from this build's results.
+
+`gather()` reads what this build produced (status files, lib/, block and tile results, the test
+run's junit file, the stage times) into plain facts; each judge is a pure function
+(item, facts) -> (met, measured); `unmet()` returns the items not met. An item whose result
+is missing is not met: nothing counts as done without a result of this build."""
+from __future__ import annotations
+
+import json
+import re
+import xml.etree.ElementTree as ET
+from pathlib import Path
+from typing import Callable
+
+import yaml
+
+from . import paths
+
+BRIEF = paths.ROOT / "brief.yaml"
+JUNIT = "tests/junit.xml"                  # under build/: written by make test's pytest
+STAGE_TIMES = "stage_times.txt"            # under build/: "<stage> <seconds>" lines (make test, .ci/run)
+JUDGES: dict[str, Callable] = {}
+
+
+class BriefError(RuntimeError):
+    pass
+
+
+def judge(name: str):
+    def deco(fn):
+        JUDGES[name] = fn
+        return fn
+    return deco
+
+
+def load_brief(path: Path = BRIEF) -> list[dict]:
+    if not path.is_file():
+        raise BriefError(f"{path} is missing")
+    try:
+        items = yaml.safe_load(path.read_text())["items"]
+    except (yaml.YAMLError, KeyError, TypeError) as e:
+        raise BriefError(f"{path}: cannot read its items: {e}") from None
+    seen = set()
+    for it in items:
+        if not isinstance(it, dict) or not {"id", "judge", "what"} <= set(it):
+            raise BriefError(f"{path}: an item without id, judge or what: {it}")
+        if it["judge"] not in JUDGES:
+            raise BriefError(f"{path}: {it['id']}: no judge '{it['judge']}' (judges: {', '.join(JUDGES)})")
+        if it["id"] in seen:
+            raise BriefError(f"{path}: {it['id']} twice")
+        seen.add(it["id"])
+    return items
+
+
+# ---------------------------------------------------------------------------- the judges
+
+def _names(xs, limit: int = 4) -> str:
+    xs = sorted(xs)
+    return ", ".join(xs[:limit]) + (f" and {len(xs) - limit} more" if len(xs) > limit else "")
+
+
+@judge("cell")
+def judge_cell(item: dict, f: dict) -> tuple[bool, str]:
+    """Drive 1 built and judged in this build: admitted, or rejected for function or swing
+    alone (reported in reports/rejected.md). A topology whose drive 1 is admitted also needs
+    its drive 2 admitted."""
+    cells = f["cells"]
+    d1, d2 = item["cell"] + "_1", item["cell"] + "_2"
+    c1 = cells.get(d1)
+    if c1 is None:
+        return False, f"{d1} not in cells/"
+    if not c1["admit_ran"]:
+        return False, f"{d1}: admission not run in this build"
+    if not c1["admitted"]:
+        if c1["refused"] and all(r.startswith("sim: fails") for r in c1["refused"]):
+            return True, f"{d1} rejected for {'; '.join(c1['refused'])}; no drive 2 needed"
+        return False, f"{d1} refused: {'; '.join(c1['refused'])}"
+    c2 = cells.get(d2)
+    if c2 is None:
+        return False, f"{d1} admitted, {d2} not in cells/"
+    if not c2["admit_ran"]:
+        return False, f"{d2}: admission not run in this build"
+    if not c2["admitted"]:
+        return False, f"{d2} refused: {'; '.join(c2['refused'])}"
+    return True, f"{d1} and {d2} admitted"
+
+
+@judge("views")
+def judge_views(item: dict, f: dict) -> tuple[bool, str]:
+    """Every admitted cell has the view, and no cell that is not admitted has it in lib/."""
+    admitted = set(f["admitted"])
+    if not admitted:
+        return False, "no cell admitted in this build"
+    if item["view"] == "current":
+        stale = f["lib"].get("stale")
+        if stale is None:
+            return False, "lib/ not readable"
+        return (not stale), ("today's" if not stale else f"{len(stale)} stale: {stale[0]}")
+    have = set(f["lib"].get(item["view"], []))
+    missing, extra = admitted - have, have - admitted
+    if item["view"] in ("cdl", "layout"):
+        extra = set()                     # every cell has these, admitted or not
+    if missing or extra:
+        why = []
+        if missing:
+            why.append(f"missing for {_names(missing)}")
+        if extra:
+            why.append(f"present for cells not admitted: {_names(extra)}")
+        return False, f"{len(admitted & have)} of {len(admitted)} admitted cells; " + "; ".join(why)
+    return True, f"all {len(admitted)} admitted cells"
+
+
+@judge("bench")
+def judge_bench(item: dict, f: dict) -> tuple[bool, str]:
+    b = f["bench"]
+    part = item["part"]
+    if part == "sizing":
+        want = set(b["adders"])
+        have = set(b["sized"] or [])
+        miss = want - have
+        return (not miss and bool(want)), (f"{len(want & have)} of {len(want)} admitted adders sized in this build"
+                                           + (f"; missing {_names(miss)}" if miss else ""))
+    if part == "kit":
+        units = b["kit_units"]
+        ok = [u for u, corners in units.items() if {"typ", "slow"} <= set(corners)]
+        return (bool(ok) and len(ok) == len(units)), (f"{len(ok)} kit units benched at typ and slow in this build"
+                                                      if units else "no kit units benched in this build")
+    want = set(b["adders"]) if part == "rca" else set(b["benched"])
+    have = {c for c, parts in b["results"].items() if part in parts}
+    miss = want - have
+    return (not miss and bool(want)), (f"{len(want & have)} of {len(want)} cells in this build"
+                                       + (f"; missing {_names(miss)}" if miss else ""))
+
+
+@judge("block")
+def judge_block(item: dict, f: dict) -> tuple[bool, str]:
+    b = f["blocks"].get(item["block"]) or {}
+    if not b.get("source"):
+        return False, f"no blocks/{item['block']}/"
+    r = b.get("result")
+    if r is None:
+        return False, "not run in this build"
+    if not b.get("current"):
+        return False, "its result predates a change of its sources, the library or the code"
+    missing = [k for k in ("drc", "lvs", "sta", "sim") if k not in r]
+    if missing:
+        return False, f"no {', '.join(missing)} result"
+    if r.get("failures"):
+        return False, f"{len(r['failures'])} sign-off failures: {r['failures'][0]}"
+    if item.get("every_cell"):
+        unused = set(f["admitted"]) - set(r.get("ours", []))
+        if unused:
+            return False, f"signs off, but does not use {_names(unused)}"
+    return True, "signs off"
+
+
+@judge("tile")
+def judge_tile(item: dict, f: dict) -> tuple[bool, str]:
+    t = f["tile"]
+    if t is None:
+        return False, "no tile in this build"
+    part = item["part"]
+    if part == "drc":
+        e = t.get("drc_errors")
+        return e == 0, f"{e} DRC errors on the merged GDS" if e is not None else "no DRC result"
+    if part == "rings":
+        want = {c for c in f["admitted"] if c.endswith("_1") and "_fa_" in c}
+        miss = want - set(t.get("rings", []))
+        return (not miss and bool(want)), f"rings for {len(want) - len(miss)} of {len(want)} topologies"
+    return bool(t.get(part)), f"{part}: {'present' if t.get(part) else 'missing'}"
+
+
+@judge("every_cell")
+def judge_every_cell(item: dict, f: dict) -> tuple[bool, str]:
+    """The check ran in this build on every cell of cells/, with the verdict it needs."""
+    check = item["check"]
+    bad = []
+    for c, d in sorted(f["cells"].items()):
+        st = d["steps"].get(check)
+        if not st or st["status"] != "ok" or not st["current"]:
+            bad.append(f"{c} ({st['status'] if st else 'missing'}{'' if not st or st['current'] else ', out of date'})")
+            continue
+        data = st["data"]
+        if check == "drc" and data.get("errors") != 0:
+            bad.append(f"{c} ({data.get('errors')} errors)")
+        elif check == "lvs" and data.get("match") is not True:
+            bad.append(f"{c} (mismatch)")
+        elif check == "sim" and not {"typ", "slow"} <= set(data.get("corners", {})):
+            bad.append(f"{c} (not at typ and slow)")
+        elif check == "kitxor" and data.get("copy") is not False:
+            bad.append(f"{c} ({data.get('found')})")
+    n = len(f["cells"])
+    if not n:
+        return False, "no cells"
+    return (not bad), (f"all {n} cells" if not bad else f"{n - len(bad)} of {n} cells; not {_names(bad, 3)}")
+
+
+@judge("array")
+def judge_array(item: dict, f: dict) -> tuple[bool, str]:
+    a = f["array"]
+    if a is None:
+        return False, "not run in this build"
+    if a.get("status") != "ok":
+        return False, f"{a.get('status')}: {a.get('message')}"
+    missing = set(f["cells"]) - set(a.get("cells", []))
+    if missing:
+        return False, f"leaves out {_names(missing)}"
+    return a.get("errors") == 0, f"{a.get('errors')} DRC errors, {a.get('instances')} instances"
+
+
+def _cases(tests: dict[str, str], name: str) -> dict[str, str]:
+    return {k: v for k, v in tests.items() if k == name or k.startswith(name + "[")}
+
+
+@judge("tests")
+def judge_tests(item: dict, f: dict) -> tuple[bool, str]:
+    """Every named test ran in this build's test run and every case of it passed."""
+    t = f["tests"]
+    if t is None:
+        return False, "the tests have not run in this build (no junit file)"
+    bad = []
+    for name in item["tests"]:
+        cases = _cases(t, name)
+        short = name.split("::")[-1]
+        if not cases:
+            bad.append(f"{short}: no such test")
+        elif any(v != "passed" for v in cases.values()):
+            n = sum(v != "passed" for v in cases.values())
+            bad.append(f"{short}: {n} of {len(cases)} cases not passed")
+    return (not bad), ("passed" if not bad else "; ".join(bad))
+
+
+@judge("per_cell_tests")
+def judge_per_cell_tests(item: dict, f: dict) -> tuple[bool, str]:
+    """A test parametrised by cell passed for every cell of lib/ (and `also` tests passed)."""
+    t = f["tests"]
+    if t is None:
+        return False, "the tests have not run in this build (no junit file)"
+    cases = _cases(t, item["test"])
+    done = {re.sub(r"^.*\[(.*)\]$", r"\1", k) for k, v in cases.items() if v == "passed"}
+    want = set(f["lib"].get("liberty_typ", []))
+    also = judge_tests({"tests": item.get("also", [])}, f)
+    miss = want - done
+    if not want:
+        return False, "no cell in lib/"
+    ok = not miss and also[0]
+    return ok, (f"{len(want & done)} of {len(want)} library cells"
+                + (f" (not {_names(miss)})" if miss else "") + ("" if also[0] else f"; {also[1]}"))
+
+
+@judge("figure")
+def judge_figure(item: dict, f: dict) -> tuple[bool, str]:
+    """A measured figure at or under its limit (`max`), measured on `cores` cores if given."""
+    v = f["figures"].get(item["figure"])
+    unit = item.get("unit", "")
+    if v is None:
+        return False, f"not measured in this build (target <= {item['max']} {unit})"
+    value, cores = (v if isinstance(v, tuple) else (v, None))
+    if item.get("cores") and cores != item["cores"]:
+        return False, f"{value:.0f} {unit} measured on {cores} cores, not {item['cores']}"
+    return value <= item["max"], f"{value:.1f} {unit} (target <= {item['max']} {unit})"
+
+
+def unmet(items: list[dict], facts: dict) -> list[tuple[dict, str]]:
+    out = []
+    for it in items:
+        try:
+            ok, measured = JUDGES[it["judge"]](it, facts)
+        except (KeyError, TypeError, ValueError) as e:
+            ok, measured = False, f"cannot judge: {e!r}"
+        if not ok:
+            out.append((it, measured))
+    return out
+
+
+def lines(rows: list[tuple[dict, str]]) -> list[str]:
+    return [f"{it['id']}: {it['what']}: {measured}" for it, measured in rows]
+
+
+# ---------------------------------------------------------------------------- this build's facts
+
+def read_junit(path: Path) -> dict[str, str] | None:
+    """tests/<file>.py::<name>[<param>] -> passed / failed / error / skipped."""
+    if not path.is_file():
+        return None
+    out = {}
+    for tc in ET.parse(path).getroot().iter("testcase"):
+        mod = tc.get("classname", "")
+        file = mod.replace(".", "/") + ".py"
+        kind = "passed"
+        for child in tc:
+            if child.tag in ("failure", "error", "skipped"):
+                kind = "failed" if child.tag == "failure" else child.tag
+        out[f"{file}::{tc.get('name')}"] = kind
+    return out
+
+
+def read_stage_times(path: Path) -> dict[str, float]:
+    out: dict[str, float] = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            m = re.match(r"^(\S.*?)\s+([0-9.]+)$", line.strip())
+            if not m:
+                raise BriefError(f"{path}: cannot read the line '{line}'")
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def gather(ci_seconds: float | None = None) -> dict:
+    from . import admission, block, views
+    from .cell import CellError, all_cells, load
+    from .flow import fingerprint, read_status
+    cells = {}
+    for c in all_cells():
+        try:
+            cell = load(c)
+        except CellError:
+            cell = None
+        steps = {}
+        for s in ("layout", "access", "drc", "lvs", "extract", "sim", "kitxor", "admit", "char", "bench"):
+            st = read_status(c, s)
+            if st["status"] == "missing":
+                continue
+            cur = cell is not None and st.get("fingerprint") == fingerprint(cell, s)
+            steps[s] = {"status": st["status"], "data": st.get("data", {}), "current": cur,
+                        "cpu": st.get("cpu_seconds")}
+        why = admission.refusal(c)
+        cells[c] = {"steps": steps, "admitted": not why, "refused": why,
+                    "admit_ran": "admit" in steps and steps["admit"]["current"]}
+    admitted = sorted(c for c, d in cells.items() if d["admitted"])
+    lib = _lib_facts(views)
+    for view, step, ok in (("cdl", "lvs", lambda d: d.get("match") is True), ("layout", "layout", lambda d: True)):
+        lib[view] = sorted(c for c, d in cells.items() if d["steps"].get(step, {}).get("current")
+                           and d["steps"][step]["status"] == "ok" and ok(d["steps"][step]["data"]))
+    adders = [c for c in admitted if c.startswith("ufa_fa_") and c.endswith("_1")]
+    benched = sorted(c for c in cells if (c.startswith("ufa_fa_") and c.endswith("_1"))
+                     or c in ("ufa_xor2_6t_1", "ufa_xnor2_1"))
+    results = {}
+    for c in benched:
+        st = cells[c]["steps"].get("bench")
+        if not st or st["status"] != "ok" or not st["current"]:
+            continue
+        d, parts = st["data"], set()
+        if all(d.get("corners", {}).get(k, {}).get("patterns") is not None for k in ("typ", "slow")):
+            parts.add("patterns")
+        if all(d.get("rca", {}).get(k, {}).get("carry_ps") for k in ("typ", "slow")):
+            parts.add("rca")
+        if all(d.get(n, {}).get(k) for n in ("corners", "kpex", "schematic") for k in ("typ", "slow")):
+            parts.add("netlists")
+        results[c] = parts
+    sizing = paths.BUILD / "sizing" / "sizing.json"
+    kit = paths.BUILD / "kit" / "kitbench.json"
+    bench = {"adders": adders, "benched": benched, "results": results,
+             "sized": sorted(json.loads(sizing.read_text()).get("cells", {})) if sizing.is_file() else None,
+             "kit_units": ({k: list(u.get("corners", {})) for k, u in json.loads(kit.read_text())["units"].items()}
+                           if kit.is_file() else {})}
+    blocks = {}
+    for name in {it["block"] for it in load_brief() if it["judge"] == "block"}:
+        src = (block.source_dir(name) / "config.mk").is_file()
+        r = block.read_result(name)
+        cur = False
+        if src and r is not None:
+            try:
+                cur = r.get("fingerprint") == block.fingerprint(name)
+            except OSError:
+                cur = False
+        blocks[name] = {"source": src, "result": r, "current": cur}
+    tile_f = paths.BUILD / "tile" / "result.json"
+    arr_f = paths.BUILD / "array" / "status.json"
+    times = read_stage_times(paths.BUILD / STAGE_TIMES)
+    figures: dict = {}
+    if ci_seconds is not None:
+        figures["ci_seconds"] = (ci_seconds, paths.cores())
+    if "tests" in times:
+        figures["tests_seconds"] = (times["tests"], paths.cores())
+    for step, key in (("layout", "layout_cpu"), ("access", "access_cpu")):
+        cpus = [d["steps"].get(step, {}).get("cpu") for d in cells.values()]
+        if cpus and all(x is not None for x in cpus):
+            figures[key] = sum(cpus)
+    libc = lib.get("liberty_typ", [])
+    cpus = [cells[c]["steps"].get("char", {}).get("cpu") for c in libc if c in cells]
+    if libc and len(cpus) == len(libc) and all(x is not None for x in cpus):
+        figures["lib_cpu"] = sum(cpus)
+    chain = paths.BUILD / "chain" / "result.json"
+    if chain.is_file():
+        figures["chain_worst_pct"] = json.loads(chain.read_text()).get("worst_pct")
+    return {"cells": cells, "admitted": admitted, "lib": lib, "bench": bench, "blocks": blocks,
+            "tile": json.loads(tile_f.read_text()) if tile_f.is_file() else None,
+            "array": json.loads(arr_f.read_text()) if arr_f.is_file() else None,
+            "tests": read_junit(paths.BUILD / JUNIT), "figures": figures, "times": times}
+
+
+def _lib_facts(views) -> dict:
+    """Which cells each view of lib/ and doc/ holds, and which cells' views are stale."""
+    from .cell import LIBRARY
+    from .liberty import CORNER_NAMES
+    lib = views.LIB_DIR
+    out: dict = {}
+    for corner in views.CORNERS:
+        f = lib / f"{LIBRARY}_{CORNER_NAMES[corner]}.lib"
+        out[f"liberty_{corner}"] = (re.findall(r"^\s*cell \((\w+)\)", f.read_text(), re.M)
+                                    if f.is_file() else [])
+    lef = lib / f"{LIBRARY}.lef"
+    out["lef"] = re.findall(r"^MACRO (\w+)", lef.read_text(), re.M) if lef.is_file() else []
+    v = lib / f"{LIBRARY}.v"
+    out["verilog"] = []
+    if v.is_file():
+        for m in re.finditer(r"^module (\w+)\b(.*?)^endmodule", v.read_text(), re.M | re.S):
+            if "specify" in m.group(2) and "endspecify" in m.group(2):
+                out["verilog"].append(m.group(1))
+    doc = paths.ROOT / "doc" / "datasheets"
+    out["datasheet"] = [p.stem for p in doc.glob("ufa_*.md")] if doc.is_dir() else []
+    try:
+        out["stale"] = views.stale()
+    except (OSError, ValueError) as e:
+        out["stale"] = None
+        out["stale_error"] = str(e)
+    return out

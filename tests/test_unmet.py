@@ -1,0 +1,255 @@
+"""The one list (brief.yaml, unmet.py): an item whose result is missing is listed; an item just
+past its target is listed and one just inside is not. Judges are pure: facts in, verdict out.
+Also the CI plumbing around it: the set-up tool check and the clean-checkout check."""
+from __future__ import annotations
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ufabench import paths, unmet
+
+ROOT = paths.ROOT
+
+
+def facts(**over) -> dict:
+    """A build where everything the judges read is present and met; tests damage one part."""
+    cells = {}
+    for c in ("ufa_fa_x_1", "ufa_fa_x_2", "ufa_fa_bad_1"):
+        ok = c != "ufa_fa_bad_1"
+        steps = {s: {"status": "ok", "current": True, "cpu": 1.0,
+                     "data": {"errors": 0, "match": True, "copy": False,
+                              "corners": {"typ": {}, "slow": {}}}}
+                 for s in ("layout", "drc", "lvs", "sim", "kitxor", "admit")}
+        cells[c] = {"steps": steps, "admitted": ok, "admit_ran": True,
+                    "refused": [] if ok else ["sim: fails typ function"]}
+    admitted = ["ufa_fa_x_1", "ufa_fa_x_2"]
+    lib = {v: list(admitted) for v in ("lef", "verilog", "liberty_typ", "liberty_slow",
+                                       "liberty_fast", "datasheet", "cdl", "layout")}
+    lib["stale"] = []
+    f = {"cells": cells, "admitted": admitted, "lib": lib,
+         "bench": {"adders": ["ufa_fa_x_1"], "benched": ["ufa_fa_x_1", "ufa_fa_bad_1"],
+                   "results": {"ufa_fa_x_1": {"patterns", "rca", "netlists"},
+                               "ufa_fa_bad_1": {"patterns", "netlists"}},
+                   "sized": ["ufa_fa_x_1"], "kit_units": {"k": ["typ", "slow"]}},
+         "blocks": {"b": {"source": True, "current": True,
+                          "result": {"drc": {}, "lvs": {}, "sta": {}, "sim": {}, "failures": [],
+                                     "ours": list(admitted)}}},
+         "tile": {"rings": ["ufa_fa_x_1"], "pads": True, "sealring": True, "drc_errors": 0},
+         "array": {"status": "ok", "errors": 0, "instances": 9, "cells": list(cells)},
+         "tests": {"tests/t.py::test_a": "passed", "tests/t.py::test_p[ufa_fa_x_1]": "passed",
+                   "tests/t.py::test_p[ufa_fa_x_2]": "passed"},
+         "figures": {"cpu": 100.0, "wall": (3600.0, 2)}, "times": {}}
+    f.update(over)
+    return f
+
+
+def verdict(item: dict, f: dict) -> bool:
+    return not unmet.unmet([item], f)
+
+
+ITEMS = {
+    "cell": {"id": "c", "what": "w", "judge": "cell", "cell": "ufa_fa_x"},
+    "rejected": {"id": "c", "what": "w", "judge": "cell", "cell": "ufa_fa_bad"},
+    "views": {"id": "v", "what": "w", "judge": "views", "view": "liberty_slow"},
+    "current": {"id": "v", "what": "w", "judge": "views", "view": "current"},
+    "bench": {"id": "b", "what": "w", "judge": "bench", "part": "rca"},
+    "block": {"id": "k", "what": "w", "judge": "block", "block": "b", "every_cell": True},
+    "tile": {"id": "t", "what": "w", "judge": "tile", "part": "drc"},
+    "every_cell": {"id": "e", "what": "w", "judge": "every_cell", "check": "drc"},
+    "array": {"id": "a", "what": "w", "judge": "array"},
+    "tests": {"id": "t", "what": "w", "judge": "tests", "tests": ["tests/t.py::test_a"]},
+    "per_cell": {"id": "p", "what": "w", "judge": "per_cell_tests", "test": "tests/t.py::test_p"},
+    "figure": {"id": "f", "what": "w", "judge": "figure", "figure": "cpu", "max": 100, "unit": "s"},
+    "timed": {"id": "f", "what": "w", "judge": "figure", "figure": "wall", "max": 3600, "cores": 2},
+}
+
+
+@pytest.mark.parametrize("kind", sorted(ITEMS))
+def test_every_judge_passes_the_whole_build(kind):
+    assert verdict(ITEMS[kind], facts()), unmet.unmet([ITEMS[kind]], facts())
+
+
+def test_a_missing_result_is_listed_for_every_kind():
+    f = facts(tile=None, array=None, tests=None, figures={})
+    f["blocks"]["b"]["result"] = None
+    f["lib"]["liberty_slow"] = []
+    f["lib"]["stale"] = None
+    f["bench"]["results"] = {}
+    del f["cells"]["ufa_fa_x_2"]
+    f["cells"]["ufa_fa_x_1"]["steps"].pop("drc")
+    for kind in ITEMS:
+        if kind == "rejected":
+            continue
+        rows = unmet.unmet([ITEMS[kind]], f)
+        assert rows, f"{kind}: a missing result was not listed"
+        assert rows[0][1], kind
+
+
+def test_figure_just_inside_passes_and_just_past_is_listed():
+    item = ITEMS["figure"]
+    assert verdict(item, facts(figures={"cpu": 100.0}))
+    assert verdict(item, facts(figures={"cpu": 99.9}))
+    rows = unmet.unmet([item], facts(figures={"cpu": 100.1}))
+    assert rows and "100.1" in rows[0][1] and "<= 100" in rows[0][1]
+    timed = ITEMS["timed"]
+    assert verdict(timed, facts(figures={"wall": (3600.0, 2)}))
+    assert not verdict(timed, facts(figures={"wall": (3600.5, 2)}))
+    # measured on other cores than the target's: not a measurement of the target
+    rows = unmet.unmet([timed], facts(figures={"wall": (1000.0, 8)}))
+    assert rows and "8 cores" in rows[0][1]
+
+
+def test_count_items_just_short_are_listed():
+    f = facts()
+    f["cells"]["ufa_fa_x_2"]["admitted"] = False
+    f["cells"]["ufa_fa_x_2"]["refused"] = ["drc: 1 errors (M1.b 1)"]
+    rows = unmet.unmet([ITEMS["cell"]], f)
+    assert rows and "ufa_fa_x_2 refused: drc" in rows[0][1]
+    # a drive 1 refused for anything but function or swing is not a rejected topology
+    f = facts()
+    f["cells"]["ufa_fa_bad_1"]["refused"] = ["sim: fails typ function", "lvs: mismatch (x)"]
+    assert not verdict(ITEMS["rejected"], f)
+    # one view missing for one cell, and one present for a cell not admitted
+    f = facts()
+    f["lib"]["liberty_slow"] = ["ufa_fa_x_1"]
+    assert "missing for ufa_fa_x_2" in unmet.unmet([ITEMS["views"]], f)[0][1]
+    f["lib"]["liberty_slow"] = ["ufa_fa_x_1", "ufa_fa_x_2", "ufa_fa_bad_1"]
+    assert "not admitted: ufa_fa_bad_1" in unmet.unmet([ITEMS["views"]], f)[0][1]
+    # one cell with one DRC error; one cell's step out of date
+    f = facts()
+    f["cells"]["ufa_fa_x_2"]["steps"]["drc"]["data"]["errors"] = 1
+    assert "ufa_fa_x_2 (1 errors)" in unmet.unmet([ITEMS["every_cell"]], f)[0][1]
+    f = facts()
+    f["cells"]["ufa_fa_x_1"]["steps"]["drc"]["current"] = False
+    assert "out of date" in unmet.unmet([ITEMS["every_cell"]], f)[0][1]
+    # a block that signs off but leaves one admitted cell unused; one with a failure
+    f = facts()
+    f["blocks"]["b"]["result"]["ours"] = ["ufa_fa_x_1"]
+    assert "does not use ufa_fa_x_2" in unmet.unmet([ITEMS["block"]], f)[0][1]
+    f = facts()
+    f["blocks"]["b"]["result"]["failures"] = ["setup slack -0.001 ns at slow"]
+    assert not verdict(ITEMS["block"], f)
+    f = facts()
+    f["blocks"]["b"]["current"] = False
+    assert not verdict(ITEMS["block"], f)
+    # one test case failed; a parametrised test that ran for one library cell of two
+    f = facts()
+    f["tests"]["tests/t.py::test_a"] = "failed"
+    assert not verdict(ITEMS["tests"], f)
+    f = facts()
+    f["tests"]["tests/t.py::test_p[ufa_fa_x_2]"] = "skipped"
+    assert "1 of 2 library cells" in unmet.unmet([ITEMS["per_cell"]], f)[0][1]
+    # the tile one DRC error past clean; the array one error past clean
+    f = facts(tile=dict(facts()["tile"], drc_errors=1))
+    assert not verdict(ITEMS["tile"], f)
+    f = facts(array=dict(facts()["array"], errors=1))
+    assert not verdict(ITEMS["array"], f)
+
+
+def test_brief_names_every_deliverable_and_every_judge_exists():
+    items = unmet.load_brief()
+    ids = {it["id"] for it in items}
+    for t in ("cmos28", "serf", "n14t", "16t", "mb12t", "26t", "ss16t", "xor6t", "xnor", "maj3", "cmp42"):
+        assert f"cell.{t}" in ids
+    for must in ("block.rca8", "block.mul8", "block.allcells", "tile.drc", "ci.time", "ci.array",
+                 "ci.views_regenerated", "ci.resim", "ci.kitxor", "fault.spacing", "fault.contact",
+                 "fault.swap", "fault.lef_pin", "fault.liberty_delay", "fault.lvs_size",
+                 "fault.lvs_ports", "fig.lib_cpu"):
+        assert must in ids, must
+    ci = next(it for it in items if it["id"] == "ci.time")
+    assert ci["max"] == 3600 and ci["cores"] == 2
+
+
+def test_a_garbled_brief_or_stage_file_fails(tmp_path):
+    bad = tmp_path / "brief.yaml"
+    bad.write_text("items:\n  - {id: x, what: y, judge: nosuchjudge}\n")
+    with pytest.raises(unmet.BriefError, match="no judge 'nosuchjudge'"):
+        unmet.load_brief(bad)
+    bad.write_text("items: [\n")
+    with pytest.raises(unmet.BriefError, match="cannot read"):
+        unmet.load_brief(bad)
+    with pytest.raises(unmet.BriefError, match="is missing"):
+        unmet.load_brief(tmp_path / "none.yaml")
+    times = tmp_path / "stage_times.txt"
+    times.write_text("cells 12\ntests twelve\n")
+    with pytest.raises(unmet.BriefError, match="tests twelve"):
+        unmet.read_stage_times(times)
+    j = tmp_path / "junit.xml"
+    j.write_text('<testsuites><testsuite><testcase classname="tests.test_a" name="test_x[c1]"/>'
+                 '<testcase classname="tests.test_a" name="test_y"><failure/></testcase>'
+                 '<testcase classname="tests.test_a" name="test_z"><skipped/></testcase>'
+                 '</testsuite></testsuites>')
+    assert unmet.read_junit(j) == {"tests/test_a.py::test_x[c1]": "passed",
+                                   "tests/test_a.py::test_y": "failed",
+                                   "tests/test_a.py::test_z": "skipped"}
+    assert unmet.read_junit(tmp_path / "none.xml") is None
+
+
+def test_release_is_refused_while_the_list_holds_a_row(tmp_path):
+    """`make release` runs `ufabench unmet --release`: exit 1 and one line saying why while
+    one item is not met (here a figure no build measures); exit 0 on a list with no row."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    brief = tmp_path / "brief.yaml"
+    brief.write_text("items:\n  - {id: fig.none, what: a figure, judge: figure, figure: nothing, max: 1}\n")
+    cmd = [str(ROOT / ".venv" / "bin" / "python"), "-m", "ufabench", "unmet", "--release", "--brief", str(brief)]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env, timeout=600)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert "release refused: 1 items" in p.stderr and "fig.none: a figure: not measured" in p.stdout
+    brief.write_text("items: []\n")
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env, timeout=600)
+    assert p.returncode == 0 and "not met: 0 of 0" in p.stdout, p.stdout + p.stderr
+
+
+# ------------------------------------------------------------------ CI plumbing
+
+def _stub(folder: Path, name: str, body: str = "exit 0") -> None:
+    f = folder / name
+    f.write_text(f"#!/bin/sh\n{body}\n")
+    f.chmod(0o755)
+
+
+def test_setup_installs_a_missing_debian_tool_and_names_one_debian_lacks(tmp_path):
+    stubs = tmp_path / "bin"
+    stubs.mkdir()
+    for t in ("magic", "iverilog", "vvp", "netgen", "klayout", "yosys", "openroad", "sta", "py3", "kitpy"):
+        _stub(stubs, t)
+    log = tmp_path / "apt.log"
+    # apt-get "installs" ngspice by adding it to the PATH
+    _stub(stubs, "apt-get", f'echo "$@" >> {log}\n'
+                            f'case "$*" in *ngspice*) printf "#!/bin/sh\\nexit 0\\n" > {stubs}/ngspice; '
+                            f'chmod 755 {stubs}/ngspice;; esac')
+    env = {"PATH": f"{stubs}:/usr/bin:/bin", "PYTHON_EXE": str(stubs / "kitpy")}
+    script = str(ROOT / "scripts" / "setup-tools.sh")
+    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env, timeout=60)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "install -y -qq ngspice" in log.read_text()
+    (stubs / "openroad").unlink()
+    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env, timeout=60)
+    assert p.returncode == 2 and "openroad" in p.stdout
+    _stub(stubs, "openroad")
+    _stub(stubs, "kitpy", "exit 1")               # the kit's Python without klayout
+    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env, timeout=60)
+    assert p.returncode == 2 and "kit's Python" in p.stdout
+
+
+def test_ci_fails_on_a_changed_checkout(tmp_path):
+    env = dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@t", GIT_COMMITTER_NAME="t",
+               GIT_COMMITTER_EMAIL="t@t", HOME=str(tmp_path))
+    def git(*a):
+        subprocess.run(["git", *a], cwd=tmp_path, env=env, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "report.md").write_text("committed\n")
+    git("add", "report.md")
+    git("commit", "-q", "-m", "c")
+    script = str(ROOT / "scripts" / "check-clean.sh")
+    run = lambda: subprocess.run(["/bin/sh", script], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert run().returncode == 0
+    (tmp_path / "report.md").write_text("rewritten by a test\n")
+    p = run()
+    assert p.returncode == 1 and "report.md" in p.stdout
+    git("checkout", "report.md")
+    (tmp_path / "left.txt").write_text("x")
+    assert run().returncode == 1

@@ -21,10 +21,44 @@ OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the kit in
     make            # build every cell, the abutment array, and reports/
     make test       # build what is out of date and every block, then the test suite (what CI runs: .ci/run)
     make block BLOCK=rca8   # one block through OpenROAD-flow-scripts and sign-off (see "Blocks")
+    make unmet      # the one list: what the mission asks (brief.yaml) that this build has not met
 
 `PDK_ROOT` defaults to `/opt/pdk`; the Makefile sets `PDK=ihp-sg13g2` itself (the machine
-default is `sky130A`). `make help` lists the targets. Results: `reports/cells.md` (one row per
-cell) and `reports/rejected.md` (cells that lose function or swing, with the numbers).
+default is `sky130A`). `make setup` first checks every tool the flow calls
+(`scripts/setup-tools.sh`): what Debian packages and is missing (Magic, ngspice, Icarus,
+netgen, KLayout, Yosys) it installs with `apt-get`; what Debian does not package (OpenROAD,
+OpenSTA, Python 3.11 here from pyenv, the kit's Python with its klayout module) it names and
+stops. `make help` lists the targets. Results: `reports/cells.md` (one row per cell, with its
+admission) and `reports/rejected.md` (cells that lose function or swing, with the numbers, and
+any cell refused admission for another reason).
+
+## The one list of what is not met
+
+`brief.yaml` names every deliverable of the mission and every figure the open issues set: each
+cell of the first release (drive 1, and drive 2 for each topology that passes), each view of
+every admitted cell, each part of the bench, each block and kit-only twin, the phase-2 tile,
+each check of the mission's CI paragraph and each planted fault, and the figures (CI time on 2
+cores, layout and pin-access CPU, test time, `make lib` CPU, the chain check). `make unmet`
+(`python -m ufabench unmet`, `src/ufabench/unmet.py`) judges every item from what this build
+produced: the steps' status files (only those made from today's sources and code), `lib/` and
+`doc/`, the blocks' and the tile's results, the test run's junit file
+(`build/tests/junit.xml`), and the stage times `make test` and `.ci/run` record
+(`build/stage_times.txt`). It prints one line per item not met with the measured value and the
+target; an item without a result is not met. `.ci/run` prints the list at its end; CI does not
+run `make bench`, `make size` or the whole `make lib`, so in CI those items are listed as not
+run in this build. `make release` refuses, saying why, while the list holds a row.
+
+## Admission
+
+A cell enters `lib/`, the bench's ranking, the datasheets and the blocks only through the
+per-cell `admit` step, which judges this build's results (`src/ufabench/admission.py`): layout
+drawn, kit DRC 0, kit LVS match, every pin reached at every placement (`access`), function and
+swing at typ and slow after extraction, and no kit cell inside (`kitxor`). A refusal is a
+result, printed on one line naming the cell and the check (`ok ufa_x admit ... REFUSED: drc: 1
+errors (M1.b 1)`), and shown in `reports/cells.md`; `make lib` and the datasheets leave the cell
+out, the bench marks it and does not rank it, a block puts it in `DONT_USE_CELLS`. The tests name
+the 18 cells that must be admitted (`tests/test_admission.py`); the two refused ones (SERF and
+MB12T, for function) are a result checked against `reports/rejected.md`.
 
 ## Where things are
 
@@ -38,11 +72,14 @@ cell) and `reports/rejected.md` (cells that lose function or swing, with the num
       magic.py                 Tcl layout source (templates/layout.tcl.j2), Magic draw/extract
       signoff.py               the kit's run_drc.py and run_lvs.py
       sim.py, verilog.py       ngspice walk (templates/walk.sp.j2), Verilog model and truth table
-      kitcompare.py            XOR against every sg13g2_stdcell cell
+      kitcompare.py            every sg13g2_stdcell cell looked for inside ours
+      admission.py             the admit step's judge
+      unmet.py                 the one list of what is not met (brief.yaml)
       arrays.py                abutment array
       steps.py, flow.py        the registered per-cell steps and their runner
       bench.py, paper.py       the paper's bench; its Table 2 read from the reference text
-      report.py, waves.py      reports/*.md, make waves
+      report.py, waves.py      reports/cells.md and rejected.md, make waves
+      benchreport.py           reports/bench.md
       spec.py                  the block specification (../shared/spec/blocks.yaml): SDC values,
                                derates, limits, corner/RC pairs, periods
       block.py                 blocks: ORFS, the kit's DRC and LVS on the merged GDS, OpenRCX and
@@ -50,10 +87,14 @@ cell) and `reports/rejected.md` (cells that lose function or swing, with the num
     blocks/<block>/          one folder per block: config.mk, <block>.v, constraint.sdc
     lib/yosys/               ADDER_MAP_FILE (our full adder for Yosys's $fa) and the ripple $lcu map
     tests/                   pytest: test_syntax (sources), test_pipeline (every cell, every
-                             check), test_faults (planted faults, bad input), test_bench (a
+                             check), test_faults (planted faults, bad input), test_admission
+                             (admission and the kit check, damaged copies), test_bench (a
                              reduced bench: one adder, both corners), test_blocks (the blocks,
-                             their specification, planted faults, judges); inputs the project
-                             wrote itself in tests/cases/
+                             their specification, planted faults, judges), test_unmet (the one
+                             list, setup and CI checks); inputs the project wrote itself in
+                             tests/cases/
+    brief.yaml               the one list's items (see "The one list of what is not met")
+    scripts/                 setup-tools.sh (make setup's tool check), check-clean.sh (.ci/run)
     build/                   everything generated (ignored): build/cells/<cell>/<step>/,
                              build/blocks/<block>/
     reports/                 generated, committed: cells.md, rejected.md, blocks.md, ...
@@ -70,17 +111,23 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `lvs` | `run_lvs.py --run_mode=deep` against the hand-written CDL |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
-| `kitxor` | XOR of Activ, GatPoly, Metal1 against every `sg13g2_stdcell` cell (as drawn and mirrored) |
+| `kitxor` | every `sg13g2_stdcell` cell with a transistor (79 of 84; the fillers and the antenna diode have none) looked for inside the cell: its Activ, GatPoly and Metal1 all inside ours at one of our site positions (0.48 um steps), as drawn or mirrored. Finds an exact copy, a copy padded with sites and a copy with shapes added beside it; the nearest miss (least kit area outside ours) is reported |
+| `admit` | admission from the steps above (see "Admission"); a refusal is a result, not a failed step |
 | `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`, and 2 rows with every cell between the kit's `decap_4`, `decap_8`, `fill_1` and `fill_2`; kit DRC |
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
-| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves; its charge tolerance is lowered to 0.1 fC, without which a pass-gate output on 1 fF tracking a slow input came out 7 % early. Against a 2 ps maximum-step reference on five runs of seven loads (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %, transitions within 0.6 %, energies within 0.5 fJ (the earlier 50 ps step cap, at about the same run time: 6.7 % and 4.9 %) |
-| `lib` | `char` for every cell, then `lib/`: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
-| `report` | `reports/cells.md`, `reports/rejected.md`, `reports/bench.md` (with the paper's Table 2 read from `../shared/references`) |
+| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped; `lib` takes only admitted cells): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves; its charge tolerance is lowered to 0.1 fC, without which a pass-gate output on 1 fF tracking a slow input came out 7 % early. Against a 2 ps maximum-step reference on five runs of seven loads (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %, transitions within 0.6 %, energies within 0.5 fJ (the earlier 50 ps step cap, at about the same run time: 6.7 % and 4.9 %) |
+| `lib` | `admit` and `char` for every cell, then `lib/` of the admitted cells: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
+| `report` | `reports/cells.md`, `reports/rejected.md` (no times in them: a rebuild writes the same bytes, and a test compares them with this build's) |
+| `bench-report` | `reports/bench.md` (with the paper's Table 2 read from `../shared/references`); `make bench` runs it |
+| `unmet` | the one list (see above) |
+| `release` | refused while the one list holds a row; else `lib/`, `doc/`, `reports/` and `brief.yaml` packed into `build/release/` |
 | `block BLOCK=<block>` | a block of `blocks/` through OpenROAD-flow-scripts and sign-off (see "Blocks"); the library cells' flow steps first, so admission reads this build |
 | `blocks-report` | `reports/blocks.md` from each block's last run in `build/blocks/` |
 | `waves CELL=<cell> [CORNER=slow]` | re-simulates the cell's worst case and plots it under `build/waves/` |
 
 `CELLS="a b"` limits a target to some cells; `JOBS` (default `nproc`) cells run in parallel.
+Each step's status file records its wall and CPU seconds (the CPU of the step's process and of
+the tools it waited for).
 Each step writes into a fresh folder that replaces the previous result only when the step
 succeeds; a failure keeps the earlier result, puts its logs in `<step>.failed/`, prints one
 line naming the cell, the step and the log, and does not stop the other cells. An unchanged
@@ -136,8 +183,8 @@ lib/, the cells' GDS and CDL and admission results, the specification, the code)
 again. Stages:
 
 - **prepare**: admission. A library cell (one of the committed Liberty) enters a block only when
-  this build's flow steps give layout drawn, DRC 0, LVS match, every pin reached at every
-  placement, function and swing at typ and slow, and no kit cell equal (`block.admission`).
+  its `admit` step admitted it in this build (see "Admission": layout drawn, DRC 0, LVS match,
+  every pin reached at every placement, function and swing at typ and slow, no kit cell inside).
   The admitted cells' GDS are merged into one file. `DONT_USE_CELLS` holds the library cells
   not admitted and, until the Liberty is shown true when a real cell drives them, the cells
   with an input that carries an output's charge: derived from the hand-written CDL as inputs
@@ -202,7 +249,12 @@ times of the run it names.
 ## Planted faults
 
 CI damages copies and each damage must be caught (`tests/test_faults.py`, `tests/test_views.py`,
-`tests/test_blocks.py`):
+`tests/test_blocks.py`, `tests/test_admission.py`):
+a copy of ufa_xor2_6t_1 whose built layout gets one Metal1 spacing cut, and another whose layout
+loses its only poly contact of a gate, go through the flow's drc or lvs step and the admit step:
+both are refused admission, on one line naming the cell and the check, and kept out of lib/ and
+the datasheets; the kit's sg13g2_xor2_1 layout renamed into our flow as ufa_xor2_6t_1, and the
+same padded by one site, are found by the kit check and refused;
 a Metal1 spacing cut below the rule (kit DRC, M1.b); the only poly contact of a gate removed
 (kit LVS); SS16T's XOR output `h` cut from both mux selects, and the only contact on a
 pass-gate output (`sb`, NMOS side) removed (kit LVS, both; the shapes' nets come from
