@@ -16,17 +16,19 @@ BLOCKS  = $(notdir $(patsubst %/,%,$(dir $(wildcard blocks/*/config.mk))))
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup layout access drc lvs extract sim kitxor admit build bench size lib datasheets array block blocks-report waves report unmet release test clean help
+.PHONY: all setup tools layout access drc lvs extract sim kitxor admit build bench size lib datasheets array block blocks-report waves report unmet release test clean help
 
 all: build array report
 
 help:
 	@grep -E '^[a-z]+:.*## ' Makefile | sed 's/:.*## /\t/'
 
-setup: $(VENV)/.setup-done $(KPEX_VENV)/.setup-done  ## install what the project needs (idempotent)
+setup: tools $(VENV)/.setup-done $(KPEX_VENV)/.setup-done  ## install what the project needs (idempotent)
 
-$(VENV)/.setup-done: pyproject.toml scripts/setup-tools.sh
+tools:  ## check every tool the flow calls; apt-get what Debian packages and is missing (scripts/setup-tools.sh)
 	@sh scripts/setup-tools.sh $(PYTHON)
+
+$(VENV)/.setup-done: pyproject.toml
 	@test -d $(PDK_ROOT)/$(PDK)/libs.tech || { echo "setup: no $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
 	@test -d $(FLOW_HOME)/platforms/$(PDK) || { echo "setup: no OpenROAD-flow-scripts with the $(PDK) platform at FLOW_HOME=$(FLOW_HOME)"; exit 2; }
 	$(PYTHON) -m venv $(VENV)

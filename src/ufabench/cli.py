@@ -36,7 +36,7 @@ def _unmet(ci_seconds: float | None, release: bool, brief: Path | None = None) -
     from . import unmet
     try:
         items = unmet.load_brief(brief or unmet.BRIEF)
-        facts = unmet.gather(ci_seconds)
+        facts = unmet.gather(items, ci_seconds)
     except unmet.BriefError as e:
         print(f"ufabench: unmet: {e}", file=sys.stderr)
         return 2

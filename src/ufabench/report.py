@@ -30,6 +30,7 @@ def rows(cells: list[str]) -> list[dict]:
                                              "admit")}
         lay, acc, drc, lvs, ext, simr, xor = (st[k] for k in ("layout", "access", "drc", "lvs", "extract",
                                                               "sim", "kitxor"))
+        refused = admission.refusal(c)
         try:
             topo = load(c).topology
         except Exception:  # a broken source still gets its row
@@ -48,8 +49,7 @@ def rows(cells: list[str]) -> list[dict]:
             "typ": _corner(simr, "typ"), "slow": _corner(simr, "slow"),
             "kit": (("none inside" if xor["data"].get("copy") is False else
                      f"FOUND {xor['data'].get('found')}") if xor["status"] == "ok" else xor["status"]),
-            "admitted": "yes" if not admission.refusal(c) else "NO",
-            "refused": admission.refusal(c),
+            "admitted": "yes" if not refused else "NO",
             "problems": [f"{s}: {v['message']}" for s, v in st.items() if v["status"] in ("fail", "skipped")],
         })
     return out
@@ -147,8 +147,7 @@ def rejections(cells: list[str]) -> list[dict]:
 
 def write_rejected(cells: list[str], out_dir: Path | None = None) -> str:
     rs = rejections(cells)
-    sims = {r["cell"] for r in rs}
-    other = [(c, why) for c in cells if c not in sims for why in admission.refusal(c)]
+    other = [(c, why) for c in cells for why in admission.refusal(c) if not why.startswith("sim:")]
     lines = [
         "# Rejected cells",
         "",
@@ -169,8 +168,8 @@ def write_rejected(cells: list[str], out_dir: Path | None = None) -> str:
     if not rs:
         lines.append("| (none) | | | | | | | | |")
     lines += ["", "## Not admitted for another reason", "",
-              "Cells that pass function and swing but are kept out of lib/, the bench's ranking, "
-              "the datasheets and the blocks by another check of admission (see reports/cells.md).", ""]
+              "Cells kept out of lib/, the bench's ranking, the datasheets and the blocks by a check "
+              "of admission other than function and swing (see reports/cells.md).", ""]
     lines += [f"- {c}: {why}" for c, why in other] or ["(none)"]
     text = "\n".join(lines) + "\n"
     (out_dir or paths.REPORTS).mkdir(parents=True, exist_ok=True)

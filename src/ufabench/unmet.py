@@ -59,6 +59,16 @@ def _names(xs, limit: int = 4) -> str:
     return ", ".join(xs[:limit]) + (f" and {len(xs) - limit} more" if len(xs) > limit else "")
 
 
+def _judged(cells: dict, name: str) -> str | None:
+    """Why a cell has no admission verdict of this build (None: it has one)."""
+    c = cells.get(name)
+    if c is None:
+        return f"{name} not in cells/"
+    if not c["admit_ran"]:
+        return f"{name}: {(c['refused'] or ['admission not judged in this build'])[0]}"
+    return None
+
+
 @judge("cell")
 def judge_cell(item: dict, f: dict) -> tuple[bool, str]:
     """Drive 1 built and judged in this build: admitted, or rejected for function or swing
@@ -66,22 +76,16 @@ def judge_cell(item: dict, f: dict) -> tuple[bool, str]:
     its drive 2 admitted."""
     cells = f["cells"]
     d1, d2 = item["cell"] + "_1", item["cell"] + "_2"
-    c1 = cells.get(d1)
-    if c1 is None:
-        return False, f"{d1} not in cells/"
-    if not c1["admit_ran"]:
-        return False, f"{d1}: admission not run in this build"
-    if not c1["admitted"]:
-        if c1["refused"] and all(r.startswith("sim: fails") for r in c1["refused"]):
-            return True, f"{d1} rejected for {'; '.join(c1['refused'])}; no drive 2 needed"
-        return False, f"{d1} refused: {'; '.join(c1['refused'])}"
-    c2 = cells.get(d2)
-    if c2 is None:
-        return False, f"{d1} admitted, {d2} not in cells/"
-    if not c2["admit_ran"]:
-        return False, f"{d2}: admission not run in this build"
-    if not c2["admitted"]:
-        return False, f"{d2} refused: {'; '.join(c2['refused'])}"
+    for d in (d1, d2):
+        why = _judged(cells, d)
+        if why:
+            return False, why
+        c = cells[d]
+        if c["admitted"]:
+            continue
+        if d == d1 and c["refused"] and all(r.startswith("sim: fails") for r in c["refused"]):
+            return True, f"{d1} rejected for {'; '.join(c['refused'])}; no drive 2 needed"
+        return False, f"{d} refused: {'; '.join(c['refused'])}"
     return True, f"{d1} and {d2} admitted"
 
 
@@ -306,7 +310,8 @@ def read_stage_times(path: Path) -> dict[str, float]:
     return out
 
 
-def gather(ci_seconds: float | None = None) -> dict:
+def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
+    """The facts the judges read, from this build (ci_seconds: .ci/run's time so far)."""
     from . import admission, block, views
     from .cell import CellError, all_cells, load
     from .flow import fingerprint, read_status
@@ -355,7 +360,7 @@ def gather(ci_seconds: float | None = None) -> dict:
              "kit_units": ({k: list(u.get("corners", {})) for k, u in json.loads(kit.read_text())["units"].items()}
                            if kit.is_file() else {})}
     blocks = {}
-    for name in {it["block"] for it in load_brief() if it["judge"] == "block"}:
+    for name in sorted({it["block"] for it in items if it["judge"] == "block"}):
         src = (block.source_dir(name) / "config.mk").is_file()
         r = block.read_result(name)
         cur = False
