@@ -171,10 +171,11 @@ def test_committed_lef_equals_regenerated(built, tmp_path):
 
 @pytest.mark.parametrize("cell", CI_CELLS)
 def test_committed_cell_views_equal_regenerated(characterised, cell, tmp_path):
-    """A CI cell's Liberty groups (typ, slow, fast), Verilog module and fingerprint line,
-    regenerated from this build's char step, byte for byte."""
+    """A CI cell's Liberty groups (typ, slow, fast), Verilog module, LEF macro and fingerprint
+    line, regenerated from this build's char and layout steps, byte for byte."""
     views.write_liberty([cell], tmp_path)
     views.write_verilog([cell], tmp_path)
+    views.write_lef([cell], tmp_path)
     assert views.cell_views(cell, tmp_path) == views.cell_views(cell, LIB), \
         f"{cell}: its regenerated Liberty groups or Verilog model differ from the committed ones"
     fp = views.write_fingerprints([cell], tmp_path).read_text().splitlines()[1:]

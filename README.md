@@ -369,6 +369,7 @@ hash order changed ngspice's time steps and the fourth digit of internal power).
 (kit units and thresholds; they load beside `sg13g2_stdcell` in OpenSTA), `ufa_sg13g2.v`
 (models with specify: one conditional path per Liberty `when` arc and an `ifnone` path,
 fast:typ:slow delays), `lib/yosys/ufa_sg13g2_adder_map.v` (`ADDER_MAP_FILE` for ORFS), the
-datasheets in `doc/datasheets/`, and `reports/library.md`. Cells rejected for function or
-swing get no views. `tests/test_views.py` holds the checks, including the two planted view
+datasheets in `doc/datasheets/`, and `reports/library.md`. Only cells admitted in this build
+get views (see "Admission"); a cell whose admit step has not run on today's sources stops
+`make lib` with a line naming it. `tests/test_views.py` holds the checks, including the two planted view
 faults (a halved Liberty delay, a LEF pin moved off its metal).
