@@ -212,16 +212,24 @@ def test_changed_source_or_edited_view_is_caught(sandbox, tmp_path):
 
 
 def test_views_refuse_char_results_older_than_the_sources(sandbox):
-    """`ufabench lib` on char results made before a CDL change would stamp old data with a new
-    fingerprint: it must stop instead, naming the cell."""
+    """`ufabench lib` on char (or admission) results made before a CDL change would stamp old
+    data with a new fingerprint: it must stop instead, naming the cell."""
     from ufabench import flow
     cell = "ufa_maj3_1"
     folder = sandbox(cell, paths.ROOT / "cells" / cell)
+
+    def admitted_now():
+        flow._write_status(cell, "admit", {"status": "ok", "data": {"admitted": True, "refused": []},
+                                           "fingerprint": flow.fingerprint(load(cell), "admit")})
+    admitted_now()
     flow._write_status(cell, "char", {"status": "ok", "data": {"rejected": False},
                                       "fingerprint": flow.fingerprint(load(cell), "char")})
     assert views.passing([cell]) == [cell]
     cdl = folder / f"{cell}.cdl"
     cdl.write_text(re.sub(r"w=(\d+)", lambda w: f"w={int(w.group(1)) + 10}", cdl.read_text(), count=1))
+    with pytest.raises(views.ViewError, match=f"{cell}: admit: out of date"):
+        views.passing([cell])
+    admitted_now()                      # admission judged again on the new CDL; char still old
     with pytest.raises(views.ViewError, match=f"{cell}: char: its results predate"):
         views.passing([cell])
 
