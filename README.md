@@ -243,8 +243,9 @@ empty HOME): 8 ufa_fa_cmos28_1, 26 kit flip-flops and 16 hold buffers among 301 
 (fillers and decaps included); kit DRC 0, LVS match; setup slack at slow/max +0.207 ns, hold
 at fast/min +0.105 ns (typ/nom +1.958 / +0.278); least closing period 4.794 ns; 4126 vectors,
 0 wrong; 223 s (ORFS 109 s, DRC 97 s). The same figures to the last digit came from two runs
-on 8 cores in the work tree. `reports/blocks.md` (`make blocks-report`) has the figures and
-times of the run it names.
+on 8 cores in the work tree, from the work tree on 6 cores at commit beeb2e4 and from `.ci/run`
+on a clean clone of c4d9a40 (2 cores, 2026-12-17: 166 s, ORFS 76 s, DRC 69 s).
+`reports/blocks.md` (`make blocks-report`) has the figures and times of the run it names.
 
 ## Planted faults
 
@@ -328,28 +329,42 @@ Liberty and CDL for sign-off), OpenROAD for the CDL and OpenRCX, OpenSTA as `sta
 ## CI
 
 `.ci/run` runs `make setup` and `make test` on a clean clone with `../shared` beside it and
-prints the time of each stage and its total. Last measured on a clean clone of commit ffefca0
-(2026-12-17; 20 cells, the rca8 block, 348 tests, none skipped), restricted to 2 cores with
-`taskset -c 0,1`, with an empty HOME, nothing else running on those cores: 3862 s (64
-minutes): setup 57 s, the cells' flow with the array and reports 2471 s, `make block
-BLOCK=rca8` 224 s, the tests 1110 s (of which the block's, with a second kit DRC of the block
-for its planted fault, about 200 s). **This is over the 60 minutes CI may take on 2 cores**,
-and the blocks still to come (mul8, allcells) will add to it; the cells' flow alone took 2406 s
-here against 1591 s in the earlier run the README quoted (same 2 cores; this machine is
-slower), so the run without the block would have taken about 57 minutes. Making CI fit is the
-subject of the CI-speed issue; until then the limit is not met. The longest single jobs are
-the 4:2 compressors' layouts (about 8 to 9 minutes each on 2 cores), their walks over 992
-transitions at two corners, the reduced bench of one adder at both corners, and the block's two
-kit DRC runs (about 100 s each). A CI run still rewrites two committed reports:
-`reports/bench.md` (the reduced bench) and the access times in `reports/cells.md`.
+prints the time of each stage. At its end, whatever `make test` did, it prints the stage times
+and the one list of what is not met (`ufabench unmet --ci-seconds`), and fails if the run
+changed the checkout (`scripts/check-clean.sh`: `git status --porcelain` must be empty; no
+test or target rewrites a committed file: the tests render reports into a temporary folder and
+compare, and `make report` writes cells.md and rejected.md byte for byte as committed). `make
+test` stops when `make all` or a block fails to run (a refused cell is a result; a crashed step
+is not).
 
-The full `make lib` is not part of CI: it characterises every passing cell. Last run with
-every cell's layout, walk and char step out of date, on 8 cores: 3275 s wall, 25070 CPU
-seconds, so about 3.5 hours on 2 cores, several times what CI may take. (The last `make lib`,
-2026-12-17 on the work tree of commit 6971447, re-ran the 18 char steps alone after a
-change to the flow's common code: 4018 s on 8 cores, Liberty, LEF and Verilog unchanged to the
-byte, the fingerprint file rewritten. Any change to a module of `src/ufabench` outside
-`flow.OWN_CODE` stales every cell's fingerprint in this way.)
+Last measured on a clean clone of commit c4d9a40 (2026-12-17; 20 cells, the rca8 block, 399
+tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME, nothing
+else on those two cores (the other six ran the work tree's tests): exit 0 in 3224 s (54
+minutes): setup 55 s, the cells' flow with the array and reports 1930 s, `make block
+BLOCK=rca8` 166 s, the tests 1070 s; the checkout was clean afterwards. The list it printed
+held 29 of the 67 items of `brief.yaml`: the bench parts (CI benches one adder), the blocks
+mul8 and allcells and the four kit-only twins, the tile, the regeneration of every Liberty (2
+of 18 cells in CI), the LVS planted faults of the LVS issue, the gate and entry-kind tests of
+the later issues, and the figures: CI 3221 s against the 45-minute target (2700 s), layout
+2172 CPU s (target 370), pin access 716 CPU s (target 300), the test stage 1070 s (target
+300), `make lib` CPU (not run in CI) and the chain check (not built). The 60-minute limit was
+met in this run (3221 s at the list's reading); the earlier run on ffefca0 took 3862 s on the
+same machine under more load, so the margin is thin. The longest single jobs are the 4:2
+compressors' layouts, their walks over 992 transitions at two corners, the reduced bench of one
+adder at both corners, and the block's two kit DRC runs.
+
+The full `make lib` is not part of CI: it characterises every admitted cell. Last run with
+every cell's steps out of date (after the admission work changed the flow's common code),
+2026-12-17 on the work tree of commit b8cd815 (`make lib JOBS=7` with `UFA_JOBS=7` on the 8
+cores, the work tree's own short tests sharing them at times): 5769 s wall for layout to char
+of 20 cells; the char steps of the 18 library cells took 36673 CPU s (each step's status
+records its CPU), the 4:2 compressors' 3952 s and 4635 s wall each, the critical path. Liberty,
+LEF and Verilog came out unchanged to the byte; the fingerprint file was rewritten. (The run
+before, on 6971447: 4018 s on 8 cores for the 18 char steps alone; an earlier one of every
+step: 3275 s wall, 25070 CPU s.) Any change to a module of `src/ufabench` outside
+`flow.OWN_CODE` stales every cell's fingerprint in this way; `kitcompare.py` and
+`admission.py` are now their steps' own code, so a change to them reruns only the kit check
+or admission.
 So CI regenerates the whole
 LEF and the Liberty groups and Verilog models of the two CI cells (`ufa_maj3_1`, a static
 cell, and `ufa_xor2_6t_1`, a pass-gate cell), byte for byte, and checks every other cell
