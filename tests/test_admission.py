@@ -180,3 +180,17 @@ def test_views_stop_on_a_cell_whose_admission_has_not_run(sandbox):
         views.passing([COPY])
     good, rejected, errors = datasheet.status([COPY])
     assert not good and not rejected and "needs the admit step" in errors[0]
+
+
+def test_kit_search_reports_the_nearest_miss_whichever_comes_first():
+    """Two kit cells, one a shape closer to ours than the other, in both name orders: the
+    nearest miss is the one with the least kit area outside ours, not the first or the last."""
+    w, h, regs = _kit("sg13g2_nand2_1")
+    poly = list(regs["GatPoly"].each())
+    ours = dict(regs, GatPoly=kdb.Region(poly[1:]))            # one GatPoly shape short
+    far = dict(regs, Metal1=regs["Metal1"] + kdb.Region(kdb.Box(0, 1000, w, 1400)))
+    for near_name, far_name in (("a_near", "b_far"), ("b_near", "a_far")):
+        kit = {near_name: (w, h, regs), far_name: (w, h, far)}
+        r = kitcompare.search(ours, w, h, kit, 480)
+        assert not r["copy"] and r["nearest"] == f"{near_name} at site 0", r
+        assert r["nearest_outside_dbu2"] == poly[0].area()

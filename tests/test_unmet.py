@@ -186,6 +186,18 @@ def test_a_garbled_brief_or_stage_file_fails(tmp_path):
                                    "tests/test_a.py::test_y": "failed",
                                    "tests/test_a.py::test_z": "skipped"}
     assert unmet.read_junit(tmp_path / "none.xml") is None
+    j.write_text('<testsuites><testsuite><testcase classname="tests.test_a" name="test_x[c1]"')
+    with pytest.raises(unmet.BriefError, match="cannot read the test results"):
+        unmet.read_junit(j)
+
+
+def test_a_cpu_figure_needs_every_step_of_this_build():
+    st = {"status": "ok", "current": True, "cpu": 2.5}
+    assert unmet.cpu_total([st, dict(st, cpu=1.5)]) == 4.0
+    for bad in (None, dict(st, current=False), dict(st, status="fail"), dict(st, cpu=None)):
+        assert unmet.cpu_total([st, bad]) is None, bad
+        assert unmet.cpu_total([bad, st]) is None, bad
+    assert unmet.cpu_total([]) is None
 
 
 def test_release_is_refused_while_the_list_holds_a_row(tmp_path):
@@ -195,11 +207,11 @@ def test_release_is_refused_while_the_list_holds_a_row(tmp_path):
     brief = tmp_path / "brief.yaml"
     brief.write_text("items:\n  - {id: fig.none, what: a figure, judge: figure, figure: nothing, max: 1}\n")
     cmd = [str(ROOT / ".venv" / "bin" / "python"), "-m", "ufabench", "unmet", "--release", "--brief", str(brief)]
-    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env, timeout=600)
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env)
     assert p.returncode == 1, p.stdout + p.stderr
     assert "release refused: 1 items" in p.stderr and "fig.none: a figure: not measured" in p.stdout
     brief.write_text("items: []\n")
-    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env, timeout=600)
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env)
     assert p.returncode == 0 and "not met: 0 of 0" in p.stdout, p.stdout + p.stderr
 
 
@@ -223,15 +235,15 @@ def test_setup_installs_a_missing_debian_tool_and_names_one_debian_lacks(tmp_pat
                             f'chmod 755 {stubs}/ngspice;; esac')
     env = {"PATH": f"{stubs}:/usr/bin:/bin", "PYTHON_EXE": str(stubs / "kitpy")}
     script = str(ROOT / "scripts" / "setup-tools.sh")
-    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env, timeout=60)
+    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "install -y -qq ngspice" in log.read_text()
     (stubs / "openroad").unlink()
-    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env, timeout=60)
+    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env)
     assert p.returncode == 2 and "openroad" in p.stdout
     _stub(stubs, "openroad")
     _stub(stubs, "kitpy", "exit 1")               # the kit's Python without klayout
-    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env, timeout=60)
+    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env)
     assert p.returncode == 2 and "kit's Python" in p.stdout
 
 

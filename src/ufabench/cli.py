@@ -112,8 +112,12 @@ def main(argv: list[str] | None = None) -> int:
             print(report.write(all_cells()), end="")
             return 0
         if args.cmd == "bench-report":
-            from . import benchreport
-            benchreport.write(all_cells())
+            from . import benchreport, paper
+            try:
+                benchreport.write(all_cells())
+            except paper.PaperError as e:
+                print(f"ufabench: bench-report: {e}", file=sys.stderr)
+                return 1
             print("[ufabench] reports/bench.md written")
             return 0
         if args.cmd == "unmet":

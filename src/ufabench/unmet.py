@@ -283,12 +283,25 @@ def lines(rows: list[tuple[dict, str]]) -> list[str]:
 
 # ---------------------------------------------------------------------------- this build's facts
 
+def cpu_total(steps: list[dict | None]) -> float | None:
+    """CPU seconds summed over steps that all ran in this build on today's sources (else None:
+    a sum missing a cell, or mixing in an old run, is not the figure)."""
+    if not steps or any(not st or st["status"] != "ok" or not st["current"] or st["cpu"] is None
+                        for st in steps):
+        return None
+    return sum(st["cpu"] for st in steps)
+
+
 def read_junit(path: Path) -> dict[str, str] | None:
     """tests/<file>.py::<name>[<param>] -> passed / failed / error / skipped."""
     if not path.is_file():
         return None
     out = {}
-    for tc in ET.parse(path).getroot().iter("testcase"):
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise BriefError(f"{path}: cannot read the test results: {e}") from None
+    for tc in root.iter("testcase"):
         mod = tc.get("classname", "")
         file = mod.replace(".", "/") + ".py"
         kind = "passed"
@@ -331,7 +344,7 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
                         "cpu": st.get("cpu_seconds")}
         why = admission.refusal(c)
         cells[c] = {"steps": steps, "admitted": not why, "refused": why,
-                    "admit_ran": "admit" in steps and steps["admit"]["current"]}
+                    "admit_ran": not (why and why[0].startswith(admission.NOT_RUN))}
     admitted = sorted(c for c, d in cells.items() if d["admitted"])
     lib = _lib_facts(views)
     for view, step, ok in (("cdl", "lvs", lambda d: d.get("match") is True), ("layout", "layout", lambda d: True)):
@@ -378,14 +391,12 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
         figures["ci_seconds"] = (ci_seconds, paths.cores())
     if "tests" in times:
         figures["tests_seconds"] = (times["tests"], paths.cores())
-    for step, key in (("layout", "layout_cpu"), ("access", "access_cpu")):
-        cpus = [d["steps"].get(step, {}).get("cpu") for d in cells.values()]
-        if cpus and all(x is not None for x in cpus):
-            figures[key] = sum(cpus)
     libc = lib.get("liberty_typ", [])
-    cpus = [cells[c]["steps"].get("char", {}).get("cpu") for c in libc if c in cells]
-    if libc and len(cpus) == len(libc) and all(x is not None for x in cpus):
-        figures["lib_cpu"] = sum(cpus)
+    for step, key, over in (("layout", "layout_cpu", list(cells)), ("access", "access_cpu", list(cells)),
+                            ("char", "lib_cpu", libc)):
+        total = cpu_total([cells.get(c, {}).get("steps", {}).get(step) for c in over])
+        if total is not None:
+            figures[key] = total
     chain = paths.BUILD / "chain" / "result.json"
     if chain.is_file():
         figures["chain_worst_pct"] = json.loads(chain.read_text()).get("worst_pct")

@@ -91,7 +91,7 @@ MB12T, for function) are a result checked against `reports/rejected.md`.
                              (admission and the kit check, damaged copies), test_bench (a
                              reduced bench: one adder, both corners), test_blocks (the blocks,
                              their specification, planted faults, judges), test_unmet (the one
-                             list, setup and CI checks); inputs the project wrote itself in
+                             list, setup and CI checks), test_paper (the paper's Table 2); inputs the project wrote itself in
                              tests/cases/
     brief.yaml               the one list's items (see "The one list of what is not met")
     scripts/                 setup-tools.sh (make setup's tool check), check-clean.sh (.ci/run)
@@ -118,7 +118,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped; `lib` takes only admitted cells): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves; its charge tolerance is lowered to 0.1 fC, without which a pass-gate output on 1 fF tracking a slow input came out 7 % early. Against a 2 ps maximum-step reference on five runs of seven loads (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %, transitions within 0.6 %, energies within 0.5 fJ (the earlier 50 ps step cap, at about the same run time: 6.7 % and 4.9 %) |
 | `lib` | `admit` and `char` for every cell, then `lib/` of the admitted cells: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md` (no times in them: a rebuild writes the same bytes, and a test compares them with this build's) |
-| `bench-report` | `reports/bench.md` (with the paper's Table 2 read from `../shared/references`); `make bench` runs it |
+| `bench-report` | `reports/bench.md`, with the reference paper's Table 2 (the document titled "SS16T: a low-power full adder built on one XOR module" in `../shared/references/INDEX.md`, section "Table 2"; a missing document, section or row fails with one line); `make bench` runs it |
 | `unmet` | the one list (see above) |
 | `release` | refused while the one list holds a row; else `lib/`, `doc/`, `reports/` and `brief.yaml` packed into `build/release/` |
 | `block BLOCK=<block>` | a block of `blocks/` through OpenROAD-flow-scripts and sign-off (see "Blocks"); the library cells' flow steps first, so admission reads this build |
