@@ -244,7 +244,7 @@ empty HOME): 8 ufa_fa_cmos28_1, 26 kit flip-flops and 16 hold buffers among 301 
 at fast/min +0.105 ns (typ/nom +1.958 / +0.278); least closing period 4.794 ns; 4126 vectors,
 0 wrong; 223 s (ORFS 109 s, DRC 97 s). The same figures to the last digit came from two runs
 on 8 cores in the work tree, from the work tree on 6 cores at commit beeb2e4 and from `.ci/run`
-on a clean clone of c4d9a40 (2 cores, 2026-12-17: 166 s, ORFS 76 s, DRC 69 s).
+on clean clones of c4d9a40 (2 cores, 2026-12-17: 166 s, ORFS 76 s, DRC 69 s) and 7049df6 (190 s).
 `reports/blocks.md` (`make blocks-report`) has the figures and times of the run it names.
 
 ## Planted faults
@@ -337,19 +337,20 @@ compare, and `make report` writes cells.md and rejected.md byte for byte as comm
 test` stops when `make all` or a block fails to run (a refused cell is a result; a crashed step
 is not).
 
-Last measured on a clean clone of commit c4d9a40 (2026-12-17; 20 cells, the rca8 block, 399
+Last measured on a clean clone of commit 7049df6 (2026-12-17; 20 cells, the rca8 block, 404
 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME, nothing
-else on those two cores (the other six ran the work tree's tests): exit 0 in 3224 s (54
-minutes): setup 55 s, the cells' flow with the array and reports 1930 s, `make block
-BLOCK=rca8` 166 s, the tests 1070 s; the checkout was clean afterwards. The list it printed
-held 29 of the 67 items of `brief.yaml`: the bench parts (CI benches one adder), the blocks
-mul8 and allcells and the four kit-only twins, the tile, the regeneration of every Liberty (2
-of 18 cells in CI), the LVS planted faults of the LVS issue, the gate and entry-kind tests of
-the later issues, and the figures: CI 3221 s against the 45-minute target (2700 s), layout
-2172 CPU s (target 370), pin access 716 CPU s (target 300), the test stage 1070 s (target
-300), `make lib` CPU (not run in CI) and the chain check (not built). The 60-minute limit was
-met in this run (3221 s at the list's reading); the earlier run on ffefca0 took 3862 s on the
-same machine under more load, so the margin is thin. The longest single jobs are the 4:2
+else on those two cores (the other six ran the work tree's test suite for the first 10
+minutes): exit 0 in 3562 s (59 minutes): setup 49 s, the cells' flow with the array and
+reports 2135 s, `make block BLOCK=rca8` 190 s, the tests 1185 s; the checkout was clean
+afterwards. The list it printed held 29 of the 67 items of `brief.yaml`: the bench parts (CI
+benches one adder), the blocks mul8 and allcells and the four kit-only twins, the tile, the
+regeneration of every Liberty (2 of 18 cells in CI), the LVS planted faults of the LVS issue,
+the gate and entry-kind tests of the later issues, and the figures: CI 3559 s against the
+45-minute target (2700 s), layout 2463 CPU s (target 370), pin access 771 CPU s (target 300),
+the test stage 1185 s (target 300), `make lib` CPU (not run in CI) and the chain check (not
+built). The 60-minute limit was met, by 41 s at the list's reading: the run before, on c4d9a40
+with nothing else on the machine after its start, took 3224 s, and one on ffefca0 under more
+load 3862 s, so the limit is not safe until the CI-speed issue lands. The longest single jobs are the 4:2
 compressors' layouts, their walks over 992 transitions at two corners, the reduced bench of one
 adder at both corners, and the block's two kit DRC runs.
 
