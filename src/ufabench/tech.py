@@ -4,6 +4,7 @@ Rule values are the kit's (libs.tech/klayout/tech/drc, sg13g2_tech_default.json)
 the row template (rails, ties, wells, pSD band) follows the kit's sg13g2_stdcell cells
 so that our cells abut them. All lengths in um.
 """
+import functools
 
 # --- design rules (kit values) ---------------------------------------------------
 MFG_GRID = 0.005
@@ -135,6 +136,7 @@ def pc_rows(kind: str, w: float) -> list[int]:
     return [j for j in range(NROWS) if row_y(j) + PC_PAD <= a0 - POLY_ACT_SPACE + 1e-6]
 
 
+@functools.lru_cache(maxsize=None)
 def split_gate_ok(wn: float, wp: float) -> bool:
     """Can an NMOS and a PMOS gate of different nets share a gate column? Both need a poly
     contact in the channel, the NMOS one below the PMOS one, pads POLY_SPACE apart."""

@@ -41,7 +41,7 @@ class Builder:
         self.lay = CellLayout(cell.name, self.width)
         self.fixed: list[Fixed] = []
         self.terms: list[Terminal] = []
-        self.grid = Grid(self.nx)
+        self.grid = Grid.of_width(self.nx)
         self.drawn: dict[str, dict[str, list[Rect]]] = {"poly": {}, "m1": {}, "m2": {}}
 
     def pin_room(self, x0: float, x1: float) -> bool:
@@ -254,12 +254,28 @@ def describe(pl: Placement) -> dict[str, list[str]]:
     return out
 
 
-def _build(cell: Cell, pl: Placement) -> Builder:
-    b = Builder(cell, pl)
-    b.template()
-    b.devices()
-    b.route()
-    b.close()
+def _build(cell: Cell, pl: Placement, tried: dict | None = None) -> Builder:
+    """Build the layout of one placement. The widening and narrowing come back to the same
+    placement at times; `tried` keeps each placement's outcome (the built layout or the
+    routing error) so it is built once."""
+    key = tuple(tuple(r) for r in describe(pl).values())
+    if tried is not None and key in tried:
+        got = tried[key]
+        if isinstance(got, RoutingError):
+            raise got
+        return got
+    try:
+        b = Builder(cell, pl)
+        b.template()
+        b.devices()
+        b.route()
+        b.close()
+    except RoutingError as e:
+        if tried is not None:
+            tried[key] = e
+        raise
+    if tried is not None:
+        tried[key] = b
     return b
 
 
@@ -279,12 +295,13 @@ def generate(cell: Cell, seeds: int = 4, widenings: int | None = None) -> CellLa
         candidates = sorted(found, key=lambda p: place.cost(p, refs, pins))[:2]
     errors = []
     done = None
+    tried: dict = {}
     for attempt in range(widenings + 1):
         for idx, pl in enumerate(candidates):
             if pl is None:
                 continue
             try:
-                done = (_build(cell, pl), pl, attempt)
+                done = (_build(cell, pl, tried), pl, attempt)
                 break
             except RoutingError as e:
                 errors.append(f"{pl.nslots} slots: {e}")
@@ -302,7 +319,7 @@ def generate(cell: Cell, seeds: int = 4, widenings: int | None = None) -> CellLa
             if narrower is None or cell_width(narrower.nslots) >= b.width:
                 continue
             try:
-                b, pl = _build(cell, narrower), narrower
+                b, pl = _build(cell, narrower, tried), narrower
                 removed += 1
             except RoutingError:
                 continue

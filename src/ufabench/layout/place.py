@@ -11,6 +11,7 @@ from __future__ import annotations
 import math
 import random
 from dataclasses import dataclass
+from itertools import accumulate
 
 from .. import tech
 from ..cdl import Device, Subckt
@@ -24,13 +25,10 @@ class Slot:
     dev: Device
     flip: bool
 
-    @property
-    def left(self) -> str:
-        return self.dev.s if self.flip else self.dev.d
-
-    @property
-    def right(self) -> str:
-        return self.dev.d if self.flip else self.dev.s
+    def __post_init__(self):
+        # the nets on the slot's left and right, read in every placement cost
+        object.__setattr__(self, "left", self.dev.s if self.flip else self.dev.d)
+        object.__setattr__(self, "right", self.dev.d if self.flip else self.dev.s)
 
 
 Row = list  # list[Slot | None], one entry per gate slot
@@ -100,49 +98,73 @@ def needs_contact(pl: Placement, kind: str, k: int, refs: dict[str, int], pins: 
     return refs.get(net, 0) > touching
 
 
-def net_columns(pl: Placement, refs: dict[str, int], pins: set[str]) -> dict[str, list[tuple[int, str]]]:
-    """Routing-grid columns where each net has a terminal, with the terminal's region:
-    'n' / 'p' for a diffusion contact in that row, 'g' for a gate."""
-    cols: dict[str, list[tuple[int, str]]] = {}
-    for kind in ("n", "p"):
-        row = pl.row(kind)
-        for k in range(len(row) + 1):
-            if needs_contact(pl, kind, k, refs, pins):
-                cols.setdefault(pl.diff_net(kind, k), []).append((2 * k, kind))
-        for k, s in enumerate(row):
-            if s is not None:
-                cols.setdefault(s.dev.g, []).append((2 * k + 1, "g"))
-    return cols
-
-
 # Rough routing capacity (nets side by side) over the NMOS row, over the PMOS row, and
 # for nets that cross the channel or reach gates (channel Metal1 plus Metal2).
 CAPACITY = {"n": 2, "p": 2, "c": 5}
 
 
+_REGION = {1: "n", 2: "p"}            # terminals only in the NMOS row, only in the PMOS row
+
+
 def cost(pl: Placement, refs: dict[str, int], pins: set[str]) -> float:
+    """Width, half-perimeter wiring over the grid columns, routing demand above CAPACITY,
+    and gate columns shared (aligned) or split by NMOS and PMOS. The annealer calls this for
+    every new arrangement, so it works in one pass: for each net the columns of its
+    terminals (a diffusion column that needs a contact, see needs_contact; a gate) and the
+    rows they are in (1 NMOS diffusion, 2 PMOS diffusion, 4 a gate)."""
     width = pl.nslots
-    cols = net_columns(pl, refs, pins)
+    span: dict[str, list[int]] = {}        # net -> [first column, last column, rows]
+    for row, bit in ((pl.n, 1), (pl.p, 2)):
+        last = len(row)
+        a = None                                   # the slot left of diffusion column k
+        for k in range(last + 1):
+            b = row[k] if k < last else None       # the slot right of it
+            net = a.right if a is not None else b.left if b is not None else None
+            if net is not None:
+                if net in SUPPLY or net in pins or refs.get(net, 0) > (
+                        (a is not None and a.right == net) + (b is not None and b.left == net)):
+                    c = 2 * k
+                    e = span.get(net)
+                    if e is None:
+                        span[net] = [c, c, bit]
+                    else:
+                        if c < e[0]:
+                            e[0] = c
+                        if c > e[1]:
+                            e[1] = c
+                        e[2] |= bit
+            a = b
+        for k, s in enumerate(row):
+            if s is not None:
+                c = 2 * k + 1
+                e = span.get(s.dev.g)
+                if e is None:
+                    span[s.dev.g] = [c, c, 4]
+                else:
+                    if c < e[0]:
+                        e[0] = c
+                    if c > e[1]:
+                        e[1] = c
+                    e[2] |= 4
     hpwl = 0
     ncol = 2 * width + 2
-    dens = {r: [0] * ncol for r in CAPACITY}
-    for net, cs in cols.items():
+    # nets over each column of each region, as steps: +1 where a net starts, -1 past its end
+    steps = {r: [0] * (ncol + 1) for r in CAPACITY}
+    for net, (lo, hi, rows) in span.items():
         if net in SUPPLY:
             continue
-        xs = [c for c, _ in cs]
-        lo, hi = min(xs), max(xs)
         if net in pins:
             hi = max(hi, lo + 1)
         hpwl += hi - lo
-        regions = {r for _, r in cs}
-        region = "n" if regions == {"n"} else "p" if regions == {"p"} else "c"
-        d = dens[region]
-        for c in range(lo, hi):
-            d[c] += 1
-    over = sum(max(0, v - CAPACITY[r]) for r, d in dens.items() for v in d)
+        d = steps[_REGION.get(rows, "c")]
+        d[lo] += 1
+        d[hi] -= 1
+    over = 0
+    for r, d in steps.items():
+        cap = CAPACITY[r]
+        over += sum(v - cap for v in accumulate(d) if v > cap)
     align = split = 0
-    for k in range(min(len(pl.n), len(pl.p))):
-        a, b = pl.n[k], pl.p[k]
+    for a, b in zip(pl.n, pl.p):
         if a is not None and b is not None:
             if a.dev.g == b.dev.g:
                 align += 1
@@ -160,8 +182,8 @@ def pack_units(units: list) -> Placement:
     n_row: Row = []
     p_row: Row = []
     for a, b in units:
-        brk = any(x is not None and row and row[-1] is not None and row[-1].right != x.left
-                  for x, row in ((a, n_row), (b, p_row)))
+        brk = ((a is not None and n_row and n_row[-1] is not None and n_row[-1].right != a.left)
+               or (b is not None and p_row and p_row[-1] is not None and p_row[-1].right != b.left))
         if brk:
             n_row.append(None)
             p_row.append(None)
@@ -191,15 +213,33 @@ def anneal(net: Subckt, pins: set[str], seed: int = 1, moves: int = 30000,
            spacers: int = 1) -> Placement:
     rng = random.Random(seed)
     refs = terminal_refs(net)
-    units = _pairs(net.devices) + [[None, None] for _ in range(spacers)]
-    cur = pack_units(units)
-    cur_cost = cost(cur, refs, pins)
+    # One Slot object per device and orientation, so an arrangement of units is named by
+    # the ids of its slots; the walk comes back to arrangements often, and each is packed
+    # and costed once.
+    slots: dict[tuple[int, bool], Slot] = {}
+
+    def oriented(dev: Device, flip: bool) -> Slot:
+        return slots.setdefault((id(dev), flip), Slot(dev, flip))
+
+    seen: dict[tuple[int, ...], tuple[Placement, float]] = {}
+
+    def evaluate(units: list) -> tuple[Placement, float]:
+        key = tuple(id(x) for u in units for x in u)
+        got = seen.get(key)
+        if got is None:
+            pl = pack_units(units)
+            got = seen[key] = (pl, cost(pl, refs, pins))
+        return got
+
+    units = [[None if s is None else oriented(s.dev, s.flip) for s in u] for u in _pairs(net.devices)]
+    units += [[None, None] for _ in range(spacers)]
+    cur, cur_cost = evaluate(units)
     best, best_cost = cur, cur_cost
     t0, t1 = 8.0, 0.05
     n = len(units)
     for step in range(moves):
         t = t0 * (t1 / t0) ** (step / moves)
-        new = [list(u) for u in units]
+        new = list(units)                 # units are copied only where a move changes one
         i, j = rng.randrange(n), rng.randrange(n)
         m = rng.random()
         if m < 0.3:                       # swap two columns
@@ -210,12 +250,13 @@ def anneal(net: Subckt, pins: set[str], seed: int = 1, moves: int = 30000,
             r = rng.randrange(2)
             if new[i][r] is None:
                 continue
-            new[i][r] = Slot(new[i][r].dev, not new[i][r].flip)
+            new[i] = list(new[i])
+            new[i][r] = oriented(new[i][r].dev, not new[i][r].flip)
         else:                             # re-pair: exchange one row's devices
             r = rng.randrange(2)
+            new[i], new[j] = list(new[i]), list(new[j])
             new[i][r], new[j][r] = new[j][r], new[i][r]
-        cand = pack_units(new)
-        c = cost(cand, refs, pins)
+        cand, c = evaluate(new)
         if c <= cur_cost or rng.random() < math.exp((cur_cost - c) / t):
             units, cur, cur_cost = new, cand, c
             if c < best_cost:
