@@ -32,6 +32,13 @@ if [ -n "$missing" ]; then
   echo "setup: not on PATH and not installable with apt-get:$missing"
   exit 2
 fi
+# jemalloc: OpenROAD's pin-access search takes about a fifth less CPU with it (access.py); the
+# flow works without it, so a failed install is only reported
+if ! ldconfig -p 2>/dev/null | grep -q 'libjemalloc\.so'; then
+  echo "setup: installing libjemalloc2 (faster malloc for the access step)"
+  { apt-get update -qq && apt-get install -y -qq libjemalloc2; } >/dev/null 2>&1 \
+    || echo "setup: apt-get could not install libjemalloc2; the access step runs with glibc's malloc"
+fi
 if ! "$KIT_PYTHON" -c "import klayout.db" >/dev/null 2>&1; then
   echo "setup: the kit's Python '$KIT_PYTHON' (PYTHON_EXE) is missing or has no klayout module; the kit's run_drc.py and run_lvs.py need it"
   exit 2

@@ -10,9 +10,16 @@ cell at each offset in each orientation, fixed, every signal pin on a net of its
 OpenROAD's `pin_access` with the platform's tech LEF, tracks and routing layers, one placement
 at a time (the router stops a placement at its first pin without access: DRT-0073), counting
 the access points of every pin.
+
+Nearly all of the CPU is the router's search, not reading the LEFs or setting the router up for
+each placement: it builds a fresh DRC engine for every candidate access point it checks (and
+for the access points of neighbouring pins it pairs into access patterns), and much of that is
+allocating and freeing small objects. OpenROAD therefore runs with a faster malloc (see
+`tool_env`); that changes how fast the search runs, not what it finds.
 """
 from __future__ import annotations
 
+import ctypes.util
 import json
 import math
 import os
@@ -36,6 +43,20 @@ def platform() -> Path:
     if not (p / "lef" / "sg13g2_tech.lef").is_file():
         raise paths.SetupError(f"no ihp-sg13g2 platform under FLOW_HOME ({p})")
     return p
+
+
+def tool_env() -> dict[str, str]:
+    """The flow's tool environment with a faster malloc for OpenROAD's pin-access search:
+    jemalloc where the system has it (preloaded), and glibc's per-thread cache of freed blocks
+    made deep (for glibc's own malloc, when jemalloc is missing). The router computes the same
+    access points either way; only its CPU time changes."""
+    env = paths.tool_env()
+    env["GLIBC_TUNABLES"] = ":".join(filter(None, [env.get("GLIBC_TUNABLES"),
+                                                   "glibc.malloc.tcache_count=65535"]))
+    jemalloc = ctypes.util.find_library("jemalloc")
+    if jemalloc:
+        env["LD_PRELOAD"] = " ".join(filter(None, [jemalloc, env.get("LD_PRELOAD")]))
+    return env
 
 
 def placements() -> list[tuple[str, int, int]]:
@@ -116,8 +137,12 @@ def run(cell: str, lef: Path, width_um: float, pins: list[str], out: Path, step:
         deff=str(deff), tracks=plat / "make_tracks.tcl", layers="Metal2-Metal5",
         placements=placements(), result=str(result)))
     log = out / "openroad_access.log"
+    try:
+        env = tool_env()
+    except paths.SetupError as e:
+        raise StepError(cell, step, str(e)) from None
     text = tool([paths.tool("openroad"), "-python", "-no_init", "-no_splash", "-exit", "-threads", "1",
-                 str(script)], log, out, cell, step, timeout=3600)
+                 str(script)], log, out, cell, step, timeout=3600, env=env)
     if "UFA-ACCESS-DONE" not in text or not result.is_file():
         raise StepError(cell, step, "OpenROAD stopped before the end of its script", log)
     rows = json.loads(result.read_text())
