@@ -13,10 +13,15 @@ CELLS  ?=
 ADDERS  = $(notdir $(wildcard cells/ufa_fa_*))
 BENCHED = $(filter %_1,$(ADDERS)) ufa_xor2_6t_1 ufa_xnor2_1
 BLOCKS  = $(notdir $(patsubst %/,%,$(dir $(wildcard blocks/*/config.mk))))
+# What CI characterises and benches (tests/conftest.py reads these two lines): the Liberty of
+# CI_CELLS is regenerated and compared with lib/, the other cells' by fingerprint; CI_BENCH
+# goes through the whole bench
+CI_CELLS = ufa_maj3_1 ufa_xor2_6t_1
+CI_BENCH = ufa_fa_cmos28_1
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup tools layout access drc lvs extract sim kitxor admit build bench size lib datasheets array block blocks-report waves report unmet release test clean help
+.PHONY: all setup tools layout access drc lvs extract sim kitxor admit build bench size lib datasheets array block blocks-report waves report unmet release ci-flow test clean help
 
 all: build array report
 
@@ -94,14 +99,22 @@ release: setup  ## refused while the one list holds a row; else lib/, doc/ and r
 	tar czf build/release/ufa_sg13g2-$$(git rev-parse --short HEAD).tar.gz lib doc reports brief.yaml
 	@echo "build/release/ufa_sg13g2-$$(git rev-parse --short HEAD).tar.gz written"
 
+ci-flow: setup  ## the flow steps the tests read besides make all: char of CI_CELLS and the bench of CI_BENCH, side by side
+	@$(UFA) build --steps bench $(CI_BENCH) & b=$$!; \
+	  $(UFA) build --steps char -j $(JOBS) $(CI_CELLS); c=$$?; wait $$b; r=$$?; \
+	  test $$c = 0 || echo "ci-flow: the char step of $(CI_CELLS) could not run: see the lines above"; \
+	  test $$r = 0 || echo "ci-flow: the bench step of $(CI_BENCH) could not run: see the lines above"; \
+	  test $$c = 0 && test $$r = 0
+
 test: setup  ## build everything and every block, then the test suite (also what CI runs); each stage's time into build/stage_times.txt
 	@mkdir -p build/tests && : > build/stage_times.txt
 	@t=$$(date +%s); $(MAKE) --no-print-directory all || { echo "make test: make all failed (a step could not run): see the lines above"; exit 1; }; \
-	  s=$$(( $$(date +%s) - t )); echo "[time] cells, array, reports: $$s s"; echo "cells $$s" >> build/stage_times.txt
+	  $(MAKE) --no-print-directory ci-flow || { echo "make test: make ci-flow failed: see the lines above"; exit 1; }; \
+	  s=$$(( $$(date +%s) - t )); echo "[time] cells, array, reports, CI char and bench: $$s s"; echo "cells $$s" >> build/stage_times.txt
 	@for b in $(BLOCKS); do t=$$(date +%s); \
 	  $(MAKE) --no-print-directory block BLOCK=$$b || { echo "make test: block $$b failed: see the lines above"; exit 1; }; \
 	  s=$$(( $$(date +%s) - t )); echo "[time] block $$b: $$s s"; echo "block $$b $$s" >> build/stage_times.txt; done
-	@t=$$(date +%s); $(VENV)/bin/python -m pytest -q --junitxml=build/tests/junit.xml; rc=$$?; \
+	@t=$$(date +%s); $(VENV)/bin/python -m pytest -q -n $(JOBS) --dist loadfile --junitxml=build/tests/junit.xml; rc=$$?; \
 	  s=$$(( $$(date +%s) - t )); echo "[time] tests: $$s s"; echo "tests $$s" >> build/stage_times.txt; exit $$rc
 
 clean:  ## remove the build folder

@@ -2,6 +2,7 @@
 needed, with its own up-to-date checks), so `make test` after `make` re-runs nothing."""
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -12,8 +13,20 @@ from ufabench.cell import all_cells
 
 CASES = Path(__file__).parent / "cases"
 STEPS = ["layout", "access", "drc", "lvs", "extract", "sim", "kitxor", "admit"]
-# The cells CI characterises (a full `make lib` takes far longer than CI may)
-CI_CELLS = ["ufa_maj3_1", "ufa_xor2_6t_1"]
+
+
+def make_variable(name: str) -> list[str]:
+    """A list the Makefile sets in one line (`NAME = a b c`): make test runs the flow steps
+    for it before the tests, which then find them done."""
+    m = re.search(rf"^{name}\s*:?=\s*(.+)$", (paths.ROOT / "Makefile").read_text(), re.M)
+    if not m:
+        raise RuntimeError(f"Makefile: no line '{name} = ...'")
+    return m.group(1).split()
+
+
+# The cells CI characterises (a full `make lib` takes far longer than CI may), the adder it benches
+CI_CELLS = make_variable("CI_CELLS")
+CI_BENCH = make_variable("CI_BENCH")[0]
 
 
 @pytest.fixture(scope="session")

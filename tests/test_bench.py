@@ -8,7 +8,9 @@ import pytest
 from ufabench import bench, flow, kitbench, sim, verilog
 from ufabench.cell import load
 
-CELL = "ufa_fa_cmos28_1"
+from .conftest import CI_BENCH as CELL
+
+BROKEN = "ufa_fa_cmos28_1"      # the adder the broken-carry faults are planted in (its CO inverter)
 
 
 @pytest.fixture(scope="module")
@@ -43,7 +45,7 @@ def test_bench_measures_27_patterns_and_the_walk(benched):
 
 def test_a_broken_carry_is_a_function_failure_not_a_delay(tmp_path):
     """CO's output inverter fed from the sum node instead of the carry node."""
-    cell = load(CELL)
+    cell = load(BROKEN)
     text = cell.cdl_path.read_text()
     broken = text.replace("MN12 CO cob VSS", "MN12 CO sb VSS").replace("MP12 CO cob VDD", "MP12 CO sb VDD")
     assert broken != text
@@ -104,9 +106,10 @@ def test_rca_carry_chain_is_longer_than_one_cell(benched_all):
 
 def test_rca_of_a_broken_cell_fails_the_addition(tmp_path):
     """Carry out fed from the sum node: each cell alone is wrong, the cascade must say so."""
-    cell = load(CELL)
+    cell = load(BROKEN)
     text = cell.cdl_path.read_text()
     broken = text.replace("MN12 CO cob VSS", "MN12 CO sb VSS").replace("MP12 CO cob VDD", "MP12 CO sb VDD")
+    assert broken != text
     net = tmp_path / "broken.spice"
     net.write_text(sim.schematic_netlist(broken))
     r = bench.run_rca(cell, net, sim.CORNERS["typ"], tmp_path)

@@ -53,15 +53,16 @@ def test_broken_cdl_fails_only_its_cell_and_keeps_what_was_built(sandbox, capsys
         f.rename(f.with_name(f.name.replace("demo_1", "demo_2")))
     cdl = second / "ufa_inv_demo_2.cdl"
     cdl.write_text(cdl.read_text().replace("demo_1", "demo_2"))
-    steps = flow.order(["drc", "lvs", "sim"])
-    res = flow.run(["ufa_inv_demo_1", "ufa_inv_demo_2"], ["drc", "lvs", "sim"], njobs=2)
+    # the steps that read the CDL (layout, LVS, simulation) and what they need
+    steps = flow.order(["lvs", "sim"])
+    res = flow.run(["ufa_inv_demo_1", "ufa_inv_demo_2"], ["lvs", "sim"], njobs=2)
     for c in res:
         assert all(st["status"] == "ok" for st in res[c].values()), res[c]
     gds = paths.cell_build("ufa_inv_demo_2") / "layout" / "ufa_inv_demo_2.gds"
     before = gds.read_bytes()
     # now break the second cell's schematic
     cdl.write_text(cdl.read_text().replace("w=740.00n", "w=74O.00n"))
-    res = flow.run(["ufa_inv_demo_1", "ufa_inv_demo_2"], ["drc", "lvs", "sim"], njobs=1)
+    res = flow.run(["ufa_inv_demo_1", "ufa_inv_demo_2"], ["lvs", "sim"], njobs=1)
     out = capsys.readouterr().out
     assert all(st["status"] == "ok" for st in res["ufa_inv_demo_1"].values())
     bad = res["ufa_inv_demo_2"]

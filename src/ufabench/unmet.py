@@ -389,8 +389,14 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
     figures: dict = {}
     if ci_seconds is not None:
         figures["ci_seconds"] = (ci_seconds, paths.cores())
-    if "tests" in times:
-        figures["tests_seconds"] = (times["tests"], paths.cores())
+    # the stages of .ci/run (make test writes all but setup, which .ci/run adds)
+    for stage, key in (("setup", "stage_setup_seconds"), ("cells", "stage_cells_seconds"),
+                       ("tests", "tests_seconds")):
+        if stage in times:
+            figures[key] = (times[stage], paths.cores())
+    blocks_s = [v for k, v in times.items() if k.startswith("block ")]
+    if blocks_s:
+        figures["stage_blocks_seconds"] = (sum(blocks_s), paths.cores())
     libc = lib.get("liberty_typ", [])
     for step, key, over in (("layout", "layout_cpu", list(cells)), ("access", "access_cpu", list(cells)),
                             ("char", "lib_cpu", libc)):

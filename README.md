@@ -120,6 +120,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `report` | `reports/cells.md`, `reports/rejected.md` (no times in them: a rebuild writes the same bytes, and a test compares them with this build's) |
 | `bench-report` | `reports/bench.md`, with the reference paper's Table 2 (the document titled "SS16T: a low-power full adder built on one XOR module" in `../shared/references/INDEX.md`, section "Table 2"; a missing document, section or row fails with one line); `make bench` runs it |
 | `unmet` | the one list (see above) |
+| `ci-flow` | what the tests read besides `make all`: `char` of `CI_CELLS` and `bench` of `CI_BENCH` (both set in the Makefile; `tests/conftest.py` reads them there), side by side; `make test` runs it before the blocks |
 | `release` | refused while the one list holds a row; else `lib/`, `doc/`, `reports/` and `brief.yaml` packed into `build/release/` |
 | `block BLOCK=<block>` | a block of `blocks/` through OpenROAD-flow-scripts and sign-off (see "Blocks"); the library cells' flow steps first, so admission reads this build |
 | `blocks-report` | `reports/blocks.md` from each block's last run in `build/blocks/` |
@@ -297,6 +298,22 @@ carries its real rectangles and no two nets may hold resources closer than the k
 rules. Same-net gaps and small pieces are closed afterwards. Where routing fails, the cell is
 widened at the congested break and routed again.
 
+The generator's CPU: 318 s summed over the 20 cells, against 2638 s before the CI-speed work
+(both measured on this machine on 2026-12-17: `generate()` of each cell in a Python of its
+own, timed with `time.process_time()`, four cells at a time on four cores, the other cores
+busy with other runs; the same timing varied by up to 20 % between runs). Every cell's Magic layout source came out byte-identical
+to the previous generator's, so widths and sign-off are unchanged. What bought it, in order
+(summed CPU after each group): conflict sets from a one-column template of the grid instead of
+a pair-by-pair search per routing attempt (the grid is the same in every column), one-pass
+placement cost with each arrangement of the annealing walk costed once, the router's
+congestion counts in numpy with only a rerouted net's changes recounted and every resource's
+cost computed once per net route (421 s); grids, their conflict sets and bin indexes kept per
+width, and each placement built once when the widening and narrowing come back to it (344 s);
+fewer copies in the annealing moves and resource owners found from the fixed shapes rather
+than by scanning every resource (318 s). The searches and their tie-breaking are unchanged
+(Dijkstra on the same costs, added in the same order), which is what keeps the layouts the
+same; `tests/test_layout.py` checks each shortcut against the plain computation.
+
 What the block router needs is built in: each pin keeps one Via1 landing (its Metal1 pad,
 and room for the via's Metal2) clear of other nets and of its own net's Via1 cuts, from
 which a Metal2 wire can leave 0.6 um in at least one direction (OpenROAD's pin access checks
@@ -319,7 +336,8 @@ OBS (Magic's LEF had it; the kit's has not): the router works from Metal1 up, an
 
 ## Tools and packages
 
-Python packages (from PyPI, into `.venv`): jinja2, PyYAML, klayout, matplotlib, pytest; and
+Python packages (from PyPI, into `.venv`): jinja2, PyYAML, klayout, matplotlib, numpy (the
+router's congestion counts), pytest, pytest-xdist (the test stage on every core); and
 klayout-pex into its own Python 3.12 venv `.venv-kpex` (for the bench). All
 were served; no substitute was needed. EDA tools are used where the machine has them and none
 of their files is copied into the repository: the blocks run OpenROAD-flow-scripts from
