@@ -373,14 +373,14 @@ compressors' layouts, their walks over 992 transitions at two corners, the reduc
 adder at both corners, and the block's two kit DRC runs.
 
 The full `make lib` is not part of CI: it characterises every admitted cell. Last run with
-every cell's steps out of date (after the admission work changed the flow's common code),
-2026-12-17 on the work tree of commit b8cd815 (`make lib JOBS=7` with `UFA_JOBS=7` on the 8
-cores, the work tree's own short tests sharing them at times): 5769 s wall for layout to char
-of 20 cells; the char steps of the 18 library cells took 36673 CPU s (each step's status
-records its CPU), the 4:2 compressors' 3952 s and 4635 s wall each, the critical path. Liberty,
-LEF and Verilog came out unchanged to the byte; the fingerprint file was rewritten. (The run
-before, on 6971447: 4018 s on 8 cores for the 18 char steps alone; an earlier one of every
-step: 3275 s wall, 25070 CPU s.) Any change to a module of `src/ufabench` outside
+every cell's steps out of date (after the layout generator's speed-up changed the flow's
+common code), 2026-12-17 on a clone of commit ae0f004 (`make lib JOBS=6 UFA_JOBS=6` under
+`taskset -c 0-5`, 6 cores; the other two ran a CI run and the work tree's tests): 5416 s wall
+for layout to char of 20 cells; the char steps of the 18 library cells took 29130 CPU s (each
+step's status records its CPU), the 4:2 compressors' 4694 s and 4408 s wall each, the
+critical path. Liberty, LEF and Verilog came out unchanged to the byte (the layouts are the
+same); the fingerprint file was rewritten. (The run before, on b8cd815: 5769 s on 8 cores,
+36673 CPU s of char.) Any change to a module of `src/ufabench` outside
 `flow.OWN_CODE` stales every cell's fingerprint in this way; `kitcompare.py` and
 `admission.py` are now their steps' own code, so a change to them reruns only the kit check
 or admission.
