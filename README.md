@@ -91,8 +91,9 @@ MB12T, for function) are a result checked against `reports/rejected.md`.
                              (admission and the kit check, damaged copies), test_bench (a
                              reduced bench: one adder, both corners), test_blocks (the blocks,
                              their specification, planted faults, judges), test_unmet (the one
-                             list, setup and CI checks), test_paper (the paper's Table 2); inputs the project wrote itself in
-                             tests/cases/
+                             list, setup and CI checks), test_paper (the paper's Table 2),
+                             test_layout (the generator's shortcuts against the plain
+                             computation); inputs the project wrote itself in tests/cases/
     brief.yaml               the one list's items (see "The one list of what is not met")
     scripts/                 setup-tools.sh (make setup's tool check), check-clean.sh (.ci/run)
     build/                   everything generated (ignored): build/cells/<cell>/<step>/,
@@ -106,7 +107,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | make target | what it does, per cell |
 |---|---|
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
-| `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time. Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
+| `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: about a fifth less CPU, the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
 | `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived |
 | `lvs` | `run_lvs.py --run_mode=deep` against the hand-written CDL |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
@@ -355,22 +356,31 @@ compare, and `make report` writes cells.md and rejected.md byte for byte as comm
 test` stops when `make all` or a block fails to run (a refused cell is a result; a crashed step
 is not).
 
-Last measured on a clean clone of commit 7049df6 (2026-12-17; 20 cells, the rca8 block, 404
+`make test` has three stages, each timed into `build/stage_times.txt`: cells (`make all`: every
+cell's flow, the abutment array and the reports; then `make ci-flow`: the char step of the CI
+cells and the bench of one adder, which the tests read), the blocks (one `make block` each), and
+the tests (pytest on every core with pytest-xdist, one test file per worker; the tests read what
+the flow and the blocks computed and recompute only their planted faults and checks). The one
+list holds a budget per stage on 2 cores that keeps `.ci/run` within 45 minutes with 180 s to
+spare: setup 120 s, cells 1600 s, blocks 500 s, tests 300 s (`brief.yaml`, `fig.stage_*` and
+`fig.tests_time`); a later issue that adds work to a stage keeps to its row or edits the rows.
+
+Last measured on a clean clone of commit 32d0677 (2026-12-17; 20 cells, the rca8 block, 411
 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME, nothing
-else on those two cores (the other six ran the work tree's test suite for the first 10
-minutes): exit 0 in 3562 s (59 minutes): setup 49 s, the cells' flow with the array and
-reports 2135 s, `make block BLOCK=rca8` 190 s, the tests 1185 s; the checkout was clean
-afterwards. The list it printed held 29 of the 67 items of `brief.yaml`: the bench parts (CI
-benches one adder), the blocks mul8 and allcells and the four kit-only twins, the tile, the
-regeneration of every Liberty (2 of 18 cells in CI), the LVS planted faults of the LVS issue,
-the gate and entry-kind tests of the later issues, and the figures: CI 3559 s against the
-45-minute target (2700 s), layout 2463 CPU s (target 370), pin access 771 CPU s (target 300),
-the test stage 1185 s (target 300), `make lib` CPU (not run in CI) and the chain check (not
-built). The 60-minute limit was met, by 41 s at the list's reading: the run before, on c4d9a40
-with nothing else on the machine after its start, took 3224 s, and one on ffefca0 under more
-load 3862 s, so the limit is not safe until the CI-speed issue lands. The longest single jobs are the 4:2
-compressors' layouts, their walks over 992 transitions at two corners, the reduced bench of one
-adder at both corners, and the block's two kit DRC runs.
+else running on the machine: exit 0 in 1514 s (25 minutes): setup 36 s, cells 1089 s (make all
+with 20 cells' flow 680 s; the CI char 202 s and bench 366 s side by side), `make block
+BLOCK=rca8` 137 s, the tests 250 s; the checkout was clean afterwards. Summed CPU of the cell
+steps in that run: layout 218 s (target 370; 2463 s in the run on 7049df6), pin access 449 s
+(target 300, not met; 771 s before), DRC 225 s, LVS 65 s, walk simulation 342 s. The list it
+printed held 26 of the 70 items of `brief.yaml`: the bench parts (CI benches one adder), the
+blocks mul8 and allcells and the four kit-only twins, the tile, the regeneration of every
+Liberty (2 of 18 cells in CI), the LVS planted faults of the LVS issue, the gate and entry-kind
+tests of the later issues, and the figures pin access (449 CPU s against 300), `make lib` CPU
+(not run in CI) and the chain check (not built). The same run on commit 51e8288 (before the
+library's fingerprints were rewritten, so 4 view tests failed) on two cores while a 6-core
+`make lib` ran beside it took 2022 s: setup 55 s, cells 1432 s, rca8 198 s, tests 336 s. The
+run before the CI-speed work (7049df6, 2 cores, empty HOME): 3562 s, with the layout at 2463 CPU s and
+the tests at 1185 s (they ran the CI char and the bench themselves, on one core).
 
 The full `make lib` is not part of CI: it characterises every admitted cell. Last run with
 every cell's steps out of date (after the layout generator's speed-up changed the flow's
