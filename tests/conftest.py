@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,18 @@ from ufabench import arrays, flow, paths
 from ufabench.cell import all_cells
 
 CASES = Path(__file__).parent / "cases"
+# A tool a test runs directly gets this long before the test calls it hung. It only guards
+# against a hang (each of these runs takes seconds); no verdict depends on it.
+HANG_GUARD_S = 3600
+
+
+def run_tool(cmd: list[str], **kw) -> subprocess.CompletedProcess:
+    """Run a tool for a test (keywords as for subprocess.run: cwd, env, check), its output
+    captured as text; a run that never ends fails the test."""
+    try:
+        return subprocess.run(cmd, capture_output=True, text=True, timeout=HANG_GUARD_S, **kw)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{Path(cmd[0]).name} hung: no end after {HANG_GUARD_S} s (hang guard)")
 STEPS = ["layout", "access", "drc", "lvs", "extract", "sim", "kitxor", "admit"]
 
 

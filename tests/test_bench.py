@@ -43,14 +43,21 @@ def test_bench_measures_27_patterns_and_the_walk(benched):
     assert benched["slow"]["delay_ps"] > benched["typ"]["delay_ps"]
 
 
-def test_a_broken_carry_is_a_function_failure_not_a_delay(tmp_path):
-    """CO's output inverter fed from the sum node instead of the carry node."""
+def broken_carry(tmp_path):
+    """BROKEN with CO's output inverter fed from the sum node instead of the carry node: the
+    cell and its schematic netlist."""
     cell = load(BROKEN)
     text = cell.cdl_path.read_text()
     broken = text.replace("MN12 CO cob VSS", "MN12 CO sb VSS").replace("MP12 CO cob VDD", "MP12 CO sb VDD")
     assert broken != text
     net = tmp_path / "broken.spice"
     net.write_text(sim.schematic_netlist(broken))
+    return cell, net
+
+
+def test_a_broken_carry_is_a_function_failure_not_a_delay(tmp_path):
+    """CO's output inverter fed from the sum node instead of the carry node."""
+    cell, net = broken_carry(tmp_path)
     r = bench.bench(cell, net, sim.CORNERS["typ"], tmp_path)
     assert not r["function"] and r["n_wrong"] > 0
     assert all(w.split(": ")[1].startswith("CO") for w in r["wrong"])
@@ -106,12 +113,7 @@ def test_rca_carry_chain_is_longer_than_one_cell(benched_all):
 
 def test_rca_of_a_broken_cell_fails_the_addition(tmp_path):
     """Carry out fed from the sum node: each cell alone is wrong, the cascade must say so."""
-    cell = load(BROKEN)
-    text = cell.cdl_path.read_text()
-    broken = text.replace("MN12 CO cob VSS", "MN12 CO sb VSS").replace("MP12 CO cob VDD", "MP12 CO sb VDD")
-    assert broken != text
-    net = tmp_path / "broken.spice"
-    net.write_text(sim.schematic_netlist(broken))
+    cell, net = broken_carry(tmp_path)
     r = bench.run_rca(cell, net, sim.CORNERS["typ"], tmp_path)
     assert not r["function"] and r["n_wrong"] > 0 and "carry_ps" not in r
 

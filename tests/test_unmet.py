@@ -4,12 +4,13 @@ Also the CI plumbing around it: the set-up tool check and the clean-checkout che
 from __future__ import annotations
 
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from ufabench import paths, unmet
+
+from .conftest import run_tool
 
 ROOT = paths.ROOT
 
@@ -100,6 +101,41 @@ def test_figure_just_inside_passes_and_just_past_is_listed():
     # measured on other cores than the target's: not a measurement of the target
     rows = unmet.unmet([timed], facts(figures={"wall": (1000.0, 8)}))
     assert rows and "8 cores" in rows[0][1]
+
+
+STAGES = ("fig.stage_setup", "fig.stage_cells", "fig.stage_blocks", "fig.tests_time")
+
+
+def _stage_rows() -> list[dict]:
+    rows = [it for it in unmet.load_brief() if it["id"] in STAGES]
+    assert sorted(it["id"] for it in rows) == sorted(STAGES)
+    return rows
+
+
+def test_each_stage_budget_just_inside_passes_and_just_past_is_listed():
+    """Read from a stage-times file as make test and .ci/run write it: every stage at its
+    budget passes; one stage 1 s past (each in turn, the others inside) is the only row."""
+    rows = _stage_rows()
+    budget = {it["figure"]: it["max"] for it in rows}
+    at = {"setup": budget["stage_setup_seconds"], "cells": budget["stage_cells_seconds"],
+          "block a": budget["stage_blocks_seconds"] - 100, "block b": 100,
+          "tests": budget["tests_seconds"]}
+    assert unmet.unmet(rows, facts(figures=unmet.stage_figures(at, 2))) == []
+    for stage in at:
+        past = dict(at, **{stage: at[stage] + 1})
+        listed = unmet.unmet(rows, facts(figures=unmet.stage_figures(past, 2)))
+        want = "fig.stage_blocks" if stage.startswith("block") else \
+            {"setup": "fig.stage_setup", "cells": "fig.stage_cells", "tests": "fig.tests_time"}[stage]
+        assert [it["id"] for it, _ in listed] == [want], (stage, listed)
+
+
+def test_stage_budgets_need_their_stage_and_two_cores():
+    rows = _stage_rows()
+    missing = unmet.unmet(rows, facts(figures=unmet.stage_figures({"setup": 1}, 2)))
+    assert sorted(it["id"] for it, _ in missing) == sorted(set(STAGES) - {"fig.stage_setup"})
+    eight = unmet.unmet(rows, facts(figures=unmet.stage_figures(
+        {"setup": 1, "cells": 1, "block a": 1, "tests": 1}, 8)))
+    assert len(eight) == len(STAGES) and all("8 cores" in m for _, m in eight)
 
 
 def test_count_items_just_short_are_listed():
@@ -207,11 +243,11 @@ def test_release_is_refused_while_the_list_holds_a_row(tmp_path):
     brief = tmp_path / "brief.yaml"
     brief.write_text("items:\n  - {id: fig.none, what: a figure, judge: figure, figure: nothing, max: 1}\n")
     cmd = [str(ROOT / ".venv" / "bin" / "python"), "-m", "ufabench", "unmet", "--release", "--brief", str(brief)]
-    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env)
+    p = run_tool(cmd, cwd=ROOT, env=env)
     assert p.returncode == 1, p.stdout + p.stderr
     assert "release refused: 1 items" in p.stderr and "fig.none: a figure: not measured" in p.stdout
     brief.write_text("items: []\n")
-    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, env=env)
+    p = run_tool(cmd, cwd=ROOT, env=env)
     assert p.returncode == 0 and "not met: 0 of 0" in p.stdout, p.stdout + p.stderr
 
 
@@ -235,15 +271,15 @@ def test_setup_installs_a_missing_debian_tool_and_names_one_debian_lacks(tmp_pat
                             f'chmod 755 {stubs}/ngspice;; esac')
     env = {"PATH": f"{stubs}:/usr/bin:/bin", "PYTHON_EXE": str(stubs / "kitpy")}
     script = str(ROOT / "scripts" / "setup-tools.sh")
-    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env)
+    p = run_tool(["/bin/sh", script, "py3"], env=env)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "install -y -qq ngspice" in log.read_text()
     (stubs / "openroad").unlink()
-    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env)
+    p = run_tool(["/bin/sh", script, "py3"], env=env)
     assert p.returncode == 2 and "openroad" in p.stdout
     _stub(stubs, "openroad")
     _stub(stubs, "kitpy", "exit 1")               # the kit's Python without klayout
-    p = subprocess.run(["/bin/sh", script, "py3"], capture_output=True, text=True, env=env)
+    p = run_tool(["/bin/sh", script, "py3"], env=env)
     assert p.returncode == 2 and "kit's Python" in p.stdout
 
 
@@ -251,13 +287,13 @@ def test_ci_fails_on_a_changed_checkout(tmp_path):
     env = dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@t", GIT_COMMITTER_NAME="t",
                GIT_COMMITTER_EMAIL="t@t", HOME=str(tmp_path))
     def git(*a):
-        subprocess.run(["git", *a], cwd=tmp_path, env=env, check=True, capture_output=True)
+        run_tool(["git", *a], cwd=tmp_path, env=env, check=True)
     git("init", "-q")
     (tmp_path / "report.md").write_text("committed\n")
     git("add", "report.md")
     git("commit", "-q", "-m", "c")
     script = str(ROOT / "scripts" / "check-clean.sh")
-    run = lambda: subprocess.run(["/bin/sh", script], cwd=tmp_path, env=env, capture_output=True, text=True)
+    run = lambda: run_tool(["/bin/sh", script], cwd=tmp_path, env=env)
     assert run().returncode == 0
     (tmp_path / "report.md").write_text("rewritten by a test\n")
     p = run()

@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -20,7 +19,7 @@ from ufabench import admission, lefcheck, libcheck, liberty, paths, sim, verilog
 from ufabench.cell import LIBRARY, all_cells, load
 from ufabench.flow import read_status
 
-from .conftest import CI_CELLS
+from .conftest import CI_CELLS, run_tool
 
 LIB = paths.ROOT / "lib"
 CORNER_FILES = {c: LIB / f"{LIBRARY}_{liberty.CORNER_NAMES[c]}.lib" for c in views.CORNERS}
@@ -48,8 +47,7 @@ def test_opensta_reads_our_liberty_beside_the_kit(tmp_path):
     lines += [f"read_liberty {f}" for f in CORNER_FILES.values()]
     lines += [f"report_lib_cell {LIBRARY}_{liberty.CORNER_NAMES['typ']}/{c}" for c in LIB_CELLS]
     script.write_text("\n".join(lines) + "\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                       timeout=300)
+    p = run_tool(["sta", "-no_init", "-exit", str(script)])
     out = p.stdout + p.stderr
     assert p.returncode == 0, out[-2000:]
     bad = [l for l in out.splitlines() if re.search(r"warning|error", l, re.I)]
@@ -149,10 +147,9 @@ def test_verilog_models_match_truth_tables(tmp_path):
                   f'{", ".join(cell.outputs)});', "    end", "  end", "endmodule"]
         tb.write_text("\n".join(lines) + "\n")
         exe = tmp_path / f"{c}.vvp"
-        p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(src), str(tb)],
-                           capture_output=True, text=True)
+        p = run_tool(["iverilog", "-g2012", "-gspecify", "-o", str(exe), str(src), str(tb)])
         assert p.returncode == 0, p.stderr
-        out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+        out = run_tool(["vvp", "-n", str(exe)]).stdout
         want = verilog.truth_table(cell, tmp_path / f"truth_{c}")
         got = [l.split()[1:] for l in out.splitlines() if l.startswith("TT ")]
         assert len(got) == 2 ** n

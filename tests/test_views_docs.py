@@ -24,7 +24,7 @@ from ufabench import datasheet, paths, verilog
 from ufabench.cell import LIBRARY, all_cells, load
 from ufabench.flow import read_status
 
-from .conftest import CI_CELLS
+from .conftest import CI_CELLS, run_tool
 
 DOC = paths.ROOT / "doc" / "datasheets"
 LIB = paths.ROOT / "lib"
@@ -215,8 +215,7 @@ def yosys_map(tmp_path: Path, top: str, mapfile: Path) -> tuple[subprocess.Compl
         f"design -copy-from gold -as gold {top}", f"design -copy-from gate -as gate {top}",
         "miter -equiv -flatten -make_assert gold gate miter",
         "sat -verify -prove-asserts -show-ports miter", ""]))
-    p = subprocess.run(["yosys", "-q", "-l", str(tmp_path / f"{top}.log"), str(ys)],
-                       capture_output=True, text=True, timeout=300)
+    p = run_tool(["yosys", "-q", "-l", str(tmp_path / f"{top}.log"), str(ys)])
     return p, mapped
 
 
@@ -283,8 +282,7 @@ module tb;
 endmodule
 """)
     exe = tmp_path / "sim.vvp"
-    c = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tb), str(mapped), str(models)],
-                       capture_output=True, text=True, timeout=120)
+    c = run_tool(["iverilog", "-g2012", "-o", str(exe), str(tb), str(mapped), str(models)])
     assert c.returncode == 0, c.stderr
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=120)
+    r = run_tool(["vvp", "-n", str(exe)])
     assert "DONE bad=0" in r.stdout, r.stdout[-2000:]

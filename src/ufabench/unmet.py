@@ -323,6 +323,20 @@ def read_stage_times(path: Path) -> dict[str, float]:
     return out
 
 
+def stage_figures(times: dict[str, float], cores: int) -> dict[str, tuple[float, int]]:
+    """The stages of .ci/run from its stage times (make test writes all but setup, which
+    .ci/run adds): setup, cells and tests as they are, the blocks summed ("block <name>")."""
+    out = {}
+    for stage, key in (("setup", "stage_setup_seconds"), ("cells", "stage_cells_seconds"),
+                       ("tests", "tests_seconds")):
+        if stage in times:
+            out[key] = (times[stage], cores)
+    blocks = [v for k, v in times.items() if k.startswith("block ")]
+    if blocks:
+        out["stage_blocks_seconds"] = (sum(blocks), cores)
+    return out
+
+
 def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
     """The facts the judges read, from this build (ci_seconds: .ci/run's time so far)."""
     from . import admission, block, views
@@ -389,14 +403,7 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
     figures: dict = {}
     if ci_seconds is not None:
         figures["ci_seconds"] = (ci_seconds, paths.cores())
-    # the stages of .ci/run (make test writes all but setup, which .ci/run adds)
-    for stage, key in (("setup", "stage_setup_seconds"), ("cells", "stage_cells_seconds"),
-                       ("tests", "tests_seconds")):
-        if stage in times:
-            figures[key] = (times[stage], paths.cores())
-    blocks_s = [v for k, v in times.items() if k.startswith("block ")]
-    if blocks_s:
-        figures["stage_blocks_seconds"] = (sum(blocks_s), paths.cores())
+    figures.update(stage_figures(times, paths.cores()))
     libc = lib.get("liberty_typ", [])
     for step, key, over in (("layout", "layout_cpu", list(cells)), ("access", "access_cpu", list(cells)),
                             ("char", "lib_cpu", libc)):

@@ -107,7 +107,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | make target | what it does, per cell |
 |---|---|
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
-| `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: about a fifth less CPU, the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
+| `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: 789 -> 620 CPU s summed over the 20 cells, commit 7f38634 against 67f5cf3, OpenROAD's CPU around `access.run` on three cores, 2026-12-17; the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
 | `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived |
 | `lvs` | `run_lvs.py --run_mode=deep` against the hand-written CDL |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
@@ -300,9 +300,11 @@ rules. Same-net gaps and small pieces are closed afterwards. Where routing fails
 widened at the congested break and routed again.
 
 The generator's CPU: 318 s summed over the 20 cells, against 2638 s before the CI-speed work
-(both measured on this machine on 2026-12-17: `generate()` of each cell in a Python of its
-own, timed with `time.process_time()`, four cells at a time on four cores, the other cores
-busy with other runs; the same timing varied by up to 20 % between runs). Every cell's Magic layout source came out byte-identical
+(both measured on this machine on 2026-12-17, the generator of commit ae0f004 against that of
+67f5cf3: `generate()` of each cell in a Python of its own, timed with `time.process_time()`
+by a scratch script that is not in the repository, four cells at a time on four cores, the
+other cores busy with other runs; the same timing varied by up to 20 % between runs). In the
+CI run on f29f83c (see CI) the layout steps took 219 CPU s, Magic's drawing included. Every cell's Magic layout source came out byte-identical
 to the previous generator's, so widths and sign-off are unchanged. What bought it, in order
 (summed CPU after each group): conflict sets from a one-column template of the grid instead of
 a pair-by-pair search per routing attempt (the grid is the same in every column), one-pass
@@ -371,7 +373,9 @@ else running on the machine: exit 0 in 1514 s (25 minutes): setup 36 s, cells 10
 with 20 cells' flow 680 s; the CI char 202 s and bench 366 s side by side), `make block
 BLOCK=rca8` 137 s, the tests 250 s; the checkout was clean afterwards. Summed CPU of the cell
 steps in that run: layout 218 s (target 370; 2463 s in the run on 7049df6), pin access 449 s
-(target 300, not met; 771 s before), DRC 225 s, LVS 65 s, walk simulation 342 s. The list it
+(target 300, not met; 771 s before: 98 % of it is OpenROAD's own search, a fresh DRC engine
+per candidate access point, which one call for all placements did not shorten; halving it
+needs fewer placements or a change in OpenROAD), DRC 225 s, LVS 65 s, walk simulation 342 s. The list it
 printed held 26 of the 70 items of `brief.yaml`: the bench parts (CI benches one adder), the
 blocks mul8 and allcells and the four kit-only twins, the tile, the regeneration of every
 Liberty (2 of 18 cells in CI), the LVS planted faults of the LVS issue, the gate and entry-kind
