@@ -304,7 +304,7 @@ The generator's CPU: 318 s summed over the 20 cells, against 2638 s before the C
 67f5cf3: `generate()` of each cell in a Python of its own, timed with `time.process_time()`
 by a scratch script that is not in the repository, four cells at a time on four cores, the
 other cores busy with other runs; the same timing varied by up to 20 % between runs). In the
-CI run on f29f83c (see CI) the layout steps took 219 CPU s, Magic's drawing included. Every cell's Magic layout source came out byte-identical
+CI run on ee5e8df (see CI) the layout steps took 206 CPU s, Magic's drawing included. Every cell's Magic layout source came out byte-identical
 to the previous generator's, so widths and sign-off are unchanged. What bought it, in order
 (summed CPU after each group): conflict sets from a one-column template of the grid instead of
 a pair-by-pair search per routing attempt (the grid is the same in every column), one-pass
@@ -367,19 +367,19 @@ list holds a budget per stage on 2 cores that keeps `.ci/run` within 45 minutes 
 spare: setup 120 s, cells 1600 s, blocks 500 s, tests 300 s (`brief.yaml`, `fig.stage_*` and
 `fig.tests_time`); a later issue that adds work to a stage keeps to its row or edits the rows.
 
-Last measured on a clean clone of commit 32d0677 (2026-12-17; 20 cells, the rca8 block, 411
+Last measured on a clean clone of commit ee5e8df (2026-12-18; 20 cells, the rca8 block, 413
 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME, nothing
-else running on the machine: exit 0 in 1514 s (25 minutes): setup 36 s, cells 1089 s (make all
-with 20 cells' flow 680 s; the CI char 202 s and bench 366 s side by side), `make block
-BLOCK=rca8` 137 s, the tests 250 s; the checkout was clean afterwards. Summed CPU of the cell
-steps in that run: layout 218 s (target 370; 2463 s in the run on 7049df6), pin access 449 s
+else running on the machine: exit 0 in 1506 s (25 minutes): setup 34 s, cells 1080 s (make all
+with 20 cells' flow 668 s; the CI char 274 s and bench 372 s side by side), `make block
+BLOCK=rca8` 141 s, the tests 248 s; the checkout was clean afterwards. Summed CPU of the cell
+steps in that run: layout 206 s (target 370; 2463 s in the run on 7049df6), pin access 438 s
 (target 300, not met; 771 s before: 98 % of it is OpenROAD's own search, a fresh DRC engine
 per candidate access point, which one call for all placements did not shorten; halving it
-needs fewer placements or a change in OpenROAD), DRC 225 s, LVS 65 s, walk simulation 342 s. The list it
-printed held 26 of the 70 items of `brief.yaml`: the bench parts (CI benches one adder), the
-blocks mul8 and allcells and the four kit-only twins, the tile, the regeneration of every
-Liberty (2 of 18 cells in CI), the LVS planted faults of the LVS issue, the gate and entry-kind
-tests of the later issues, and the figures pin access (449 CPU s against 300), `make lib` CPU
+needs fewer placements or a change in OpenROAD), DRC 215 s, LVS 62 s, walk simulation 351 s.
+The list it printed held 26 of the 70 items of `brief.yaml`: the bench parts (CI benches one
+adder), the blocks mul8 and allcells and the four kit-only twins, the tile, the regeneration of
+every Liberty (2 of 18 cells in CI), the LVS planted faults of the LVS issue, the gate and
+entry-kind tests of the later issues, and the figures pin access (438 CPU s against 300), `make lib` CPU
 (not run in CI) and the chain check (not built). The same run on commit 51e8288 (before the
 library's fingerprints were rewritten, so 4 view tests failed) on two cores while a 6-core
 `make lib` ran beside it took 2022 s: setup 55 s, cells 1432 s, rca8 198 s, tests 336 s. The
