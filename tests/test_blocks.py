@@ -1,12 +1,15 @@
 """Blocks: rca8 through OpenROAD-flow-scripts and sign-off (the kit's DRC and LVS on the merged
-GDS, OpenRCX and OpenSTA at the specification's three corner/RC pairs, gate-level simulation).
-The block's SDC, flow settings, RC extraction and STA script agree with the specification;
-each check has its planted case just past its limit, and its judge is tested at the limit."""
+GDS, OpenRCX with every rule file the kit ships and the bound check on them, OpenSTA at the
+specification's corner/RC pairs, gate-level simulation). The block's SDC, flow settings, RC
+extraction and STA script agree with the specification; each check has its planted case just
+past its limit, and its judge is tested at the limit."""
 from __future__ import annotations
 
+import dataclasses
 import random
 import re
 import shutil
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as kdb
@@ -42,7 +45,7 @@ def _texts():
     w = _work()
     return dict(sdc=(block.source_dir(BLOCK) / "constraint.sdc").read_text(),
                 mk=(w / "ufa_sg13g2.mk").read_text(), sta=(w / "sta" / "signoff.tcl").read_text(),
-                rcx={c: (w / "rcx" / f"rcx_{c}.tcl").read_text() for c in SP.corners})
+                rcx={f.name: f.read_text() for f in sorted((w / "rcx").glob("rcx_*.tcl"))})
 
 
 # --- the routed block ---------------------------------------------------------------------
@@ -65,7 +68,8 @@ def test_rca8_signs_off(rca8):
     assert rca8["failures"] == [], rca8["failures"]
     scenes = rca8["sta"]["scenes"]
     assert set(scenes) == set(SP.corners)
-    assert scenes[SP.setup_corner]["setup"] >= 0 and scenes[SP.hold_corner]["hold"] >= 0
+    assert all(scenes[c]["setup"] >= 0 for c in SP.setup_scenes)
+    assert all(scenes[c]["hold"] >= 0 for c in SP.hold_scenes)
     least = rca8["sta"]["least_period_ns"]
     assert least is not None and least <= SP.period(BLOCK)
 
@@ -110,11 +114,25 @@ def test_a_value_off_the_specification_is_caught(rca8, kind):
 
 
 def test_an_rc_rule_file_paired_with_the_wrong_corner_is_caught(rca8):
+    """The SPEF slow reads extracted with fast's rules: slow's scene and the bound check's
+    one extraction per rule file both miss it."""
     t = _texts()
     rules = block.rcx_rules(SP)
-    t["rcx"]["slow"] = _sub(t["rcx"]["slow"], str(rules["slow"]), str(rules["fast"]))
+    script = f"rcx_{block.spef_of(_work(), rules['slow']).stem}.tcl"
+    t["rcx"][script] = _sub(t["rcx"][script], str(rules["slow"]), str(rules["fast"]))
     bad = block.spec_mismatches(BLOCK, **t, sp=SP)
-    assert len(bad) == 1 and bad[0].startswith("RC rules of slow"), bad
+    assert sorted(b.split(": ")[0] for b in bad) == sorted(
+        [f"RC extraction with {rules['slow']}", f"RC extraction with {rules['fast']}", "STA slow SPEF"]), bad
+
+
+def test_every_rule_file_of_the_kit_is_extracted_once(rca8):
+    t = _texts()
+    assert len(t["rcx"]) == len(block.rule_files()) >= 4
+    nominal = next(k for k in t["rcx"] if "IHP_rcx_patterns" in k)
+    del t["rcx"][nominal]          # typ and fast_nom lose their SPEF, the bound check one file
+    bad = block.spec_mismatches(BLOCK, **t, sp=SP)
+    assert sorted(b.split(": ")[0] for b in bad) == sorted(
+        [f"RC extraction with {block.rcx_rules(SP)['typ']}", "STA fast_nom SPEF", "STA typ SPEF"]), bad
 
 
 def test_a_spef_read_into_the_wrong_scene_is_caught(rca8):
@@ -134,12 +152,21 @@ def test_a_scene_with_another_corner_s_liberty_is_caught(rca8):
     assert len(bad) == 1 and bad[0].startswith("STA slow Liberty"), bad
 
 
-def test_a_sign_off_check_at_the_wrong_scene_is_caught(rca8):
+@pytest.mark.parametrize("kind,scene", [("max", c) for c in SP.setup_scenes] + [("min", c) for c in SP.hold_scenes])
+def test_a_sign_off_check_dropped_at_one_scene_is_caught(rca8, kind, scene):
+    """Each sign-off scene of the specification, one at a time: its check moved to a scene
+    that does not exist."""
     t = _texts()
-    t["sta"] = _sub(t["sta"], "report_checks -path_delay min -scenes fast",
-                    "report_checks -path_delay min -scenes typ_again")
+    t["sta"] = _sub(t["sta"], f"report_checks -path_delay {kind} -scenes {scene} -format",
+                    f"report_checks -path_delay {kind} -scenes {scene}_again -format")
     bad = block.spec_mismatches(BLOCK, **t, sp=SP)
-    assert bad == ["STA: no min check at fast"], bad
+    assert bad == [f"STA: no {kind} check at {scene}"], bad
+
+
+def test_the_sta_script_reads_each_liberty_once(rca8):
+    """Two scenes share the fast Liberty; a second read_liberty of it makes OpenSTA warn."""
+    libs = re.findall(r"^read_liberty (\S+)$", _texts()["sta"], re.M)
+    assert len(libs) == len(set(libs)) == 2 * len({k.liberty for k in SP.corners.values()}), libs
 
 
 def test_a_missing_sdc_statement_is_caught(rca8):
@@ -157,6 +184,24 @@ def test_the_specification_must_be_there_and_whole(tmp_path):
         specmod.load(bad)
     with pytest.raises(specmod.SpecError, match="no block 'nosuch'"):
         SP.period("nosuch")
+
+
+@pytest.mark.parametrize("old,new,why", [
+    ("hold_scenes: [fast, fast_nom]", "hold_scenes: [fast, fastest]", "hold_scenes: 'fastest' is not among"),
+    ("hold_scenes: [fast, fast_nom]", "hold_scenes: []", "hold_scenes must list at least one"),
+    ("hold_scenes: [fast, fast_nom]", "hold_scenes: fast", "hold_scenes must list at least one"),
+    ("hold_scenes: [fast, fast_nom]", "hold_scenes: [fast, fast]", "hold_scenes names a scene twice"),
+    ("setup_scenes: [slow]", "setup_scenes: [slow, slower]", "setup_scenes: 'slower' is not among"),
+    ("setup_scenes: [slow]", "", "not a block specification"),
+    ("hold_corner: fast", "hold_corner: fast_min", "repair corner 'fast_min'"),
+])
+def test_the_sign_off_scenes_must_be_scenes_of_the_specification(tmp_path, old, new, why):
+    f = tmp_path / "blocks.yaml"
+    text = specmod.path().read_text()
+    assert len(re.findall(rf"^{re.escape(old)}\s*$", text, re.M)) == 1, old
+    f.write_text(re.sub(rf"^{re.escape(old)}\s*$", new, text, flags=re.M))
+    with pytest.raises(specmod.SpecError, match=re.escape(why)):
+        specmod.load(f)
 
 
 # --- planted cases, each just past its check's limit -----------------------------------------
@@ -189,7 +234,8 @@ def test_block_sta_fails_at_a_period_that_cannot_close(rca8, tmp_path):
     sdc.write_text(block.sdc_at_period((block.source_dir(BLOCK) / "constraint.sdc").read_text(), 0.5))
     scenes = block.sta(BLOCK, _work(), sdc, SP, tmp_path / "sta")
     bad = block.judge_timing(scenes, SP)
-    assert bad and bad[0].startswith(f"STA {SP.setup_corner}: setup slack"), bad
+    for c in SP.setup_scenes:
+        assert [b for b in bad if b.startswith(f"STA {c}: setup slack -")], (c, bad)
 
 
 def test_block_simulation_catches_one_adder_with_s_and_co_swapped(rca8, tmp_path):
@@ -225,7 +271,7 @@ def test_block_sta_counts_real_limit_violations_at_every_scene(rca8, tmp_path):
 
 def test_block_sta_catches_a_net_without_parasitics(rca8, tmp_path):
     """The first net of the slow SPEF removed: that net, in that scene only, fails."""
-    spef = (_work() / "rcx" / "slow.spef").read_text()
+    spef = block.scene_spefs(_work(), SP)["slow"].read_text()
     start = spef.index("*D_NET")
     end = spef.index("*END", start) + len("*END\n")
     ref = spef[start:end].split()[1]
@@ -233,7 +279,7 @@ def test_block_sta_catches_a_net_without_parasitics(rca8, tmp_path):
     net = names[ref[1:]].replace("\\", "")
     bad = tmp_path / "slow.spef"
     bad.write_text(spef[:start] + spef[end:])
-    spefs = {c: _work() / "rcx" / f"{c}.spef" for c in SP.corners}
+    spefs = block.scene_spefs(_work(), SP)
     spefs["slow"] = bad
     scenes = block.sta(BLOCK, _work(), block.source_dir(BLOCK) / "constraint.sdc", SP, tmp_path / "sta",
                        spefs=spefs)
@@ -244,7 +290,7 @@ def test_each_scene_times_with_its_own_spef(rca8, tmp_path):
     """Every capacitance of the slow SPEF tripled: slow's setup slack drops, the other scenes'
     slacks stay as they were."""
     out, section, scaled = [], None, 0
-    for line in (_work() / "rcx" / "slow.spef").read_text().splitlines():
+    for line in block.scene_spefs(_work(), SP)["slow"].read_text().splitlines():
         if line.startswith("*"):
             section = line.split()[0]
         elif section == "*CAP" and line.strip():
@@ -255,20 +301,22 @@ def test_each_scene_times_with_its_own_spef(rca8, tmp_path):
     assert scaled > 100
     heavy = tmp_path / "slow.spef"
     heavy.write_text("\n".join(out) + "\n")
-    spefs = {c: _work() / "rcx" / f"{c}.spef" for c in SP.corners}
+    spefs = block.scene_spefs(_work(), SP)
     spefs["slow"] = heavy
     sdc = block.source_dir(BLOCK) / "constraint.sdc"
     ref = block.sta(BLOCK, _work(), sdc, SP, tmp_path / "ref")
     new = block.sta(BLOCK, _work(), sdc, SP, tmp_path / "heavy", spefs=spefs)
     assert new["slow"]["setup"] < ref["slow"]["setup"] - 0.005, (new["slow"], ref["slow"])
-    for c in ("typ", "fast"):
+    others = [c for c in SP.corners if c != "slow"]
+    assert len(others) == len(SP.corners) - 1 >= 3
+    for c in others:
         assert new[c]["setup"] == ref[c]["setup"] and new[c]["hold"] == ref[c]["hold"], c
 
 
 # --- inputs removed or garbled must fail -------------------------------------------------------
 
 def test_sta_without_its_spef_fails(rca8, tmp_path):
-    spefs = {c: _work() / "rcx" / f"{c}.spef" for c in SP.corners}
+    spefs = block.scene_spefs(_work(), SP)
     spefs["fast"] = tmp_path / "none.spef"
     with pytest.raises(StepError, match=r"rca8: sta: .*none\.spef"):
         block.sta(BLOCK, _work(), block.source_dir(BLOCK) / "constraint.sdc", SP, tmp_path / "sta",
@@ -353,20 +401,34 @@ def _scenes(**over):
     return s
 
 
-def test_timing_judge_at_its_limits():
-    assert block.judge_timing(_scenes(), SP) == []
-    assert block.judge_timing(_scenes(slow__setup=0.0, fast__hold=0.0), SP) == []
-    only = block.judge_timing(_scenes(slow__setup=-0.0001), SP)
-    assert len(only) == 1 and only[0].startswith("STA slow: setup"), only
-    only = block.judge_timing(_scenes(fast__hold=-0.0001), SP)
-    assert len(only) == 1 and only[0].startswith("STA fast: hold"), only
-    # setup is signed off at slow, hold at fast: the other scenes are reported, not judged
-    assert block.judge_timing(_scenes(typ__setup=-1.0, fast__setup=-1.0, typ__hold=-1.0,
-                                      slow__hold=-1.0), SP) == []
-    assert block.judge_timing(_scenes(slow__setup=None), SP) == ["STA slow: no setup path reported"]
+def test_the_specification_signs_setup_off_at_slow_and_hold_at_both_fast_scenes():
+    assert SP.setup_scenes == ("slow",) and SP.hold_scenes == ("fast", "fast_nom")
+    assert SP.corners["fast"].liberty == SP.corners["fast_nom"].liberty
+    assert SP.corners["fast_nom"].rcx_rules == SP.corners["typ"].rcx_rules
+
+
+SIGN_OFF = [("setup", c) for c in SP.setup_scenes] + [("hold", c) for c in SP.hold_scenes]
+
+
+@pytest.mark.parametrize("kind,scene", SIGN_OFF)
+def test_timing_judge_at_its_limits_at_each_sign_off_scene(kind, scene):
+    """Slack 0 at every sign-off scene passes; -0.0001 ns at this one alone fails, naming it;
+    a slack or the scene missing fails."""
+    zero = {f"{c}__{k}": 0.0 for k, c in SIGN_OFF}
+    assert block.judge_timing(_scenes(**zero), SP) == []
+    only = block.judge_timing(_scenes(**dict(zero, **{f"{scene}__{kind}": -0.0001})), SP)
+    assert only == [f"STA {scene}: {kind} slack -0.0001 ns"], only
+    assert block.judge_timing(_scenes(**{f"{scene}__{kind}": None}), SP) == [
+        f"STA {scene}: no {kind} path reported"]
     s = _scenes()
-    del s["fast"]
-    assert block.judge_timing(s, SP) == ["STA fast: no hold path reported"]
+    del s[scene]
+    assert block.judge_timing(s, SP) == [f"STA {scene}: no {k} path reported" for k, c in SIGN_OFF if c == scene]
+
+
+def test_timing_judge_reports_but_does_not_judge_the_other_scenes():
+    off = {f"{c}__{k}": -1.0 for c in SP.corners for k in ("setup", "hold") if (k, c) not in SIGN_OFF}
+    assert len(off) == 2 * len(SP.corners) - len(SIGN_OFF) >= 5
+    assert block.judge_timing(_scenes(**off), SP) == []
 
 
 @pytest.mark.parametrize("scene", sorted(SP.corners))
@@ -458,3 +520,252 @@ def test_netlist_reader():
     assert inst["u1"] == ("sg13g2_inv_1", {"A": "a", "Y": "n1"})
     assert inst["clkload0"][1].get("Y") is None
     assert inst["x$y"][1]["CO"] == "" and inst["x$y"][1]["S"] == "y"
+
+
+# --- the RC bound check: every rule file the kit ships, each routed net bounded ------------------
+
+def _rules() -> dict[str, str]:
+    """The rule files by role: the setup scenes', the hold scenes' and one of neither."""
+    _, setup, hold = block.bound_inputs({"totals": {}}, SP)
+    kit = [f.name for f in block.rule_files()]
+    other = [f for f in kit if f not in setup + hold]
+    assert setup and hold and other, (kit, setup, hold)
+    return {"setup": setup, "hold": hold, "other": other[0], "kit": kit}
+
+
+def _bounds_of(work: Path, sp=SP) -> list[str]:
+    """The bound stage and its judge on a work folder's SPEFs, as the block run calls them."""
+    nets = block.routed_nets(_final("v").read_text())
+    b = block.bounds(BLOCK, work, block.rule_files(), nets)
+    totals, setup, hold = block.bound_inputs(b, sp)
+    return block.judge_bounds(BLOCK, totals, b["rules"], setup, hold, nets)
+
+
+def _rcx_copy(tmp_path: Path) -> Path:
+    work = tmp_path / "work"
+    shutil.copytree(_work() / "rcx", work / "rcx")
+    return work
+
+
+def _net_block(text: str, net: str) -> tuple[int, int]:
+    """Where one net's *D_NET ... *END lies in a SPEF."""
+    names = {v.replace("\\", ""): k for k, v in re.findall(r"^\*(\d+) (\S+)$", text.split("*D_NET")[0], re.M)}
+    start = re.search(rf"^\*D_NET \*{names[net]} ", text, re.M).start()
+    return start, text.index("*END", start)
+
+
+def _shift_net(text: str, net: str, quantity: str, delta_ohm_or_ff: Decimal, digits: int) -> tuple[str, Decimal]:
+    """Add a delta (ohm or fF) to the largest *RES or *CAP entry of one net, then `digits`
+    units of that entry's last written digit; returns the new text and the digit's size in
+    the totals' unit."""
+    unit = {"R": Decimal(1), "C": Decimal(1000)}[quantity]      # OpenRCX writes OHM and PF
+    assert re.search(r"^\*R_UNIT 1 OHM$", text, re.M) and re.search(r"^\*C_UNIT 1 PF$", text, re.M)
+    start, end = _net_block(text, net)
+    body = text[start:end]
+    sec = body.split("*RES")[1] if quantity == "R" else body.split("*CAP")[1].split("*RES")[0]
+    entries = [l for l in sec.splitlines() if l.strip()]
+    line = max(entries, key=lambda l: Decimal(l.split()[-1]))
+    old = Decimal(line.split()[-1])
+    step = Decimal(1).scaleb(old.as_tuple().exponent)
+    new = old + delta_ohm_or_ff / unit + digits * step
+    assert new > 0, (net, quantity, old, new)
+    new_line = " ".join(line.split()[:-1] + [str(new)])
+    assert body.count(line) == 1
+    return text[:start] + body.replace(line, new_line) + text[end:], step * unit
+
+
+def _first_net_where(pred) -> tuple[str, dict]:
+    t = {f.name: block.spef_totals(block.spef_of(_work(), f).read_text()) for f in block.rule_files()}
+    nets = block.routed_nets(_final("v").read_text())
+    n = next(n for n in nets if pred({f: v[n] for f, v in t.items()}))
+    return n, {f: v[n] for f, v in t.items()}
+
+
+def test_rca8_rc_bounds_hold_on_every_net(rca8):
+    b = rca8["bounds"]
+    assert b["rules"] == [f.name for f in block.rule_files()] and len(b["rules"]) >= 4
+    assert b["nets"] == block.routed_nets(_final("v").read_text())
+    assert all(set(t) == set(b["nets"]) for t in b["totals"].values())
+    totals, setup, hold = block.bound_inputs(b, SP)
+    assert block.judge_bounds(BLOCK, totals, b["rules"], setup, hold, b["nets"]) == []
+    assert _bounds_of(_work()) == []
+
+
+@pytest.mark.parametrize("digits", [0, 1])
+def test_c_one_digit_above_the_setup_scenes_greatest_fails(rca8, tmp_path, digits):
+    """One net of a rule file of neither scene, its C raised to the setup scenes' greatest
+    (passes), then one written digit more (fails, naming block, net, C, file and values)."""
+    r = _rules()
+    net, v = _first_net_where(lambda v: v[r["other"]][1] < max(v[f][1] for f in r["setup"]))
+    target = max(v[f][1] for f in r["setup"])
+    work = _rcx_copy(tmp_path)
+    spef = block.spef_of(work, Path(r["other"]))
+    text, step = _shift_net(spef.read_text(), net, "C", target - v[r["other"]][1], digits)
+    spef.write_text(text)
+    bad = _bounds_of(work)
+    if digits == 0:
+        assert bad == [], bad
+    else:
+        assert bad == [f"{BLOCK}: net {net} C: {r['other']} gives {block.num_text(target + step)} fF, more "
+                       f"than {block.num_text(target)} fF from {r['setup'][0]}, the greatest of the setup "
+                       "scenes"], bad
+
+
+@pytest.mark.parametrize("digits", [0, -1])
+def test_r_one_digit_below_the_hold_scenes_least_fails(rca8, tmp_path, digits):
+    r = _rules()
+    net, v = _first_net_where(lambda v: v[r["other"]][0] > min(v[f][0] for f in r["hold"]))
+    least_f = min(r["hold"], key=lambda f: v[f][0])
+    target = v[least_f][0]
+    work = _rcx_copy(tmp_path)
+    spef = block.spef_of(work, Path(r["other"]))
+    text, step = _shift_net(spef.read_text(), net, "R", target - v[r["other"]][0], digits)
+    spef.write_text(text)
+    bad = _bounds_of(work)
+    if digits == 0:
+        assert bad == [], bad
+    else:
+        assert bad == [f"{BLOCK}: net {net} R: {r['other']} gives {block.num_text(target - step)} ohm, less "
+                       f"than {block.num_text(target)} ohm from {least_f}, the least of the hold scenes"], bad
+
+
+@pytest.mark.parametrize("only,quantity,lower", [
+    ("fast", "C", "fast_nom"),          # the kit's nominal rules give less C than Magic min
+    ("fast_nom", "R", "fast"),          # Magic min gives less R than the kit's nominal rules
+])
+def test_one_fast_scene_alone_does_not_bound_hold(rca8, only, quantity, lower):
+    """A specification that signs hold off at one of the two fast scenes fails the check on
+    rca8: on every net, quantity and rule file that gives less than that scene's rules
+    (found here from the SPEFs again), among them `quantity` from the other fast scene's rules
+    on most nets, and on nothing else."""
+    sp = dataclasses.replace(SP, hold_scenes=(only,))
+    totals, setup, hold = block.bound_inputs(rca8["bounds"], sp)
+    nets = rca8["bounds"]["nets"]
+    bad = block.judge_bounds(BLOCK, totals, rca8["bounds"]["rules"], setup, hold, nets)
+    mine, theirs = Path(SP.corners[only].rcx_rules).name, Path(SP.corners[lower].rcx_rules).name
+    t = {f.name: block.spef_totals(block.spef_of(_work(), f).read_text()) for f in block.rule_files()}
+    want = {(n, q, f) for n in nets for i, q in enumerate(block.QUANTITIES) for f in t
+            if t[f][n][i] < t[mine][n][i]}
+    got = [(b.split()[2], b.split()[3].rstrip(":"), b.split()[4]) for b in bad]
+    assert len(got) == len(set(got)) and set(got) == want, (len(got), len(want))
+    assert all(b.endswith("the least of the hold scenes") for b in bad)
+    main = [n for n, q, f in got if (q, f) == (quantity, theirs)]
+    assert len(main) > len(nets) / 2, (len(main), len(nets))
+
+
+def test_a_net_missing_from_one_spef_fails_the_bound_check(rca8, tmp_path):
+    r = _rules()
+    net = rca8["bounds"]["nets"][0]
+    work = _rcx_copy(tmp_path)
+    spef = block.spef_of(work, Path(r["other"]))
+    text = spef.read_text()
+    start, end = _net_block(text, net)
+    spef.write_text(text[:start] + text[end + len("*END\n"):])
+    assert _bounds_of(work) == [f"{BLOCK}: net {net} has no parasitics in the SPEF of {r['other']}"]
+
+
+def test_a_rule_file_missing_fails_the_bound_check(rca8, tmp_path):
+    """A rule file the kit ships without its SPEF stops the stage; a judge given no totals for
+    it, or a scene whose rule file is not the kit's, fails."""
+    r = _rules()
+    work = _rcx_copy(tmp_path)
+    block.spef_of(work, Path(r["other"])).unlink()
+    with pytest.raises(StepError, match=rf"^rca8: bounds: no SPEF extracted with {re.escape(r['other'])}"):
+        _bounds_of(work)
+    totals, setup, hold = block.bound_inputs(rca8["bounds"], SP)
+    nets = rca8["bounds"]["nets"]
+    del totals[r["other"]]
+    assert block.judge_bounds(BLOCK, totals, r["kit"], setup, hold, nets) == [
+        f"{BLOCK}: no SPEF extracted with {r['other']}"]
+    kit = [f for f in r["kit"] if f != r["hold"][0]]
+    bad = block.judge_bounds(BLOCK, block.bound_inputs(rca8["bounds"], SP)[0], kit, setup, hold, nets)
+    assert len(bad) == 1 and bad[0].startswith(f"{BLOCK}: the hold scenes' rule file {r['hold'][0]} is not"), bad
+    assert block.judge_bounds(BLOCK, {}, [], setup, hold, nets)
+
+
+@pytest.mark.parametrize("garble", ["value", "end", "unit", "line", "no nets"])
+def test_a_garbled_spef_fails_the_bound_check(rca8, tmp_path, garble):
+    r = _rules()
+    work = _rcx_copy(tmp_path)
+    spef = block.spef_of(work, Path(r["setup"][0]))
+    text = spef.read_text()
+    start, end = _net_block(text, rca8["bounds"]["nets"][0])
+    body = text[start:end]
+    cap = re.search(r"^\d+ \S+ (\S+)$", body.split("*CAP")[1], re.M)
+    new = {"value": lambda: text[:start] + body.replace(cap.group(0), cap.group(0)[:-len(cap.group(1))] + "0.00x1", 1) + text[end:],
+           "end": lambda: text[:end] + text[end + len("*END"):],
+           "unit": lambda: text.replace("*C_UNIT 1 PF", "*C_UNIT 1 XF"),
+           "line": lambda: text[:start] + body.replace("*RES\n", "*RES\nresistance follows\n", 1) + text[end:],
+           "no nets": lambda: text[:text.index("*D_NET")]}[garble]()
+    assert new != text
+    spef.write_text(new)
+    with pytest.raises(StepError, match=rf"^rca8: bounds: {re.escape(spef.name)}: "):
+        _bounds_of(work)
+
+
+def test_spef_totals_agree_with_openrcx_s_own_net_totals(rca8):
+    """The C the bound check sums from each net's *CAP entries equals the total OpenRCX
+    writes on the net's *D_NET line, in every SPEF, to the rounding of six significant digits
+    (half a unit of the last digit on the total and on each entry: 1e-5 of the total at most)."""
+    for f in block.rule_files():
+        text = block.spef_of(_work(), f).read_text()
+        t = block.spef_totals(text)
+        names = dict(re.findall(r"^\*(\d+) (\S+)$", text.split("*D_NET")[0], re.M))
+        own = {names[k].replace("\\", ""): Decimal(v) * 1000 for k, v in re.findall(r"^\*D_NET \*(\d+) (\S+)$", text, re.M)}
+        assert set(own) == set(t) and len(own) > 100
+        for n, (_, c) in t.items():
+            assert abs(c - own[n]) <= own[n] * Decimal("1e-5") + Decimal("1e-9"), (f.name, n, c, own[n])
+
+
+def test_rule_files_are_read_from_the_kit_s_folder(tmp_path):
+    assert {f.name for f in block.rule_files()} >= {Path(k.rcx_rules).name for k in SP.corners.values()}
+    folder = tmp_path / "openrcx"
+    shutil.copytree(block.rule_files()[0].parent, folder)
+    (folder / "new.corner.rules").write_text("a rule file the kit adds\n")
+    (folder / "notes.txt").write_text("not a rule file\n")
+    assert [f.name for f in block.rule_files(folder)] == sorted(
+        [f.name for f in block.rule_files()] + ["new.corner.rules"])
+    with pytest.raises(paths.SetupError, match="no OpenRCX rule files"):
+        block.rule_files(tmp_path / "empty")
+
+
+def _tot(**by_file):
+    return {f: {"n1": (Decimal(r), Decimal(c))} for f, (r, c) in by_file.items()}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_bound_judge_and_extremes_on_unequal_values_in_both_orders(order):
+    """Greatest and least taken as such, whatever order the files come in: the setup file
+    with the smaller of two values fails, the one with the larger passes; the least of the
+    hold files, not the greatest, is the bound."""
+    rows = [("a", ("5", "2")), ("b", ("7", "3"))]
+    totals = {f: {"n1": tuple(map(Decimal, v))} for f, v in (rows if order == 0 else rows[::-1])}
+    files = list(totals)
+    assert block.judge_bounds("x", totals, files, ["b"], ["a"], ["n1"]) == []
+    bad = block.judge_bounds("x", totals, files, ["a"], ["b"], ["n1"])
+    assert sorted(bad) == sorted([
+        "x: net n1 R: a gives 5 ohm, less than 7 ohm from b, the least of the hold scenes",
+        "x: net n1 R: b gives 7 ohm, more than 5 ohm from a, the greatest of the setup scenes",
+        "x: net n1 C: a gives 2 fF, less than 3 fF from b, the least of the hold scenes",
+        "x: net n1 C: b gives 3 fF, more than 2 fF from a, the greatest of the setup scenes"]), bad
+    # two setup files: their greatest is the bound; two hold files: their least
+    assert block.judge_bounds("x", totals, files, ["a", "b"], ["a", "b"], ["n1"]) == []
+    ext = block.bound_extremes(totals, ["n1"])
+    assert ext["R"] == {"least": {"a": 1, "b": 0}, "greatest": {"a": 0, "b": 1}}
+    assert ext["C"] == {"least": {"a": 1, "b": 0}, "greatest": {"a": 0, "b": 1}}
+
+
+def test_bound_judge_at_its_limit():
+    """Equal to the bound passes (a tie counts for both files); one digit past fails."""
+    files = ["s", "h", "o"]
+    ok = _tot(s=("10", "4"), h=("2", "1"), o=("10", "1"))
+    assert block.judge_bounds("x", ok, files, ["s"], ["h"], ["n1"]) == []
+    ext = block.bound_extremes(ok, ["n1"])
+    assert ext["R"]["greatest"] == {"s": 1, "h": 0, "o": 1} and ext["C"]["least"] == {"s": 0, "h": 1, "o": 1}
+    over = _tot(s=("10", "4"), h=("2", "1"), o=("10.01", "1"))
+    assert block.judge_bounds("x", over, files, ["s"], ["h"], ["n1"]) == [
+        "x: net n1 R: o gives 10.01 ohm, more than 10 ohm from s, the greatest of the setup scenes"]
+    under = _tot(s=("10", "4"), h=("2", "1"), o=("10", "0.999"))
+    assert block.judge_bounds("x", under, files, ["s"], ["h"], ["n1"]) == [
+        "x: net n1 C: o gives 0.999 fF, less than 1 fF from h, the least of the hold scenes"]
+    assert block.judge_bounds("x", ok, files, [], ["h"], ["n1"]) == ["x: no setup scene's rule file to bound with"]

@@ -1,8 +1,10 @@
 """Blocks: a design in blocks/<name>/ (config.mk, <name>.v, constraint.sdc) placed and routed by
 OpenROAD-flow-scripts on the ihp-sg13g2 platform with the ufa_sg13g2 views beside the kit's
 cells, then signed off as a tapeout is: the kit's DRC and LVS on the merged GDS, SPEF from
-OpenRCX and OpenSTA at the specification's three corner/RC pairs, and a gate-level simulation
-of the routed netlist against the block's reference function.
+OpenRCX with every rule file the kit ships, a check that the rule files of the setup and hold
+scenes bound every routed net's resistance and capacitance, OpenSTA at the specification's
+corner/RC pairs, and a gate-level simulation of the routed netlist against the block's
+reference function.
 
 `run(name)` works in build/blocks/.<name>.tmp and swaps it in for build/blocks/<name> only when
 every stage produced its result, so a failed run keeps the last good one (the failed folder
@@ -14,6 +16,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+from decimal import Decimal, InvalidOperation
 import random
 import re
 import shutil
@@ -30,7 +33,7 @@ from .paths import SetupError
 from .run import StepError, tool
 
 ORFS_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-STAGES = ("prepare",) + ORFS_STAGES + ("drc", "lvs", "rcx", "sta", "sim")
+STAGES = ("prepare",) + ORFS_STAGES + ("drc", "lvs", "rcx", "bounds", "sta", "sim")
 LIB = paths.ROOT / "lib"
 ADDER_MAP = LIB / "yosys" / f"{LIBRARY}_adder_map.v"
 LCU_MAP = LIB / "yosys" / f"{LIBRARY}_lcu_ripple.v"
@@ -217,7 +220,32 @@ def rcx_script(odb: Path, rules: Path, spef: Path) -> str:
 
 
 def rcx_rules(sp: specmod.Spec) -> dict[str, Path]:
+    """The rule file of each scene, as the specification names it."""
     return {c: paths.pdk_root() / k.rcx_rules for c, k in sp.corners.items()}
+
+
+RCX_RULES_DIR = "libs.tech/librelane/openrcx"     # under the kit: its OpenRCX rule files
+
+
+def rule_files(folder: Path | None = None) -> list[Path]:
+    """Every OpenRCX rule file the kit ships: the nominal set of its LibreLane configuration
+    and the sets derived from Magic, read from their folder, so a file the kit adds is
+    picked up."""
+    folder = folder or paths.pdk_root() / RCX_RULES_DIR
+    files = sorted(folder.glob("*.rules")) if folder.is_dir() else []
+    if not files:
+        raise SetupError(f"no OpenRCX rule files (*.rules) in {folder}")
+    return files
+
+
+def spef_of(work: Path, rules: Path) -> Path:
+    """The SPEF that the rcx stage extracts with one rule file."""
+    return work / "rcx" / f"{rules.name.removesuffix('.rules')}.spef"
+
+
+def scene_spefs(work: Path, sp: specmod.Spec) -> dict[str, Path]:
+    """The SPEF each scene times with: the one extracted with its corner's rules."""
+    return {c: spef_of(work, r) for c, r in rcx_rules(sp).items()}
 
 
 def sta_script(name: str, work: Path, sdc: Path, sp: specmod.Spec, netlist: Path | None = None,
@@ -227,11 +255,12 @@ def sta_script(name: str, work: Path, sdc: Path, sp: specmod.Spec, netlist: Path
     block's own SDC with the routed clock tree propagated."""
     kit = {c: paths.stdcell_ref("lib") / f"sg13g2_stdcell_{k.liberty}.lib" for c, k in sp.corners.items()}
     ours = {c: LIB / f"{LIBRARY}_{k.liberty}.lib" for c, k in sp.corners.items()}
-    spefs = spefs or {c: work / "rcx" / f"{c}.spef" for c in sp.corners}
+    liberties = list(dict.fromkeys(f for c in sp.corners for f in (kit[c], ours[c])))
+    spefs = spefs or scene_spefs(work, sp)
     return TEMPLATES.get_template("block_sta.tcl.j2").render(
         block=name, corners=list(sp.corners.values()), kit=kit, ours=ours, spefs=spefs,
-        netlist=netlist or orfs_results(work, name) / "6_final.v", sdc=sdc,
-        setup=sp.setup_corner, hold=sp.hold_corner, spec=specmod.path())
+        liberties=liberties, netlist=netlist or orfs_results(work, name) / "6_final.v", sdc=sdc,
+        setup=sp.setup_scenes, hold=sp.hold_scenes, spec=specmod.path())
 
 
 def lvs_netlist(name: str, work: Path, masters: list[Path], out: Path) -> None:
@@ -311,6 +340,137 @@ def spef_nets(text: str) -> set[str]:
     return out
 
 
+_R_UNITS = {"OHM": Decimal(1), "KOHM": Decimal(1000)}
+_C_UNITS = {"FF": Decimal(1), "PF": Decimal(1000), "NF": Decimal(10) ** 6}
+
+
+def _decimal(text: str, what: str) -> Decimal:
+    try:
+        v = Decimal(text)
+    except InvalidOperation:
+        raise ParseError(f"{what}: '{text}' is not a number") from None
+    if not v.is_finite() or v < 0:
+        raise ParseError(f"{what}: '{text}' is not a finite value >= 0")
+    return v
+
+
+def spef_totals(text: str) -> dict[str, tuple[Decimal, Decimal]]:
+    """Every net of a SPEF with its total resistance (ohm: the sum of its *RES entries) and
+    total capacitance (fF: the sum of its *CAP entries, to ground and coupling, as the timer
+    reads them), exact decimals as written. A header unit, a section line, a value or an
+    *END that cannot be read is an error."""
+    units = {}
+    for key, table in (("R_UNIT", _R_UNITS), ("C_UNIT", _C_UNITS)):
+        m = re.findall(rf"^\*{key}\s+(\S+)\s+(\S+)\s*$", text, re.M)
+        if len(m) != 1 or m[0][1].upper() not in table:
+            raise ParseError(f"no readable *{key} in the SPEF header")
+        units[key] = _decimal(m[0][0], f"*{key}") * table[m[0][1].upper()]
+    head = text.split("*D_NET", 1)[0]
+    names = dict(re.findall(r"^\*(\d+) (\S+)$", head.split("*PORTS")[0], re.M))
+    out: dict[str, tuple[Decimal, Decimal]] = {}
+    blocks = re.split(r"^\*D_NET\s+", text, flags=re.M)[1:]
+    if not blocks:
+        raise ParseError("the SPEF has no *D_NET")
+    for b in blocks:
+        lines = b.splitlines()
+        first = lines[0].split()
+        if len(first) != 2:
+            raise ParseError(f"cannot read '*D_NET {lines[0]}'")
+        ref = first[0]
+        net = _plain(names.get(ref[1:], ref) if ref.startswith("*") else ref)
+        _decimal(first[1], f"net {net} total")
+        r = c = Decimal(0)
+        section, ended = None, False
+        for l in lines[1:]:
+            w = l.split()
+            if not w:
+                continue
+            if ended:
+                raise ParseError(f"net {net}: '{l}' after its *END")
+            if w[0] in ("*CONN", "*CAP", "*RES"):
+                section = w[0]
+            elif w[0] == "*END":
+                ended = True
+            elif section == "*CONN" and w[0] in ("*I", "*P"):
+                continue
+            elif section == "*CAP" and len(w) in (3, 4) and w[0].isdigit():
+                c += _decimal(w[-1], f"net {net} *CAP {w[0]}")
+            elif section == "*RES" and len(w) == 4 and w[0].isdigit():
+                r += _decimal(w[-1], f"net {net} *RES {w[0]}")
+            else:
+                raise ParseError(f"net {net}: cannot read '{l}'")
+        if not ended:
+            raise ParseError(f"net {net}: no *END")
+        if net in out:
+            raise ParseError(f"net {net}: two *D_NET")
+        out[net] = (r * units["R_UNIT"], c * units["C_UNIT"])
+    return out
+
+
+QUANTITIES = ("R", "C")       # the index of each in spef_totals' tuples
+_UNIT = {"R": "ohm", "C": "fF"}
+
+
+def num_text(v: Decimal) -> str:
+    """A total as plain digits, without trailing zeros (0.3302, 43.66, 20)."""
+    return f"{v.normalize():f}"
+
+
+def judge_bounds(name: str, totals: dict[str, dict[str, tuple[Decimal, Decimal]]], all_rules: list[str],
+                 setup_rules: list[str], hold_rules: list[str], nets: list[str]) -> list[str]:
+    """The bound check, values in: `totals` maps rule files to their SPEF's totals, `all_rules`
+    names every rule file the kit ships. Per routed net, R and C apart: the greatest over the
+    setup scenes' rule files must be the greatest over every rule file, the least over the hold
+    scenes' rule files the least over every one. A rule file without totals, a scene's rule file
+    that the kit does not ship, or a net missing from a SPEF fails."""
+    bad = [f"{name}: no SPEF extracted with {f}" for f in all_rules if f not in totals]
+    if not all_rules:
+        bad.append(f"{name}: no rule files to compare")
+    for kind, rules in (("setup", setup_rules), ("hold", hold_rules)):
+        if not rules:
+            bad.append(f"{name}: no {kind} scene's rule file to bound with")
+        bad += [f"{name}: the {kind} scenes' rule file {f} is not among the kit's ({', '.join(all_rules)})"
+                for f in rules if f not in all_rules]
+    if bad:
+        return bad
+    totals = {f: totals[f] for f in all_rules}
+    for f, t in sorted(totals.items()):
+        bad += [f"{name}: net {n} has no parasitics in the SPEF of {f}" for n in nets if n not in t]
+    if bad:
+        return bad
+    for n in nets:
+        for i, q in enumerate(QUANTITIES):
+            hi_f = max(setup_rules, key=lambda f: totals[f][n][i])
+            lo_f = min(hold_rules, key=lambda f: totals[f][n][i])
+            hi, lo = totals[hi_f][n][i], totals[lo_f][n][i]
+            for f, t in sorted(totals.items()):
+                v = t[n][i]
+                if v > hi:
+                    bad.append(f"{name}: net {n} {q}: {f} gives {num_text(v)} {_UNIT[q]}, more than "
+                               f"{num_text(hi)} {_UNIT[q]} from {hi_f}, the greatest of the setup scenes")
+                if v < lo:
+                    bad.append(f"{name}: net {n} {q}: {f} gives {num_text(v)} {_UNIT[q]}, less than "
+                               f"{num_text(lo)} {_UNIT[q]} from {lo_f}, the least of the hold scenes")
+    return bad
+
+
+def bound_extremes(totals: dict[str, dict[str, tuple[Decimal, Decimal]]],
+                   nets: list[str]) -> dict[str, dict[str, dict[str, int]]]:
+    """For R and C: on how many of the nets each rule file gives the least and the greatest
+    value (a tie counts for every file that gives it). Nets missing from a SPEF are left out
+    (judge_bounds fails them)."""
+    out = {q: {"least": {f: 0 for f in totals}, "greatest": {f: 0 for f in totals}} for q in QUANTITIES}
+    for n in nets:
+        if not all(n in t for t in totals.values()):
+            continue
+        for i, q in enumerate(QUANTITIES):
+            vals = {f: t[n][i] for f, t in totals.items()}
+            for which, v in (("least", min(vals.values())), ("greatest", max(vals.values()))):
+                for f, x in vals.items():
+                    out[q][which][f] += x == v
+    return out
+
+
 def parse_sta(out: str) -> dict:
     """The sections the sign-off script prints between 'UFA section <kind> <scene>' markers:
     worst slack per path group (setup, hold) and limit violators. A line in a section that is
@@ -371,15 +531,16 @@ def judge_lvs(match: bool, line: str) -> list[str]:
 
 
 def judge_timing(scenes: dict, sp: specmod.Spec) -> list[str]:
-    """Setup met (worst slack >= 0) at the setup corner and hold met at the hold corner; a
-    scene or a slack missing fails."""
+    """Setup met (worst slack >= 0) at every setup scene and hold met at every hold scene of
+    the specification; a scene or a slack missing fails."""
     bad = []
-    for kind, c in (("setup", sp.setup_corner), ("hold", sp.hold_corner)):
-        v = scenes.get(c, {}).get(kind)
-        if v is None:
-            bad.append(f"STA {c}: no {kind} path reported")
-        elif v < 0:
-            bad.append(f"STA {c}: {kind} slack {v:.4f} ns")
+    for kind, where in (("setup", sp.setup_scenes), ("hold", sp.hold_scenes)):
+        for c in where:
+            v = scenes.get(c, {}).get(kind)
+            if v is None:
+                bad.append(f"STA {c}: no {kind} path reported")
+            elif v < 0:
+                bad.append(f"STA {c}: {kind} slack {v:.4f} ns")
     return bad
 
 
@@ -473,9 +634,11 @@ def sdc_values(text: str) -> dict:
 
 
 def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
-                    sp: specmod.Spec) -> list[str]:
-    """Every value of the block's SDC, flow settings, RC extraction and sign-off STA script
-    that differs from the specification (empty: all agree)."""
+                    sp: specmod.Spec, kit_rules: list[Path] | None = None) -> list[str]:
+    """Every value of the block's SDC, flow settings, RC extraction scripts (`rcx`: script
+    name -> text) and sign-off STA script that differs from the specification (empty: all
+    agree). Every rule file the kit ships (`kit_rules`, default: its folder) is extracted
+    once, and each scene reads the SPEF extracted with its corner's rules."""
     bad = []
     v = sdc_values(sdc)
 
@@ -512,17 +675,18 @@ def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
         bad.append(f"flow output load: {load} fF, specification {sp.output_load_pf * 1000:g} fF")
 
     rules = rcx_rules(sp)
-    spef_of: dict[str, str] = {}
-    for c in sp.corners:
-        text = rcx.get(c, "")
+    written: dict[str, list[str]] = {}          # rule file -> the SPEFs extracted with it
+    for script, text in sorted(rcx.items()):
         got = re.findall(r"^extract_parasitics -ext_model_file (\S+)$", text, re.M)
         out = re.findall(r"^write_spef (\S+)$", text, re.M)
-        if got != [str(rules[c])]:
-            bad.append(f"RC rules of {c}: {got}, specification {rules[c]}")
-        if len(out) == 1:
-            spef_of[c] = out[0]
+        if len(got) != 1 or len(out) != 1:
+            bad.append(f"RC extraction {script}: rules {got}, writes {out}")
         else:
-            bad.append(f"RC extraction of {c}: writes {out}")
+            written.setdefault(got[0], []).append(out[0])
+    for f in map(str, kit_rules if kit_rules is not None else rule_files()):
+        if len(written.get(f, [])) != 1:
+            bad.append(f"RC extraction with {f}: {len(written.get(f, []))} scripts, the bound check needs 1")
+    spef_of = {c: written.get(str(rules[c]), []) for c in sp.corners}
     scenes = {m[0]: m[1:] for m in re.findall(
         r"^define_scene (\S+) -mode \S+ -liberty \{([^}]*)\} -spef (\S+)$", sta, re.M)}
     if list(scenes) != list(sp.corners):
@@ -534,12 +698,12 @@ def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
         want = {f"sg13g2_stdcell_{k.liberty}", f"{LIBRARY}_{k.liberty}"}
         if set(libs.split()) != want or not want <= read_libs:
             bad.append(f"STA {c} Liberty: {libs.split()}, specification {sorted(want)}")
-        if c in spef_of and read_spefs.get(spef) != spef_of[c]:
-            bad.append(f"STA {c} SPEF: {read_spefs.get(spef)}, extracted with {c}'s rules: {spef_of[c]}")
-    for kind, want in (("max", sp.setup_corner), ("min", sp.hold_corner)):
+        if read_spefs.get(spef) is None or read_spefs.get(spef) not in spef_of[c]:
+            bad.append(f"STA {c} SPEF: {read_spefs.get(spef)}, extracted with {c}'s rules "
+                       f"({rules[c].name}): {', '.join(spef_of[c]) or 'none'}")
+    for kind, where in (("max", sp.setup_scenes), ("min", sp.hold_scenes)):
         got = re.findall(rf"^report_checks -path_delay {kind} -scenes (\S+)", sta, re.M)
-        if want not in got:
-            bad.append(f"STA: no {kind} check at {want}")
+        bad += [f"STA: no {kind} check at {c}" for c in where if c not in got]
     return bad
 
 
@@ -552,6 +716,7 @@ def fingerprint(name: str) -> str:
     h = hashlib.sha256(_code_hash().encode())
     h.update(_code_hash(("block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2")).encode())
     files = sorted(source_dir(name).iterdir()) + sorted(library_files().values()) + [specmod.path()]
+    files += rule_files()
     for c in library_cells():
         files += [paths.cell_build(c) / "layout" / f"{c}.gds", paths.CELLS_DIR / c / f"{c}.cdl"]
     for f in files:
@@ -680,7 +845,7 @@ def sta(name: str, work: Path, sdc: Path, sp: specmod.Spec, run_dir: Path,
     except ParseError as e:
         raise StepError(name, "sta", str(e), log) from None
     nets = routed_nets((netlist or orfs_results(work, name) / "6_final.v").read_text())
-    spefs = spefs or {c: work / "rcx" / f"{c}.spef" for c in sp.corners}
+    spefs = spefs or scene_spefs(work, sp)
     for c, f in spefs.items():
         have = spef_nets(f.read_text())
         scenes.setdefault(c, {})["unannotated"] = [n for n in nets if n not in have]
@@ -770,21 +935,26 @@ def _run(name: str, work: Path) -> dict:
     res["lvs"] = {"match": ok, "result": line}
 
     def do_rcx():
+        """One SPEF per rule file the kit ships; each scene reads the one of its rules."""
         d = work / "rcx"
         d.mkdir()
-        out = {}
+        kit = rule_files()
         for c, rules in rcx_rules(sp).items():
-            if not rules.is_file():
-                raise StepError(name, "rcx", f"no RC rules {rules}")
-            s = d / f"rcx_{c}.tcl"
-            s.write_text(rcx_script(final["odb"], rules, d / f"{c}.spef"))
-            openroad(s, d / f"rcx_{c}.log", d, name, "rcx")
-            spef = d / f"{c}.spef"
+            if rules not in kit:
+                raise StepError(name, "rcx", f"scene {c}'s RC rules {rules} are not among the kit's "
+                                f"({', '.join(f.name for f in kit)})")
+        for rules in kit:
+            spef = spef_of(work, rules)
+            s = d / f"rcx_{spef.stem}.tcl"
+            log = d / f"rcx_{spef.stem}.log"
+            s.write_text(rcx_script(final["odb"], rules, spef))
+            openroad(s, log, d, name, "rcx")
             if not spef.is_file() or "*D_NET" not in spef.read_text():
-                raise StepError(name, "rcx", f"OpenRCX wrote no nets into {spef.name}", d / f"rcx_{c}.log")
-            out[c] = spef.stat().st_size
-        return out
-    _timed(times, name, "rcx", do_rcx)
+                raise StepError(name, "rcx", f"OpenRCX wrote no nets into {spef.name}", log)
+        return [f.name for f in kit]
+    res["rcx_rules"] = _timed(times, name, "rcx", do_rcx)
+    nets = routed_nets(final["v"].read_text())
+    res["bounds"] = _timed(times, name, "bounds", lambda: bounds(name, work, rule_files(), nets))
 
     sdc = source_dir(name) / "constraint.sdc"
 
@@ -804,7 +974,7 @@ def _run(name: str, work: Path) -> dict:
         return scenes, least, n[0]
     scenes, least, probes = _timed(times, name, "sta", do_sta)
     res["sta"] = {"scenes": scenes, "least_period_ns": least, "period_probes": probes,
-                  "period_ns": sp.period(name), "nets": len(routed_nets(final["v"].read_text()))}
+                  "period_ns": sp.period(name), "nets": len(nets)}
 
     res["sim"] = _timed(times, name, "sim", lambda: simulate(name, final["v"], work / "sim"))
     res["seconds"] = times
@@ -812,8 +982,36 @@ def _run(name: str, work: Path) -> dict:
     return res
 
 
+def bounds(name: str, work: Path, rules: list[Path], nets: list[str]) -> dict:
+    """The totals of every routed net in the SPEF of every rule file (as exact decimal
+    strings, for result.json); a SPEF missing or unreadable stops the stage."""
+    totals = {}
+    for f in rules:
+        spef = spef_of(work, f)
+        if not spef.is_file():
+            raise StepError(name, "bounds", f"no SPEF extracted with {f.name}", spef)
+        try:
+            t = spef_totals(spef.read_text())
+        except ParseError as e:
+            raise StepError(name, "bounds", f"{spef.name}: {e}", spef) from None
+        totals[f.name] = {n: [str(v) for v in t[n]] for n in nets if n in t}
+    return {"rules": [f.name for f in rules], "nets": nets, "totals": totals}
+
+
+def bound_inputs(b: dict, sp: specmod.Spec) -> tuple:
+    """A result's bound data as judge_bounds takes it: totals as decimals, the rule files of
+    the setup and of the hold scenes."""
+    totals = {f: {n: tuple(Decimal(x) for x in v) for n, v in t.items()} for f, t in b["totals"].items()}
+    name_of = {c: Path(k.rcx_rules).name for c, k in sp.corners.items()}
+    setup = list(dict.fromkeys(name_of[c] for c in sp.setup_scenes))
+    hold = list(dict.fromkeys(name_of[c] for c in sp.hold_scenes))
+    return totals, setup, hold
+
+
 def verdict(res: dict, sp: specmod.Spec) -> list[str]:
     bad = judge_drc(res["drc"]["by_rule"]) + judge_lvs(res["lvs"]["match"], res["lvs"]["result"])
+    totals, setup, hold = bound_inputs(res["bounds"], sp)
+    bad += judge_bounds(res["block"], totals, res["bounds"]["rules"], setup, hold, res["bounds"]["nets"])
     bad += judge_sta(res["sta"]["scenes"], sp)
     bad += judge_sim(res["sim"], res["sim"]["expected_vectors"])
     return bad
@@ -865,21 +1063,25 @@ def report(r: dict) -> str:
     a = r["area"]
     L += ["", f"Area (the flow's figures): instances {a['instances_um2']:.1f} um2 in a core of "
               f"{a['core_um2']:.1f} um2 (die {a['die_um2']:.0f} um2), utilisation {100 * a['utilisation']:.1f} %.", "",
-          "| scene (Liberty / RC) | setup slack ns | hold slack ns | slew / cap / fanout violations |",
+          "| scene (Liberty / RC, rule file) | setup slack ns | hold slack ns | slew / cap / fanout violations |",
           "|---|---|---|---|"]
     for c, k in sp.corners.items():
         v = s.get(c, {})
         viol = v.get("violations", {})
-        mark = {sp.setup_corner: " (setup sign-off)", sp.hold_corner: " (hold sign-off)"}
-        L.append(f"| {c} ({k.liberty} / {k.rc}){mark.get(c, '')} | {_slack(v.get('setup'))} | "
+        mark = [w for w, where in (("setup", sp.setup_scenes), ("hold", sp.hold_scenes)) if c in where]
+        mark = f" ({' and '.join(mark)} sign-off)" if mark else ""
+        L.append(f"| {c} ({k.liberty} / {k.rc}, {Path(k.rcx_rules).name}){mark} | {_slack(v.get('setup'))} | "
                  f"{_slack(v.get('hold'))} | {viol.get('slew', '-')} / {viol.get('capacitance', '-')} / "
                  f"{viol.get('fanout', '-')} |")
     least = r["sta"]["least_period_ns"]
-    L += ["", f"Least period that closes (setup at {sp.setup_corner}, hold at {sp.hold_corner}, IO "
-              f"delays {100 * sp.io_fraction:g} % of the period, routed netlist fixed; bisection, "
-              f"{r['sta']['period_probes']} OpenSTA runs): "
-          + ("none up to the search's limit" if least is None else f"{least:.3f} ns") + ".", "",
-          f"Kit DRC (`run_drc.py --no_density`) on the merged GDS: {r['drc']['errors']} errors"
+    L += ["", f"Setup is judged at {', '.join(sp.setup_scenes)} and hold at {', '.join(sp.hold_scenes)} "
+              "(the specification's sign-off scenes); the other scenes are reported.", "",
+          f"Least period that closes (setup at {', '.join(sp.setup_scenes)}, hold at "
+          f"{', '.join(sp.hold_scenes)}, IO delays {100 * sp.io_fraction:g} % of the period, routed "
+          f"netlist fixed; bisection, {r['sta']['period_probes']} OpenSTA runs): "
+          + ("none up to the search's limit" if least is None else f"{least:.3f} ns") + ".", ""]
+    L += bounds_report(r, sp)
+    L += [f"Kit DRC (`run_drc.py --no_density`) on the merged GDS: {r['drc']['errors']} errors"
           + (f" ({', '.join(f'{k} {n}' for k, n in r['drc']['by_rule'].items())})" if r['drc']['errors'] else "")
           + f". Kit LVS (`run_lvs.py --run_mode=deep`) against the routed netlist's CDL (the kit's "
             f"CDL and our hand-written ones, fillers included): {r['lvs']['result'].rstrip('.')}.",
@@ -892,6 +1094,32 @@ def report(r: dict) -> str:
           + f"; total {sum(r['seconds'].values()):.0f} s.", "",
           "Verdict: " + ("pass" if not r["failures"] else "FAIL: " + "; ".join(r["failures"])), ""]
     return "\n".join(L)
+
+
+def bounds_report(r: dict, sp: specmod.Spec) -> list[str]:
+    """The bound check's lines of a block's report: per rule file the summed R and C over the
+    routed nets and on how many nets it gives the least and the greatest of each."""
+    b = r["bounds"]
+    totals, setup, hold = bound_inputs(b, sp)
+    nets = b["nets"]
+    ext = bound_extremes(totals, nets)
+    L = [f"RC bound check: the routed block extracted by OpenRCX with each of the {len(b['rules'])} rule "
+         f"files the kit ships ({RCX_RULES_DIR}); per net, R and C apart, the setup scenes' rules "
+         f"({', '.join(setup)}) must give the greatest and the hold scenes' rules ({', '.join(hold)}) "
+         f"the least over all of them ({len(nets)} routed nets; a tie counts for each file).", "",
+         "| rule file | summed R (ohm) | summed C (fF) | nets with the least R | the greatest R | the least C | the greatest C |",
+         "|---|---|---|---|---|---|---|"]
+    for f in b["rules"]:
+        t = totals.get(f, {})
+        sr = sum((t[n][0] for n in nets if n in t), Decimal(0))
+        sc = sum((t[n][1] for n in nets if n in t), Decimal(0))
+        L.append(f"| {f} | {float(sr):.0f} | {float(sc):.1f} | "
+                 + " | ".join(str(ext[q][w].get(f, 0)) for q in QUANTITIES for w in ("least", "greatest"))
+                 + " |")
+    bad = judge_bounds(r["block"], totals, b["rules"], setup, hold, nets)
+    L += ["", "Bound check: " + ("met on every net." if not bad else
+                                 f"{len(bad)} misses; first: " + "; ".join(bad[:3]) + "."), ""]
+    return L
 
 
 def write_report() -> Path:

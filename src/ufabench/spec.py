@@ -39,7 +39,9 @@ class Spec:
     max_transition_ns: float
     max_capacitance: str
     corners: dict[str, Corner]
-    setup_corner: str
+    setup_scenes: tuple[str, ...]   # where setup is signed off: every one must meet it
+    hold_scenes: tuple[str, ...]    # where hold is signed off: every one must meet it
+    setup_corner: str               # ORFS's repair corners (its CORNERS): Liberty corners
     hold_corner: str
     blocks: dict[str, dict]
 
@@ -73,11 +75,22 @@ def load(file: Path | None = None) -> Spec:
                  max_fanout=int(d["limits"]["max_fanout"]),
                  max_transition_ns=float(d["limits"]["max_transition_ns"]),
                  max_capacitance=str(d["limits"]["max_capacitance"]),
-                 corners=corners, setup_corner=str(d["setup_corner"]),
+                 corners=corners,
+                 setup_scenes=tuple(str(x) for x in d["setup_scenes"]),
+                 hold_scenes=tuple(str(x) for x in d["hold_scenes"]),
+                 setup_corner=str(d["setup_corner"]),
                  hold_corner=str(d["hold_corner"]), blocks=dict(d["blocks"]))
     except (yaml.YAMLError, KeyError, TypeError, ValueError, AttributeError) as e:
         raise SpecError(f"{f}: not a block specification ({type(e).__name__}: {e})") from None
     for c in (s.setup_corner, s.hold_corner):
         if c not in s.corners:
-            raise SpecError(f"{f}: sign-off corner '{c}' is not among its corners")
+            raise SpecError(f"{f}: repair corner '{c}' is not among its corners")
+    for kind, scenes in (("setup_scenes", s.setup_scenes), ("hold_scenes", s.hold_scenes)):
+        if not scenes or isinstance(d[kind], str):
+            raise SpecError(f"{f}: {kind} must list at least one scene")
+        for c in scenes:
+            if c not in s.corners:
+                raise SpecError(f"{f}: {kind}: '{c}' is not among its corners")
+        if len(set(scenes)) != len(scenes):
+            raise SpecError(f"{f}: {kind} names a scene twice")
     return s

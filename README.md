@@ -82,8 +82,9 @@ MB12T, for function) are a result checked against `reports/rejected.md`.
       benchreport.py           reports/bench.md
       spec.py                  the block specification (../shared/spec/blocks.yaml): SDC values,
                                derates, limits, corner/RC pairs, periods
-      block.py                 blocks: ORFS, the kit's DRC and LVS on the merged GDS, OpenRCX and
-                               OpenSTA per corner/RC pair, gate-level simulation; the judges
+      block.py                 blocks: ORFS, the kit's DRC and LVS on the merged GDS, OpenRCX with
+                               every rule file of the kit and the RC bound check, OpenSTA per
+                               corner/RC pair, gate-level simulation; the judges
     blocks/<block>/          one folder per block: config.mk, <block>.v, constraint.sdc
     lib/yosys/               ADDER_MAP_FILE (our full adder for Yosys's $fa) and the ripple $lcu map
     tests/                   pytest: test_syntax (sources), test_pipeline (every cell, every
@@ -208,19 +209,38 @@ again. Stages:
   the order of each master's `.SUBCKT` line), the kit's CDL and our hand-written CDLs appended;
   the kit's `run_lvs.py --run_mode=deep`, its "Comparison mode" line read (the script exits 0 on
   a mismatch).
-- **rcx**: OpenRCX SPEF at each of the specification's RC corners with the rules it names
-  (nom: IHP_rcx_patterns.rules, max and min: ihp-sg13g2.{max,min}.magic.rules).
+- **rcx**: one OpenRCX SPEF per rule file the kit ships in `libs.tech/librelane/openrcx/`
+  (the folder is read, so a file the kit adds is picked up; today the nominal set of its
+  LibreLane configuration, IHP_rcx_patterns.rules, and the three sets derived from Magic,
+  ihp-sg13g2.{min,nom,max}.magic.rules). Each scene of the specification times with the SPEF
+  of its rules (typ and fast_nom share the nominal one); a scene whose rules are not among the
+  kit's fails the stage.
+- **bounds**: the RC bound check. For every routed net (two or more pins), total resistance
+  (the sum of its `*RES` entries) and total capacitance (the sum of its `*CAP` entries, to
+  ground and coupling, which OpenRCX's own net totals equal) from every rule file's SPEF, read
+  as exact decimals: per net, R and C apart, the greatest over the setup scenes' rule files must
+  equal the greatest over all of them, and the least over the hold scenes' rule files the least
+  over all. A miss names the block, the net, the quantity, the rule file and both values; a
+  SPEF missing or unreadable stops the stage, a net missing from one fails the check. The
+  reason: no single rule file bounds the others on every net (on rca8 the kit's nominal set
+  gives less C than Magic min on most nets, Magic min less R than the nominal set), so the
+  specification signs hold off at two scenes, fast (Magic min) and fast_nom (the kit's
+  nominal set), and this check shows that the pair bounds every net. `reports/blocks.md` says
+  which rule file gives the least and the greatest R and C on how many nets.
 - **sta**: OpenSTA (`sta`), one scene per corner/RC pair (`define_scene` with that corner's
-  kit Liberty from libs.ref and ours, and the SPEF read under the corner's name), the block's
-  own SDC with the clock propagated (`build/blocks/<block>/sta/signoff.tcl`). Setup must be met
-  at slow/max and hold at fast/min (typ/nom is reported), with no max slew, capacitance or
+  kit Liberty from libs.ref and ours, each Liberty file read once however many scenes share
+  it, and the SPEF read under the scene's name), the block's own SDC with the clock
+  propagated (`build/blocks/<block>/sta/signoff.tcl`). Setup must be met at every scene of the
+  specification's `setup_scenes` (slow, Magic max rules) and hold at every scene of its
+  `hold_scenes` (fast and fast_nom); typ is reported; with no max slew, capacitance or
   fanout violation at any scene, and every routed net that joins two or more pins must have
   parasitics in each corner's SPEF (read from the SPEF and the netlist: OpenSTA's
   `report_parasitic_annotation` reported the same drivers whichever SPEF was named, and a
   SPEF read with `-name` but in no scene left the timing without parasitics, so neither is
   relied on; a test triples one scene's capacitances and checks that only that scene's slack
-  moves). Any OpenSTA warning or error fails the stage. The least period that closes: 12
-  bisections of the SDC's period (IO delays scale with it) on the routed netlist.
+  moves). Any OpenSTA warning or error fails the stage. The least period that closes (setup
+  at every setup scene and hold at every hold scene): 12 bisections of the SDC's period (IO
+  delays scale with it) on the routed netlist.
 - **sim**: the routed netlist in Icarus with lib/ufa_sg13g2.v and the kit's models, against the
   block's reference function in `block.REFERENCES`: for rca8 4096 seeded random vectors after a
   carry made at every bit and by `ci` rippling to `co`, and the extremes (4126 in all).
@@ -231,14 +251,25 @@ derates (0.95 / 1.05), max fanout and transition (max capacitance: each pin's Li
 `tests/test_blocks.py` reads the committed SDC, the generated flow settings, RC extraction
 scripts and STA script and compares every value with the specification; a copy with one value
 off (period, uncertainty, IO delay, each derate, fanout limit, flow corners, an RC rule file of
-the wrong corner, a SPEF read into the wrong scene, a statement missing) must fail.
+the wrong corner, a rule file of the kit not extracted, a SPEF read into the wrong scene, a
+statement missing, the setup or hold check dropped at one sign-off scene, one scene at a time)
+must fail. The specification's `setup_scenes` and `hold_scenes` must name its scenes (a scene
+not among them, an empty list, a scene named twice fail to load).
 
 Each check has its case just past the limit, which must fail: the merged GDS with our adder
 replaced by a copy with a Metal1 spacing cut (kit DRC: M1.b); with a lone poly contact removed
 (kit LVS); the SDC at 0.5 ns (setup at slow/max); the routed netlist with one adder's S and CO
-swapped (simulation). The judges (`block.judge_*`, values in, verdict out) are tested at their
-limits (slack 0 passes, -0.0001 ns fails, at the sign-off corner only; one violation at one
-scene fails) and the readers of the tools' output fail on a missing or garbled section.
+swapped (simulation). The RC bound check, on copies of rca8's SPEFs: one net of a rule file
+of neither sign-off scene (Magic nom) with C raised to the setup scenes' greatest passes, one
+written SPEF digit more fails; the same for R lowered to the hold scenes' least and one digit
+below; the specification with hold at fast alone fails on rca8 (the kit's nominal set gives
+less C) and at fast_nom alone (Magic min gives less R), each on exactly the nets, quantities
+and rule files that the SPEFs show; a rule file without its SPEF, a net missing from one SPEF,
+and a SPEF garbled (a value, an `*END`, a unit, a line, no nets) fail. The judges
+(`block.judge_*`, values in, verdict out) are tested at their limits (slack 0 passes, -0.0001
+ns fails, at each sign-off scene alone, and the other scenes are not judged; one violation at
+one scene fails; a bound met with equality passes, one digit past fails, on unequal values in
+both orders) and the readers of the tools' output fail on a missing or garbled section.
 
 rca8, from `.ci/run` on a clean clone of commit ffefca0 (2026-12-17, 2 cores by `taskset -c 0,1`,
 empty HOME): 8 ufa_fa_cmos28_1, 26 kit flip-flops and 16 hold buffers among 301 instances
