@@ -36,7 +36,7 @@ def facts(**over) -> dict:
                                "ufa_fa_bad_1": {"patterns", "netlists"}},
                    "sized": ["ufa_fa_x_1"], "kit_units": {"k": ["typ", "slow"]}},
          "blocks": {"b": {"source": True, "current": True,
-                          "result": {"drc": {}, "lvs": {}, "sta": {}, "sim": {}, "failures": [],
+                          "result": {"drc": {}, "lvs": {}, "bounds": {}, "sta": {}, "sim": {}, "failures": [],
                                      "ours": list(admitted)}}},
          "tile": {"rings": ["ufa_fa_x_1"], "pads": True, "sealring": True, "drc_errors": 0},
          "array": {"status": "ok", "errors": 0, "instances": 9, "cells": list(cells)},
@@ -171,6 +171,11 @@ def test_count_items_just_short_are_listed():
     f = facts()
     f["blocks"]["b"]["current"] = False
     assert not verdict(ITEMS["block"], f)
+    assert verdict(ITEMS["block"], facts())
+    for k in ("drc", "lvs", "bounds", "sta", "sim"):      # one sign-off result missing, the rest there
+        f = facts()
+        del f["blocks"]["b"]["result"][k]
+        assert unmet.unmet([ITEMS["block"]], f)[0][1] == f"no {k} result", k
     # one test case failed; a parametrised test that ran for one library cell of two
     f = facts()
     f["tests"]["tests/t.py::test_a"] = "failed"
