@@ -453,9 +453,9 @@ def test_routed_nets_and_spef_nets_are_read_alike():
          " sg13g2_and2_1 u1 (.A(a[0]), .B(a[1]), .X(\\q[0] ));\n"
          " sg13g2_buf_1 u2 (.A(\\q[0] ), .X(y));\n sg13g2_buf_1 u3 (.A(a[0]), .X(lone));\nendmodule\n")
     assert block.routed_nets(v) == ["a[0]", "a[1]", "q[0]", "y"]
-    spef = ("*NAME_MAP\n*1 q\\[0\\]\n*2 y\n\n*PORTS\na[0] I\n\n"
-            "*D_NET *1 0.1\n*END\n*D_NET *2 0.1\n*END\n*D_NET a[0] 0.1\n*END\n")
-    assert block.spef_nets(spef) == {"q[0]", "y", "a[0]"}
+    spef = ("*C_UNIT 1 PF\n*R_UNIT 1 OHM\n\n*NAME_MAP\n*1 q\\[0\\]\n*2 y\n\n*PORTS\na[0] I\n\n"
+            "*D_NET *1 0.1\n*CAP\n1 *1:1 0.1\n*END\n*D_NET *2 0.1\n*END\n*D_NET a[0] 0.1\n*END\n")
+    assert set(block.spef_totals(spef)) == {"q[0]", "y", "a[0]"}
 
 
 def test_worst_slack_is_the_least_over_path_groups_in_either_order():
@@ -591,42 +591,36 @@ def test_rca8_rc_bounds_hold_on_every_net(rca8):
     assert _bounds_of(_work()) == []
 
 
-@pytest.mark.parametrize("digits", [0, 1])
-def test_c_one_digit_above_the_setup_scenes_greatest_fails(rca8, tmp_path, digits):
-    """One net of a rule file of neither scene, its C raised to the setup scenes' greatest
-    (passes), then one written digit more (fails, naming block, net, C, file and values)."""
-    r = _rules()
-    net, v = _first_net_where(lambda v: v[r["other"]][1] < max(v[f][1] for f in r["setup"]))
-    target = max(v[f][1] for f in r["setup"])
+@pytest.mark.parametrize("past", [0, 1])
+@pytest.mark.parametrize("side", ["setup", "hold"])
+@pytest.mark.parametrize("quantity", block.QUANTITIES)
+def test_each_rc_bound_at_its_limit_and_one_digit_past(rca8, tmp_path, quantity, side, past):
+    """One net of a rule file of neither sign-off scene: its R or C moved to the setup
+    scenes' greatest or to the hold scenes' least (passes), then one written SPEF digit past
+    it (fails, naming block, net, quantity, rule file and both values); the other 132 nets
+    and the other quantity stay as extracted."""
+    r, i = _rules(), block.QUANTITIES.index(quantity)
+    sign = 1 if side == "setup" else -1          # the setup bound is a greatest, the hold one a least
+    pick = max if side == "setup" else min
+
+    def bound(v):
+        return pick(r[side], key=lambda f: v[f][i])
+    net, v = _first_net_where(lambda v: sign * (v[bound(v)][i] - v[r["other"]][i]) > 0)
+    at = bound(v)
+    target = v[at][i]
     work = _rcx_copy(tmp_path)
     spef = block.spef_of(work, Path(r["other"]))
-    text, step = _shift_net(spef.read_text(), net, "C", target - v[r["other"]][1], digits)
+    text, step = _shift_net(spef.read_text(), net, quantity, target - v[r["other"]][i], sign * past)
     spef.write_text(text)
     bad = _bounds_of(work)
-    if digits == 0:
+    if not past:
         assert bad == [], bad
-    else:
-        assert bad == [f"{BLOCK}: net {net} C: {r['other']} gives {block.num_text(target + step)} fF, more "
-                       f"than {block.num_text(target)} fF from {r['setup'][0]}, the greatest of the setup "
-                       "scenes"], bad
-
-
-@pytest.mark.parametrize("digits", [0, -1])
-def test_r_one_digit_below_the_hold_scenes_least_fails(rca8, tmp_path, digits):
-    r = _rules()
-    net, v = _first_net_where(lambda v: v[r["other"]][0] > min(v[f][0] for f in r["hold"]))
-    least_f = min(r["hold"], key=lambda f: v[f][0])
-    target = v[least_f][0]
-    work = _rcx_copy(tmp_path)
-    spef = block.spef_of(work, Path(r["other"]))
-    text, step = _shift_net(spef.read_text(), net, "R", target - v[r["other"]][0], digits)
-    spef.write_text(text)
-    bad = _bounds_of(work)
-    if digits == 0:
-        assert bad == [], bad
-    else:
-        assert bad == [f"{BLOCK}: net {net} R: {r['other']} gives {block.num_text(target - step)} ohm, less "
-                       f"than {block.num_text(target)} ohm from {least_f}, the least of the hold scenes"], bad
+        return
+    unit = {"R": "ohm", "C": "fF"}[quantity]
+    word, which = ("more", "the greatest of the setup scenes") if side == "setup" else \
+                  ("less", "the least of the hold scenes")
+    assert bad == [f"{BLOCK}: net {net} {quantity}: {r['other']} gives {block.num_text(target + sign * step)} "
+                   f"{unit}, {word} than {block.num_text(target)} {unit} from {at}, {which}"], bad
 
 
 @pytest.mark.parametrize("only,quantity,lower", [

@@ -309,8 +309,8 @@ def test_ci_fails_on_a_changed_checkout(tmp_path):
 
 
 def test_ci_sets_the_kit_before_it_calls_the_project_outside_make():
-    """The machine's default PDK is another kit: .ci/run's own call of the one list (outside
-    make, which sets PDK itself) stopped at 'PDK is sky130A' until .ci/run set it."""
+    """The machine's default PDK names another kit: .ci/run's own call of the one list
+    (outside make, which sets PDK itself) stopped at the kit check until .ci/run set it."""
     lines = (ROOT / ".ci" / "run").read_text().splitlines()
     kit = [i for i, l in enumerate(lines) if l.strip() == "export PDK=ihp-sg13g2"]
     calls = [i for i, l in enumerate(lines) if "-m ufabench" in l]

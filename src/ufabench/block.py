@@ -331,15 +331,6 @@ def routed_nets(text: str) -> list[str]:
     return sorted(n for n, k in count.items() if k >= 2)
 
 
-def spef_nets(text: str) -> set[str]:
-    """The nets a SPEF gives parasitics for (*D_NET), by name."""
-    names = dict(re.findall(r"^\*(\d+) (\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
-    out = set()
-    for ref in re.findall(r"^\*D_NET (\S+) ", text, re.M):
-        out.add(_plain(names.get(ref[1:], ref) if ref.startswith("*") else ref))
-    return out
-
-
 _R_UNITS = {"OHM": Decimal(1), "KOHM": Decimal(1000)}
 _C_UNITS = {"FF": Decimal(1), "PF": Decimal(1000), "NF": Decimal(10) ** 6}
 
@@ -847,7 +838,10 @@ def sta(name: str, work: Path, sdc: Path, sp: specmod.Spec, run_dir: Path,
     nets = routed_nets((netlist or orfs_results(work, name) / "6_final.v").read_text())
     spefs = spefs or scene_spefs(work, sp)
     for c, f in spefs.items():
-        have = spef_nets(f.read_text())
+        try:
+            have = spef_totals(f.read_text())        # the nets it gives parasitics for (*D_NET)
+        except ParseError as e:
+            raise StepError(name, "sta", f"{f.name}: {e}", f) from None
         scenes.setdefault(c, {})["unannotated"] = [n for n in nets if n not in have]
     return scenes
 

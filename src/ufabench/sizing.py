@@ -1,4 +1,4 @@
-"""Sizing for least PDP (issue 4): vary transistor widths, redraw, sign off, extract, check
+"""Sizing for least PDP: vary transistor widths, redraw, sign off, extract, check
 and bench each candidate, and keep the best one that meets every constraint.
 
 A cell's widths are grouped into a few parameters (one scale factor per device group: e.g.

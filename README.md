@@ -260,9 +260,9 @@ Each check has its case just past the limit, which must fail: the merged GDS wit
 replaced by a copy with a Metal1 spacing cut (kit DRC: M1.b); with a lone poly contact removed
 (kit LVS); the SDC at 0.5 ns (setup at slow/max); the routed netlist with one adder's S and CO
 swapped (simulation). The RC bound check, on copies of rca8's SPEFs: one net of a rule file
-of neither sign-off scene (Magic nom) with C raised to the setup scenes' greatest passes, one
-written SPEF digit more fails; the same for R lowered to the hold scenes' least and one digit
-below; the specification with hold at fast alone fails on rca8 (the kit's nominal set gives
+of neither sign-off scene (Magic nom) with its R, and in another case its C, raised to the
+setup scenes' greatest passes and one written SPEF digit more fails; the same lowered to the
+hold scenes' least and one digit below; the specification with hold at fast alone fails on rca8 (the kit's nominal set gives
 less C) and at fast_nom alone (Magic min gives less R), each on exactly the nets, quantities
 and rule files that the SPEFs show; a rule file without its SPEF, a net missing from one SPEF,
 and a SPEF garbled (a value, an `*END`, a unit, a line, no nets) fail. The judges
