@@ -2,11 +2,13 @@
 from __future__ import annotations
 
 import shutil
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from ufabench import flow, paths, signoff
+from ufabench.run import StepError
 
 from .plant import metal1_spacing_cut, remove_lone_poly_contact
 
@@ -228,3 +230,76 @@ def test_ss16t_only_contact_on_a_pass_gate_output_removed_fails_lvs(built, ss16t
     assert found, "every pass-gate output has several contacts on each side"
     ok, line = _cut_contacts(found[2], f"{found[0]}_{found[1]}", tmp_path)
     assert not ok, (found[:2], line)
+
+
+# --- the kit's DRC deck when KLayout crashes ---------------------------------------------------
+
+_LYRDB = ("<?xml version='1.0' encoding='utf-8'?>\n<report-database><items>"
+          "<item><category>'{rule}'</category></item></items></report-database>\n")
+
+
+def _kit_python_stub(tmp_path: Path, script: str) -> Path:
+    """A stand-in for the kit's Python that plays the DRC deck's run N from a list: 'crash'
+    (KLayout's signal line, a partial second-pass report of a bogus rule, no finish line,
+    exit 1), 'fail'
+    (exit 1, neither a signal nor a finish line), 'errors' (one M1.b, finished, exit 1) or
+    'clean' (finished, exit 0). It counts its runs in a file beside it."""
+    stub = tmp_path / "kitpy"
+    stub.write_text(f"""#!/bin/sh
+n=$(( $(cat {tmp_path}/runs 2>/dev/null || echo 0) + 1 )); echo $n > {tmp_path}/runs
+plan="{script}"
+what=$(echo $plan | cut -d' ' -f$n)
+dir=$(echo "$@" | sed 's/.*--run_dir=\\([^ ]*\\).*/\\1/')
+case $what in
+  crash) printf "%s" "{_LYRDB.format(rule='partial.rule')}" > $dir/x_maximal.lyrdb
+         echo "INFO Running checks"; echo "ERROR: Signal number: 11"; exit 1;;
+  fail)  echo "ERROR: something else went wrong"; exit 1;;
+  errors) printf "%s" "{_LYRDB.format(rule='M1.b')}" > $dir/x_main.lyrdb
+         echo "Violated rules are : {{'M1.b'}}"; echo "Total DRC Run time 1.0 seconds"; exit 1;;
+  clean) printf "%s" "<report-database><items/></report-database>" > $dir/x_main.lyrdb
+         echo "Total DRC Run time 1.0 seconds"; exit 0;;
+esac
+""")
+    stub.chmod(0o755)
+    return stub
+
+
+def _drc_with(tmp_path, monkeypatch, plan: str):
+    monkeypatch.setattr(paths, "kit_python", lambda: str(_kit_python_stub(tmp_path, plan)))
+    run_dir = tmp_path / "drc"
+    return signoff.drc(tmp_path / "x.gds", "x", run_dir, "x", "drc"), run_dir
+
+
+def _runs(tmp_path) -> int:
+    return int((tmp_path / "runs").read_text())
+
+
+@pytest.mark.parametrize("plan,want", [
+    ("crash errors", {"M1.b": 1}),           # the crashed run's partial report is not read
+    ("crash crash clean", {}),
+    ("errors", {"M1.b": 1}),                 # violations are a result: one run
+    ("clean", {}),
+])
+def test_a_crashed_drc_run_is_retried_and_a_repeated_crash_fails(tmp_path, monkeypatch, plan, want):
+    counts, run_dir = _drc_with(tmp_path, monkeypatch, plan)
+    assert dict(counts) == want and _runs(tmp_path) == len(plan.split())
+    crashes = plan.split().count("crash")
+    assert sorted(f.name for f in run_dir.glob("run_drc.crash*.log")) == [
+        f"run_drc.crash{n}.log" for n in range(1, crashes + 1)]
+
+
+def test_a_drc_deck_that_crashes_every_time_or_fails_otherwise_fails(tmp_path, monkeypatch):
+    with pytest.raises(StepError, match=rf"^x: drc: KLayout crashed \(signal 11\) in each of "
+                                        rf"{signoff.DRC_TRIES} runs"):
+        _drc_with(tmp_path, monkeypatch, " ".join(["crash"] * (signoff.DRC_TRIES + 1)))
+    assert _runs(tmp_path) == signoff.DRC_TRIES
+    (tmp_path / "runs").unlink()
+    with pytest.raises(StepError, match=r"^x: drc: kitpy exited 1: ERROR: something else"):
+        _drc_with(tmp_path, monkeypatch, "fail clean")
+    assert _runs(tmp_path) == 1               # only a crash is run again
+
+
+def test_crash_signal_reads_only_an_unfinished_run():
+    assert signoff.crash_signal("x\nERROR: Signal number: 11\nAddress: 0x10\n") == 11
+    assert signoff.crash_signal("ERROR: Signal number: 11\nTotal DRC Run time 3 s\n") is None
+    assert signoff.crash_signal("ERROR: no such file\n") is None

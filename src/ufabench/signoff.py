@@ -27,19 +27,49 @@ def drc_counts(run_dir: Path) -> Counter:
     return counts
 
 
+DRC_TRIES = 3     # runs of the DRC deck when KLayout dies of a signal before the deck finishes
+DRC_FINISHED = "Total DRC Run time"
+
+
+def crash_signal(out: str) -> int | None:
+    """The signal KLayout reported if it died of one before the deck finished; else None.
+    (KLayout 0.30.8's threaded deep mode crashed with signal 11 in 6 of 50 runs of the deck
+    on one abutment-array GDS, 2026-12-18, in its second pass.)"""
+    if DRC_FINISHED in out:
+        return None
+    m = re.search(r"^ERROR: Signal number: (\d+)\s*$", out, re.M)
+    return int(m.group(1)) if m else None
+
+
 def drc(gds: Path, top: str, run_dir: Path, cell: str, step: str = "drc", mp: int = 1) -> Counter:
-    """The deck on one top cell; `mp` processes (the deck's --mp) for a large layout."""
+    """The deck on one top cell; `mp` processes (the deck's --mp) for a large layout. A run in
+    which KLayout crashed is run again, up to DRC_TRIES runs in all (its log kept beside as
+    run_drc.crash<N>.log); the errors come only from a run that finished."""
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "run_drc.log"
-    try:
-        out = tool([paths.kit_python(), str(_deck("drc")), f"--path={gds}", f"--topcell={top}",
-                    "--no_density", f"--run_dir={run_dir}"] + ([f"--mp={mp}"] if mp > 1 else []),
-                   log, run_dir, cell, step, timeout=3600)
-    except StepError as e:
-        # the deck exits non-zero when it finds violations; that is a result
-        out = log.read_text() if log.is_file() else ""
-        if "Total DRC Run time" not in out:
-            raise e
+    for n in range(1, DRC_TRIES + 1):
+        for f in run_dir.glob("*.lyrdb"):      # no report of a crashed run is read
+            f.unlink()
+        try:
+            out = tool([paths.kit_python(), str(_deck("drc")), f"--path={gds}", f"--topcell={top}",
+                        "--no_density", f"--run_dir={run_dir}"] + ([f"--mp={mp}"] if mp > 1 else []),
+                       log, run_dir, cell, step, timeout=3600)
+            break
+        except StepError as e:
+            # the deck exits non-zero when it finds violations; that is a result
+            out = log.read_text() if log.is_file() else ""
+            if DRC_FINISHED in out:
+                break
+            sig = crash_signal(out)
+            if sig is None:
+                raise e
+            kept = run_dir / f"run_drc.crash{n}.log"
+            log.replace(kept)
+            if n == DRC_TRIES:
+                raise StepError(cell, step, f"KLayout crashed (signal {sig}) in each of {DRC_TRIES} runs "
+                                            "of the DRC deck", kept) from None
+            print(f"[ufabench] {cell} {step}: KLayout crashed (signal {sig}) in run {n} of the DRC "
+                  f"deck; running it again ({kept.name})", flush=True)
     if not list(run_dir.glob("*.lyrdb")):
         raise StepError(cell, step, "the DRC deck wrote no report database", log)
     counts = drc_counts(run_dir)

@@ -109,7 +109,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 |---|---|
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
 | `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: 789 -> 620 CPU s summed over the 20 cells, commit 7f38634 against 67f5cf3, OpenROAD's CPU around `access.run` on three cores, 2026-12-17; the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
-| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived |
+| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived. A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
 | `lvs` | `run_lvs.py --run_mode=deep` against the hand-written CDL |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
