@@ -433,14 +433,13 @@ run before the CI-speed work (7049df6, 2 cores, empty HOME): 3562 s, with the la
 the tests at 1185 s (they ran the CI char and the bench themselves, on one core).
 
 The full `make lib` is not part of CI: it characterises every admitted cell. Last run with
-every cell's steps out of date (after the layout generator's speed-up changed the flow's
-common code), 2026-12-17 on a clone of commit ae0f004 (`make lib JOBS=6 UFA_JOBS=6` under
-`taskset -c 0-5`, 6 cores; the other two ran a CI run and the work tree's tests): 5416 s wall
-for layout to char of 20 cells; the char steps of the 18 library cells took 29130 CPU s (each
-step's status records its CPU), the 4:2 compressors' 4694 s and 4408 s wall each, the
-critical path. Liberty, LEF and Verilog came out unchanged to the byte (the layouts are the
-same); the fingerprint file was rewritten. (The run before, on b8cd815: 5769 s on 8 cores,
-36673 CPU s of char.) Any change to a module of `src/ufabench` outside
+every cell's steps out of date (after the DRC crash retry changed `signoff.py`, common code),
+2026-12-18 in the work tree at commit 3480e76 (`make lib JOBS=8`, 8 cores, nothing else
+running): 3794 s wall for layout to char of 20 cells; the char steps of the 18 library cells
+took 27923 CPU s (each step's status records its CPU). Liberty, LEF and Verilog came out
+unchanged to the byte; the fingerprint file was rewritten. (Before: 2026-12-17 on a clone of
+ae0f004, 6 cores, 5416 s wall and 29130 CPU s of char; on b8cd815, 8 cores, 5769 s and 36673
+CPU s.) Any change to a module of `src/ufabench` outside
 `flow.OWN_CODE` stales every cell's fingerprint in this way; `kitcompare.py` and
 `admission.py` are now their steps' own code, so a change to them reruns only the kit check
 or admission.
