@@ -145,7 +145,20 @@ def run(cell: str, lef: Path, width_um: float, pins: list[str], out: Path, step:
                  str(script)], log, out, cell, step, timeout=3600, env=env)
     if "UFA-ACCESS-DONE" not in text or not result.is_file():
         raise StepError(cell, step, "OpenROAD stopped before the end of its script", log)
-    rows = json.loads(result.read_text())
+    try:
+        rows = json.loads(result.read_text())
+        asked = [(o, x, y) for o, x, y in placements()]
+        got = [(r["orient"], r["x"], r["y"]) for r in rows]
+        for r in rows:
+            if not (isinstance(r["access_points"], dict) and isinstance(r["via1_edge_dbu"], dict)
+                    and isinstance(r["error"], str)):
+                raise TypeError(r)
+    except (ValueError, KeyError, TypeError) as e:
+        raise StepError(cell, step, f"cannot read {result.name}: {type(e).__name__} {str(e)[:80]}",
+                        log) from None
+    if got != asked:
+        raise StepError(cell, step, f"{result.name} holds {len(got)} placements, not the "
+                                    f"{len(asked)} asked for in order", log)
     # the router names the pin it found no access point for: DRT-0073, after the placement's line
     where, missing = None, {}
     for line in text.splitlines():
@@ -174,6 +187,10 @@ def judge(placements: list[dict], edge_min: float = tech.PIN_EDGE) -> list[str]:
     for p in placements:
         if p["no_access"]:
             out.append(f"pin {p['no_access']}: no access point at {p['placement']}")
+            continue
+        none = sorted(pin for pin, n in p["access_points"].items() if n < 1)
+        if none:
+            out.append(f"pin {none[0]}: no access point at {p['placement']}")
             continue
         for pin, d in sorted(p["via1_edge_um"].items()):
             if d < edge_min - 1e-9:

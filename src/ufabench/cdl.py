@@ -150,3 +150,22 @@ def write(sub: Subckt) -> str:
     out += [format_device(d) for d in sub.devices]
     out.append(".ENDS")
     return "\n".join(out) + "\n"
+
+
+def positional_wrapper(text: str, name: str, ports: list[str]) -> str:
+    """The hand-written CDL as every netlist uses it: its subcircuit, verbatim but renamed
+    <name>_handwritten, called by position from a top subcircuit <name> with the declared
+    `ports`. The top's port k meets the hand-written line's port k, whatever that port is named."""
+    sub = parse(text, name)
+    if sub.name != name:
+        raise CdlError(f"{name}: the CDL's .SUBCKT is named '{sub.name}'")
+    if sorted(sub.ports) != sorted(ports):
+        raise CdlError(f"{name}: the CDL's ports {sub.ports} are not the declared {ports}")
+    inner = f"{name}_handwritten"
+    body, n = re.subn(rf"^(\s*\.SUBCKT\s+){re.escape(name)}(?=\s)", rf"\g<1>{inner}", text,
+                      count=1, flags=re.M | re.I)
+    if n != 1:
+        raise CdlError(f"{name}: no '.SUBCKT {name}' line to rename")
+    call = " ".join(ports)
+    return (f"* {name} called by position in its declared port order (ufabench, for LVS)\n"
+            f"{body.rstrip()}\n\n.SUBCKT {name} {call}\nX0 {call} {inner}\n.ENDS\n")

@@ -86,6 +86,8 @@ def draw(cell: Cell, layout_tcl: Path, outdir: Path) -> dict[str, Path]:
 def extract(cell: Cell, mag: Path, outdir: Path) -> Path:
     """Extract devices and every parasitic capacitance (cthresh 0) from the .mag."""
     name = cell.name
+    if not mag.is_file():
+        raise StepError(name, "extract", f"no layout to extract: {mag} is missing")
     (outdir / f"{name}.mag").write_bytes(mag.read_bytes())
     script = outdir / "magic_extract.tcl"
     script.write_text(
@@ -95,8 +97,62 @@ def extract(cell: Cell, mag: Path, outdir: Path) -> Path:
     sp = outdir / f"{name}.spice"
     if not sp.is_file() or ".subckt" not in sp.read_text().lower():
         raise StepError(name, "extract", "Magic wrote no subcircuit", outdir / "magic_extract.log")
+    try:
+        read_extracted(sp.read_text(), name)
+    except ValueError as e:
+        raise StepError(name, "extract", f"{sp.name}: {e}", outdir / "magic_extract.log") from None
     sp.write_text(canonical_caps(sp.read_text()))
     return sp
+
+
+_DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def read_extracted(text: str, name: str) -> dict:
+    """What ext2spice wrote for one cell, every line read: comments, one .subckt <name> with
+    its ports, its devices (X-cards of the kit's sg13_lv MOS with key=value parameters) and
+    capacitors (C-cards: two nodes, a value), .ends. Returns ports, devices (model per card)
+    and capacitor values in farad; ValueError names the first line it cannot read."""
+    from .cdl import value
+    ports, devices, caps, state = None, [], [], "before"
+    for no, line in enumerate(text.splitlines(), 1):
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            continue
+        where = f"line {no} '{line.strip()[:80]}'"
+        key = f[0].lower()
+        if key == ".subckt":
+            if state != "before" or len(f) < 3 or f[1] != name:
+                raise ValueError(f"{where}: not the one .subckt {name}")
+            ports, state = f[2:], "in"
+        elif key == ".ends":
+            if state != "in":
+                raise ValueError(f"{where}: .ends outside .subckt {name}")
+            state = "after"
+        elif state != "in":
+            raise ValueError(f"{where}: outside .subckt {name}")
+        elif key.startswith("x"):
+            params = [p for p in f[6:] if "=" in p]
+            if len(f) < 6 or f[5] not in _DEVICE_MODELS or len(params) != len(f) - 6:
+                raise ValueError(f"{where}: cannot read the device")
+            for p in params:
+                try:
+                    value(p.split("=", 1)[1])
+                except ValueError:
+                    raise ValueError(f"{where}: cannot read {p}") from None
+            devices.append(f[5])
+        elif key.startswith("c"):
+            try:
+                if len(f) != 4:
+                    raise ValueError
+                caps.append(value(f[3]))
+            except ValueError:
+                raise ValueError(f"{where}: cannot read the capacitor") from None
+        else:
+            raise ValueError(f"{where}: cannot read it")
+    if state != "after":
+        raise ValueError(f".subckt {name} " + ("missing" if state == "before" else "has no .ends"))
+    return {"ports": ports, "devices": devices, "caps": caps}
 
 
 def canonical_caps(text: str) -> str:

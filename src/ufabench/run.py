@@ -10,8 +10,10 @@ from .paths import SetupError, tool_env
 class StepError(RuntimeError):
     """A step failed for one cell: says which cell, which step and where the log is."""
 
-    def __init__(self, cell: str, step: str, msg: str, log: Path | None = None):
+    def __init__(self, cell: str, step: str, msg: str, log: Path | None = None,
+                 timed_out: bool = False):
         self.cell, self.step, self.msg, self.log = cell, step, msg, log
+        self.timed_out = timed_out          # the tool was stopped: its log is never a result
         where = f" (log: {log})" if log else ""
         super().__init__(f"{cell}: {step}: {msg}{where}")
 
@@ -27,7 +29,8 @@ def tool(cmd: list[str], log: Path, cwd: Path, cell: str, step: str, timeout: in
         raise StepError(cell, step, f"tool '{cmd[0]}' not found", None) from None
     except subprocess.TimeoutExpired as e:
         log.write_text((e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or ""))
-        raise StepError(cell, step, f"{Path(cmd[0]).name} timed out after {timeout} s", log) from None
+        raise StepError(cell, step, f"{Path(cmd[0]).name} timed out after {timeout} s", log,
+                        timed_out=True) from None
     except SetupError as e:
         raise StepError(cell, step, str(e)) from None
     log.write_text(p.stdout)

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import contextlib
 import fcntl
+import math
 import random
 import re
 import threading
@@ -161,7 +162,12 @@ def simulate(cell, netlist: Path, corner: Corner, sources: dict[str, str], tstop
     """One ngspice run of the cell in its harness (drivers, loads, separate supplies). Safe in
     parallel threads; keep_waves=False drops the waveform file once read (deck and log stay)."""
     workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        subckt_ports(netlist, cell.name)
+    except (OSError, ValueError) as e:
+        raise StepError(cell.name, step, f"netlist: {e}") from None
     out = workdir / f"{tag}.dat"
+    out.unlink(missing_ok=True)                 # only this run's waveforms are read
     sp = workdir / f"{tag}.sp"
     sp.write_text(deck(cell, netlist, corner, sources, tstop_ns, out, tag, load_ff, tmax))
     log = workdir / f"{tag}.log"
@@ -170,7 +176,7 @@ def simulate(cell, netlist: Path, corner: Corner, sources: dict[str, str], tstop
         raise StepError(cell.name, step, f"ngspice did not finish {tag}", log)
     names = cell.outputs + cell.inputs + ["_icell", "_idrv"]
     try:
-        t, v = read_wrdata(out, names)
+        t, v = read_wrdata(out, names, tstop_ns * 1e-9)
     except ValueError as e:
         raise StepError(cell.name, step, str(e), log) from None
     if not keep_waves:
@@ -178,15 +184,31 @@ def simulate(cell, netlist: Path, corner: Corner, sources: dict[str, str], tstop
     return Traces(t, {k: v[k] for k in cell.outputs + cell.inputs}, v["_icell"], v["_idrv"])
 
 
-def read_wrdata(path: Path, names: list[str]) -> tuple[list[float], dict[str, list[float]]]:
+def read_wrdata(path: Path, names: list[str], tstop: float | None = None
+                ) -> tuple[list[float], dict[str, list[float]]]:
+    """The columns ngspice's wrdata wrote (wr_singlescale: time, then one column per name).
+    Every line must be a row of finite numbers, one per column, in rising time, and with
+    `tstop` (s) the rows must reach it; ValueError names the first line that is not."""
     rows = []
-    for line in path.read_text().splitlines():
+    for no, line in enumerate(path.read_text().splitlines(), 1):
         parts = line.split()
-        if not parts or not re.match(r"^[-+0-9.]", parts[0]):
+        if not parts:
             continue
-        rows.append([float(x) for x in parts])
+        try:
+            row = [float(x) for x in parts]
+        except ValueError:
+            raise ValueError(f"{path.name} line {no}: cannot read '{line.strip()[:80]}'") from None
+        if len(row) != 1 + len(names) or not all(math.isfinite(x) for x in row):
+            raise ValueError(f"{path.name} line {no}: not {1 + len(names)} finite numbers "
+                             f"(time, {', '.join(names)})")
+        if rows and row[0] < rows[-1][0]:
+            raise ValueError(f"{path.name} line {no}: time goes back")
+        rows.append(row)
     if not rows:
-        raise ValueError(f"{path} holds no data")
+        raise ValueError(f"{path.name} holds no data")
+    if tstop is not None and rows[-1][0] < tstop * (1 - 1e-9):
+        raise ValueError(f"{path.name} ends at {rows[-1][0]:.4g} s, before the end of the run "
+                         f"({tstop:.4g} s)")
     t = [r[0] for r in rows]
     cols = {nm: [r[1 + i] for r in rows] for i, nm in enumerate(names)}
     return t, cols

@@ -124,7 +124,7 @@ def measure(src_folder: str, cdl_text: str, mode: str, workdir: str,
     remaining ones are not run); a tool failure is recorded as `error` with its one line
     (cell, step, log). Never raises for a failure of the candidate itself."""
     from . import bench, magic, signoff, sim, verilog
-    from .cell import CellError, load
+    from .cell import POWER, CellError, load
     from .layout.generate import LayoutError, generate
     from .layout.route import RoutingError
     from .run import StepError
@@ -159,15 +159,15 @@ def measure(src_folder: str, cdl_text: str, mode: str, workdir: str,
             rec["drc_rules"] = dict(counts)
             if rec["drc_errors"]:
                 return rec
-            ok, line = signoff.lvs(ld / f"{name}.gds", folder / f"{name}.cdl", name, wd / "lvs",
-                                   name, "size-lvs")
-            rec["lvs"] = ok
-            if not ok:
+            declared = cell.pins + list(POWER)
+            ok, line = signoff.cell_lvs(ld / f"{name}.gds", cell.cdl_path.read_text(), name,
+                                        declared, wd / "lvs", name, "size-lvs")
+            rec["lvs"] = ok and not signoff.port_order(declared, cell.netlist.ports)
+            if not rec["lvs"]:
                 return rec
             (wd / "extract").mkdir()
             netlist = magic.extract(cell, ld / f"{name}.mag", wd / "extract")
-            n = sum(1 for l in netlist.read_text().splitlines()
-                    if re.match(r"^X\S*\s.*sg13_lv_[np]mos", l))
+            n = len(magic.read_extracted(netlist.read_text(), name)["devices"])
             if n != cell.transistors:
                 rec["error"] = (f"{name}: size-extract: {n} transistors extracted, "
                                 f"{cell.transistors} in the schematic (log: {wd / 'extract'})")

@@ -7,10 +7,10 @@ lost swing, a kit cell inside) is data, judged by the admit step."""
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
-from . import admission, cdl, kitcompare, magic, signoff, sim, verilog
+from . import admission, kitcompare, magic, signoff, sim, verilog
+from .cell import POWER
 from .flow import read_status, step
 from .layout import lef
 from .layout.generate import LayoutError, generate
@@ -78,23 +78,28 @@ def drc(ctx):
 
 @step("lvs", needs=("layout",))
 def lvs(ctx):
-    """The kit's run_lvs.py (deep) against the hand-written CDL."""
-    ok, line = signoff.lvs(ctx.path("layout", f"{ctx.cell.name}.gds"), ctx.cell.cdl_path,
-                           ctx.cell.name, ctx.out, ctx.cell.name)
-    return {"summary": "match" if ok else f"MISMATCH ({line})", "match": ok, "result": line}
+    """The kit's run_lvs.py (deep, strict port mode) against the hand-written CDL called by
+    position in the declared pin order (cell.yaml's inputs, outputs, then VDD VSS), and the
+    CDL's .SUBCKT line checked against that order."""
+    cell = ctx.cell
+    declared = cell.pins + list(POWER)
+    order = signoff.port_order(declared, cell.netlist.ports)
+    ok, line = signoff.cell_lvs(ctx.path("layout", f"{cell.name}.gds"), cell.cdl_path.read_text(),
+                                cell.name, declared, ctx.out, cell.name)
+    result = line + ("; .SUBCKT line out of order: " + ", ".join(order) if order else "")
+    return {"summary": "match" if ok and not order else f"MISMATCH ({result})",
+            "match": ok and not order, "result": result, "kit_verdict": ok, "port_order": order}
 
 
 @step("extract", needs=("layout",))
 def extract(ctx):
     """Magic extraction with every parasitic capacitance (cthresh 0)."""
     sp = magic.extract(ctx.cell, ctx.path("layout", f"{ctx.cell.name}.mag"), ctx.out)
-    caps = []
-    devices = 0
-    for line in sp.read_text().splitlines():
-        if re.match(r"^C\S*\s", line):
-            caps.append(cdl.value(line.split()[3]))
-        elif re.match(r"^X\S*\s.*sg13_lv_[np]mos", line):
-            devices += 1
+    got = magic.read_extracted(sp.read_text(), ctx.cell.name)
+    caps, devices = got["caps"], len(got["devices"])
+    if sorted(got["ports"]) != sorted(ctx.cell.netlist.ports):
+        raise ctx.fail(f"extracted ports {got['ports']}, schematic has {ctx.cell.netlist.ports}",
+                       ctx.out / "magic_extract.log")
     if devices != ctx.cell.transistors:
         raise ctx.fail(f"extracted {devices} transistors, schematic has {ctx.cell.transistors}",
                        ctx.out / "magic_extract.log")
