@@ -11,9 +11,9 @@ class StepError(RuntimeError):
     """A step failed for one cell: says which cell, which step and where the log is."""
 
     def __init__(self, cell: str, step: str, msg: str, log: Path | None = None,
-                 timed_out: bool = False):
+                 returncode: int | None = None):
         self.cell, self.step, self.msg, self.log = cell, step, msg, log
-        self.timed_out = timed_out          # the tool was stopped: its log is never a result
+        self.returncode = returncode        # the tool's exit (negative: killed by that signal)
         where = f" (log: {log})" if log else ""
         super().__init__(f"{cell}: {step}: {msg}{where}")
 
@@ -29,8 +29,7 @@ def tool(cmd: list[str], log: Path, cwd: Path, cell: str, step: str, timeout: in
         raise StepError(cell, step, f"tool '{cmd[0]}' not found", None) from None
     except subprocess.TimeoutExpired as e:
         log.write_text((e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or ""))
-        raise StepError(cell, step, f"{Path(cmd[0]).name} timed out after {timeout} s", log,
-                        timed_out=True) from None
+        raise StepError(cell, step, f"{Path(cmd[0]).name} timed out after {timeout} s", log) from None
     except SetupError as e:
         raise StepError(cell, step, str(e)) from None
     log.write_text(p.stdout)
@@ -38,5 +37,6 @@ def tool(cmd: list[str], log: Path, cwd: Path, cell: str, step: str, timeout: in
         lines = [l.strip() for l in p.stdout.splitlines() if l.strip()]
         errs = [l for l in lines if "error" in l.lower()]
         first = (errs or lines[-1:] or ["(no output)"])[0]
-        raise StepError(cell, step, f"{Path(cmd[0]).name} exited {p.returncode}: {first[:160]}", log)
+        raise StepError(cell, step, f"{Path(cmd[0]).name} exited {p.returncode}: {first[:160]}", log,
+                        returncode=p.returncode)
     return p.stdout

@@ -37,6 +37,7 @@ def drc_counts(run_dir: Path) -> Counter:
 DRC_TRIES = 3     # runs of the DRC deck when KLayout dies of a signal before the deck finishes
 DRC_FINISHED = "Total DRC Run time"
 DRC_PASSED = "KLayout DRC Check Passed"
+DRC_VIOLATED = "Violated rules are"
 
 
 def crash_signal(out: str) -> int | None:
@@ -64,9 +65,10 @@ def drc(gds: Path, top: str, run_dir: Path, cell: str, step: str = "drc", mp: in
                        log, run_dir, cell, step, timeout=3600)
             break
         except StepError as e:
-            # the deck exits non-zero when it finds violations; that is a result
+            # the deck exits 1 when it finds violations, after listing them and finishing:
+            # that is a result; any other failure (a signal, a timeout, another exit) is not
             out = log.read_text() if log.is_file() else ""
-            if DRC_FINISHED in out and not e.timed_out:
+            if e.returncode == 1 and DRC_FINISHED in out and DRC_VIOLATED in out:
                 break
             sig = crash_signal(out)
             if sig is None:
@@ -88,7 +90,7 @@ def drc(gds: Path, top: str, run_dir: Path, cell: str, step: str = "drc", mp: in
     except ValueError as e:
         raise StepError(cell, step, str(e), log) from None
     # cross-check with the deck's own verdict: its list of violated rules, or its pass line
-    m = re.search(r"Violated rules are : \{(.*)\}", out)
+    m = re.search(DRC_VIOLATED + r" : \{(.*)\}", out)
     if not m and DRC_PASSED not in out:
         raise StepError(cell, step, "the DRC deck's log has neither its list of violated rules "
                                     f"nor its '{DRC_PASSED}' line", log)
