@@ -23,6 +23,9 @@ def test_a_pin_without_an_access_point_fails_and_one_with_one_passes():
     assert access.judge([placement(aps={"A": 1, "X": 1})]) == []
     bad = access.judge([placement(no_access="X")])
     assert bad == ["pin X: no access point at R0 x=0.96 (tracks +0.12)"]
+    # a pin the router counted no access point for, though it named none (DRT-0073)
+    assert access.judge([placement(aps={"A": 1, "X": 0})]) == bad
+    assert access.judge([placement(aps={"A": 0, "X": 1})]) == ["pin A: no access point at R0 x=0.96 (tracks +0.12)"]
 
 
 def test_via1_access_point_just_inside_the_edge_limit_passes_just_past_fails():

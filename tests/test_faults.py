@@ -1,13 +1,17 @@
 """Planted faults that sign-off must catch, and bad input that must fail cleanly."""
 from __future__ import annotations
 
+import dataclasses
+import re
 import shutil
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from ufabench import flow, paths, signoff
+from ufabench import cdl, flow, paths, signoff
+from ufabench.cell import POWER, load
+from ufabench.flow import read_status
 from ufabench.run import StepError
 
 from .plant import metal1_spacing_cut, remove_lone_poly_contact
@@ -19,6 +23,16 @@ def _layout(cell):
     ly = kdb.Layout()
     ly.read(str(paths.cell_build(cell) / "layout" / f"{cell}.gds"))
     return ly, ly.cell(cell)
+
+
+def step_lvs(cell: str, run_dir: Path, gds: Path | None = None, cdl_text: str | None = None) -> tuple[bool, str]:
+    """The lvs step's comparison: the kit's LVS of a layout (the built one unless given)
+    against the cell's CDL (the hand-written one unless given) called by position in the
+    declared pin order."""
+    c = load(cell)
+    return signoff.cell_lvs(gds or paths.cell_build(cell) / "layout" / f"{cell}.gds",
+                            c.cdl_path.read_text() if cdl_text is None else cdl_text, cell,
+                            c.pins + list(POWER), run_dir, cell, "fault")
 
 
 def test_drc_catches_a_metal1_spacing_cut_below_the_rule(built, tmp_path):
@@ -37,13 +51,10 @@ def test_lvs_catches_the_only_contact_of_a_node_removed(built, tmp_path):
     remove_lone_poly_contact(ly, top)
     bad = tmp_path / f"{VICTIM}_nocont.gds"
     ly.write(str(bad))
-    ok, line = signoff.lvs(bad, paths.CELLS_DIR / VICTIM / f"{VICTIM}.cdl", VICTIM,
-                           tmp_path / "lvs", VICTIM, "fault")
+    ok, line = step_lvs(VICTIM, tmp_path / "lvs", gds=bad)
     assert not ok, line
     # and the untouched layout still matches, so the mismatch is the planted fault
-    ok2, _ = signoff.lvs(paths.cell_build(VICTIM) / "layout" / f"{VICTIM}.gds",
-                         paths.CELLS_DIR / VICTIM / f"{VICTIM}.cdl", VICTIM, tmp_path / "lvs_ref",
-                         VICTIM, "fault")
+    ok2, _ = step_lvs(VICTIM, tmp_path / "lvs_ref")
     assert ok2
 
 
@@ -168,7 +179,7 @@ def test_swapped_inputs_of_the_compressor_fail_lvs(built, tmp_path):
     assert swapped >= 2
     bad = tmp_path / f"{cell}_swap.gds"
     ly.write(str(bad))
-    ok, line = signoff.lvs(bad, paths.CELLS_DIR / cell / f"{cell}.cdl", cell, tmp_path / "lvs", cell, "fault")
+    ok, line = step_lvs(cell, tmp_path / "lvs", gds=bad)
     assert not ok, line
 
 
@@ -201,8 +212,7 @@ def _cut_contacts(rects, tag: str, tmp_path) -> tuple[bool, str]:
         top.shapes(cont).erase(s)
     bad = tmp_path / f"{VICTIM}_{tag}.gds"
     ly.write(str(bad))
-    return signoff.lvs(bad, paths.CELLS_DIR / VICTIM / f"{VICTIM}.cdl", VICTIM, tmp_path / tag,
-                       VICTIM, "fault")
+    return step_lvs(VICTIM, tmp_path / tag, gds=bad)
 
 
 def test_ss16t_xor_output_cut_from_the_mux_selects_fails_lvs(built, ss16t_shapes, tmp_path):
@@ -232,6 +242,82 @@ def test_ss16t_only_contact_on_a_pass_gate_output_removed_fails_lvs(built, ss16t
     assert not ok, (found[:2], line)
 
 
+# --- damages that LVS alone must catch ---------------------------------------------------------
+# The kit's LVS deck sets no tolerance for MOS devices (custom_devices.lvs sets 5 % for inductors
+# and 1 % for diodes only), so KLayout's own comparison of W and L applies. Each damage is made to
+# a copy of the hand-written CDL and compared with the built layout, as the lvs step compares
+# them; what must fail is the kit's comparison (its FAIL line), not another check: the damaged
+# copy still has the same ports and only the one change. The case just inside, the unchanged CDL
+# on the same layout, is this build's lvs step, read from its status.
+
+LVS_FAIL = "Comparison mode: FAIL (netlists do not match)."
+SIZE_CELLS = ["ufa_fa_cmos28_1", "ufa_xor2_6t_1"]      # static CMOS; pass gates
+
+
+def _unchanged_copy_passed(cell: str) -> None:
+    st = read_status(cell, "lvs")
+    assert st["status"] == "ok" and st["data"]["match"] is True and st["data"]["kit_verdict"] is True, st
+    assert st["data"]["port_order"] == []
+
+
+def _one_step_off(text: str, key: str) -> str:
+    """The first device's w= or l= made 0.01 nm larger (the finest step the CDL writes)."""
+    m = re.search(rf"(?m)^M\S+ .*?\b{key}=([\d.]+)([nu])(?=\s)", text)
+    nm = float(m.group(1)) * (1000 if m.group(2) == "u" else 1)
+    return text[:m.start(1)] + f"{nm + 0.01:.2f}n" + text[m.end(2):]
+
+
+def _size_damage(cell: str, key: str, tmp_path: Path) -> None:
+    text = (paths.CELLS_DIR / cell / f"{cell}.cdl").read_text()
+    bad = _one_step_off(text, key)
+    old, new = cdl.parse(text), cdl.parse(bad)
+    assert new.ports == old.ports
+    changed = [(a, b) for a, b in zip(old.devices, new.devices) if a != b]
+    assert len(changed) == 1
+    a, b = changed[0]
+    assert round(getattr(b, key) - getattr(a, key), 6) == 0.00001           # um: 0.01 nm
+    assert dataclasses.replace(a, **{key: getattr(b, key)}) == b             # nothing else changed
+    ok, line = step_lvs(cell, tmp_path, cdl_text=bad)
+    assert (ok, line) == (False, LVS_FAIL)
+    _unchanged_copy_passed(cell)
+
+
+@pytest.mark.parametrize("cell", SIZE_CELLS)
+def test_lvs_catches_a_device_width_one_step_off(built, tmp_path, cell):
+    _size_damage(cell, "w", tmp_path)
+
+
+@pytest.mark.parametrize("cell", SIZE_CELLS)
+def test_lvs_catches_a_device_length_one_step_off(built, tmp_path, cell):
+    _size_damage(cell, "l", tmp_path)
+
+
+# one pair of each kind (two inputs, an input and an output, two outputs) on the asymmetric 4:2
+# compressor and on a full adder
+SWAPS = [("ufa_cmp42_1", "X1", "X4"), ("ufa_cmp42_1", "X2", "S"), ("ufa_cmp42_1", "C", "CO"),
+         ("ufa_fa_cmos28_1", "A", "B"), ("ufa_fa_cmos28_1", "CI", "S"), ("ufa_fa_cmos28_1", "CO", "S")]
+
+
+@pytest.mark.parametrize("cell,a,b", SWAPS, ids=[f"{c}-{a}-{b}" for c, a, b in SWAPS])
+def test_lvs_catches_two_ports_swapped_in_the_subckt_line(built, tmp_path, cell, a, b):
+    text = (paths.CELLS_DIR / cell / f"{cell}.cdl").read_text()
+    head = re.search(r"(?m)^\.SUBCKT .*$", text).group(0)
+    ports = head.split()[2:]
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = b, a
+    bad = text.replace(head, f".SUBCKT {cell} {' '.join(ports)}", 1)
+    old, new = cdl.parse(text), cdl.parse(bad)
+    assert new.devices == old.devices and sorted(new.ports) == sorted(old.ports)
+    # the step's order check names both ports ...
+    declared = load(cell).pins + list(POWER)
+    assert signoff.port_order(declared, new.ports) == [f"port {i + 1} is {b}, declared {a}",
+                                                       f"port {j + 1} is {a}, declared {b}"]
+    # ... and the kit's comparison fails on its own
+    ok, line = step_lvs(cell, tmp_path, cdl_text=bad)
+    assert (ok, line) == (False, LVS_FAIL)
+    _unchanged_copy_passed(cell)
+
+
 # --- the kit's DRC deck when KLayout crashes ---------------------------------------------------
 
 _LYRDB = ("<?xml version='1.0' encoding='utf-8'?>\n<report-database><items>"
@@ -243,7 +329,7 @@ def _kit_python_stub(tmp_path: Path, script: str) -> Path:
     (KLayout's signal line, a partial second-pass report of a bogus rule, no finish line,
     exit 1), 'fail'
     (exit 1, neither a signal nor a finish line), 'errors' (one M1.b, finished, exit 1) or
-    'clean' (finished, exit 0). It counts its runs in a file beside it."""
+    'clean' (its pass line, finished, exit 0). It counts its runs in a file beside it."""
     stub = tmp_path / "kitpy"
     stub.write_text(f"""#!/bin/sh
 n=$(( $(cat {tmp_path}/runs 2>/dev/null || echo 0) + 1 )); echo $n > {tmp_path}/runs
@@ -257,6 +343,7 @@ case $what in
   errors) printf "%s" "{_LYRDB.format(rule='M1.b')}" > $dir/x_main.lyrdb
          echo "Violated rules are : {{'M1.b'}}"; echo "Total DRC Run time 1.0 seconds"; exit 1;;
   clean) printf "%s" "<report-database><items/></report-database>" > $dir/x_main.lyrdb
+         echo "--- KLayout DRC Check Passed: No DRC violations ---"
          echo "Total DRC Run time 1.0 seconds"; exit 0;;
 esac
 """)

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from ufabench import cdl, cell, paths, sim, verilog
+from ufabench import cdl, cell, paths, signoff, sim, verilog
 from ufabench.cell import CellError, all_cells
 
 from .conftest import CASES
@@ -45,6 +45,38 @@ def test_every_cell_declares_consistent_pins():
             assert c.netlist.pininfo.get(p) == "I"
         for p in c.outputs:
             assert c.netlist.pininfo.get(p) == "O"
+
+
+def test_every_cell_writes_its_subckt_line_in_the_declared_order():
+    """What the lvs step's order check asks of every cell: inputs, outputs, VDD, VSS."""
+    for name in all_cells():
+        c = cell.load(name)
+        assert signoff.port_order(c.pins + ["VDD", "VSS"], c.netlist.ports) == [], name
+
+
+def test_port_order_names_each_port_out_of_place_and_a_foreign_set():
+    assert signoff.port_order(["A", "B", "X"], ["A", "B", "X"]) == []
+    assert signoff.port_order(["A", "B", "X"], ["B", "A", "X"]) == ["port 1 is B, declared A",
+                                                                    "port 2 is A, declared B"]
+    assert signoff.port_order(["A", "B", "X"], ["A", "X", "B"]) == ["port 2 is X, declared B",
+                                                                    "port 3 is B, declared X"]
+    assert signoff.port_order(["A", "B", "X"], ["A", "B"]) == ["ports ['A', 'B'] are not the declared ['A', 'B', 'X']"]
+
+
+def test_the_lvs_wrapper_calls_the_handwritten_subckt_by_position():
+    text = (CASES / "ufa_inv_demo_1" / "ufa_inv_demo_1.cdl").read_text()
+    swapped = text.replace(".SUBCKT ufa_inv_demo_1 A X VDD VSS", ".SUBCKT ufa_inv_demo_1 X A VDD VSS")
+    assert swapped != text
+    w = cdl.positional_wrapper(swapped, "ufa_inv_demo_1", ["A", "X", "VDD", "VSS"])
+    body, top = w.split("\n\n.SUBCKT ufa_inv_demo_1 ")
+    # the hand-written text, verbatim but for its name, then the top calling it in declared order
+    assert body.split("\n", 1)[1] == swapped.replace(".SUBCKT ufa_inv_demo_1 ",
+                                                     ".SUBCKT ufa_inv_demo_1_handwritten ").rstrip()
+    assert top == "A X VDD VSS\nX0 A X VDD VSS ufa_inv_demo_1_handwritten\n.ENDS\n"
+    with pytest.raises(cdl.CdlError, match="ports .* are not the declared"):
+        cdl.positional_wrapper(text, "ufa_inv_demo_1", ["A", "Y", "VDD", "VSS"])
+    with pytest.raises(cdl.CdlError, match="is named 'ufa_inv_demo_1'"):
+        cdl.positional_wrapper(text, "ufa_inv_demo_2", ["A", "X", "VDD", "VSS"])
 
 
 def test_cell_yaml_errors_name_the_cell(tmp_path):

@@ -109,8 +109,8 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 |---|---|
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
 | `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: 789 -> 620 CPU s summed over the 20 cells, commit 7f38634 against 67f5cf3, OpenROAD's CPU around `access.run` on three cores, 2026-12-17; the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
-| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived. A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
-| `lvs` | `run_lvs.py --run_mode=deep` against the hand-written CDL |
+| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived; the run counts only when it finished (its "Total DRC Run time" line), gave its verdict (its list of violated rules, each found in the reports, or its pass line) and exited 0, or 1 with violations listed. A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
+| `lvs` | `run_lvs.py --run_mode=deep`, strict port mode (never `--ignore_top_ports_mismatch`), against the hand-written CDL as every netlist uses it: a wrapper whose top subcircuit has the declared pin order (cell.yaml's inputs, outputs, then VDD VSS) and calls the hand-written subcircuit, verbatim but renamed `<cell>_handwritten`, by position; the step also checks the CDL's `.SUBCKT` line against that order. Two ports swapped in the `.SUBCKT` line passed the kit's LVS of the bare CDL, which matches ports by name (the six swaps of `tests/test_faults.py` on the built layouts, KLayout 0.30.8, 2026-12-18), and fail it through the wrapper. The deck sets no tolerance for MOS W and L, so KLayout's own comparison applies: one device 0.01 nm wider or longer fails. `run_lvs.py` exits 0 on a mismatch, so the verdict is its "Comparison mode: PASS/FAIL" line, and it counts only with the layout log saying strict port mode and a readable report database that does not hold a mismatch |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
 | `kitxor` | every `sg13g2_stdcell` cell with a transistor (79 of 84; the fillers and the antenna diode have none) looked for inside the cell: its Activ, GatPoly and Metal1 all inside ours at one of our site positions (0.48 um steps), as drawn or mirrored. Finds an exact copy, a copy padded with sites and a copy with shapes added beside it; the nearest miss (least kit area outside ours) is reported |
@@ -302,7 +302,11 @@ a Metal1 spacing cut below the rule (kit DRC, M1.b); the only poly contact of a 
 (kit LVS); SS16T's XOR output `h` cut from both mux selects, and the only contact on a
 pass-gate output (`sb`, NMOS side) removed (kit LVS, both; the shapes' nets come from
 regenerating the deterministic layout); X1 and X4 of the asymmetric 4:2 compressor swapped
-(kit LVS); SS16T without its S inverter (rejected for swing); a Liberty delay halved
+(kit LVS); one device's W, and separately its L, 0.01 nm larger in a copy of the hand-written
+CDL of ufa_fa_cmos28_1 and of ufa_xor2_6t_1, and two ports swapped in the `.SUBCKT` line (two
+inputs, an input and an output, two outputs) of ufa_cmp42_1 and ufa_fa_cmos28_1 (the kit's LVS
+comparison through the lvs step's wrapper fails on each; the step's order check names the
+swapped ports); SS16T without its S inverter (rejected for swing); a Liberty delay halved
 (re-simulation); a LEF pin shape moved off its metal, another net's Metal2 left out of OBS,
 a Via1 cut left out of OBS, and a pin's own Metal1 put in OBS (LEF-against-layout check,
 `tests/test_pipeline.py`); a cell's one pin landing covered by a foreign Metal2 (pin access,
@@ -310,6 +314,15 @@ a Via1 cut left out of OBS, and a pin's own Metal1 put in OBS (LEF-against-layou
 hand (fingerprint check); in the routed rca8, our adder with a Metal1 spacing cut (kit DRC on
 the merged GDS), with a lone poly contact removed (kit LVS), an SDC period that cannot close
 (STA) and one adder's S and CO swapped in the netlist (gate-level simulation).
+
+A verdict that cannot be read is a failure (`tests/test_garbled.py`): the DRC, LVS, pin
+access, extraction and simulation verdicts are replayed from ufa_xor2_6t_1's runs in this build
+by a stand-in for the tool (it prints the run's log and writes its output files); the replay as
+it ran gives the step's verdict, and each damage to a copy fails with one line naming the cell
+and the step: a report database, netlist or waveform file removed, cut short or garbled, a log
+without its result, finish or end line, a line that cannot be read, a tool killed by a signal
+after its output, and a tool past its time-out (cut to 1 s for the test); also a missing
+layout, schematic or netlist given to the real tools.
 
 ## What the checks mean
 
