@@ -53,9 +53,8 @@ def test_lvs_catches_the_only_contact_of_a_node_removed(built, tmp_path):
     ly.write(str(bad))
     ok, line = step_lvs(VICTIM, tmp_path / "lvs", gds=bad)
     assert not ok, line
-    # and the untouched layout still matches, so the mismatch is the planted fault
-    ok2, _ = step_lvs(VICTIM, tmp_path / "lvs_ref")
-    assert ok2
+    # and the untouched layout matched in this build's lvs step, so the mismatch is the planted fault
+    _unchanged_copy_passed(VICTIM)
 
 
 def test_broken_cdl_fails_only_its_cell_and_keeps_what_was_built(sandbox, capsys):

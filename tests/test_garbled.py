@@ -24,7 +24,7 @@ from ufabench.cell import load
 from ufabench.flow import read_status
 from ufabench.run import StepError
 
-REPLAYED = "ufa_fa_cmos28_1"
+REPLAYED = "ufa_xor2_6t_1"
 ENDS = {"ran": "exit 0", "crash": "kill -SEGV $$", "hang": "exec sleep 60"}
 
 

@@ -417,8 +417,9 @@ cells and the bench of one adder, which the tests read), the blocks (one `make b
 the tests (pytest on every core with pytest-xdist, one test file per worker; the tests read what
 the flow and the blocks computed and recompute only their planted faults and checks). The one
 list holds a budget per stage on 2 cores that keeps `.ci/run` within 45 minutes with 180 s to
-spare: setup 120 s, cells 1600 s, blocks 500 s, tests 300 s (`brief.yaml`, `fig.stage_*` and
-`fig.tests_time`); a later issue that adds work to a stage keeps to its row or edits the rows.
+spare: setup 120 s, cells 1600 s, blocks 460 s, tests 340 s (`brief.yaml`, `fig.stage_*` and
+`fig.tests_time`); a later issue that adds work to a stage keeps to its row or edits the rows
+(the LVS damages and the replayed verdicts moved 40 s from blocks to tests, 2026-12-18).
 
 `.ci/run` sets `PDK=ihp-sg13g2` itself: its one-list call runs outside make, and under the
 machine's default `PDK=sky130A` it stopped with "PDK is 'sky130A'" and failed a run whose
