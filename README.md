@@ -271,7 +271,7 @@ ns fails, at each sign-off scene alone, and the other scenes are not judged; one
 one scene fails; a bound met with equality passes, one digit past fails, on unequal values in
 both orders) and the readers of the tools' output fail on a missing or garbled section.
 
-rca8, from `.ci/run` on a clean clone of commit 8ecbf58 (2026-12-18, 2 cores by `taskset -c
+rca8, from `.ci/run` on a clean clone of commit fd34bfd (2026-12-18, 2 cores by `taskset -c
 0,1`, empty HOME, the machine's default `PDK=sky130A` in the environment): 8 ufa_fa_cmos28_1,
 26 kit flip-flops and 16 hold buffers among 301 instances (fillers and decaps included); kit
 DRC 0, LVS match; setup slack at slow (Magic max rules) +0.207 ns; hold at fast (Magic min)
@@ -280,8 +280,9 @@ DRC 0, LVS match; setup slack at slow (Magic max rules) +0.207 ns; hold at fast 
 (summed C: kit nominal 173.7 fF, Magic min 259.1, nom 295.5, max 330.2; the least C comes
 from the kit's nominal set on 131 nets and from Magic min on 2, the least R from Magic min on
 132 and from the kit's nominal set on 1, the greatest R and C from Magic max on all 133);
-4126 vectors, 0 wrong; 153 s (ORFS 76 s, DRC 64 s, RC extraction with all four rule files
-0.5 s, STA with four scenes and 13 period probes 7.4 s). The same figures to the last digit
+4126 vectors, 0 wrong; 174 s (ORFS 85 s, DRC 70 s, LVS 7.8 s, RC extraction with all four
+rule files 0.8 s, STA with four scenes and 13 period probes 11.1 s). The same figures to the
+last digit came from `.ci/run` on a clean clone of 8ecbf58 (2026-12-18, same setting, 153 s). The same figures to the last digit
 came from `.ci/run` on a clean clone of 067ade6 (2026-12-18, same setting). The setup and typ slacks, the fast
 hold slack and the least period are the same to the last digit as in the runs before fast_nom
 was added (`.ci/run` on clean clones of ffefca0, c4d9a40 and 7049df6, and work-tree runs on 6
@@ -425,24 +426,31 @@ spare: setup 120 s, cells 1600 s, blocks 460 s, tests 340 s (`brief.yaml`, `fig.
 machine's default `PDK=sky130A` it stopped with "PDK is 'sky130A'" and failed a run whose
 `make test` had passed (clean clone of 6dbadef, 2026-12-18).
 
-Last measured on a clean clone of commit 8ecbf58 (2026-12-18; 20 cells, the rca8 block, 461
+Last measured on a clean clone of commit fd34bfd (2026-12-18; 20 cells, the rca8 block, 526
 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME and the
-machine's default `PDK=sky130A` in the environment, nothing else running on the machine: exit 0
-in 1845 s (31 minutes): setup 42 s, cells 1376 s, `make block BLOCK=rca8` 155 s, the tests
-268 s; the checkout was clean afterwards; no DRC run crashed. Summed CPU of the cell steps in
-that run: layout 276 s (target 370; 2463 s in the run on 7049df6), pin access 526 s (target
-300, not met; 771 s before the CI-speed work: 98 % of it is OpenROAD's own search, a fresh DRC
-engine per candidate access point, which one call for all placements did not shorten; halving
-it needs fewer placements or a change in OpenROAD), DRC 280 s, LVS 78 s, walk simulation 409 s.
+machine's default `PDK=sky130A` in the environment, nothing else on cores 0 and 1 (work-tree
+runs used the other six for part of it): exit 0 in 1784 s (30 minutes): setup 40 s, cells
+1274 s, `make block BLOCK=rca8` 176 s, the tests 292 s; the checkout was clean afterwards; no
+DRC run crashed. Summed CPU of the cell steps in that run: layout 253 s (target 370; 2463 s in
+the run on 7049df6), pin access 523 s (target 300, not met; 771 s before the CI-speed work: 98 %
+of it is OpenROAD's own search, a fresh DRC engine per candidate access point, which one call
+for all placements did not shorten; halving it needs fewer placements or a change in OpenROAD),
+DRC 269 s, LVS 71 s (now against the positional wrapper, with the report database read),
+walk simulation 412 s. The run before, on 8ecbf58 (same setting, 461 tests): 1845 s, setup
+42 s, cells 1376 s, rca8 155 s, tests 268 s; layout 276 s, access 526 s, DRC 280 s, LVS 78 s,
+walk 409 s.
 The same steps on ee5e8df (2026-12-18, same setting) took layout 206 s, access 438 s, DRC
 215 s, walk 351 s, and on 067ade6 (the same cell-step code as ee5e8df) 241, 486, 246 and 348 s:
-the layout, access and walk code has not changed since ee5e8df (the DRC step now retries a
-crash, which did not happen in this run), so the spread is not the code's; its cause was not
-looked into. The list it printed held 26 of the 72 items of `brief.yaml`: the bench parts (CI benches one adder), the
-blocks mul8 and allcells and the four kit-only twins, the tile, the regeneration of every
-Liberty (2 of 18 cells in CI), the LVS planted faults of the LVS issue, the gate and
-entry-kind tests of the later issues, and the figures pin access (526 CPU s against 300),
-`make lib` CPU (not run in CI) and the chain check (not built). The same run on commit 51e8288 (before the
+the layout code has not changed since ee5e8df, nor the access and walk code up to 8ecbf58
+(the DRC step retries a crash since 3480e76, which did not happen in these runs; at fd34bfd the
+access and walk steps gained checks on what their tools wrote, which cost no simulation), so
+the spread is not the code's; its cause was not looked into. The list the fd34bfd run printed
+held 23 of the 72 items of `brief.yaml`: the bench parts (CI benches one adder), the blocks
+mul8 and allcells and the four kit-only twins, the tile, the regeneration of every Liberty (2
+of 18 cells in CI), the gate, entry-kind, single-item and figures-name-their-run tests of the
+later issues, and the figures pin access (523 CPU s against 300), `make lib` CPU (not run in
+CI) and the chain check (not built). The LVS planted faults and the unreadable-verdict tests
+listed by the 8ecbf58 run (26 items) are met. The same run on commit 51e8288 (before the
 library's fingerprints were rewritten, so 4 view tests failed) on two cores while a 6-core
 `make lib` ran beside it took 2022 s: setup 55 s, cells 1432 s, rca8 198 s, tests 336 s. The
 run before the CI-speed work (7049df6, 2 cores, empty HOME): 3562 s, with the layout at 2463 CPU s and
