@@ -2,7 +2,6 @@
 needed, with its own up-to-date checks), so `make test` after `make` re-runs nothing."""
 from __future__ import annotations
 
-import fcntl
 import re
 import shutil
 import subprocess
@@ -48,14 +47,7 @@ def built():
     """Every cell through every step, and the abutment array."""
     cells = all_cells()
     res = flow.run(cells, STEPS)
-    # one worker at a time: arrays.run keeps no lock of its own, and two workers finding the
-    # array out of date ran the kit DRC in the same folder at once (one deleted the other's
-    # report database; a reader met a status file half-written)
-    lock = paths.BUILD / "array.lock"
-    lock.parent.mkdir(parents=True, exist_ok=True)
-    with open(lock, "a") as f:
-        fcntl.flock(f, fcntl.LOCK_EX)
-        arr = arrays.run(cells)
+    arr = arrays.run(cells)             # one worker at a time: arrays.run holds a lock
     return {"cells": cells, "results": res, "array": arr}
 
 

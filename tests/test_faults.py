@@ -389,3 +389,30 @@ def test_crash_signal_reads_only_an_unfinished_run():
     assert signoff.crash_signal("x\nERROR: Signal number: 11\nAddress: 0x10\n") == 11
     assert signoff.crash_signal("ERROR: Signal number: 11\nTotal DRC Run time 3 s\n") is None
     assert signoff.crash_signal("ERROR: no such file\n") is None
+
+
+def test_two_array_runs_at_once_take_turns(monkeypatch, tmp_path):
+    """Two runs of the abutment array (two pytest workers, or make beside make) once ran the
+    kit DRC in the same folder at once: one deleted the other's report database. arrays.run
+    holds a lock around the check and the run."""
+    import threading
+    import time
+
+    from ufabench import arrays
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    inside, overlap = [], []
+
+    def fake_run(cells, gds, root, force):
+        if inside:
+            overlap.append(True)
+        inside.append(1)
+        time.sleep(0.5)
+        inside.pop()
+        return {"status": "ok"}
+    monkeypatch.setattr(arrays, "_run", fake_run)
+    ts = [threading.Thread(target=arrays.run, args=([],)) for _ in range(2)]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    assert not overlap and (tmp_path / "array" / ".lock").is_file()

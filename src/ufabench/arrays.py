@@ -2,6 +2,7 @@
 flips them, cells mirrored, and kit cells (read in place from the kit) on both sides."""
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 from pathlib import Path
@@ -80,6 +81,14 @@ def run(cells: list[str], force: bool = False) -> dict:
         if read_status(c, "layout")["status"] == "ok":
             gds[c] = paths.cell_build(c) / "layout" / f"{c}.gds"
     root = paths.BUILD / "array"
+    root.mkdir(parents=True, exist_ok=True)
+    # one run at a time: two runs of the kit DRC in the same folder delete each other's reports
+    with open(root / ".lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run(cells, gds, root, force)
+
+
+def _run(cells: list[str], gds: dict[str, Path], root: Path, force: bool) -> dict:
     status_file = root / "status.json"
     h = hashlib.sha256()
     for c in sorted(gds):
@@ -102,6 +111,5 @@ def run(cells: list[str], force: bool = False) -> dict:
                   "fingerprint": fp}
         except StepError as e:
             st = {"status": "fail", "message": e.msg, "log": str(e.log), "fingerprint": fp}
-    root.mkdir(parents=True, exist_ok=True)
-    status_file.write_text(json.dumps(st, indent=1, sort_keys=True))
+    paths.write_whole(status_file, json.dumps(st, indent=1, sort_keys=True))
     return st

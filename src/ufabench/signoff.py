@@ -35,6 +35,14 @@ def drc_counts(run_dir: Path) -> Counter:
 
 
 DRC_TRIES = 3     # runs of the DRC deck when KLayout dies of a signal before the deck finishes
+# KLayout threads per deck process (run_drc.py's --density_thr sets the thread count of every
+# table, not only density; its default is the machine's CPU count, 8 here, whatever the
+# process's affinity). KLayout 0.30.8's threaded deep mode crashed with signal 11 inserting
+# into a shared std::set (CompoundRegionProcessingOperationNode) at the start of the deck's
+# second pass: 3 runs in a row on one abutment-array GDS in a .ci/run on 2 cores (clean clone
+# of 0d2a24a, 2026-12-18), 1 of 9 runs of that GDS by hand with 8 threads on 2 cores each; with
+# one thread 6 of 6 finished, in the same time (31-49 s against 28-50 s).
+DRC_THREADS = 1
 DRC_FINISHED = "Total DRC Run time"
 DRC_PASSED = "KLayout DRC Check Passed"
 DRC_VIOLATED = "Violated rules are"
@@ -61,7 +69,8 @@ def drc(gds: Path, top: str, run_dir: Path, cell: str, step: str = "drc", mp: in
             f.unlink()
         try:
             out = tool([paths.kit_python(), str(_deck("drc")), f"--path={gds}", f"--topcell={top}",
-                        "--no_density", f"--run_dir={run_dir}"] + ([f"--mp={mp}"] if mp > 1 else []),
+                        "--no_density", f"--density_thr={DRC_THREADS}", f"--run_dir={run_dir}"]
+                       + ([f"--mp={mp}"] if mp > 1 else []),
                        log, run_dir, cell, step, timeout=3600)
             break
         except StepError as e:

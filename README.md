@@ -109,7 +109,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 |---|---|
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
 | `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: 789 -> 620 CPU s summed over the 20 cells, commit 7f38634 against 67f5cf3, OpenROAD's CPU around `access.run` on three cores, 2026-12-17; the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
-| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived; the run counts only when it finished (its "Total DRC Run time" line), gave its verdict (its list of violated rules, each found in the reports, or its pass line) and exited 0, or 1 with violations listed. A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
+| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived; the run counts only when it finished (its "Total DRC Run time" line), gave its verdict (its list of violated rules, each found in the reports, or its pass line) and exited 0, or 1 with violations listed. The deck runs KLayout with one thread (`--density_thr=1`, which sets every table's threads; its default is the machine's 8): with 8 threads on 2 cores KLayout 0.30.8 crashed with signal 11 in its threaded deep mode in 3 runs in a row on one abutment-array GDS (`.ci/run` on a clean clone of 0d2a24a, 2026-12-18) and in 1 of 9 runs of that GDS by hand, with one thread in none of 6, in the same time. A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
 | `lvs` | `run_lvs.py --run_mode=deep`, strict port mode (never `--ignore_top_ports_mismatch`), against the hand-written CDL as every netlist uses it: a wrapper whose top subcircuit has the declared pin order (cell.yaml's inputs, outputs, then VDD VSS) and calls the hand-written subcircuit, verbatim but renamed `<cell>_handwritten`, by position; the step also checks the CDL's `.SUBCKT` line against that order. Two ports swapped in the `.SUBCKT` line passed the kit's LVS of the bare CDL, which matches ports by name (the six swaps of `tests/test_faults.py` on the built layouts, KLayout 0.30.8, 2026-12-18), and fail it through the wrapper. The deck sets no tolerance for MOS W and L, so KLayout's own comparison applies: one device 0.01 nm wider or longer fails. `run_lvs.py` exits 0 on a mismatch, so the verdict is its "Comparison mode: PASS/FAIL" line, and it counts only with the layout log saying strict port mode and a readable report database that does not hold a mismatch |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
