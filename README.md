@@ -457,15 +457,15 @@ run before the CI-speed work (7049df6, 2 cores, empty HOME): 3562 s, with the la
 the tests at 1185 s (they ran the CI char and the bench themselves, on one core).
 
 The full `make lib` is not part of CI: it characterises every admitted cell. Last run with
-every cell's steps out of date (after the LVS-by-position and unreadable-verdict work changed
-`signoff.py`, `steps.py` and other common code), 2026-12-18 in the work tree at commit 0fc176c
-(`make lib JOBS=8`, 8 cores; tests of the work tree ran beside it for about 15 of its
-minutes): 3336 s wall for layout to char of 20 cells (the make target; `reports/library.md`
-times the flow call, 3317 s); the char steps of the 18 library cells took 24202 CPU s (each
-step's status records its CPU). Liberty, LEF and Verilog came out unchanged to the byte; the
-fingerprint file was rewritten. (Before: 2026-12-18 at 3480e76, 8 cores, 3794 s wall and
-27923 CPU s of char; 2026-12-17 on a clone of ae0f004, 6 cores, 5416 s and 29130 CPU s; on
-b8cd815, 8 cores, 5769 s and 36673 CPU s.) Any change to a module of `src/ufabench` outside
+every cell's steps out of date (after the DRC deck went to one KLayout thread in `signoff.py`
+and the array took a lock, common code), 2026-12-18 in the work tree at commit 3497f9a
+(`make lib JOBS=8`, 8 cores, nothing else running): 3429 s wall for layout to char of 20
+cells (the make target; `reports/library.md` times the flow call, 3409 s); the char steps of
+the 18 library cells took 25116 CPU s (each step's status records its CPU). Liberty, LEF and
+Verilog came out unchanged to the byte; the fingerprint file was rewritten. (Before:
+2026-12-18 at 0fc176c, 8 cores with tests beside it for about 15 minutes, 3336 s wall and
+24202 CPU s of char; at 3480e76, 3794 s and 27923 CPU s; 2026-12-17 on a clone of ae0f004, 6
+cores, 5416 s and 29130 CPU s; on b8cd815, 8 cores, 5769 s and 36673 CPU s.) Any change to a module of `src/ufabench` outside
 `flow.OWN_CODE` stales every cell's fingerprint in this way; `kitcompare.py` and
 `admission.py` are now their steps' own code, so a change to them reruns only the kit check
 or admission.
