@@ -109,7 +109,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 |---|---|
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
 | `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: 789 -> 620 CPU s summed over the 20 cells, commit 7f38634 against 67f5cf3, OpenROAD's CPU around `access.run` on three cores, 2026-12-17; the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
-| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived; the run counts only when it finished (its "Total DRC Run time" line), gave its verdict (its list of violated rules, each found in the reports, or its pass line) and exited 0, or 1 with violations listed. The deck runs KLayout with one thread (`--density_thr=1`, which sets every table's threads; its default is the machine's 8): with 8 threads on 2 cores KLayout 0.30.8 crashed with signal 11 in its threaded deep mode in 3 runs in a row on one abutment-array GDS (`.ci/run` on a clean clone of 0d2a24a, 2026-12-18) and in 1 of 9 runs of that GDS by hand, with one thread in none of 6, in the same time. A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
+| `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived; the run counts only when it finished (its "Total DRC Run time" line), gave its verdict (its list of violated rules, each found in the reports, or its pass line) and exited 0, or 1 with violations listed. The deck runs KLayout with one thread (`--density_thr=1`, which sets every table's threads; its default is the machine's 8): with 8 threads on 2 cores KLayout 0.30.8 crashed with signal 11 in its threaded deep mode in 3 runs in a row on one abutment-array GDS (`.ci/run` on a clean clone of 0d2a24a, 2026-12-18) and in 1 of 21 runs of that GDS by hand (3 at a time, 2 cores each), with one thread in none of 30, in the same time (the backtrace is a std::set insert inside KLayout's threaded region processing). A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
 | `lvs` | `run_lvs.py --run_mode=deep`, strict port mode (never `--ignore_top_ports_mismatch`), against the hand-written CDL as every netlist uses it: a wrapper whose top subcircuit has the declared pin order (cell.yaml's inputs, outputs, then VDD VSS) and calls the hand-written subcircuit, verbatim but renamed `<cell>_handwritten`, by position; the step also checks the CDL's `.SUBCKT` line against that order. Two ports swapped in the `.SUBCKT` line passed the kit's LVS of the bare CDL, which matches ports by name (the six swaps of `tests/test_faults.py` on the built layouts, KLayout 0.30.8, 2026-12-18), and fail it through the wrapper. The deck sets no tolerance for MOS W and L, so KLayout's own comparison applies: one device 0.01 nm wider or longer fails. `run_lvs.py` exits 0 on a mismatch, so the verdict is its "Comparison mode: PASS/FAIL" line, and it counts only with the layout log saying strict port mode and a readable report database that does not hold a mismatch |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
 | `sim` | ngspice walk on the extracted netlist at typ and slow, judged against the Verilog model |
@@ -271,7 +271,7 @@ ns fails, at each sign-off scene alone, and the other scenes are not judged; one
 one scene fails; a bound met with equality passes, one digit past fails, on unequal values in
 both orders) and the readers of the tools' output fail on a missing or garbled section.
 
-rca8, from `.ci/run` on a clean clone of commit fd34bfd (2026-12-18, 2 cores by `taskset -c
+rca8, from `.ci/run` on a clean clone of commit ddf1d0d (2026-12-18, 2 cores by `taskset -c
 0,1`, empty HOME, the machine's default `PDK=sky130A` in the environment): 8 ufa_fa_cmos28_1,
 26 kit flip-flops and 16 hold buffers among 301 instances (fillers and decaps included); kit
 DRC 0, LVS match; setup slack at slow (Magic max rules) +0.207 ns; hold at fast (Magic min)
@@ -280,9 +280,10 @@ DRC 0, LVS match; setup slack at slow (Magic max rules) +0.207 ns; hold at fast 
 (summed C: kit nominal 173.7 fF, Magic min 259.1, nom 295.5, max 330.2; the least C comes
 from the kit's nominal set on 131 nets and from Magic min on 2, the least R from Magic min on
 132 and from the kit's nominal set on 1, the greatest R and C from Magic max on all 133);
-4126 vectors, 0 wrong; 174 s (ORFS 85 s, DRC 70 s, LVS 7.8 s, RC extraction with all four
-rule files 0.8 s, STA with four scenes and 13 period probes 11.1 s). The same figures to the
-last digit came from `.ci/run` on a clean clone of 8ecbf58 (2026-12-18, same setting, 153 s). The same figures to the last digit
+4126 vectors, 0 wrong; 184 s (ORFS 100 s, DRC 70 s with one KLayout thread per process, LVS
+5.9 s, RC extraction with all four rule files 0.6 s, STA with four scenes and 13 period probes
+7.7 s). The same figures to the last digit came from `.ci/run` on clean clones of fd34bfd (174 s)
+and 8ecbf58 (153 s; 2026-12-18, same setting). The same figures to the last digit
 came from `.ci/run` on a clean clone of 067ade6 (2026-12-18, same setting). The setup and typ slacks, the fast
 hold slack and the least period are the same to the last digit as in the runs before fast_nom
 was added (`.ci/run` on clean clones of ffefca0, c4d9a40 and 7049df6, and work-tree runs on 6
@@ -426,29 +427,31 @@ spare: setup 120 s, cells 1600 s, blocks 460 s, tests 340 s (`brief.yaml`, `fig.
 machine's default `PDK=sky130A` it stopped with "PDK is 'sky130A'" and failed a run whose
 `make test` had passed (clean clone of 6dbadef, 2026-12-18).
 
-Last measured on a clean clone of commit fd34bfd (2026-12-18; 20 cells, the rca8 block, 526
+Last measured on a clean clone of commit ddf1d0d (2026-12-18; 20 cells, the rca8 block, 527
 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME and the
-machine's default `PDK=sky130A` in the environment, nothing else on cores 0 and 1 (work-tree
-runs used the other six for part of it): exit 0 in 1784 s (30 minutes): setup 40 s, cells
-1274 s, `make block BLOCK=rca8` 176 s, the tests 292 s; the checkout was clean afterwards; no
-DRC run crashed. Summed CPU of the cell steps in that run: layout 253 s (target 370; 2463 s in
-the run on 7049df6), pin access 523 s (target 300, not met; 771 s before the CI-speed work: 98 %
-of it is OpenROAD's own search, a fresh DRC engine per candidate access point, which one call
-for all placements did not shorten; halving it needs fewer placements or a change in OpenROAD),
-DRC 269 s, LVS 71 s (now against the positional wrapper, with the report database read),
-walk simulation 412 s. The run before, on 8ecbf58 (same setting, 461 tests): 1845 s, setup
-42 s, cells 1376 s, rca8 155 s, tests 268 s; layout 276 s, access 526 s, DRC 280 s, LVS 78 s,
-walk 409 s.
+machine's default `PDK=sky130A` in the environment, nothing else on cores 0 and 1 (DRC runs by
+hand used the other six in its first 11 minutes): exit 0 in 1750 s (29 minutes): setup 41 s,
+cells 1201 s, `make block BLOCK=rca8` 185 s, the tests 319 s; the checkout was clean
+afterwards; no DRC run crashed. Summed CPU of the cell steps in that run: layout 250 s (target
+370; 2463 s in the run on 7049df6), pin access 504 s (target 300, not met; 771 s before the
+CI-speed work: 98 % of it is OpenROAD's own search, a fresh DRC engine per candidate access
+point, which one call for all placements did not shorten; halving it needs fewer placements or
+a change in OpenROAD), DRC 227 s (one KLayout thread), LVS 74 s (against the positional
+wrapper, with the report database read), walk simulation 414 s. The runs before: on fd34bfd
+(same setting, 526 tests) 1784 s, setup 40 s, cells 1274 s, rca8 176 s, tests 292 s, DRC 269
+s, LVS 71 s; on 0d2a24a the array's kit DRC crashed in 3 runs in a row and failed the run (see
+the `drc` step); on 8ecbf58 (461 tests) 1845 s, setup 42 s, cells 1376 s, rca8 155 s, tests
+268 s; layout 276 s, access 526 s, DRC 280 s, LVS 78 s, walk 409 s.
 The same steps on ee5e8df (2026-12-18, same setting) took layout 206 s, access 438 s, DRC
 215 s, walk 351 s, and on 067ade6 (the same cell-step code as ee5e8df) 241, 486, 246 and 348 s:
 the layout code has not changed since ee5e8df, nor the access and walk code up to 8ecbf58
 (the DRC step retries a crash since 3480e76, which did not happen in these runs; at fd34bfd the
 access and walk steps gained checks on what their tools wrote, which cost no simulation), so
-the spread is not the code's; its cause was not looked into. The list the fd34bfd run printed
+the spread is not the code's; its cause was not looked into. The list the ddf1d0d run printed
 held 23 of the 72 items of `brief.yaml`: the bench parts (CI benches one adder), the blocks
 mul8 and allcells and the four kit-only twins, the tile, the regeneration of every Liberty (2
 of 18 cells in CI), the gate, entry-kind, single-item and figures-name-their-run tests of the
-later issues, and the figures pin access (523 CPU s against 300), `make lib` CPU (not run in
+later issues, and the figures pin access (504 CPU s against 300), `make lib` CPU (not run in
 CI) and the chain check (not built). The LVS planted faults and the unreadable-verdict tests
 listed by the 8ecbf58 run (26 items) are met. The same run on commit 51e8288 (before the
 library's fingerprints were rewritten, so 4 view tests failed) on two cores while a 6-core
