@@ -391,28 +391,26 @@ def test_crash_signal_reads_only_an_unfinished_run():
     assert signoff.crash_signal("ERROR: no such file\n") is None
 
 
-def test_two_array_runs_at_once_take_turns(monkeypatch, tmp_path):
+def test_an_array_run_holds_its_lock_while_it_checks_and_runs(monkeypatch, tmp_path):
     """Two runs of the abutment array (two pytest workers, or make beside make) once ran the
     kit DRC in the same folder at once: one deleted the other's report database. arrays.run
-    holds a lock around the check and the run."""
-    import threading
-    import time
+    holds a lock on build/array/.lock around its check and its run: inside, another taker of
+    that lock (probed without waiting) is refused, every time."""
+    import fcntl
 
     from ufabench import arrays
     monkeypatch.setattr(paths, "BUILD", tmp_path)
-    inside, overlap = [], []
+    refused = []
 
-    def fake_run(cells, gds, root, force):
-        if inside:
-            overlap.append(True)
-        inside.append(1)
-        time.sleep(0.5)
-        inside.pop()
+    def probe(cells, gds, root, force):
+        with open(root / ".lock", "a") as f:
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                refused.append(False)
+            except BlockingIOError:
+                refused.append(True)
         return {"status": "ok"}
-    monkeypatch.setattr(arrays, "_run", fake_run)
-    ts = [threading.Thread(target=arrays.run, args=([],)) for _ in range(2)]
-    for t in ts:
-        t.start()
-    for t in ts:
-        t.join()
-    assert not overlap and (tmp_path / "array" / ".lock").is_file()
+    monkeypatch.setattr(arrays, "_run", probe)
+    for _ in range(2):
+        assert arrays.run([]) == {"status": "ok"}
+    assert refused == [True, True]

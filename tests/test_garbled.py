@@ -237,10 +237,12 @@ def test_the_access_verdict_fails_on_a_removed_or_garbled_input(built, tmp_path,
 
 # --- extraction: Magic's log and the netlist it wrote ---------------------------------------
 
-def _line(spice: str, start: str, new: str) -> str:
-    lines = spice.splitlines()
-    k = next(i for i, l in enumerate(lines) if l.startswith(start))
-    lines[k] = new
+def _edit_line(text: str, which: int | str, fn) -> str:
+    """`text` with one line replaced by fn(line): line number `which` (from 0), or the first
+    line starting with `which`."""
+    lines = text.splitlines()
+    k = which if isinstance(which, int) else next(i for i, l in enumerate(lines) if l.startswith(which))
+    lines[k] = fn(lines[k])
     return "\n".join(lines) + "\n"
 
 
@@ -249,9 +251,9 @@ EXTRACT = {
     "as it ran": lambda log, sp: (log, {SPICE: sp}, "ran"),
     "end marker removed": lambda log, sp: (_cut(log, "UFA-MAGIC-DONE"), {SPICE: sp}, "ran"),
     "netlist removed": lambda log, sp: (log, {}, "ran"),
-    "a capacitor without its value": lambda log, sp: (log, {SPICE: _line(sp, "C1 ", "C1 A B")}, "ran"),
-    "a capacitance that is no number": lambda log, sp: (log, {SPICE: _line(sp, "C1 ", "C1 A B 0.2x6f")}, "ran"),
-    "a card of no known kind": lambda log, sp: (log, {SPICE: _line(sp, "C1 ", "Q1 A B X npn")}, "ran"),
+    "a capacitor without its value": lambda log, sp: (log, {SPICE: _edit_line(sp, "C1 ", lambda l: "C1 A B")}, "ran"),
+    "a capacitance that is no number": lambda log, sp: (log, {SPICE: _edit_line(sp, "C1 ", lambda l: "C1 A B 0.2x6f")}, "ran"),
+    "a card of no known kind": lambda log, sp: (log, {SPICE: _edit_line(sp, "C1 ", lambda l: "Q1 A B X npn")}, "ran"),
     "a device of another model": lambda log, sp: (log, {SPICE: re.sub(r"sg13_lv_nmos", "nfet", sp, count=1)}, "ran"),
     ".ends removed": lambda log, sp: (log, {SPICE: _cut(sp, ".ends")}, "ran"),
     "crashed after its output": lambda log, sp: (log, {SPICE: sp}, "crash"),
@@ -286,20 +288,14 @@ def test_the_extraction_verdict_fails_on_a_missing_layout(tmp_path):
 DAT = "walk_typ.dat"
 
 
-def _rowwise(dat: str, k: int, fn) -> str:
-    lines = dat.splitlines()
-    lines[k] = fn(lines[k])
-    return "\n".join(lines) + "\n"
-
-
 SIM = {
     "as it ran": lambda log, dat: (log, {DAT: dat}, "ran"),
     "end marker removed": lambda log, dat: (_cut(log, "UFA-SIM-DONE"), {DAT: dat}, "ran"),
     "waveforms removed": lambda log, dat: (log, {}, "ran"),
-    "a value that is no number": lambda log, dat: (log, {DAT: _rowwise(dat, 40, lambda l: l.replace("e", "x", 1))},
+    "a value that is no number": lambda log, dat: (log, {DAT: _edit_line(dat, 40, lambda l: l.replace("e", "x", 1))},
                                                    "ran"),
-    "a row short of a column": lambda log, dat: (log, {DAT: _rowwise(dat, 40, lambda l: l.rsplit(None, 1)[0])}, "ran"),
-    "a value that is not finite": lambda log, dat: (log, {DAT: _rowwise(
+    "a row short of a column": lambda log, dat: (log, {DAT: _edit_line(dat, 40, lambda l: l.rsplit(None, 1)[0])}, "ran"),
+    "a value that is not finite": lambda log, dat: (log, {DAT: _edit_line(
         dat, 40, lambda l: " ".join(l.split()[:2] + ["nan"] + l.split()[3:]))}, "ran"),
     "waveforms ending early": lambda log, dat: (log, {DAT: "\n".join(dat.splitlines()[:-20]) + "\n"}, "ran"),
     "crashed after its output": lambda log, dat: (log, {DAT: dat}, "crash"),
