@@ -4,8 +4,10 @@ Arcs are found from the truth table, not declared: an input is related to an out
 state of the other inputs where toggling it toggles the output, and the sense in that state
 is positive or negative. Each arc is measured on the kit's own 7x7 grid (input transition
 20-80 % by output load), delay 50 % to 50 %, output transition 20-80 %. One ngspice run per
-input per corner holds a copy of the cell for every grid point; the other inputs step through
-the sensitising states, and the related input rises and falls once in each.
+related input, input transition and corner holds one copy of the cell and runs one transient
+per output load (set by `alter` in between, so each grid point has time steps of its own and
+the models are read once per run); in each, the other inputs step through the sensitising
+states, and the related input rises and falls once in each.
 
 Per grid point and edge the run also measures the energy drawn from the cell's supply and the
 charge drawn from the input source; the Liberty writer turns these into internal power and pin
@@ -32,14 +34,14 @@ EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input
 # WINDOW_TRIES times (a pass-gate output on 300 fF at the slow corner can need longer).
 WINDOW_TRIES = 3
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
-# Time-step control: ngspice's own truncation-error control, tight, with its charge tolerance
-# lowered from 10 fC to 0.1 fC (the default let the error on a node of a few fF go unchecked:
-# a pass-gate output at 1 fF tracking a slow input came out 7 % early) and no small maximum step.
-# Against a 2 ps maximum-step reference on five (cell, corner, input, transition) runs of
-# seven loads each (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %,
-# transitions within 0.6 %, supply energy within 0.5 fJ, in about the run time of the earlier
-# 50 ps cap (whose errors there reached 6.7 % and 4.9 %).
-OPTIONS = "trtol=1 reltol=1e-4 chgtol=1e-16"
+# Time-step control: ngspice's own truncation-error control, tight, by the trapezoidal rule
+# (whose error constant, 1/12, is about a third of second-order gear's 2/9, so it takes
+# longer steps for the same error),
+# with its charge tolerance lowered from 10 fC to 0.1 fC (the default let the error on a node
+# of a few fF go unchecked: a pass-gate output at 1 fF tracking a slow input came out 7 %
+# early) and no small maximum step (1 ns, for the quiet stretches). Accuracy against 2 ps
+# maximum-step references: charref.py and reports/library.md.
+OPTIONS = "method=trap trtol=0.5 reltol=1e-4 chgtol=1e-16"
 TSTEP, TMAX = "50p", "1n"
 
 
@@ -100,34 +102,59 @@ def unsettled(pin_arcs: list[Arc], res: dict, vdd: float) -> str | None:
     return None
 
 
-def characterise_pin(cell, netlist: Path, corner: sim.Corner, table: dict, pin: str,
-                     pin_arcs: list[Arc], workdir: Path, si: int, step: str = "char") -> dict:
-    """The runs for one related input and one input transition, the edge window doubled until
-    every output settles (see WINDOW_TRIES)."""
+def characterise_pin(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[Arc],
+                     workdir: Path, si: int, step: str = "char", loads: list[int] | None = None,
+                     tmax: str = TMAX) -> dict:
+    """Every load (or the given load indices) for one related input at one input transition.
+    A load point in which some output did not switch or settle is run again with its edge
+    window doubled, up to WINDOW_TRIES runs in all. tmax: the simulator's maximum time step
+    (the reference runs of charref.py use a small one)."""
     win = EDGE_WINDOW_NS[corner.name]
-    for _ in range(WINDOW_TRIES):
-        res, failed = _pin_run(cell, netlist, corner, pin, pin_arcs, workdir, si, step, win)
-        bad = (f"{len(failed)} measurements failed (first {failed[0]}: an output did not switch "
-               f"in the {win:g} ns window)" if failed else unsettled(pin_arcs, res, corner.vdd))
-        if bad is None:
+    todo = list(range(len(LOADS_PF))) if loads is None else list(loads)
+    res: dict = {}
+    for k in range(WINDOW_TRIES):
+        got, failed = _pin_run(cell, netlist, corner, pin, pin_arcs, workdir, si, todo, step, win, k, tmax)
+        bad = {}
+        for li in todo:
+            pts = {key: pt for key, pt in got.items() if key[3] == li}
+            if li in failed:
+                bad[li] = (f"{len(failed[li])} measurements failed (first {failed[li][0]}: an output "
+                           f"did not switch in the {win:g} ns window)")
+            else:
+                why = unsettled(pin_arcs, pts, corner.vdd)
+                if why:
+                    bad[li] = why
+                else:
+                    res.update(pts)
+        if not bad:
             return res
+        todo = sorted(bad)
         win *= 2
-    raise StepError(cell.name, step, f"{corner.name}: {bad}", workdir / f"char_{corner.name}_{pin}_{si}.log")
+    raise StepError(cell.name, step, f"{corner.name}: {bad[todo[0]]}",
+                    workdir / f"{_tag(corner, pin, si, WINDOW_TRIES - 1)}.log")
 
 
-def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[Arc],
-             workdir: Path, si: int, step: str, win: float) -> dict:
-    """One ngspice run for one related input and one input transition: every load, every
-    sensitising state, the input rising then falling, each edge given win ns. Returns raw
-    measurements keyed by (state, edge, slew index, load index), and the failed measurements."""
+def _tag(corner, pin: str, si: int, attempt: int) -> str:
+    return f"char_{corner.name}_{pin}_{si}" + (f"_w{attempt + 1}" if attempt else "")
+
+
+def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[Arc], workdir: Path,
+             si: int, loads: list[int], step: str, win: float, attempt: int, tmax: str = TMAX):
+    """One ngspice run holding one copy of the cell, for one related input at one input
+    transition: for each load index in `loads`, one transient in which the other inputs step
+    through the sensitising states and the related input rises then falls in each, every edge
+    given win ns. The loads are set by `alter` between transients, so each load point has
+    time steps of its own and the models are read once per run. Returns raw measurements
+    keyed by (state, edge, slew index, load index), and the failed measurements per load."""
     vdd = corner.vdd
+    half = vdd / 2
     others = [p for p in cell.inputs if p != pin]
     states = sorted({a.state for a in pin_arcs})
     settle = win
     seg = settle + 2 * win
     # other inputs: a step at the start of each segment
-    other_pwl = {}
-    for k, p in enumerate(others):
+    levels = {}
+    for p in others:
         pts, prev = [], None
         for s, state in enumerate(states):
             v = dict(state)[p] * vdd
@@ -137,31 +164,25 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
             elif v != prev:
                 pts += [(t, prev), (t + STEP_EDGE_PS * 1e-3, v)]
             prev = v
-        other_pwl[p] = " ".join(f"{a:.6g}n {b:g}" for a, b in pts)
-    ports = sim.subckt_ports(netlist, cell.name)
-    copies, meas = [], []
-    half = vdd / 2
+        levels[p] = " ".join(f"{a:.6g}n {b:g}" for a, b in pts)
     ramp = _ramp(SLEWS_NS[si])
-    for li, load in enumerate(LOADS_PF):
-        k = f"_{si}{li}"
-        pts = [(0.0, 0.0)]
-        for s in range(len(states)):
-            tr = s * seg + settle
-            tf = tr + win
-            pts += [(tr, 0.0), (tr + ramp, vdd), (tf, vdd), (tf + ramp, 0.0)]
-        conn = {pin: f"in{k}", "VDD": f"vdd{k}", "VSS": "vss"}
-        conn.update({o: f"{o}{k}" for o in cell.outputs})
-        copies.append(dict(k=k, load=f"{load * 1e3:g}f", ports=[conn.get(p, p) for p in ports],
-                           pwl=" ".join(f"{a:.6g}n {b:g}" for a, b in pts)))
+    pts = [(0.0, 0.0)]
+    for s in range(len(states)):
+        tr = s * seg + settle
+        tf = tr + win
+        pts += [(tr, 0.0), (tr + ramp, vdd), (tf, vdd), (tf + ramp, 0.0)]
+    levels[pin] = " ".join(f"{a:.6g}n {b:g}" for a, b in pts)
+    meas_by_load = {}
+    for li in loads:
+        meas = []
         for s in range(len(states)):
             for edge, t_edge in (("rise", s * seg + settle), ("fall", s * seg + settle + win)):
                 t1, t2 = t_edge, t_edge + win
-                tag = f"{s}{edge[0]}{k}"
+                tag = f"{s}{edge[0]}_{li}"
                 # charges integrated in the circuit (see char.sp.j2): 1 V is 1 pC
                 for q, node in (("e", "qdd"), ("q", "qin")):
-                    meas.append(f"{q}{tag}a find v({node}{k}) at={t1:.6g}n")
-                    meas.append(f"{q}{tag}b find v({node}{k}) at={t2:.6g}n")
-                direction = "rise" if edge == "rise" else "fall"
+                    meas.append(f"{q}{tag}a find v({node}) at={t1:.6g}n")
+                    meas.append(f"{q}{tag}b find v({node}) at={t2:.6g}n")
                 for o in cell.outputs:
                     arc = [a for a in pin_arcs if a.state == states[s] and a.output == o]
                     if not arc:
@@ -169,47 +190,56 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                     out_rises = (arc[0].sense == "positive_unate") == (edge == "rise")
                     od = "rise" if out_rises else "fall"
                     lo, hi = (SLEW_LO, SLEW_HI) if out_rises else (SLEW_HI, SLEW_LO)
-                    meas.append(f"d{tag}{o} trig v(in{k}) val={half:g} {direction}=1 td={t1:.6g}n "
-                                f"targ v({o}{k}) val={half:g} {od}=1 td={t1:.6g}n")
-                    meas.append(f"t{tag}{o} trig v({o}{k}) val={lo * vdd:g} {od}=1 td={t1:.6g}n "
-                                f"targ v({o}{k}) val={hi * vdd:g} {od}=1 td={t1:.6g}n")
-                    meas.append(f"v{tag}{o} find v({o}{k}) at={t2 - 0.05:.6g}n")
-                    meas.append(f"b{tag}{o} find v({o}{k}) at={t1:.6g}n")
+                    meas.append(f"d{tag}{o} trig v({pin}) val={half:g} {edge}=1 td={t1:.6g}n "
+                                f"targ v({o}) val={half:g} {od}=1 td={t1:.6g}n")
+                    meas.append(f"t{tag}{o} trig v({o}) val={lo * vdd:g} {od}=1 td={t1:.6g}n "
+                                f"targ v({o}) val={hi * vdd:g} {od}=1 td={t1:.6g}n")
+                    meas.append(f"v{tag}{o} find v({o}) at={t2 - 0.05:.6g}n")
+                    meas.append(f"b{tag}{o} find v({o}) at={t1:.6g}n")
+        meas_by_load[li] = meas
     tstop = len(states) * seg
-    tag = f"char_{corner.name}_{pin}_{si}"
+    ports = sim.subckt_ports(netlist, cell.name)
+    conn = {"VDD": "vdd", "VSS": "vss"}
+    tag = _tag(corner, pin, si, attempt)
     sp = workdir / f"{tag}.sp"
     sp.write_text(TEMPLATES.get_template("char.sp.j2").render(
-        cell=cell, pin=pin, corner=corner, netlist=netlist,
+        cell=cell, pin=pin, corner=corner, netlist=netlist, slew=SLEWS_NS[si], window=win,
         models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib",
-        others=sorted(other_pwl.items()), copies=copies, meas=meas,
-        options=OPTIONS, tstep=TSTEP, tstop=f"{tstop:g}n", tmax=TMAX))
+        ports=[conn.get(p, p) for p in ports], inputs=[(p, levels[p]) for p in cell.inputs],
+        points=[(li, f"{LOADS_PF[li] * 1e3:g}f", meas_by_load[li]) for li in loads],
+        options=OPTIONS, tstep=TSTEP, tstop=f"{tstop:g}n", tmax=tmax))
     log = workdir / f"{tag}.log"
     text = sim.ngspice(sp.name, workdir, cell.name, step)
     if "UFA-CHAR-DONE" not in text:
         raise StepError(cell.name, step, f"ngspice did not finish {tag}", log)
-    vals = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    failed = [m.split()[0] for m in meas if m.split()[0].lower() not in vals]
-    if failed:
-        return {}, failed
-    res = {}
-    for s, state in enumerate(states):
-        for edge in ("rise", "fall"):
-            for li in range(len(LOADS_PF)):
-                t = f"{s}{edge[0]}_{si}{li}"
-                e, q = ((vals[f"{x}{t}b".lower()] - vals[f"{x}{t}a".lower()]) * 1e-12 for x in "eq")
-                pt = {"energy": e * vdd, "charge": q, "out": {},
-                      "window_ns": win}
+    # each load point's results follow its own marker line
+    blocks = re.split(r"^UFA-POINT (\d+)\s*$", text, flags=re.M)
+    vals_by_load = {}
+    for k in range(1, len(blocks) - 1, 2):
+        vals_by_load[int(blocks[k])] = {m.group(1).lower(): float(m.group(2)) for m in
+                                        re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", blocks[k + 1], re.M)}
+    res, failed = {}, {}
+    for li in loads:
+        vals = vals_by_load.get(li)
+        if vals is None:
+            raise StepError(cell.name, step, f"{tag}: no results for load {li}", log)
+        miss = [m.split()[0] for m in meas_by_load[li] if m.split()[0].lower() not in vals]
+        if miss:
+            failed[li] = miss
+            continue
+        for s, state in enumerate(states):
+            for edge in ("rise", "fall"):
+                t = f"{s}{edge[0]}_{li}"
+                e, q = ((vals[f"{x}{t}b"] - vals[f"{x}{t}a"]) * 1e-12 for x in "eq")
+                pt = {"energy": e * vdd, "charge": q, "out": {}, "window_ns": win}
                 for o in cell.outputs:
                     if f"d{t}{o}".lower() in vals:
-                        final = vals[f"v{t}{o}".lower()]
                         pt["out"][o] = {"delay": vals[f"d{t}{o}".lower()],
                                         "start": vals[f"b{t}{o}".lower()],
                                         "transition": abs(vals[f"t{t}{o}".lower()]),
-                                        "final": final}
+                                        "final": vals[f"v{t}{o}".lower()]}
                 res[(state, edge, si, li)] = pt
-    return res, []
+    return res, failed
 
 
 LEAK_TEMPLATE = """* {cell}: leakage per input state at the {corner} corner, generated by ufabench
@@ -267,7 +297,7 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
     runs = [(pin, si) for pin in cell.inputs for si in range(len(SLEWS_NS))
             if any(a.pin == pin for a in all_arcs)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {r: ex.submit(characterise_pin, cell, netlist, corner, table, r[0],
+        futs = {r: ex.submit(characterise_pin, cell, netlist, corner, r[0],
                              [a for a in all_arcs if a.pin == r[0]], workdir, r[1], step)
                 for r in runs}
         raw = {r: f.result() for r, f in futs.items()}
@@ -314,8 +344,7 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
     for (pin, si), pts in raw.items():
         for (state, edge, s2, li), pt in pts.items():
             if li == 0:
-                c = abs(pt["charge"]) / vdd
-                caps[pin][edge] = max(caps[pin][edge], c)
+                caps[pin][edge] = max(caps[pin][edge], abs(pt["charge"]) / vdd)
     return {"corner": corner.name, "vdd": vdd, "temp": corner.temp, "lib": corner.lib,
             "slews_ns": list(SLEWS_NS), "loads_pF": list(LOADS_PF), "arcs": out_arcs,
             "pin_cap_F": caps, "leakage_W": leak}

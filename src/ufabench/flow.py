@@ -43,7 +43,7 @@ OWN_CODE = {"access.py", "bench.py", "pex.py", "characterise.py", "char.sp.j2",
             "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py", "liberty.py",
             "views.py", "datasheet.py", "libcheck.py", "lefcheck.py", "kitbench.py", "benchrun.py",
             "benchreport.py", "block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2",
-            "kitcompare.py", "admission.py", "unmet.py"}
+            "kitcompare.py", "admission.py", "unmet.py", "charref.py"}
 
 
 def step(name: str, needs: tuple[str, ...] = (), code: tuple[str, ...] = ()):
@@ -113,12 +113,14 @@ def _cell_hash(folder: Path) -> str:
 
 def fingerprint(cell: Cell, step: str, memo: dict | None = None) -> str:
     """What a step's result depends on: the package code outside OWN_CODE, the cell's sources,
-    the step's own code and, through their fingerprints, every step it needs. `memo` keeps
+    the kit files the flow reads and the tool versions (paths.kit_and_tools), the step's own
+    code and, through their fingerprints, every step it needs. `memo` keeps
     what one caller has hashed already, so a chain of steps reads the code once."""
     memo = {} if memo is None else memo
     if step not in memo:
         if "" not in memo:
-            memo[""] = hashlib.sha256((_code_hash() + _cell_hash(cell.folder)).encode()).hexdigest()
+            memo[""] = hashlib.sha256((_code_hash() + _cell_hash(cell.folder)
+                                       + paths.kit_and_tools()).encode()).hexdigest()
         spec = STEPS[step]
         own = _code_hash(spec.code) if spec.code else ""
         needs = "".join(fingerprint(cell, d, memo) for d in spec.needs)
