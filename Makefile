@@ -15,13 +15,16 @@ BENCHED = $(filter %_1,$(ADDERS)) ufa_xor2_6t_1 ufa_xnor2_1
 BLOCKS  = $(notdir $(patsubst %/,%,$(dir $(wildcard blocks/*/config.mk))))
 # What CI characterises and benches (tests/conftest.py reads these two lines): the Liberty of
 # CI_CELLS is regenerated and compared with lib/, the other cells' by fingerprint; CI_BENCH
-# goes through the whole bench
-CI_CELLS = ufa_maj3_1 ufa_xor2_6t_1
+# goes through the whole bench. CI_CELLS: the cheapest cells to characterise, as many as keep
+# the cells stage of .ci/run within its budget (brief.yaml, fig.stage_cells), drive 1 and 2
+# of the XOR, XNOR and majority cells and New-14T drive 1 (char CPU in reports/library.md's
+# run: 37-94 s each, 186 s for New-14T; the next cheapest, 16T drive 1, 218 s)
+CI_CELLS = ufa_maj3_1 ufa_maj3_2 ufa_xor2_6t_1 ufa_xor2_6t_2 ufa_xnor2_1 ufa_xnor2_2 ufa_fa_n14t_1
 CI_BENCH = ufa_fa_cmos28_1
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup tools layout access drc lvs extract sim kitxor admit build bench size lib datasheets array block blocks-report waves report unmet release ci-flow test clean help
+.PHONY: all setup tools layout access drc lvs extract sim kitxor admit build bench size lib char-accuracy datasheets array block blocks-report waves report unmet release ci-flow test clean help
 
 all: build array report
 
@@ -68,6 +71,10 @@ lib: setup  ## characterise every passing cell (typ, slow, fast) and write lib/:
 	$(UFA) build --steps admit,char -j $(JOBS) $(CELLS) && \
 	$(UFA) lib --seconds $$(( $$(date +%s) - t0 )) && \
 	$(UFA) datasheets $(CELLS)
+
+char-accuracy: setup  ## the characteriser against 2 ps maximum-step references on a fixed list of grid points (after make lib; build/charref/result.json, read by reports/library.md)
+	$(UFA) char-accuracy -j $(JOBS)
+	$(UFA) lib-report
 
 datasheets: setup  ## doc/datasheets/<cell>.md for every characterised cell; pictures into build/datasheets/ (CELLS=...)
 	$(UFA) datasheets $(CELLS)

@@ -102,6 +102,11 @@ def main(argv: list[str] | None = None) -> int:
     u.add_argument("--release", action="store_true",
                    help="exit 1, saying why, while the list holds a row (make release)")
     sub.add_parser("cells", help="list the cells")
+    sub.add_parser("lib-report", help="write reports/library.md from the last make lib and "
+                   "char-accuracy runs recorded in build/")
+    r = sub.add_parser("char-accuracy", help="the characteriser against 2 ps maximum-step references "
+                       "on a fixed list of grid points (build/charref/result.json)")
+    r.add_argument("-j", "--jobs", type=int, default=None, help="points in parallel")
     args = ap.parse_args(argv)
 
     try:
@@ -132,6 +137,13 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         _check_setup()
         t0 = time.time()
+        if args.cmd == "char-accuracy":
+            from . import charref
+            f = charref.run(args.jobs or paths.jobs())
+            w = json.loads(f.read_text())["worst"]
+            print(f"[ufabench] char-accuracy: wrote {f}: worst delay {w['delay_pct']['value']:.2f} %, "
+                  f"transition {w['transition_pct']['value']:.2f} %, energy {w['energy_fJ']['value']:.3f} fJ")
+            return 0
         if args.cmd == "size":
             from . import sizing
             cells = args.cells or sizing.ADDERS
@@ -191,7 +203,12 @@ def main(argv: list[str] | None = None) -> int:
                 print("[ufabench] lib: characteriser on the kit's sg13g2_xor2_1 (method check)", flush=True)
                 from .paths import BUILD
                 kit = libcheck.kit_reproduction(BUILD / "libcheck" / "kit_xor2")
-                print(f"[ufabench] lib: wrote {views.write_report(args.cells or all_cells(), args.seconds, kit)}")
+                views.record_lib_run(args.seconds, kit)
+                print(f"[ufabench] lib: wrote {views.write_report(args.cells or all_cells())}")
+            return 0
+        if args.cmd == "lib-report":
+            from . import views
+            print(f"[ufabench] lib-report: wrote {views.write_report(all_cells())}")
             return 0
         if args.cmd == "datasheets":
             from . import datasheet

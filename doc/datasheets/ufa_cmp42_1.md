@@ -31,9 +31,9 @@ X4 -->|             |
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
 | CI | input | | 20.11 | 10.66 |
-| X1 | input | | 8.55 | 8.50 |
+| X1 | input | | 8.48 | 8.42 |
 | X2 | input | | 13.28 | 13.28 |
-| X3 | input | | 18.53 | 9.72 |
+| X3 | input | | 18.55 | 9.72 |
 | X4 | input | | 14.75 | 14.75 |
 | C | output | `((X1 ^ X2 ^ X3) & X4) \| ((X1 ^ X2 ^ X3) & CI) \| (X4 & CI)` | | |
 | CO | output | `(X1 & X2) \| (X1 & X3) \| (X2 & X3)` | | |
@@ -45,9 +45,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 1201.4 | X3 rise -> C fall when CI&X1&!X2&!X4 | 117.3 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 15.39 | 1546.1 | 17.15 |
-| slow (1.08 V, 125 C) | 2328.9 | X3 rise -> C fall when CI&X1&!X2&!X4 | 188.8 | X1 rise -> CO rise when CI&!X2&X3&X4 | 14.77 | 4991.3 | 13.64 |
-| fast (1.32 V, -40 C) | 597.2 | X3 rise -> C fall when CI&X1&!X2&!X4 | 79.3 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 16.71 | 9902.6 | 26.46 |
+| typ (1.2 V, 25 C) | 1201.8 | X3 rise -> C fall when CI&X1&!X2&!X4 | 117.2 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 15.39 | 1546.1 | 17.15 |
+| slow (1.08 V, 125 C) | 2321.8 | X3 rise -> C fall when CI&X1&!X2&!X4 | 186.8 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 14.77 | 4991.3 | 12.54 |
+| fast (1.32 V, -40 C) | 597.3 | X3 rise -> C fall when CI&X1&!X2&!X4 | 79.3 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 16.70 | 9902.6 | 26.46 |
 
 ## Beside the kit (typ)
 
@@ -57,7 +57,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_cmp42_1** | 63.50 | 15.39 | 1201.4 | 117.3 | 1546.1 |
+| **ufa_cmp42_1** | 63.50 | 15.39 | 1201.8 | 117.2 | 1546.1 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

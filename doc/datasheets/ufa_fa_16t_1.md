@@ -38,8 +38,8 @@ CI -->|              |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 34.62 | 26.69 |
-| B | input | | 22.50 | 18.78 |
+| A | input | | 34.61 | 26.69 |
+| B | input | | 22.50 | 18.79 |
 | CI | input | | 12.95 | 13.34 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -51,8 +51,8 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
 | typ (1.2 V, 25 C) | 187.6 | A fall -> CO fall when !B&CI | 34.6 | CI fall -> S fall when !A&!B | 30.65 | 62.9 | -5.07 |
-| slow (1.08 V, 125 C) | 316.2 | A fall -> S rise when !B&CI | 54.0 | CI rise -> S rise when A&B | 28.61 | 1120.5 | -4.05 |
-| fast (1.32 V, -40 C) | 115.9 | A fall -> CO fall when !B&CI | 23.7 | CI fall -> S fall when !A&!B | 36.84 | 111.0 | -6.19 |
+| slow (1.08 V, 125 C) | 316.3 | A fall -> S rise when !B&CI | 54.0 | CI rise -> S rise when A&B | 28.61 | 1120.5 | -4.05 |
+| fast (1.32 V, -40 C) | 115.9 | A fall -> CO fall when !B&CI | 23.7 | CI fall -> S fall when !A&!B | 36.83 | 111.0 | -6.19 |
 
 ## Beside the kit (typ)
 

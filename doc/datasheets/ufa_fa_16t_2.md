@@ -38,8 +38,8 @@ CI -->|              |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 66.29 | 54.94 |
-| B | input | | 41.64 | 35.25 |
+| A | input | | 66.28 | 54.93 |
+| B | input | | 41.64 | 35.24 |
 | CI | input | | 23.95 | 27.62 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 163.2 | A fall -> CO fall when !B&CI | 23.2 | CI rise -> S rise when !A&!B | 60.62 | 125.8 | -3.19 |
-| slow (1.08 V, 125 C) | 262.1 | A fall -> S rise when !B&CI | 37.1 | CI rise -> S rise when A&B | 56.40 | 2241.0 | -2.49 |
-| fast (1.32 V, -40 C) | 100.8 | A fall -> CO fall when !B&CI | 15.1 | CI rise -> S rise when !A&!B | 72.95 | 222.0 | -3.95 |
+| typ (1.2 V, 25 C) | 163.2 | A fall -> CO fall when !B&CI | 23.2 | CI rise -> S rise when !A&!B | 60.60 | 125.8 | -3.20 |
+| slow (1.08 V, 125 C) | 262.2 | A fall -> S rise when !B&CI | 37.1 | CI rise -> S rise when A&B | 56.40 | 2241.0 | -2.49 |
+| fast (1.32 V, -40 C) | 100.8 | A fall -> CO fall when !B&CI | 15.1 | CI rise -> S rise when !A&!B | 72.93 | 222.0 | -3.95 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_16t_2** | 52.62 | 60.62 | 163.2 | 23.2 | 125.8 |
+| **ufa_fa_16t_2** | 52.62 | 60.60 | 163.2 | 23.2 | 125.8 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

@@ -38,8 +38,8 @@ CI -->|              |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 42.22 | 42.30 |
-| B | input | | 38.49 | 38.02 |
+| A | input | | 42.24 | 42.29 |
+| B | input | | 38.46 | 38.00 |
 | CI | input | | 14.36 | 14.35 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 317.8 | A fall -> CO fall when !B&CI | 71.4 | CI rise -> S fall when A&!B | 42.26 | 307.8 | 10.47 |
-| slow (1.08 V, 125 C) | 522.2 | A fall -> CO fall when !B&CI | 114.3 | CI rise -> S fall when A&!B | 36.87 | 2182.9 | 8.42 |
-| fast (1.32 V, -40 C) | 200.0 | A rise -> CO rise when B&!CI | 48.4 | CI rise -> S fall when A&!B | 51.13 | 494.6 | 12.95 |
+| typ (1.2 V, 25 C) | 317.8 | A fall -> CO fall when !B&CI | 71.4 | CI rise -> S fall when A&!B | 42.27 | 307.8 | 10.47 |
+| slow (1.08 V, 125 C) | 522.2 | A fall -> CO fall when !B&CI | 114.2 | CI rise -> S fall when A&!B | 36.87 | 2182.9 | 8.41 |
+| fast (1.32 V, -40 C) | 200.0 | A rise -> CO rise when B&!CI | 48.4 | CI rise -> S fall when A&!B | 51.13 | 494.6 | 12.94 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_26t_1** | 45.36 | 42.26 | 317.8 | 71.4 | 307.8 |
+| **ufa_fa_26t_1** | 45.36 | 42.27 | 317.8 | 71.4 | 307.8 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

@@ -38,8 +38,8 @@ CI -->|              |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 41.34 | 42.11 |
-| B | input | | 36.84 | 38.45 |
+| A | input | | 41.36 | 42.10 |
+| B | input | | 36.81 | 38.44 |
 | CI | input | | 17.72 | 17.72 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 307.7 | B rise -> S fall when A&!CI | 63.0 | CI fall -> S rise when !A&B | 41.73 | 398.7 | 12.28 |
+| typ (1.2 V, 25 C) | 307.7 | B rise -> S fall when A&!CI | 63.1 | CI fall -> S rise when !A&B | 41.73 | 398.7 | 12.28 |
 | slow (1.08 V, 125 C) | 494.4 | B rise -> S fall when A&!CI | 98.8 | CI fall -> S rise when !A&B | 36.29 | 2662.3 | 9.78 |
-| fast (1.32 V, -40 C) | 195.7 | B rise -> S fall when A&!CI | 42.3 | CI fall -> S rise when A&!B | 50.61 | 648.7 | 15.43 |
+| fast (1.32 V, -40 C) | 195.7 | B rise -> S fall when A&!CI | 42.3 | CI fall -> S rise when !A&B | 50.62 | 648.7 | 15.43 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_26t_2** | 48.99 | 41.73 | 307.7 | 63.0 | 398.7 |
+| **ufa_fa_26t_2** | 48.99 | 41.73 | 307.7 | 63.1 | 398.7 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

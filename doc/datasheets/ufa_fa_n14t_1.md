@@ -38,8 +38,8 @@ CI -->|               |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 37.77 | 36.93 |
-| B | input | | 33.10 | 32.08 |
+| A | input | | 37.77 | 36.89 |
+| B | input | | 33.09 | 32.04 |
 | CI | input | | 11.51 | 11.51 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 713.9 | A rise -> S rise when B&CI | 34.3 | CI rise -> S rise when A&B | 37.35 | 41.8 | -4.69 |
-| slow (1.08 V, 125 C) | 1506.2 | A rise -> S rise when B&CI | 54.0 | CI rise -> S rise when A&B | 32.38 | 782.8 | -3.85 |
-| fast (1.32 V, -40 C) | 318.7 | A rise -> CO rise when B&!CI | 23.0 | CI rise -> S rise when A&B | 45.39 | 88.0 | -5.59 |
+| typ (1.2 V, 25 C) | 716.2 | A rise -> S rise when B&CI | 34.3 | CI rise -> S rise when A&B | 37.33 | 41.8 | -4.69 |
+| slow (1.08 V, 125 C) | 1508.0 | A rise -> S rise when B&CI | 54.0 | CI rise -> S rise when A&B | 32.37 | 782.8 | -3.85 |
+| fast (1.32 V, -40 C) | 318.8 | A rise -> CO rise when B&!CI | 23.0 | CI rise -> S rise when A&B | 45.36 | 88.0 | -5.59 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_n14t_1** | 30.84 | 37.35 | 713.9 | 34.3 | 41.8 |
+| **ufa_fa_n14t_1** | 30.84 | 37.33 | 716.2 | 34.3 | 41.8 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

@@ -38,8 +38,8 @@ CI -->|               |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 71.18 | 70.27 |
-| B | input | | 60.97 | 59.18 |
+| A | input | | 71.18 | 70.19 |
+| B | input | | 60.95 | 59.08 |
 | CI | input | | 22.24 | 22.24 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 557.3 | A rise -> CO rise when B&!CI | 19.7 | CI rise -> S rise when A&B | 70.73 | 83.7 | -2.81 |
-| slow (1.08 V, 125 C) | 1115.3 | A rise -> S rise when B&CI | 30.1 | CI rise -> S rise when A&B | 60.86 | 1565.8 | -2.36 |
-| fast (1.32 V, -40 C) | 261.8 | A rise -> CO rise when B&!CI | 13.6 | CI rise -> S rise when A&B | 86.71 | 176.0 | -3.25 |
+| typ (1.2 V, 25 C) | 557.5 | A rise -> CO rise when B&!CI | 19.7 | CI rise -> S rise when A&B | 70.68 | 83.7 | -2.81 |
+| slow (1.08 V, 125 C) | 1114.6 | A rise -> S rise when B&CI | 30.1 | CI rise -> S rise when A&B | 60.84 | 1565.8 | -2.36 |
+| fast (1.32 V, -40 C) | 261.9 | A rise -> CO rise when B&!CI | 13.6 | CI rise -> S rise when A&B | 86.63 | 176.0 | -3.25 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_n14t_2** | 50.80 | 70.73 | 557.3 | 19.7 | 83.7 |
+| **ufa_fa_n14t_2** | 50.80 | 70.68 | 557.5 | 19.7 | 83.7 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

@@ -38,7 +38,7 @@ CI -->|                |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 9.39 | 9.28 |
+| A | input | | 9.32 | 9.20 |
 | B | input | | 12.67 | 12.67 |
 | CI | input | | 17.89 | 9.32 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 698.0 | CI rise -> CO rise when !A&B | 81.8 | A fall -> S rise when B&!CI | 13.60 | 767.4 | 11.22 |
-| slow (1.08 V, 125 C) | 1278.4 | CI rise -> CO rise when !A&B | 125.3 | A fall -> S rise when B&!CI | 13.02 | 2493.2 | 8.15 |
-| fast (1.32 V, -40 C) | 360.9 | CI rise -> CO rise when !A&B | 55.5 | A fall -> S rise when B&!CI | 14.94 | 4925.4 | 17.46 |
+| typ (1.2 V, 25 C) | 698.2 | CI rise -> CO rise when !A&B | 81.8 | A fall -> S rise when B&!CI | 13.61 | 767.4 | 11.22 |
+| slow (1.08 V, 125 C) | 1279.1 | CI rise -> CO rise when !A&B | 125.3 | A fall -> S rise when B&!CI | 13.01 | 2493.2 | 8.15 |
+| fast (1.32 V, -40 C) | 360.9 | CI rise -> CO rise when !A&B | 55.5 | A fall -> S rise when B&!CI | 14.94 | 4925.4 | 17.47 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_ss16t_1** | 27.22 | 13.60 | 698.0 | 81.8 | 767.4 |
+| **ufa_fa_ss16t_1** | 27.22 | 13.61 | 698.2 | 81.8 | 767.4 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_1 | 18.14 | 5.05 | 165.2 | 108.7 | 246.3 |
 | sg13g2_a21o_1 | 12.70 | 2.81 | 126.5 | 75.8 | 158.3 |

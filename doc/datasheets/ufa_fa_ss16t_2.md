@@ -40,7 +40,7 @@ CI -->|                |
 |---|---|---|---|---|
 | A | input | | 10.22 | 10.17 |
 | B | input | | 12.87 | 12.87 |
-| CI | input | | 18.53 | 9.63 |
+| CI | input | | 18.52 | 9.64 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
 
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 657.1 | CI rise -> CO rise when !A&B | 57.2 | A fall -> S rise when B&!CI | 14.08 | 2149.4 | 22.03 |
-| slow (1.08 V, 125 C) | 1203.2 | CI rise -> CO rise when !A&B | 86.4 | A fall -> S rise when B&!CI | 13.47 | 4029.2 | 15.49 |
-| fast (1.32 V, -40 C) | 345.5 | CI rise -> CO rise when !A&B | 40.2 | A fall -> S rise when B&!CI | 15.45 | 15712.5 | 35.74 |
+| typ (1.2 V, 25 C) | 657.4 | CI rise -> CO rise when !A&B | 57.2 | A fall -> S rise when B&!CI | 14.08 | 2149.4 | 22.03 |
+| slow (1.08 V, 125 C) | 1203.9 | CI rise -> CO rise when !A&B | 86.4 | A fall -> S rise when B&!CI | 13.47 | 4029.2 | 15.50 |
+| fast (1.32 V, -40 C) | 345.6 | CI rise -> CO rise when !A&B | 40.2 | A fall -> S rise when B&!CI | 15.45 | 15712.5 | 35.73 |
 
 ## Beside the kit (typ)
 
@@ -62,7 +62,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_fa_ss16t_2** | 30.84 | 14.08 | 657.1 | 57.2 | 2149.4 |
+| **ufa_fa_ss16t_2** | 30.84 | 14.08 | 657.4 | 57.2 | 2149.4 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

@@ -48,8 +48,8 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 167.4 | A fall -> CO fall when !B&CI | 116.1 | CI rise -> CO rise when A&!B | 7.05 | 211.9 | 13.66 |
-| slow (1.08 V, 125 C) | 258.1 | A fall -> CO fall when !B&CI | 184.8 | CI rise -> CO rise when A&!B | 6.73 | 1114.9 | 10.83 |
+| typ (1.2 V, 25 C) | 167.4 | A fall -> CO fall when !B&CI | 116.2 | CI rise -> CO rise when A&!B | 7.05 | 211.9 | 13.65 |
+| slow (1.08 V, 125 C) | 258.1 | A fall -> CO fall when !B&CI | 184.8 | CI rise -> CO rise when A&!B | 6.73 | 1114.9 | 10.82 |
 | fast (1.32 V, -40 C) | 109.3 | A fall -> CO fall when !B&CI | 80.6 | CI rise -> CO rise when A&!B | 7.41 | 384.7 | 17.33 |
 
 ## Beside the kit (typ)
@@ -60,7 +60,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_maj3_2** | 16.33 | 7.05 | 167.4 | 116.1 | 211.9 |
+| **ufa_maj3_2** | 16.33 | 7.05 | 167.4 | 116.2 | 211.9 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |
 | sg13g2_o21ai_1 | 9.07 | 3.37 | 68.7 | 57.4 | 126.6 |
 | sg13g2_nand2_2 | 10.89 | 5.71 | 53.1 | 33.5 | 160.6 |

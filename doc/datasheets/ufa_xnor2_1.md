@@ -33,7 +33,7 @@ B -->|             |
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
 | A | input | | 7.99 | 7.99 |
-| B | input | | 8.58 | 13.10 |
+| B | input | | 8.58 | 13.09 |
 | X | output | `~(A ^ B)` | | |
 
 ## Delay and power at each corner
@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 110.9 | B fall -> X rise when !A | 23.2 | A fall -> X fall when B | 10.84 | 90.2 | -0.25 |
-| slow (1.08 V, 125 C) | 171.5 | B fall -> X rise when !A | 35.2 | A fall -> X fall when B | 10.49 | 784.7 | -0.14 |
-| fast (1.32 V, -40 C) | 72.1 | B fall -> X rise when !A | 16.1 | A fall -> X fall when B | 12.01 | 89.4 | -0.35 |
+| typ (1.2 V, 25 C) | 111.0 | B fall -> X rise when !A | 23.2 | A fall -> X fall when B | 10.84 | 90.2 | -0.25 |
+| slow (1.08 V, 125 C) | 171.6 | B fall -> X rise when !A | 35.2 | A fall -> X fall when B | 10.49 | 784.7 | -0.15 |
+| fast (1.32 V, -40 C) | 72.2 | B fall -> X rise when !A | 16.1 | A fall -> X fall when B | 12.00 | 89.4 | -0.35 |
 
 ## Beside the kit (typ)
 
@@ -54,7 +54,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_xnor2_1** | 12.70 | 10.84 | 110.9 | 23.2 | 90.2 |
+| **ufa_xnor2_1** | 12.70 | 10.84 | 111.0 | 23.2 | 90.2 |
 | sg13g2_xnor2_1 | 14.52 | 5.62 | 110.1 | 80.0 | 194.8 |
 
 ## Bench at 10 fF

@@ -33,7 +33,7 @@ B -->|             |
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
 | A | input | | 13.92 | 13.91 |
-| B | input | | 16.65 | 25.48 |
+| B | input | | 16.65 | 25.47 |
 | X | output | `~(A ^ B)` | | |
 
 ## Delay and power at each corner
@@ -43,8 +43,8 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
 | typ (1.2 V, 25 C) | 82.2 | B fall -> X rise when !A | 15.8 | A fall -> X fall when B | 21.06 | 180.3 | 3.23 |
-| slow (1.08 V, 125 C) | 126.4 | B fall -> X rise when !A | 22.8 | A fall -> X fall when B | 20.53 | 1569.3 | 2.76 |
-| fast (1.32 V, -40 C) | 54.0 | B fall -> X rise when !A | 11.4 | A fall -> X fall when B | 23.44 | 178.8 | 3.78 |
+| slow (1.08 V, 125 C) | 126.4 | B fall -> X rise when !A | 22.8 | A fall -> X fall when B | 20.53 | 1569.3 | 2.75 |
+| fast (1.32 V, -40 C) | 54.0 | B fall -> X rise when !A | 11.4 | A fall -> X fall when B | 23.43 | 178.8 | 3.77 |
 
 ## Beside the kit (typ)
 

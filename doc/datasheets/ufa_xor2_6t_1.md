@@ -43,8 +43,8 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
 | typ (1.2 V, 25 C) | 106.4 | A rise -> X fall when B | 31.2 | B rise -> X rise when !A | 8.90 | 41.9 | -5.46 |
-| slow (1.08 V, 125 C) | 173.8 | A rise -> X fall when B | 48.4 | B rise -> X rise when !A | 8.53 | 404.8 | -4.40 |
-| fast (1.32 V, -40 C) | 73.8 | A rise -> X fall when B | 20.5 | B rise -> X rise when !A | 9.96 | 59.5 | -6.63 |
+| slow (1.08 V, 125 C) | 174.0 | A rise -> X fall when B | 48.4 | B rise -> X rise when !A | 8.53 | 404.8 | -4.40 |
+| fast (1.32 V, -40 C) | 73.8 | A rise -> X fall when B | 20.6 | B rise -> X rise when !A | 9.96 | 59.5 | -6.63 |
 
 ## Beside the kit (typ)
 

@@ -32,7 +32,7 @@ B -->|               |
 
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
-| A | input | | 19.44 | 12.50 |
+| A | input | | 19.43 | 12.50 |
 | B | input | | 10.87 | 10.87 |
 | X | output | `A ^ B` | | |
 
@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 75.0 | A rise -> X fall when B | 19.9 | B rise -> X rise when !A | 15.97 | 83.7 | -4.54 |
+| typ (1.2 V, 25 C) | 75.1 | A rise -> X fall when B | 19.9 | B rise -> X rise when !A | 15.96 | 83.7 | -4.54 |
 | slow (1.08 V, 125 C) | 121.1 | A rise -> X fall when B | 30.0 | B rise -> X rise when !A | 15.25 | 809.4 | -3.64 |
-| fast (1.32 V, -40 C) | 52.6 | A rise -> X fall when B | 13.7 | B rise -> X rise when !A | 18.04 | 119.0 | -5.52 |
+| fast (1.32 V, -40 C) | 52.7 | A rise -> X fall when B | 13.7 | B rise -> X rise when !A | 18.04 | 119.0 | -5.52 |
 
 ## Beside the kit (typ)
 
@@ -54,7 +54,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_xor2_6t_2** | 16.33 | 15.97 | 75.0 | 19.9 | 83.7 |
+| **ufa_xor2_6t_2** | 16.33 | 15.96 | 75.1 | 19.9 | 83.7 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 
 ## Bench at 10 fF

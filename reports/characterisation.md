@@ -1,0 +1,90 @@
+# Where the characteriser's time goes, and what each change bought
+
+Written by hand from the runs named below (2026-12-18, 8-core machine). The CPU time of the last
+`make lib` and the accuracy against 2 ps references are in `reports/library.md`, which `make lib`
+and `make char-accuracy` write.
+
+## The target and where it stands
+
+`make lib` from scratch should characterise every library cell at typ, slow and fast in at most
+2400 CPU seconds (brief.yaml, `fig.lib_cpu`), with the accuracy against 2 ps maximum-step
+references no worse than before. It is not met: the char steps of the 18 library cells took
+13,604 CPU s in `make lib JOBS=8` at commit 9e4f85b (2026-12-18, every step out of date, 1933 s
+of wall time for layout to char of 20 cells), against 25,116 CPU s at 3497f9a. The two 4:2
+compressors take 9,572 CPU s of it (70 %): five inputs, each in 16 states of the others, three
+edges per state, on 49 grid points, at three corners, with 32 transistors.
+
+## Where the time goes (measured before changing)
+
+One run of the previous characteriser (`ufa_fa_cmos28_1`, input A, input transition 0.3294 ns,
+typ, seven copies of the cell for the seven loads, deck of the build at 3e8de05, ngspice's
+`rusage all`): 14.1 s of analysis, of which 12.7 s loading the matrix (the PSP 103 models through
+OSDI: about 5 us per transistor evaluation), 0.54 s factoring, 0.20 s solving; 11,962 Newton
+iterations over 4,084 time points (596 rejected), that is 2.9 iterations per point. Netlist
+loading, model parsing and subcircuit expansion took 1.0 s of the run's 14.8 s; for one copy of
+the cell, 0.27 s. The time points sit in the first nanosecond after each edge (150-190 per edge,
+at 1-3 ps per step through the switching, on any grid point), about one per nanosecond between
+edges. The edges that step the other inputs between states cost as much as the measured ones.
+
+## What each change bought
+
+Both runs below are the previous decks of `ufa_fa_cmos28_1` input A and `ufa_cmp42_1` input CI at
+input transition 0.3294 ns, typ, run on 2026-12-18 two at a time beside a `make lib`, CPU by
+`/usr/bin/time` (user + system):
+
+| deck | cmos28_1 A CPU s | cmp42_1 CI CPU s | Newton iterations cmos28 / cmp42 |
+|---|---|---|---|
+| seven copies in one run, gear, trtol 1 (before) | 12.6 | 50.0 | 11,962 / 50,778 |
+| one copy per run, seven runs, gear, trtol 1 | 9.1 | 34.1 | 54,934 / 240,272 |
+| one copy per run, seven runs, trapezoidal rule, trtol 0.5 (now) | 7.9 | 32.2 | 51,105 / 220,596 |
+
+- One copy of the cell per transient (28 % and 32 % less CPU): with seven copies, every copy was
+  evaluated at every time point any copy needed. The seven loads now run as seven transients in
+  one ngspice process, the load set by `alter` between them, so the models are read once per run
+  (the table's one-copy rows are seven separate processes, so they also pay six more start-ups).
+  The numbers of one load are the same, to the last digit ngspice prints, whether it runs alone
+  or after others (tests/test_charref.py).
+- The trapezoidal rule at trtol 0.5 (another 6-13 %): its error constant is about a third of
+  second-order gear's, so for the same error it takes longer steps; at trtol 0.5 it is more
+  accurate than gear at trtol 1 on every kind of figure (next section).
+- A grid point that does not settle in its window is run again alone with the window doubled,
+  no longer with its six neighbours (in this `make lib`: 44 such reruns in `ufa_cmp42_1`, 15 in
+  `ufa_fa_ss16t_1`, none elsewhere).
+
+Together: 25,116 -> 13,604 CPU s for the char steps (x 0.54).
+
+## Candidates measured and not taken
+
+On 120 grid points (8 cells: `ufa_fa_n14t_2`, `ufa_xor2_6t_1`, `ufa_maj3_1`, `ufa_fa_cmos28_1`,
+`ufa_fa_16t_1`, `ufa_cmp42_1`, `ufa_fa_ss16t_1`, `ufa_xnor2_1`; typ with the first input, slow with
+the second, fast with the last; the grid's four corners and middle), one copy each, the previous
+decks of the build at 3e8de05 against the same decks with a 2 ps maximum step (scratch scripts
+run 2026-12-18, not kept; `make char-accuracy` now does the same for the current decks). Worst
+errors (delay %, transition %, energy fJ) and Newton iterations summed over the 120 points:
+
+| settings | delay % | transition % | energy fJ | iterations |
+|---|---|---|---|---|
+| seven copies, gear, trtol 1, reltol 1e-4 (before; from the char logs) | 5.14 | 0.65 | 0.19 | - |
+| one copy, gear, trtol 1, reltol 1e-4 | 5.57 | 0.70 | 0.31 | 658,481 |
+| one copy, trapezoidal, trtol 0.5, reltol 1e-4 (now) | 1.77 | 0.58 | 0.09 | 618,705 |
+| one copy, trapezoidal, trtol 1 | 3.23 | 0.84 | 0.13 | 519,441 |
+| one copy, trapezoidal, trtol 0.7 | 2.43 | 0.68 | 0.12 | 569,012 |
+| one copy, gear, reltol 1e-3 | 24.0 | 3.40 | 1.14 | 337,321 |
+| one copy, gear, reltol 3e-4 | 11.3 | 1.43 | 0.56 | 492,914 |
+| one copy, gear, trtol 3 | 11.4 | 1.41 | 0.56 | 489,085 |
+| one copy, gear, chgtol 1e-15 | 9.7 | 1.94 | 0.56 | 457,986 |
+| one copy, gear, trtol 0.1, reltol 1e-3 (the same step control, looser Newton) | 5.58 | 0.78 | 0.28 | 597,821 |
+| one copy, gear, maximum step 30-100 ps at the four slowest inputs | 5.11 | 0.67 | 0.31 | 990,073 |
+
+The worst delay error sits at the slowest input and smallest load, where the delay is a few
+picoseconds (`ufa_xnor2_1` B at fast: 5.5 ps). The worst transition error is at the slowest
+input too: at `ufa_fa_cmos28_1` B, slow, smallest load, every setting's transitions came out
+0.2-0.8 % longer than the reference's.
+
+Arcs that share a stimulus (one transient walking an Euler tour of the input space, every input
+edge in every state measured, no edges spent on stepping the other inputs) cut the CPU of
+`ufa_cmp42_1` at typ from 1753 to 1193 s and of `ufa_fa_cmos28_1` from 181 to 164 s (scratch runs,
+2026-12-18, gear at trtol 1 against the trapezoidal rule above, so the two are not like for
+like). It was not taken: the tables moved by up to 4 % in `ufa_fa_cmos28_1` and 44 % in
+`ufa_cmp42_1`, because each edge then follows another input's edge rather than a state step,
+and these cells' outputs depend on what came before (the history issue of the Liberty work).
