@@ -190,13 +190,16 @@ def test_the_library_report_gives_the_accuracy_only_of_todays_characteriser(tmp_
     worst = {k: {"value": v, "at": "rise when {}", "point": "ufa_x typ A slew 6 load 0"}
              for k, v in (("delay_pct", 1.5), ("transition_pct", 0.5), ("energy_fJ", 0.1))}
     res = {"command": "make char-accuracy", "date": "2026-12-18", "commit": "abc1234", "cores": 8,
-           "seconds": 900, "code": "other", "worst": worst, "points": [{}] * 120, "tables_differ": []}
+           "seconds": 900, "code": "other", "worst": worst, "points": [{}] * 119, "tables_differ": [],
+           "asked": 120, "unfinished": ["ufa_x typ A slew 6 load 6: 3 measurements failed"],
+           "reference": "method=gear trtol=1, maximum step 2p"}
     import json
     f.write_text(json.dumps(res))
     assert "not run for this code" in views.accuracy_lines()[0]
     f.write_text(json.dumps(dict(res, code=charref.code_hash())))
     text = views.accuracy_lines()[0]
-    assert "120 grid points" in text and "1.50 %" in text and "0.50 %" in text and "0.100 fJ" in text
+    assert "120 grid points" in text and "1 references did not finish" in text and "over 119 points" in text
+    assert "1.50 %" in text and "0.50 %" in text and "0.100 fJ" in text
     assert "commit abc1234" in text and "hold the first run's numbers" in text
     f.write_text(json.dumps(dict(res, code=charref.code_hash(), tables_differ=["ufa_x typ: A rise"])))
     assert "differ from the same point run again in 1 entries" in views.accuracy_lines()[0]

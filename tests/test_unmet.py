@@ -101,6 +101,10 @@ def test_figure_just_inside_passes_and_just_past_is_listed():
     # measured on other cores than the target's: not a measurement of the target
     rows = unmet.unmet([timed], facts(figures={"wall": (1000.0, 8)}))
     assert rows and "8 cores" in rows[0][1]
+    # a figure summed over cells of which only some ran on today's code is not the figure, even
+    # when the part is under the limit; the list says how many ran and what they took
+    rows = unmet.unmet([item], facts(figures={"cpu_partial": (40.0, 7, 18)}))
+    assert rows and "7 of 18 cells" in rows[0][1] and "40 " in rows[0][1]
 
 
 STAGES = ("fig.stage_setup", "fig.stage_cells", "fig.stage_blocks", "fig.tests_time")

@@ -1,9 +1,10 @@
 """The characteriser's accuracy against reference runs with a 2 ps maximum time step.
 
-A fixed list of grid points (POINTS: eight cells, typ, slow and fast, the grid's four corners
-and its middle) is run twice with the characteriser's own deck (characterise._pin_run): once
-as the char step runs it, once with the simulator's maximum step at 2 ps, the same edge window
-(the one in which the char step's point settled). Delays and transitions are compared as
+A fixed list of grid points (points(): eight cells, typ, slow and fast, the grid's four
+corners and its middle) is run twice with the characteriser's own deck (characterise._pin_run):
+once as the char step runs it, once with the simulator's maximum step at 2 ps (REF_OPTIONS,
+REF_TMAX), in the same edge window (the one in which the char step's point settled). A
+reference that does not finish is listed, not counted. Delays and transitions are compared as
 relative errors, supply energies per edge as absolute errors. The char step's own tables
 must hold the first run's numbers exactly, so the comparison is of what lib/ holds.
 
@@ -21,6 +22,10 @@ from .cell import load
 from .run import StepError
 
 REF_TMAX = "2p"
+# the reference's integration: second-order gear at ngspice's default truncation tolerance
+# (trtol 1) with the char step's reltol and charge tolerance; with the trapezoidal rule at a
+# 2 ps step some runs stop with "timestep too small" at a ramp's corner
+REF_OPTIONS = "method=gear trtol=1 reltol=1e-4 chgtol=1e-16"
 CELLS = ("ufa_fa_n14t_2", "ufa_xor2_6t_1", "ufa_maj3_1", "ufa_fa_cmos28_1", "ufa_fa_16t_1",
          "ufa_cmp42_1", "ufa_fa_ss16t_1", "ufa_xnor2_1")
 GRID = ((0, 0), (3, 3), (6, 6), (0, 6), (6, 0))       # (slew index, load index)
@@ -85,9 +90,8 @@ def table_agrees(char: dict, pin: str, prod: dict, si: int, li: int) -> list[str
     return bad
 
 
-def run_point(cell_name: str, corner_name: str, pin: str, si: int, li: int, workdir: Path) -> dict:
+def _setup(cell_name: str, corner_name: str, pin: str, workdir: Path):
     cell = load(cell_name)
-    corner = sim.CORNERS[corner_name]
     netlist = paths.cell_build(cell_name) / "extract" / f"{cell_name}.spice"
     char_json = paths.cell_build(cell_name) / "char" / f"char_{corner_name}.json"
     if not netlist.is_file() or not char_json.is_file():
@@ -97,22 +101,34 @@ def run_point(cell_name: str, corner_name: str, pin: str, si: int, li: int, work
         (workdir / d).mkdir(parents=True, exist_ok=True)
     table = verilog.truth_table(cell, workdir / "truth", "char-accuracy")
     arcs = [a for a in characterise.arcs(cell, table) if a.pin == pin]
+    return cell, netlist, char_json, arcs
+
+
+def run_prod(cell_name: str, corner_name: str, pin: str, si: int, li: int, workdir: Path) -> dict:
+    """The point as the char step runs it (its retries included)."""
+    cell, netlist, char_json, arcs = _setup(cell_name, corner_name, pin, workdir)
     t0 = time.time()
-    prod = characterise.characterise_pin(cell, netlist, corner, pin, arcs, workdir / "prod", si,
-                                         "char-accuracy", loads=[li])
-    t1 = time.time()
-    win = next(iter(prod.values()))["window_ns"]
-    attempt = [characterise.EDGE_WINDOW_NS[corner_name] * 2 ** k for k in range(characterise.WINDOW_TRIES)].index(win)
-    ref, failed = characterise._pin_run(cell, netlist, corner, pin, arcs, workdir / "ref", si, [li],
-                                        "char-accuracy", win, attempt, REF_TMAX)
-    if failed:
-        raise StepError(cell_name, "char-accuracy", f"reference run: {failed[li][:3]} failed",
-                        workdir / "ref")
-    errs = compare(prod, ref, corner.vdd)
-    return {"cell": cell_name, "corner": corner_name, "pin": pin, "slew": si, "load": li,
-            "window_ns": win, "errors": errs, "seconds_char": round(t1 - t0, 2),
-            "seconds_ref": round(time.time() - t1, 2),
+    prod = characterise.characterise_pin(cell, netlist, sim.CORNERS[corner_name], pin, arcs,
+                                         workdir / "prod", si, "char-accuracy", loads=[li])
+    return {"raw": prod, "seconds": round(time.time() - t0, 2),
             "table_differs": table_agrees(json.loads(char_json.read_text()), pin, prod, si, li)}
+
+
+def run_ref(cell_name: str, corner_name: str, pin: str, si: int, li: int, workdir: Path,
+            win: float) -> tuple[dict | None, str]:
+    """The same deck and window with REF_OPTIONS and a REF_TMAX maximum step; (None, why)
+    when the reference run did not finish."""
+    cell, netlist, char_json, arcs = _setup(cell_name, corner_name, pin, workdir)
+    attempt = [characterise.EDGE_WINDOW_NS[corner_name] * 2 ** k
+               for k in range(characterise.WINDOW_TRIES)].index(win)
+    try:
+        ref, failed = characterise._pin_run(cell, netlist, sim.CORNERS[corner_name], pin, arcs, workdir / "ref",
+                                            si, [li], "char-accuracy", win, attempt, REF_TMAX)
+    except StepError as e:          # ngspice stopped ("timestep too small"), or printed no results
+        return None, e.msg
+    if failed:
+        return None, f"{len(failed[li])} measurements failed, first {failed[li][0]}"
+    return ref, ""
 
 
 def code_hash() -> str:
@@ -121,29 +137,53 @@ def code_hash() -> str:
 
 
 def run(jobs: int) -> Path:
-    """Every point of points(), jobs at a time; build/charref/result.json."""
+    """Every point of points(), jobs at a time: first every point as the char step runs it,
+    then every reference (the references run in a phase of their own because they set the
+    characteriser's options, a module setting, while they run); build/charref/result.json."""
     out = paths.BUILD / "charref"
     pts = points()
+    dirs = [out / f"{p[0]}_{p[1]}_{p[2]}_{p[3]}{p[4]}" for p in pts]
     t0 = time.time()
-    print(f"[ufabench] char-accuracy: {len(pts)} grid points, each run as the char step runs it "
-          f"and with a {REF_TMAX} maximum step, {jobs} at a time", flush=True)
-    rows = []
+    print(f"[ufabench] char-accuracy: {len(pts)} grid points, each run as the char step runs it, "
+          f"then with {REF_OPTIONS} and a {REF_TMAX} maximum step, {jobs} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = [ex.submit(run_point, *p, out / f"{p[0]}_{p[1]}_{p[2]}_{p[3]}{p[4]}") for p in pts]
-        for k, f in enumerate(futs):
-            rows.append(f.result())
-            print(f"[ufabench] char-accuracy: {k + 1}/{len(pts)} {' '.join(map(str, pts[k]))}", flush=True)
+        prods = list(ex.map(lambda a: run_prod(*a[0], a[1]), zip(pts, dirs)))
+    print(f"[ufabench] char-accuracy: {len(pts)} points as the char step runs them, "
+          f"{time.time() - t0:.0f} s", flush=True)
+    saved = characterise.OPTIONS
+    characterise.OPTIONS = REF_OPTIONS
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+            futs = [ex.submit(run_ref, *p, d, next(iter(pr["raw"].values()))["window_ns"])
+                    for p, d, pr in zip(pts, dirs, prods)]
+            refs = []
+            for k, f in enumerate(futs):
+                refs.append(f.result())
+                print(f"[ufabench] char-accuracy: reference {k + 1}/{len(pts)} {' '.join(map(str, pts[k]))}"
+                      + (f": did not finish ({refs[-1][1]})" if refs[-1][0] is None else ""), flush=True)
+    finally:
+        characterise.OPTIONS = saved
+    rows, unfinished = [], []
+    for p, pr, (ref, why) in zip(pts, prods, refs):
+        name = f"{p[0]} {p[1]} {p[2]} slew {p[3]} load {p[4]}"
+        if ref is None:
+            unfinished.append(f"{name}: {why}")
+            continue
+        rows.append({"cell": p[0], "corner": p[1], "pin": p[2], "slew": p[3], "load": p[4],
+                     "point": name, "errors": compare(pr["raw"], ref, sim.CORNERS[p[1]].vdd),
+                     "table_differs": pr["table_differs"]})
     worst = {}
     for r in rows:
         for kind, e in r["errors"].items():
             if e["value"] >= worst.get(kind, {"value": -1})["value"]:
-                worst[kind] = dict(e, point=f"{r['cell']} {r['corner']} {r['pin']} slew {r['slew']} load {r['load']}")
+                worst[kind] = dict(e, point=r["point"])
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT,
                             capture_output=True, text=True).stdout.strip()
     res = {"command": "make char-accuracy", "date": time.strftime("%Y-%m-%d"), "commit": commit,
-           "cores": paths.cores(), "seconds": round(time.time() - t0), "code": code_hash(),
-           "worst": worst, "points": rows,
-           "tables_differ": [f"{r['cell']} {r['corner']}: {d}" for r in rows for d in r["table_differs"]]}
+           "cores": paths.cores(), "jobs": jobs, "seconds": round(time.time() - t0), "code": code_hash(),
+           "reference": f"{REF_OPTIONS}, maximum step {REF_TMAX}", "worst": worst, "points": rows,
+           "asked": len(pts), "unfinished": unfinished,
+           "tables_differ": [f"{r['point']}: {d}" for r in rows for d in r["table_differs"]]}
     f = out / "result.json"
     paths.write_whole(f, json.dumps(res, indent=1, sort_keys=True))
     return f

@@ -258,6 +258,11 @@ def judge_figure(item: dict, f: dict) -> tuple[bool, str]:
     v = f["figures"].get(item["figure"])
     unit = item.get("unit", "")
     if v is None:
+        part = f["figures"].get(item["figure"] + "_partial")
+        if part:
+            total, done, of = part
+            return False, (f"not measured in this build: {done} of {of} cells ran the step on today's "
+                           f"code, {total:.0f} {unit} for them (target <= {item['max']} {unit} for all)")
         return False, f"not measured in this build (target <= {item['max']} {unit})"
     value, cores = (v if isinstance(v, tuple) else (v, None))
     if item.get("cores") and cores != item["cores"]:
@@ -407,9 +412,14 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
     libc = lib.get("liberty_typ", [])
     for step, key, over in (("layout", "layout_cpu", list(cells)), ("access", "access_cpu", list(cells)),
                             ("char", "lib_cpu", libc)):
-        total = cpu_total([cells.get(c, {}).get("steps", {}).get(step) for c in over])
+        steps = [cells.get(c, {}).get("steps", {}).get(step) for c in over]
+        total = cpu_total(steps)
         if total is not None:
             figures[key] = total
+        else:
+            done = [st for st in steps if cpu_total([st]) is not None]
+            if done:
+                figures[key + "_partial"] = (cpu_total(done), len(done), len(steps))
     chain = paths.BUILD / "chain" / "result.json"
     if chain.is_file():
         figures["chain_worst_pct"] = json.loads(chain.read_text()).get("worst_pct")

@@ -279,9 +279,11 @@ def accuracy_lines() -> list[str]:
     w = r["worst"]
     n = len(r["points"])
     L = [f"Accuracy against 2 ps maximum-step references (`{r['command']}`, {r['date']}, commit "
-         f"{r['commit']}, {r['cores']} cores, {r['seconds']} s): {n} grid points (8 cells, typ, "
-         "slow and fast, the grid's four corners and middle; src/ufabench/charref.py), each run "
-         "as the char step runs it and again with a 2 ps maximum step in the same window. "
+         f"{r['commit']}, {r['cores']} cores, {r['seconds']} s): {r['asked']} grid points (8 cells, "
+         "typ, slow and fast, the grid's four corners and middle; src/ufabench/charref.py), each run "
+         f"as the char step runs it and again in the same window with {r['reference']}"
+         + (f"; {len(r['unfinished'])} references did not finish (first: {r['unfinished'][0]}), so "
+            f"the figures are over {n} points. " if r["unfinished"] else ". ") +
          f"Worst delay error {w['delay_pct']['value']:.2f} % ({w['delay_pct']['point']}, "
          f"{w['delay_pct']['at']}), worst transition error {w['transition_pct']['value']:.2f} % "
          f"({w['transition_pct']['point']}, {w['transition_pct']['at']}), worst supply energy "

@@ -117,7 +117,8 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `admit` | admission from the steps above (see "Admission"); a refusal is a result, not a failed step |
 | `array` | all cells in 4 rows, alternate rows flipped, each also mirrored, between `sg13g2_inv_1` and `sg13g2_xor2_1`, and 2 rows with every cell between the kit's `decap_4`, `decap_8`, `fill_1` and `fill_2`; kit DRC |
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
-| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped; `lib` takes only admitted cells): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A run in which an output has not settled within its edge window is run again with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF per copy), so ngspice's own time-step control may take long steps where nothing moves; its charge tolerance is lowered to 0.1 fC, without which a pass-gate output on 1 fF tracking a slow input came out 7 % early. Against a 2 ps maximum-step reference on five runs of seven loads (n14t_2, xor2_6t_1, maj3_1, cmos28_1, 16t_1): delays within 1.6 %, transitions within 0.6 %, energies within 0.5 fJ (the earlier 50 ps step cap, at about the same run time: 6.7 % and 4.9 %) |
+| `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped; `lib` takes only admitted cells): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. One ngspice run per related input, input transition and corner holds one copy of the cell and runs one transient per output load (the load set by `alter` in between), so each grid point takes time steps of its own and the models are read once per seven points; in each transient the other inputs step through the sensitising states and the related input rises and falls once in each. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. A grid point in which an output has not settled within its edge window is run again alone with the window doubled (up to 3 tries). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF), so ngspice's own time-step control may take long steps where nothing moves: the trapezoidal rule at `trtol=0.5 reltol=1e-4`, its charge tolerance lowered to 0.1 fC (without which a pass-gate output on 1 fF tracking a slow input came out 7 % early). Its accuracy against 2 ps maximum-step references (`make char-accuracy`) and the CPU time of the last `make lib` are in `reports/library.md`; what each change to the method bought, in `reports/characterisation.md` |
+| `char-accuracy` | after `make lib`: the characteriser against 2 ps maximum-step references on 120 fixed grid points (`src/ufabench/charref.py`), into `build/charref/result.json` and `reports/library.md` |
 | `lib` | `admit` and `char` for every cell, then `lib/` of the admitted cells: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md` (no times in them: a rebuild writes the same bytes, and a test compares them with this build's) |
 | `bench-report` | `reports/bench.md`, with the reference paper's Table 2 (the document titled "SS16T: a low-power full adder built on one XOR module" in `../shared/references/INDEX.md`, section "Table 2"; a missing document, section or row fails with one line); `make bench` runs it |
@@ -460,25 +461,29 @@ run before the CI-speed work (7049df6, 2 cores, empty HOME): 3562 s, with the la
 the tests at 1185 s (they ran the CI char and the bench themselves, on one core).
 
 The full `make lib` is not part of CI: it characterises every admitted cell. Last run with
-every cell's steps out of date (after the DRC deck went to one KLayout thread in `signoff.py`
-and the array took a lock, common code), 2026-12-18 in the work tree at commit 3497f9a
-(`make lib JOBS=8`, 8 cores, nothing else running): 3429 s wall for layout to char of 20
-cells (the make target; `reports/library.md` times the flow call, 3409 s); the char steps of
-the 18 library cells took 25116 CPU s (each step's status records its CPU). Liberty, LEF and
-Verilog came out unchanged to the byte; the fingerprint file was rewritten. (Before:
-2026-12-18 at 0fc176c, 8 cores with tests beside it for about 15 minutes, 3336 s wall and
-24202 CPU s of char; at 3480e76, 3794 s and 27923 CPU s; 2026-12-17 on a clone of ae0f004, 6
-cores, 5416 s and 29130 CPU s; on b8cd815, 8 cores, 5769 s and 36673 CPU s.) Any change to a module of `src/ufabench` outside
-`flow.OWN_CODE` stales every cell's fingerprint in this way; `kitcompare.py` and
-`admission.py` are now their steps' own code, so a change to them reruns only the kit check
-or admission.
-So CI regenerates the whole
-LEF and the Liberty groups and Verilog models of the two CI cells (`ufa_maj3_1`, a static
-cell, and `ufa_xor2_6t_1`, a pass-gate cell), byte for byte, and checks every other cell
-against `lib/ufa_sg13g2.fingerprints`: `make lib` writes there, per cell, a hash of what its
-views were made from (its char step's fingerprint: its CDL and cell.yaml, and the code of every
-flow step up to char; and the view writers' code) and a hash of the views themselves (its
-Liberty groups, Verilog module and LEF macro). A cell whose sources or flow code changed
+every cell's steps out of date (the kit-and-tools hash entered every fingerprint, common code),
+2026-12-18 in the work tree at commit 9e4f85b (`make lib JOBS=8`, 8 cores, nothing else
+running): 1933 s wall for layout to char of 20 cells (the flow call, as `reports/library.md`
+records it); the char steps of the 18 library cells took 13,604 CPU s (each step's status
+records its CPU), of which the two 4:2 compressors 9,572 s. The target is 2400 CPU s
+(`fig.lib_cpu` in the one list): not met; `reports/characterisation.md` says where the time
+goes and what each change bought. (Before, with seven copies of a cell per ngspice run: at
+3497f9a, 3429 s wall and 25116 CPU s of char; at 0fc176c, 8 cores with tests beside it for
+about 15 minutes, 3336 s and 24202 CPU s; at 3480e76, 3794 s and 27923 CPU s; 2026-12-17 on a
+clone of ae0f004, 6 cores, 5416 s and 29130 CPU s; on b8cd815, 8 cores, 5769 s and 36673 CPU s.)
+Any change to a module of `src/ufabench` outside `flow.OWN_CODE`, to the kit files the flow
+reads (`paths.KIT_INPUTS`) or to a tool's version (Magic, ngspice, KLayout and the kit
+Python's klayout module, OpenROAD, OpenSTA, Icarus) stales every cell's fingerprint in this
+way; `kitcompare.py` and `admission.py` are their steps' own code, so a change to them reruns
+only the kit check or admission.
+So CI regenerates the whole LEF and the Liberty groups and Verilog models of the seven CI
+cells (`CI_CELLS` in the Makefile: drive 1 and 2 of `ufa_xor2_6t`, `ufa_xnor2` and `ufa_maj3`,
+and `ufa_fa_n14t_1`; the cheapest to characterise, as many as keep the cells stage within its
+budget), byte for byte, and checks the other eleven against `lib/ufa_sg13g2.fingerprints`:
+`make lib` writes there, per cell, a hash of what its views were made from (its char step's
+fingerprint: its CDL and cell.yaml, the code of every flow step up to char, the kit files and
+the tool versions; and the view writers' code) and a hash of the views themselves (its Liberty
+groups, Verilog module and LEF macro). A cell whose sources, flow code, kit or tools changed
 since `make lib`, or whose views were edited by hand, fails `test_views.py`; the rest of
 `lib/` is checked by re-simulation of one arc per cell, OpenSTA and the LEF-against-layout
 check. Byte-for-byte equality needs a deterministic
