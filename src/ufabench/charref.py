@@ -2,7 +2,7 @@
 
 A fixed list of grid points (points(): eight cells, typ, slow and fast, the grid's four
 corners and its middle) is run twice with the characteriser's own deck (characterise._pin_run):
-once as the char step runs it, once with the simulator's maximum step at 2 ps (REF_OPTIONS,
+once as the char step runs it, once with the simulator's maximum step under 2 ps (REF_OPTIONS,
 REF_TMAX), in the same edge window (the one in which the char step's point settled). A
 reference that does not finish is listed, not counted. Delays and transitions are compared as
 relative errors, supply energies per edge as absolute errors. The char step's own tables
@@ -21,7 +21,9 @@ from . import characterise, paths, sim, verilog
 from .cell import load
 from .run import StepError
 
-REF_TMAX = "2p"
+# at most 2 ps: 1.9 ps, because with 2 ps the time points land on the ramps' corners (whole
+# multiples of 2 ps) and ngspice stopped there with "timestep too small" in 17 of 120 runs
+REF_TMAX = "1.9p"
 # the reference's integration: second-order gear at ngspice's default truncation tolerance
 # (trtol 1) with the char step's reltol and charge tolerance; with the trapezoidal rule at a
 # 2 ps step some runs stop with "timestep too small" at a ramp's corner
