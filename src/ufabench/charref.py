@@ -1,4 +1,4 @@
-"""The characteriser's accuracy against reference runs with a 2 ps maximum time step.
+"""The characteriser's accuracy against reference runs with a maximum time step under 2 ps.
 
 A fixed list of grid points (points(): eight cells, typ, slow and fast, the grid's four
 corners and its middle) is run twice with the characteriser's own deck (characterise._pin_run):
@@ -22,7 +22,8 @@ from .cell import load
 from .run import StepError
 
 # at most 2 ps: 1.9 ps, because with 2 ps the time points land on the ramps' corners (whole
-# multiples of 2 ps) and ngspice stopped there with "timestep too small" in 17 of 120 runs
+# multiples of 2 ps) and ngspice stopped there with "timestep too small" (17 of the first 83
+# runs)
 REF_TMAX = "1.9p"
 # the reference's integration: second-order gear at ngspice's default truncation tolerance
 # (trtol 1) with the char step's reltol and charge tolerance; with the trapezoidal rule at a

@@ -270,15 +270,15 @@ def accuracy_lines() -> list[str]:
     from . import charref
     f = paths.BUILD / "charref" / "result.json"
     if not f.is_file():
-        return ["Accuracy against 2 ps maximum-step references: not run in this build "
+        return ["Accuracy against references with a maximum time step under 2 ps: not run in this build "
                 "(`make char-accuracy`).", ""]
     r = json.loads(f.read_text())
     if r.get("code") != charref.code_hash():
-        return ["Accuracy against 2 ps maximum-step references: the last `make char-accuracy` "
+        return ["Accuracy against references with a maximum time step under 2 ps: the last `make char-accuracy` "
                 "ran on other characteriser code; not run for this code.", ""]
     w = r["worst"]
     n = len(r["points"])
-    L = [f"Accuracy against 2 ps maximum-step references (`{r['command']}`, {r['date']}, commit "
+    L = [f"Accuracy against references with a maximum time step under 2 ps (`{r['command']}`, {r['date']}, commit "
          f"{r['commit']}, {r['cores']} cores, {r['seconds']} s): {r['asked']} grid points (8 cells, "
          "typ, slow and fast, the grid's four corners and middle; src/ufabench/charref.py), each run "
          f"as the char step runs it and again in the same window with {r['reference']}"
