@@ -43,7 +43,7 @@ def test_compare_finds_the_error_of_each_kind_where_it_is(kind, kw, expect):
     prod, ref = run_of(), run_of(**kw)
     e = charref.compare(prod, ref, 1.2)
     assert e[kind]["value"] == pytest.approx(expect, rel=1e-9)
-    assert e[kind]["at"].startswith("rise when")
+    assert e[kind]["at"].startswith("rise when !B&CI")
     for other in set(e) - {kind}:
         assert e[other]["value"] == 0.0
 

@@ -12,6 +12,7 @@ must hold the first run's numbers exactly, so the comparison is of what lib/ hol
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -55,7 +56,7 @@ def compare(prod: dict, ref: dict, vdd: float) -> dict:
     for key in sorted(prod, key=str):
         p, r = prod[key], ref[key]
         state, edge = key[0], key[1]
-        where = f"{edge} when {dict(state)}"
+        where = f"{edge} when {'&'.join(n if v else '!' + n for n, v in state)}"
         if set(p["out"]) != set(r["out"]):
             raise ValueError(f"{where}: the runs measured different outputs")
         for o in sorted(p["out"]):
@@ -127,11 +128,17 @@ def run_ref(cell_name: str, corner_name: str, pin: str, si: int, li: int, workdi
     try:
         ref, failed = characterise._pin_run(cell, netlist, sim.CORNERS[corner_name], pin, arcs, workdir / "ref",
                                             si, [li], "char-accuracy", win, attempt, REF_TMAX)
-    except StepError as e:          # ngspice stopped ("timestep too small"), or printed no results
-        return None, e.msg
+    except StepError as e:          # ngspice stopped, or printed no results
+        stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", _read(e.log))
+        return None, (f"ngspice stopped at {float(stop.group(1)) * 1e9:.3f} ns: timestep too small"
+                      if stop else e.msg)
     if failed:
         return None, f"{len(failed[li])} measurements failed, first {failed[li][0]}"
     return ref, ""
+
+
+def _read(log: Path | None) -> str:
+    return log.read_text(errors="replace") if log and log.is_file() else ""
 
 
 def code_hash() -> str:
