@@ -554,17 +554,23 @@ def _net_block(text: str, net: str) -> tuple[int, int]:
     return start, text.index("*END", start)
 
 
+def _largest_entry(text: str, net: str, quantity: str) -> str:
+    """The largest *RES or *CAP line of one net in a SPEF (OpenRCX writes OHM and PF)."""
+    assert re.search(r"^\*R_UNIT 1 OHM$", text, re.M) and re.search(r"^\*C_UNIT 1 PF$", text, re.M)
+    start, end = _net_block(text, net)
+    body = text[start:end]
+    sec = body.split("*RES")[1] if quantity == "R" else body.split("*CAP")[1].split("*RES")[0]
+    return max((l for l in sec.splitlines() if l.strip()), key=lambda l: Decimal(l.split()[-1]))
+
+
 def _shift_net(text: str, net: str, quantity: str, delta_ohm_or_ff: Decimal, digits: int) -> tuple[str, Decimal]:
     """Add a delta (ohm or fF) to the largest *RES or *CAP entry of one net, then `digits`
     units of that entry's last written digit; returns the new text and the digit's size in
     the totals' unit."""
     unit = {"R": Decimal(1), "C": Decimal(1000)}[quantity]      # OpenRCX writes OHM and PF
-    assert re.search(r"^\*R_UNIT 1 OHM$", text, re.M) and re.search(r"^\*C_UNIT 1 PF$", text, re.M)
     start, end = _net_block(text, net)
     body = text[start:end]
-    sec = body.split("*RES")[1] if quantity == "R" else body.split("*CAP")[1].split("*RES")[0]
-    entries = [l for l in sec.splitlines() if l.strip()]
-    line = max(entries, key=lambda l: Decimal(l.split()[-1]))
+    line = _largest_entry(text, net, quantity)
     old = Decimal(line.split()[-1])
     step = Decimal(1).scaleb(old.as_tuple().exponent)
     new = old + delta_ohm_or_ff / unit + digits * step
@@ -575,9 +581,10 @@ def _shift_net(text: str, net: str, quantity: str, delta_ohm_or_ff: Decimal, dig
 
 
 def _first_net_where(pred) -> tuple[str, dict]:
+    """The first routed net whose totals per rule file satisfy pred(net, totals)."""
     t = {f.name: block.spef_totals(block.spef_of(_work(), f).read_text()) for f in block.rule_files()}
     nets = block.routed_nets(_final("v").read_text())
-    n = next(n for n in nets if pred({f: v[n] for f, v in t.items()}))
+    n = next(n for n in nets if pred(n, {f: v[n] for f, v in t.items()}))
     return n, {f: v[n] for f, v in t.items()}
 
 
@@ -605,7 +612,19 @@ def test_each_rc_bound_at_its_limit_and_one_digit_past(rca8, tmp_path, quantity,
 
     def bound(v):
         return pick(r[side], key=lambda f: v[f][i])
-    net, v = _first_net_where(lambda v: sign * (v[bound(v)][i] - v[r["other"]][i]) > 0)
+    other = block.spef_of(_work(), Path(r["other"])).read_text()
+    scale = {"R": Decimal(1), "C": Decimal(1000)}[quantity]     # totals' unit per SPEF unit
+
+    def movable(n, v):
+        """The net's bound lies on the tested side of the other file's total, and its largest
+        entry stays positive when the difference and one digit more are taken from it (hold
+        moves down: a net whose C lies mostly in its coupling entries cannot)."""
+        d = v[bound(v)][i] - v[r["other"]][i]
+        if sign * d <= 0:
+            return False
+        old = Decimal(_largest_entry(other, n, quantity).split()[-1])
+        return old + d / scale - Decimal(1).scaleb(old.as_tuple().exponent) > 0
+    net, v = _first_net_where(movable)
     at = bound(v)
     target = v[at][i]
     work = _rcx_copy(tmp_path)

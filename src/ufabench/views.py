@@ -237,16 +237,20 @@ LIB_RUN = "lib_run.json"
 
 
 def record_lib_run(seconds: float | None, kit: dict | None) -> Path:
-    """build/lib_run.json: the last `make lib`'s time, cores, date and commit, and its
-    method check on the kit's xor2, for reports/library.md."""
+    """build/lib_run.json: the last `make lib`'s time, cores, date and commit, and the method
+    check on the kit's xor2, for reports/library.md. Without a time (`ufabench lib` run by
+    hand, no flow run timed) only the method check is replaced."""
     import subprocess
     import time
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT,
-                            capture_output=True, text=True).stdout.strip()
     f = paths.BUILD / LIB_RUN
-    paths.write_whole(f, json.dumps({"seconds": seconds, "cores": paths.cores(), "kit": kit,
-                                     "date": time.strftime("%Y-%m-%d"), "commit": commit},
-                                    indent=1, sort_keys=True))
+    if seconds is None and f.is_file():
+        rec = dict(json.loads(f.read_text()), kit=kit)
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT,
+                                capture_output=True, text=True).stdout.strip()
+        rec = {"seconds": seconds, "cores": paths.cores(), "kit": kit,
+               "date": time.strftime("%Y-%m-%d"), "commit": commit}
+    paths.write_whole(f, json.dumps(rec, indent=1, sort_keys=True))
     return f
 
 
@@ -279,7 +283,8 @@ def accuracy_lines() -> list[str]:
     w = r["worst"]
     n = len(r["points"])
     L = [f"Accuracy against references with a maximum time step under 2 ps (`{r['command']}`, {r['date']}, commit "
-         f"{r['commit']}, {r['cores']} cores, {r['seconds']} s): {r['asked']} grid points (8 cells, "
+         f"{r['commit']}, {r['cores']} cores, {r.get('jobs', r['cores'])} runs at a time, {r['seconds']} s): "
+         f"{r['asked']} grid points (8 cells, "
          "typ, slow and fast, the grid's four corners and middle; src/ufabench/charref.py), each run "
          f"as the char step runs it and again in the same window with {r['reference']}"
          + (f"; {len(r['unfinished'])} references did not finish (first: {r['unfinished'][0]}), so "

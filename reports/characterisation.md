@@ -76,6 +76,16 @@ errors (delay %, transition %, energy fJ) and Newton iterations summed over the 
 | one copy, gear, trtol 0.1, reltol 1e-3 (the same step control, looser Newton) | 5.58 | 0.78 | 0.28 | 597,821 |
 | one copy, gear, maximum step 30-100 ps at the four slowest inputs | 5.11 | 0.67 | 0.31 | 990,073 |
 
+On the current decks (`make char-accuracy`, 2026-12-18, commit dfe8ee2, 8 cores, 6 runs at a
+time: the same 120 points, references by gear at trtol 1 with a 1.9 ps maximum step): delays
+within 1.83 %, transitions within 0.57 %, energies within 0.123 fJ, over 115 points; the
+references of 5 points of `ufa_cmp42_1` at slow (input X1, the doubled window) stopped with
+"timestep too small" where the other inputs step, and are not counted. That is better than the
+previous characteriser on every kind (5.14 %, 0.65 %, 0.19 fJ on these points, against references
+of its own decks), though the
+delay figure is above the 1.6 % that the previous README gave for five runs whose corners,
+inputs and transitions were not recorded.
+
 The worst delay error sits at the slowest input and smallest load, where the delay is a few
 picoseconds (`ufa_xnor2_1` B at fast: 5.5 ps). The worst transition error is at the slowest
 input too: at `ufa_fa_cmos28_1` B, slow, smallest load, every setting's transitions came out
