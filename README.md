@@ -476,10 +476,11 @@ reads (`paths.KIT_INPUTS`) or to a tool's version (Magic, ngspice, KLayout and t
 Python's klayout module, OpenROAD, OpenSTA, Icarus) stales every cell's fingerprint in this
 way; `kitcompare.py` and `admission.py` are their steps' own code, so a change to them reruns
 only the kit check or admission.
-So CI regenerates the whole LEF and the Liberty groups and Verilog models of the seven CI
+So CI regenerates the whole LEF and the Liberty groups and Verilog models of the nine CI
 cells (`CI_CELLS` in the Makefile: drive 1 and 2 of `ufa_xor2_6t`, `ufa_xnor2` and `ufa_maj3`,
-and `ufa_fa_n14t_1`; the cheapest to characterise, as many as keep the cells stage within its
-budget), byte for byte, and checks the other eleven against `lib/ufa_sg13g2.fingerprints`:
+`ufa_fa_n14t_1`, `ufa_fa_16t_1` and `ufa_fa_ss16t_2`; the cheapest to characterise, as many as
+keep the cells stage within its budget), byte for byte, and checks the other nine against
+`lib/ufa_sg13g2.fingerprints`:
 `make lib` writes there, per cell, a hash of what its views were made from (its char step's
 fingerprint: its CDL and cell.yaml, the code of every flow step up to char, the kit files and
 the tool versions; and the view writers' code) and a hash of the views themselves (its Liberty
