@@ -16,11 +16,12 @@ BLOCKS  = $(notdir $(patsubst %/,%,$(dir $(wildcard blocks/*/config.mk))))
 # What CI characterises and benches (tests/conftest.py reads these two lines): the Liberty of
 # CI_CELLS is regenerated and compared with lib/, the other cells' by fingerprint; CI_BENCH
 # goes through the whole bench. CI_CELLS: the cheapest cells to characterise, as many as keep
-# the cells stage of .ci/run within its budget (brief.yaml, fig.stage_cells): drive 1 and 2 of
-# the XOR, XNOR and majority cells, New-14T and 16T drive 1, SS16T drive 2 (char CPU in the
-# make lib run of reports/library.md: 37-94 s each for the first six, 186-300 s for the
-# adders; with the first seven the cells stage took 1166 s of its 1600 s on 2 cores)
-CI_CELLS = ufa_maj3_1 ufa_maj3_2 ufa_xor2_6t_1 ufa_xor2_6t_2 ufa_xnor2_1 ufa_xnor2_2 ufa_fa_n14t_1 ufa_fa_16t_1 ufa_fa_ss16t_2
+# the cells stage of .ci/run within its budget (brief.yaml, fig.stage_cells) with room to
+# spare: drive 1 and 2 of the XOR, XNOR and majority cells, New-14T and 16T drive 1 (char CPU
+# on 2 cores in the .ci/run on a clean clone of 37e8df8: 30-91 s each for the first six,
+# 196 and 228 s for the adders). That run also had SS16T drive 2 (302 s): the cells stage
+# took 1558 s of its 1600 s, so it left again.
+CI_CELLS = ufa_maj3_1 ufa_maj3_2 ufa_xor2_6t_1 ufa_xor2_6t_2 ufa_xnor2_1 ufa_xnor2_2 ufa_fa_n14t_1 ufa_fa_16t_1
 CI_BENCH = ufa_fa_cmos28_1
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex

@@ -3,7 +3,7 @@ re-simulated by an independent deck lands within 10 % of its table, the LEF pins
 drawn Metal1, the Verilog models match the truth tables, and the committed files equal what
 the flow regenerates. Planted faults (a halved delay, a moved LEF pin) must be caught.
 
-CI characterises only CI_CELLS (9 of the 18 library cells: the rest of `make lib` takes more
+CI characterises only CI_CELLS (8 of the 18 library cells: the rest of `make lib` takes more
 than CI's budget); the regeneration check compares those cells' Liberty groups, their Verilog
 modules, their lines of the fingerprint file and the whole LEF byte for byte. Every other cell
 is checked against the fingerprint file: its views must come from today's sources, flow code,

@@ -272,25 +272,23 @@ ns fails, at each sign-off scene alone, and the other scenes are not judged; one
 one scene fails; a bound met with equality passes, one digit past fails, on unequal values in
 both orders) and the readers of the tools' output fail on a missing or garbled section.
 
-rca8, from `.ci/run` on a clean clone of commit ddf1d0d (2026-12-18, 2 cores by `taskset -c
+rca8, from `.ci/run` on a clean clone of commit 37e8df8 (2026-12-18, 2 cores by `taskset -c
 0,1`, empty HOME, the machine's default `PDK=sky130A` in the environment): 8 ufa_fa_cmos28_1,
-26 kit flip-flops and 16 hold buffers among 301 instances (fillers and decaps included); kit
-DRC 0, LVS match; setup slack at slow (Magic max rules) +0.207 ns; hold at fast (Magic min)
-+0.105 ns and at fast_nom (the kit's nominal rules) +0.099 ns, the least of the two; typ
-+1.958 / +0.278; least closing period 4.794 ns; RC bound check met on all 133 routed nets
-(summed C: kit nominal 173.7 fF, Magic min 259.1, nom 295.5, max 330.2; the least C comes
-from the kit's nominal set on 131 nets and from Magic min on 2, the least R from Magic min on
-132 and from the kit's nominal set on 1, the greatest R and C from Magic max on all 133);
-4126 vectors, 0 wrong; 184 s (ORFS 100 s, DRC 70 s with one KLayout thread per process, LVS
-5.9 s, RC extraction with all four rule files 0.6 s, STA with four scenes and 13 period probes
-7.7 s). The same figures to the last digit came from `.ci/run` on clean clones of fd34bfd (174 s)
-and 8ecbf58 (153 s; 2026-12-18, same setting). The same figures to the last digit
-came from `.ci/run` on a clean clone of 067ade6 (2026-12-18, same setting). The setup and typ slacks, the fast
-hold slack and the least period are the same to the last digit as in the runs before fast_nom
-was added (`.ci/run` on clean clones of ffefca0, c4d9a40 and 7049df6, and work-tree runs on 6
-and 8 cores), and the same figures came from a work-tree run on 8 cores at 752d1f8 with this
-change (2026-12-18). `reports/blocks.md` (`make blocks-report`) has the figures and times of
-the run it names.
+26 kit flip-flops and 15 hold buffers among 308 instances (fillers and decaps included); kit
+DRC 0, LVS match; setup slack at slow (Magic max rules) +0.182 ns; hold at fast (Magic min)
++0.022 ns and at fast_nom (the kit's nominal rules) +0.001 ns, the least of the two; typ
++1.960 / +0.137; least closing period 4.818 ns; RC bound check met on all 132 routed nets
+(summed C: kit nominal 174.2 fF, Magic min 262.5, nom 299.6, max 334.9; the least C comes
+from the kit's nominal set on 130 nets and from Magic min on 2, the least R from Magic min on
+130 and from the kit's nominal set on 2, the greatest R and C from Magic max on all 132);
+4126 vectors, 0 wrong; 165 s (ORFS 78 s, DRC 69 s with one KLayout thread per process, LVS
+6.6 s, RC extraction with all four rule files 0.9 s, STA with four scenes and 13 period probes
+9.2 s). These figures moved from those of the runs before (ddf1d0d: 301 instances, slow setup
++0.207, fast hold +0.105, fast_nom hold +0.099, least period 4.794 ns, 133 nets) because
+ufa_fa_cmos28_1's Liberty changed with the characteriser (its tables by up to 1 %), and the
+flow synthesised, buffered and routed the block differently; the fast_nom hold slack of
++0.001 ns is met with no margin to spare, and it was not looked into further.
+`reports/blocks.md` (`make blocks-report`) has the figures and times of the run it names.
 
 ## Planted faults
 
@@ -428,17 +426,20 @@ spare: setup 120 s, cells 1600 s, blocks 460 s, tests 340 s (`brief.yaml`, `fig.
 machine's default `PDK=sky130A` it stopped with "PDK is 'sky130A'" and failed a run whose
 `make test` had passed (clean clone of 6dbadef, 2026-12-18).
 
-Last measured on a clean clone of commit ddf1d0d (2026-12-18; 20 cells, the rca8 block, 527
+Last measured on a clean clone of commit 37e8df8 (2026-12-18; 20 cells, the rca8 block, 564
 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME and the
-machine's default `PDK=sky130A` in the environment, nothing else on cores 0 and 1 (DRC runs by
-hand used the other six in its first 11 minutes): exit 0 in 1750 s (29 minutes): setup 41 s,
-cells 1201 s, `make block BLOCK=rca8` 185 s, the tests 319 s; the checkout was clean
-afterwards; no DRC run crashed. Summed CPU of the cell steps in that run: layout 250 s (target
-370; 2463 s in the run on 7049df6), pin access 504 s (target 300, not met; 771 s before the
-CI-speed work: 98 % of it is OpenROAD's own search, a fresh DRC engine per candidate access
-point, which one call for all placements did not shorten; halving it needs fewer placements or
-a change in OpenROAD), DRC 227 s (one KLayout thread), LVS 74 s (against the positional
-wrapper, with the report database read), walk simulation 414 s. The runs before: on fd34bfd
+machine's default `PDK=sky130A` in the environment, nothing else on cores 0 and 1: exit 0 in
+2077 s (35 minutes): setup 31 s, cells 1558 s, `make block BLOCK=rca8` 166 s, the tests 318
+s; the checkout was clean afterwards. That run characterised nine CI cells (char 1058 CPU s);
+the cells stage came within 42 s of its 1600 s budget, so `ufa_fa_ss16t_2` (302 CPU s of it)
+left CI_CELLS again, for eight. With seven (a49db7d, same setting): 1597 s, cells 1166 s, char
+450 CPU s, rca8 132 s, tests 265 s. Summed CPU of the cell steps in the 37e8df8 run: layout
+208 s (target 370; 2463 s in the run on 7049df6), pin access 462 s (target 300, not met; 771 s
+before the CI-speed work: 98 % of it is OpenROAD's own search, a fresh DRC engine per candidate
+access point, which one call for all placements did not shorten; halving it needs fewer
+placements or a change in OpenROAD), DRC 199 s (one KLayout thread), LVS 66 s (against the
+positional wrapper, with the report database read), walk simulation 359 s. The runs before: on
+ddf1d0d 1750 s, setup 41 s, cells 1201 s, rca8 185 s, tests 319 s; on fd34bfd
 (same setting, 526 tests) 1784 s, setup 40 s, cells 1274 s, rca8 176 s, tests 292 s, DRC 269
 s, LVS 71 s; on 0d2a24a the array's kit DRC crashed in 3 runs in a row and failed the run (see
 the `drc` step); on 8ecbf58 (461 tests) 1845 s, setup 42 s, cells 1376 s, rca8 155 s, tests
@@ -448,12 +449,13 @@ The same steps on ee5e8df (2026-12-18, same setting) took layout 206 s, access 4
 the layout code has not changed since ee5e8df, nor the access and walk code up to 8ecbf58
 (the DRC step retries a crash since 3480e76, which did not happen in these runs; at fd34bfd the
 access and walk steps gained checks on what their tools wrote, which cost no simulation), so
-the spread is not the code's; its cause was not looked into. The list the ddf1d0d run printed
+the spread is not the code's; its cause was not looked into. The list the 37e8df8 run printed
 held 23 of the 72 items of `brief.yaml`: the bench parts (CI benches one adder), the blocks
-mul8 and allcells and the four kit-only twins, the tile, the regeneration of every Liberty (2
-of 18 cells in CI), the gate, entry-kind, single-item and figures-name-their-run tests of the
-later issues, and the figures pin access (504 CPU s against 300), `make lib` CPU (not run in
-CI) and the chain check (not built). The LVS planted faults and the unreadable-verdict tests
+mul8 and allcells and the four kit-only twins, the tile, the regeneration of every Liberty (9
+of 18 cells in that run), the gate, entry-kind, single-item and figures-name-their-run tests of the
+later issues, and the figures pin access (462 CPU s against 300), `make lib` CPU (in CI: 9 of
+18 cells characterised, 1058 CPU s; in the work tree's `make lib`, 13,604 CPU s against 2400)
+and the chain check (not built). The LVS planted faults and the unreadable-verdict tests
 listed by the 8ecbf58 run (26 items) are met. The same run on commit 51e8288 (before the
 library's fingerprints were rewritten, so 4 view tests failed) on two cores while a 6-core
 `make lib` ran beside it took 2022 s: setup 55 s, cells 1432 s, rca8 198 s, tests 336 s. The
@@ -476,10 +478,10 @@ reads (`paths.KIT_INPUTS`) or to a tool's version (Magic, ngspice, KLayout and t
 Python's klayout module, OpenROAD, OpenSTA, Icarus) stales every cell's fingerprint in this
 way; `kitcompare.py` and `admission.py` are their steps' own code, so a change to them reruns
 only the kit check or admission.
-So CI regenerates the whole LEF and the Liberty groups and Verilog models of the nine CI
+So CI regenerates the whole LEF and the Liberty groups and Verilog models of the eight CI
 cells (`CI_CELLS` in the Makefile: drive 1 and 2 of `ufa_xor2_6t`, `ufa_xnor2` and `ufa_maj3`,
-`ufa_fa_n14t_1`, `ufa_fa_16t_1` and `ufa_fa_ss16t_2`; the cheapest to characterise, as many as
-keep the cells stage within its budget), byte for byte, and checks the other nine against
+`ufa_fa_n14t_1` and `ufa_fa_16t_1`; the cheapest to characterise, as many as keep the cells
+stage within its budget with room to spare), byte for byte, and checks the other ten against
 `lib/ufa_sg13g2.fingerprints`:
 `make lib` writes there, per cell, a hash of what its views were made from (its char step's
 fingerprint: its CDL and cell.yaml, the code of every flow step up to char, the kit files and
