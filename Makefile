@@ -74,7 +74,7 @@ lib: setup  ## characterise every passing cell (typ, slow, fast) and write lib/:
 	$(UFA) lib --seconds $$(( $$(date +%s) - t0 )) && \
 	$(UFA) datasheets $(CELLS)
 
-char-accuracy: setup  ## the characteriser against 2 ps maximum-step references on a fixed list of grid points (after make lib; build/charref/result.json, read by reports/library.md)
+char-accuracy: setup  ## the characteriser against references with a maximum step under 2 ps on a fixed list of grid points (after make lib; build/charref/result.json, read by reports/library.md)
 	$(UFA) char-accuracy -j $(JOBS)
 	$(UFA) lib-report
 

@@ -42,7 +42,10 @@ def facts(**over) -> dict:
          "array": {"status": "ok", "errors": 0, "instances": 9, "cells": list(cells)},
          "tests": {"tests/t.py::test_a": "passed", "tests/t.py::test_p[ufa_fa_x_1]": "passed",
                    "tests/t.py::test_p[ufa_fa_x_2]": "passed"},
-         "figures": {"cpu": 100.0, "wall": (3600.0, 2)}, "times": {}}
+         "figures": {"cpu": 100.0, "wall": (3600.0, 2)}, "times": {},
+         "charref": {"current": True, "asked": 120, "unfinished": [],
+                     "worst": {k: {"value": v, "point": "p"} for k, v in
+                               (("delay_pct", 1.6), ("transition_pct", 0.6), ("energy_fJ", 0.5))}}}
     f.update(over)
     return f
 
@@ -65,6 +68,8 @@ ITEMS = {
     "per_cell": {"id": "p", "what": "w", "judge": "per_cell_tests", "test": "tests/t.py::test_p"},
     "figure": {"id": "f", "what": "w", "judge": "figure", "figure": "cpu", "max": 100, "unit": "s"},
     "timed": {"id": "f", "what": "w", "judge": "figure", "figure": "wall", "max": 3600, "cores": 2},
+    "char_accuracy": {"id": "a", "what": "w", "judge": "char_accuracy", "max_delay_pct": 1.6,
+                      "max_transition_pct": 0.6, "max_energy_fJ": 0.5},
 }
 
 
@@ -74,7 +79,7 @@ def test_every_judge_passes_the_whole_build(kind):
 
 
 def test_a_missing_result_is_listed_for_every_kind():
-    f = facts(tile=None, array=None, tests=None, figures={})
+    f = facts(tile=None, array=None, tests=None, figures={}, charref=None)
     f["blocks"]["b"]["result"] = None
     f["lib"]["liberty_slow"] = []
     f["lib"]["stale"] = None
@@ -319,3 +324,30 @@ def test_ci_sets_the_kit_before_it_calls_the_project_outside_make():
     kit = [i for i, l in enumerate(lines) if l.strip() == "export PDK=ihp-sg13g2"]
     calls = [i for i, l in enumerate(lines) if "-m ufabench" in l]
     assert kit and calls and kit[0] < min(calls), (kit, calls)
+
+
+@pytest.mark.parametrize("kind, limit, past", [("delay_pct", 1.6, 1.601), ("transition_pct", 0.6, 0.601),
+                                               ("energy_fJ", 0.5, 0.501)])
+def test_char_accuracy_at_each_limit_and_just_past_alone(kind, limit, past):
+    """Each error kind exactly at its limit passes; just past fails while the other two stay
+    at theirs, and the row names that kind and its point."""
+    item = ITEMS["char_accuracy"]
+    f = facts()
+    f["charref"]["worst"][kind] = {"value": limit, "point": "p"}
+    assert verdict(item, f)
+    f["charref"]["worst"][kind] = {"value": past, "point": "ufa_x typ A slew 6 load 0"}
+    rows = unmet.unmet([item], f)
+    assert rows and kind.split("_")[0] in rows[0][1] and "ufa_x typ A" in rows[0][1], rows
+    for other in set(f["charref"]["worst"]) - {kind}:
+        assert other.split("_")[0] not in rows[0][1]
+
+
+def test_char_accuracy_needs_every_reference_and_todays_code():
+    item = ITEMS["char_accuracy"]
+    f = facts()
+    f["charref"]["unfinished"] = ["ufa_x slow X1 slew 0 load 0: ngspice stopped"]
+    rows = unmet.unmet([item], f)
+    assert rows and "1 of 120 references did not finish" in rows[0][1]
+    f = facts()
+    f["charref"]["current"] = False
+    assert "other characteriser code" in unmet.unmet([item], f)[0][1]

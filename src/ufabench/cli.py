@@ -104,7 +104,7 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("cells", help="list the cells")
     sub.add_parser("lib-report", help="write reports/library.md from the last make lib and "
                    "char-accuracy runs recorded in build/")
-    r = sub.add_parser("char-accuracy", help="the characteriser against 2 ps maximum-step references "
+    r = sub.add_parser("char-accuracy", help="the characteriser against references with a maximum step under 2 ps "
                        "on a fixed list of grid points (build/charref/result.json)")
     r.add_argument("-j", "--jobs", type=int, default=None, help="points in parallel")
     args = ap.parse_args(argv)

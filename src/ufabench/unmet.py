@@ -252,6 +252,29 @@ def judge_per_cell_tests(item: dict, f: dict) -> tuple[bool, str]:
                 + (f" (not {_names(miss)})" if miss else "") + ("" if also[0] else f"; {also[1]}"))
 
 
+@judge("char_accuracy")
+def judge_char_accuracy(item: dict, f: dict) -> tuple[bool, str]:
+    """The characteriser against its references (make char-accuracy, build/charref): run on
+    today's characteriser code, every reference finished, and each worst error (delay %,
+    transition %, energy fJ) at or under its limit."""
+    r = f.get("charref")
+    if r is None:
+        return False, "not run in this build (make char-accuracy)"
+    if not r["current"]:
+        return False, "the last make char-accuracy ran on other characteriser code"
+    why = []
+    if r["unfinished"]:
+        why.append(f"{len(r['unfinished'])} of {r['asked']} references did not finish "
+                   f"(first: {r['unfinished'][0]})")
+    for kind, limit, unit in (("delay_pct", "max_delay_pct", "%"), ("transition_pct", "max_transition_pct", "%"),
+                              ("energy_fJ", "max_energy_fJ", "fJ")):
+        v = r["worst"][kind]["value"]
+        if v > item[limit]:
+            why.append(f"{kind.split('_')[0]} {v:.3g} {unit} (target <= {item[limit]} {unit}; "
+                       f"{r['worst'][kind]['point']})")
+    return not why, "; ".join(why) or "met"
+
+
 @judge("figure")
 def judge_figure(item: dict, f: dict) -> tuple[bool, str]:
     """A measured figure at or under its limit (`max`), measured on `cores` cores if given."""
@@ -420,13 +443,21 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
             done = [st for st in steps if cpu_total([st]) is not None]
             if done:
                 figures[key + "_partial"] = (cpu_total(done), len(done), len(steps))
+    charref_f = paths.BUILD / "charref" / "result.json"
+    charref_r = None
+    if charref_f.is_file():
+        from . import charref
+        r = json.loads(charref_f.read_text())
+        charref_r = {"current": r.get("code") == charref.code_hash(), "asked": r["asked"],
+                     "unfinished": r["unfinished"], "worst": r["worst"]}
     chain = paths.BUILD / "chain" / "result.json"
     if chain.is_file():
         figures["chain_worst_pct"] = json.loads(chain.read_text()).get("worst_pct")
     return {"cells": cells, "admitted": admitted, "lib": lib, "bench": bench, "blocks": blocks,
             "tile": json.loads(tile_f.read_text()) if tile_f.is_file() else None,
             "array": json.loads(arr_f.read_text()) if arr_f.is_file() else None,
-            "tests": read_junit(paths.BUILD / JUNIT), "figures": figures, "times": times}
+            "tests": read_junit(paths.BUILD / JUNIT), "figures": figures, "times": times,
+            "charref": charref_r}
 
 
 def _lib_facts(views) -> dict:
