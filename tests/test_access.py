@@ -9,7 +9,7 @@ from ufabench import access, paths, tech
 from ufabench.cell import load
 from ufabench.flow import read_status
 
-PLATFORM_LEF = access.platform() / "lef"
+KIT_LEF = paths.stdcell_ref("lef")        # the LEFs the access step and the blocks' flow read
 
 
 def placement(no_access="", edge=None, aps=None):
@@ -66,7 +66,7 @@ def _macros(text):
 
 
 def test_pin_edge_is_made_of_the_kit_decap_inset_and_the_widest_via1():
-    cells = _macros((PLATFORM_LEF / "sg13g2_stdcell.lef").read_text())
+    cells = _macros((KIT_LEF / "sg13g2_stdcell.lef").read_text())
     insets = []
     for name, body in cells.items():
         if not name.startswith("sg13g2_decap"):
@@ -77,7 +77,7 @@ def test_pin_edge_is_made_of_the_kit_decap_inset_and_the_widest_via1():
             if x1 - x0 < w - 1e-6:           # not a rail
                 insets.append(round(min(x0, w - x1), 3))
     assert insets and min(insets) == tech.FILLER_M1_INSET
-    tech_lef = (PLATFORM_LEF / "sg13g2_tech.lef").read_text()
+    tech_lef = (KIT_LEF / "sg13g2_tech.lef").read_text()
     halves = []
     for body in re.findall(r"^Via\s+Via1_\S+ DEFAULT\n(.*?)END Via1_", tech_lef, re.M | re.S):
         if body.count("LAYER Via1") != 1:      # the router's pin access tries single-cut vias
@@ -90,7 +90,7 @@ def test_pin_edge_is_made_of_the_kit_decap_inset_and_the_widest_via1():
 
 def test_the_harness_reaches_a_kit_cell(tmp_path):
     """The same runner on sg13g2_xor2_1 finds access everywhere (and it is fast)."""
-    r = access.run("sg13g2_xor2_1", PLATFORM_LEF / "sg13g2_stdcell.lef", 3.84, ["A", "B", "X"],
+    r = access.run("sg13g2_xor2_1", KIT_LEF / "sg13g2_stdcell.lef", 3.84, ["A", "B", "X"],
                    tmp_path)
     assert len(r["placements"]) == 28
     assert all(not p["no_access"] for p in r["placements"])

@@ -33,17 +33,24 @@ def rca8(built):
     return block.run(BLOCK)
 
 
-def _work() -> Path:
-    return block.work_dir(BLOCK)
+@pytest.fixture(scope="session")
+def blocks(built):
+    """Every block's last result if nothing it depends on changed (`make test` ran every block
+    before the tests), else a new run."""
+    return {b: block.run(b) for b in block.all_blocks()}
+
+
+def _work(name: str = BLOCK) -> Path:
+    return block.work_dir(name)
 
 
 def _final(kind: str) -> Path:
     return block.orfs_results(_work(), BLOCK) / f"6_final.{kind}"
 
 
-def _texts():
-    w = _work()
-    return dict(sdc=(block.source_dir(BLOCK) / "constraint.sdc").read_text(),
+def _texts(name: str = BLOCK):
+    w = _work(name)
+    return dict(sdc=block.sdc_file(name).read_text(),
                 mk=(w / "ufa_sg13g2.mk").read_text(), sta=(w / "sta" / "signoff.tcl").read_text(),
                 rcx={f.name: f.read_text() for f in sorted((w / "rcx").glob("rcx_*.tcl"))})
 
@@ -84,8 +91,9 @@ def test_rca8_dont_use_holds_the_cells_whose_inputs_carry_an_output(rca8):
 
 # --- the specification ---------------------------------------------------------------------
 
-def test_rca8_sdc_flow_rcx_and_sta_agree_with_the_specification(rca8):
-    assert block.spec_mismatches(BLOCK, **_texts(), sp=SP) == []
+@pytest.mark.parametrize("name", block.all_blocks())
+def test_every_block_s_sdc_flow_rcx_and_sta_agree_with_the_specification(blocks, name):
+    assert block.spec_mismatches(name, **_texts(name), sp=SP) == []
 
 
 def _sub(text: str, old: str, new: str) -> str:
@@ -101,6 +109,18 @@ OFF = {   # one value off per kind, in a copy
     "derate early": ("sdc", "set_timing_derate -early 0.95", "set_timing_derate -early 0.96", "early derate"),
     "fanout": ("sdc", "set_max_fanout 10", "set_max_fanout 11", "max fanout"),
     "flow corners": ("mk", "export CORNERS = slow fast", "export CORNERS = slow", "flow corners"),
+    # the hold repair margins of the specification, each 0.01 ns off
+    "hold margin cts": ("mk", f"ifeq ($(UFA_ORFS_TARGET),cts)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_cts_ns:g}\n",
+                        f"ifeq ($(UFA_ORFS_TARGET),cts)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_cts_ns - 0.01:g}\n",
+                        "flow hold margin after cts"),
+    "hold margin grt": ("mk", f"ifeq ($(UFA_ORFS_TARGET),route)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_grt_ns:g}\n",
+                        f"ifeq ($(UFA_ORFS_TARGET),route)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_grt_ns + 0.01:g}\n",
+                        "flow hold margin after grt"),
+    "hold margin grt target": ("mk", "ifeq ($(UFA_ORFS_TARGET),route)", "ifeq ($(UFA_ORFS_TARGET),grt)",
+                               "flow hold margin after grt"),
+    "flow liberty": ("mk", f"{paths.stdcell_ref('lib')}/sg13g2_stdcell_slow_1p08V_125C.lib",
+                     f"{paths.flow_home()}/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+                     "flow Liberty slow"),
 }
 
 
@@ -204,6 +224,22 @@ def test_the_sign_off_scenes_must_be_scenes_of_the_specification(tmp_path, old, 
         specmod.load(f)
 
 
+@pytest.mark.parametrize("key", ["hold_margin_after_cts_ns", "hold_margin_after_grt_ns"])
+def test_the_hold_repair_margins_must_be_there_and_not_below_zero(tmp_path, key):
+    text = specmod.path().read_text()
+    assert len(re.findall(rf"^\s+{key}:", text, re.M)) == 1
+    f = tmp_path / "blocks.yaml"
+    f.write_text(re.sub(rf"^\s+{key}:.*\n", "", text, flags=re.M))
+    with pytest.raises(specmod.SpecError, match="not a block specification"):
+        specmod.load(f)
+    f.write_text(re.sub(rf"^(\s+{key}:)\s*\S+", r"\1 -0.001", text, flags=re.M))
+    with pytest.raises(specmod.SpecError, match="a hold margin below 0"):
+        specmod.load(f)
+    f.write_text(re.sub(rf"^(\s+{key}:)\s*\S+", r"\1 0", text, flags=re.M))
+    attr = {"hold_margin_after_cts_ns": "hold_margin_cts_ns", "hold_margin_after_grt_ns": "hold_margin_grt_ns"}[key]
+    assert getattr(specmod.load(f), attr) == 0.0
+
+
 # --- planted cases, each just past its check's limit -----------------------------------------
 
 def _merged_with(tmp_path: Path, damage) -> Path:
@@ -231,7 +267,7 @@ def test_block_lvs_catches_our_cell_with_a_lone_contact_removed(rca8, tmp_path):
 
 def test_block_sta_fails_at_a_period_that_cannot_close(rca8, tmp_path):
     sdc = tmp_path / "constraint.sdc"
-    sdc.write_text(block.sdc_at_period((block.source_dir(BLOCK) / "constraint.sdc").read_text(), 0.5))
+    sdc.write_text(block.sdc_at_period(block.sdc_file(BLOCK).read_text(), 0.5))
     scenes = block.sta(BLOCK, _work(), sdc, SP, tmp_path / "sta")
     bad = block.judge_timing(scenes, SP)
     for c in SP.setup_scenes:
@@ -323,11 +359,29 @@ def test_sta_without_its_spef_fails(rca8, tmp_path):
                   spefs=spefs)
 
 
+def _end(kind: str, scene: str, *rows: tuple[str, float]) -> str:
+    """An OpenSTA `report_checks -format end` section as the sign-off script prints it: one
+    path group per row (endpoint, slack)."""
+    group = "min_delay/hold" if kind == "hold" else "max_delay/setup"
+    out = f"UFA section {kind} {scene}\n"
+    for i, (end, slack) in enumerate(rows):
+        out += (f"{group} group g{i}\n\n                    Required    Actual\nEndpoint               Delay"
+                f"     Delay     Slack\n{'-' * 66}\n{end} (sg13g2_dfrbpq_1)   0.4767    0.1504   {slack:.4f} "
+                f"({'VIOLATED' if slack < 0 else 'MET'})\n\n")
+    return out
+
+
 def test_sta_output_missing_or_garbled_fails():
     with pytest.raises(block.ParseError, match="no 'UFA section'"):
         block.parse_sta("Group Slack\nclk 0.1\n")
+    good = _end("setup", "slow", ("s[7]$_DFF_P_/D", 0.1)) + "UFA end\n"
+    assert block.parse_sta(good)["slow"] == {"setup": 0.1, "setup_endpoint": "s[7]$_DFF_P_/D (sg13g2_dfrbpq_1)"}
     with pytest.raises(block.ParseError, match="cannot read"):
-        block.parse_sta("UFA section setup slow\nGroup  Slack\nclk  0.1x\nUFA end\n")
+        block.parse_sta(good.replace("0.1000 (MET)", "0.1x (MET)"))
+    with pytest.raises(block.ParseError, match="cannot read"):
+        block.parse_sta(good.replace(" (MET)", ""))
+    with pytest.raises(block.ParseError, match="marked"):            # a slack and its verdict disagree
+        block.parse_sta(good.replace("0.1000 (MET)", "-0.1000 (MET)"))
     with pytest.raises(block.ParseError, match="cannot read"):
         block.parse_sta("UFA section limits slow\nmax slew\nsomething else\nUFA end\n")
     with pytest.raises(block.ParseError, match="unknown section"):
@@ -423,6 +477,22 @@ def test_timing_judge_at_its_limits_at_each_sign_off_scene(kind, scene):
     s = _scenes()
     del s[scene]
     assert block.judge_timing(s, SP) == [f"STA {scene}: no {k} path reported" for k, c in SIGN_OFF if c == scene]
+    # a miss names its scene's worst endpoint, not another scene's
+    ends = {f"{c}__{k}_endpoint": f"{c}_{k}/D (sg13g2_dfrbpq_1)" for k, c in SIGN_OFF}
+    only = block.judge_timing(_scenes(**dict(zero, **ends, **{f"{scene}__{kind}": -0.0001})), SP)
+    assert only == [f"STA {scene}: {kind} slack -0.0001 ns at {scene}_{kind}/D (sg13g2_dfrbpq_1)"], only
+
+
+@pytest.mark.parametrize("scene", SP.hold_scenes)
+def test_the_least_period_judge_takes_setup_alone(scene):
+    """The least-period search asks setup only: a hold miss at one hold scene (the others
+    met) fails the sign-off judge but not the search's; a setup miss fails both."""
+    miss = _scenes(**{f"{scene}__hold": -0.0001})
+    assert block.judge_timing(miss, SP) == [f"STA {scene}: hold slack -0.0001 ns"]
+    assert block.judge_timing(miss, SP, kinds=("setup",)) == []
+    for c in SP.setup_scenes:
+        late = _scenes(**{f"{c}__setup": -0.0001})
+        assert block.judge_timing(late, SP, kinds=("setup",)) == [f"STA {c}: setup slack -0.0001 ns"]
 
 
 def test_timing_judge_reports_but_does_not_judge_the_other_scenes():
@@ -459,9 +529,12 @@ def test_routed_nets_and_spef_nets_are_read_alike():
 
 
 def test_worst_slack_is_the_least_over_path_groups_in_either_order():
-    for a, b in (("0.5000", "-0.1000"), ("-0.1000", "0.5000")):
-        s = block.parse_sta(f"UFA section setup slow\nGroup Slack\n---\nclk {a}\nasync {b}\nUFA end\n")
-        assert s["slow"]["setup"] == -0.1
+    """The least slack of the groups, with its own endpoint, whichever group comes first."""
+    rows = [("a_q[1]$_DFF_P_/D", 0.5), ("co$_DFF_P_/D", -0.1)]
+    for order in (rows, rows[::-1]):
+        s = block.parse_sta(_end("hold", "fast", *order) + "UFA end\n")
+        assert s["fast"]["hold"] == -0.1
+        assert s["fast"]["hold_endpoint"] == "co$_DFF_P_/D (sg13g2_dfrbpq_1)"
 
 
 def test_drc_lvs_and_simulation_judges_at_their_limits():
@@ -782,3 +855,136 @@ def test_bound_judge_at_its_limit():
     assert block.judge_bounds("x", under, files, ["s"], ["h"], ["n1"]) == [
         "x: net n1 C: o gives 0.999 fF, less than 1 fF from h, the least of the hold scenes"]
     assert block.judge_bounds("x", ok, files, [], ["h"], ["n1"]) == ["x: no setup scene's rule file to bound with"]
+
+
+# --- what ORFS read and how it repaired hold (from its logs) ---------------------------------
+
+PLATFORM = paths.flow_home() / "platforms" / "ihp-sg13g2"
+
+
+@pytest.mark.parametrize("name", block.all_blocks())
+def test_orfs_reads_what_sign_off_reads_and_repairs_hold_with_the_margins(blocks, name):
+    """Every Liberty and LEF file in the ORFS logs is one sign-off reads (the kit's libs.ref,
+    ours from lib/, and none of ours in a kit-only twin), and each hold repair ran with the
+    specification's margin."""
+    f = blocks[name]["flow"]
+    views, margins = block.flow_expectations(name, SP)
+    assert block.judge_flow(f, views, margins) == []
+    assert sorted(f["liberty"]) == sorted(views["liberty"]) and sorted(f["lef"]) == sorted(views["lef"])
+    assert not [x for x in list(f["liberty"]) + list(f["lef"]) if str(PLATFORM) in x]
+    ours = [x for x in f["liberty"] if x.startswith(str(block.LIB))]
+    assert len(ours) == (0 if block.kit_only(name) else 3), ours
+    for step, want in (("cts", SP.hold_margin_cts_ns), ("grt", SP.hold_margin_grt_ns)):
+        assert f["hold_margins"][step] and all(m == pytest.approx(want) for m in f["hold_margins"][step])
+
+
+def _orfs_logs_copy(tmp_path: Path, name: str = BLOCK) -> Path:
+    d = tmp_path / "logs"
+    shutil.copytree(block.orfs_logs(_work(name), name), d)
+    return d
+
+
+def _judge_logs(d: Path, name: str = BLOCK) -> list[str]:
+    return block.judge_flow(block.orfs_inputs(name, d), *block.flow_expectations(name, SP))
+
+
+@pytest.mark.parametrize("log,kind", [
+    ("4_1_cts.log", "lib"),                    # OpenROAD's read_liberty -corner fast
+    ("1_2_yosys.log", "lib"),                  # abc's -liberty
+    ("1_1_yosys_canonicalize.log", "lib"),     # Yosys's Liberty frontend
+])
+def test_orfs_reading_the_platform_s_copy_of_a_kit_liberty_is_caught(rca8, tmp_path, log, kind):
+    """In a copy of the logs, one line of one log reads the platform's copy of a kit Liberty
+    (the others still read the kit's): that file and that log are named."""
+    d = _orfs_logs_copy(tmp_path)
+    assert _judge_logs(d) == []
+    text = (d / log).read_text()
+    kit = next(x for x in block.liberty_read(text) if x.startswith(str(paths.stdcell_ref(kind))))
+    planted = PLATFORM / kind / Path(kit).name
+    assert planted.is_file()
+    (d / log).write_text(text.replace(kit, str(planted), 1))
+    assert _judge_logs(d) == [f"flow: ORFS read {planted} ({log}), not a liberty file sign-off reads"]
+
+
+def test_orfs_reading_the_platform_s_tech_lef_is_caught(rca8, tmp_path):
+    d = _orfs_logs_copy(tmp_path)
+    kit = str(paths.stdcell_ref("lef") / "sg13g2_tech.lef")
+    logs = [f for f in sorted(d.glob("*.log")) if f"LEF file: {kit}," in f.read_text()]
+    assert len(logs) == 1, logs
+    logs[0].write_text(logs[0].read_text().replace(kit, str(PLATFORM / "lef" / "sg13g2_tech.lef")))
+    assert _judge_logs(d) == [
+        f"flow: ORFS read {PLATFORM / 'lef' / 'sg13g2_tech.lef'} ({logs[0].name}), not a lef file sign-off reads",
+        f"flow: ORFS never read {kit}"]
+
+
+@pytest.mark.parametrize("step", ["cts", "grt"])
+def test_a_hold_repair_off_its_margin_or_missing_is_caught(rca8, tmp_path, step):
+    want = {"cts": SP.hold_margin_cts_ns, "grt": SP.hold_margin_grt_ns}[step]
+    log = block.ORFS_REPAIR_LOGS[step]
+    d = _orfs_logs_copy(tmp_path)
+    text = (d / log).read_text()
+    line = re.search(r"^repair_timing .*$", text, re.M).group(0)
+    assert f"-hold_margin {want:g} " in line, line
+    (d / log).write_text(text.replace(line, line.replace(f"-hold_margin {want:g} ", "-hold_margin 0 ")))
+    assert _judge_logs(d) == [f"flow: hold repair after {step} with margin 0.0 ns, specification {want:g} ns"]
+    (d / log).write_text(text.replace(line, line.replace(f"-hold_margin {want:g} ", "")))
+    assert _judge_logs(d) == [f"flow: hold repair after {step} with margin None ns, specification {want:g} ns"]
+    (d / log).write_text(re.sub(r"^repair_timing .*\n", "", text, flags=re.M))
+    assert _judge_logs(d) == [f"flow: no hold repair after {step} in ORFS's log"]
+
+
+@pytest.mark.parametrize("gone", ["4_1_cts.log", "5_1_grt.log", "5_1_grt.json", "all"])
+def test_orfs_logs_missing_stop_the_block(rca8, tmp_path, gone):
+    d = _orfs_logs_copy(tmp_path)
+    for f in (sorted(d.iterdir()) if gone == "all" else [d / gone]):
+        f.unlink()
+    with pytest.raises(StepError):
+        block.orfs_inputs(BLOCK, d)
+
+
+def test_the_platform_s_rcx_rules_are_the_kit_s_nominal_set():
+    """ORFS's final report extracts with the platform's RCX_RULES (the platform sets it with
+    `=`, so a design cannot): byte for byte the kit's IHP_rcx_patterns.rules."""
+    kit = paths.pdk_root() / block.RCX_RULES_DIR / "IHP_rcx_patterns.rules"
+    assert (PLATFORM / "rcx_patterns.rules").read_bytes() == kit.read_bytes()
+
+
+# --- the least period survives a hold miss ----------------------------------------------------
+
+def test_a_hold_miss_keeps_the_least_period_by_setup_and_names_scene_and_endpoint(rca8, tmp_path):
+    """A copy of the SDC with a hold uncertainty that the block's hold cannot meet at either
+    fast scene: the least period is the one setup alone gives (the block's own), and the
+    verdict fails on hold at each hold scene, naming its endpoint."""
+    worst = min(rca8["sta"]["scenes"][c]["hold"] for c in SP.hold_scenes)
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(block.sdc_file(BLOCK).read_text()
+                   + f"set_clock_uncertainty -hold {SP.uncertainty_ns + worst + 0.05:.4f} [get_clocks $clk_name]\n")
+    scenes, least, probes = block.timing(BLOCK, _work(), sdc, SP, tmp_path / "sta", SP.period(BLOCK))
+    assert least is not None and least == rca8["sta"]["least_period_ns"], (least, rca8["sta"]["least_period_ns"])
+    assert probes == rca8["sta"]["period_probes"]
+    bad = block.judge_timing(scenes, SP)
+    assert [b.split(":")[0] for b in bad] == [f"STA {c}" for c in SP.hold_scenes], bad
+    for b, c in zip(bad, SP.hold_scenes):
+        assert re.fullmatch(r"STA \S+: hold slack -\d\.\d{4} ns at \S+ \(sg13g2_\w+\)", b), b
+        assert b.endswith(f" at {scenes[c]['hold_endpoint']}")
+
+
+# --- the kit-only twin ------------------------------------------------------------------------
+
+def test_rca8_kit_is_rca8_in_the_kit_s_cells_alone(blocks):
+    """The same RTL, SDC and die as rca8, none of our views in its flow settings, none of our
+    cells in its netlist, and it signs off."""
+    twin, base = "rca8_kit", BLOCK
+    assert block.top(twin) == base and block.kit_only(twin) and not block.kit_only(base)
+    for key in ("VERILOG_FILES", "SDC_FILE"):
+        assert block.source_file(twin, key) == block.source_file(base, key)
+    for key in ("DIE_AREA", "CORE_AREA", "PLATFORM"):
+        assert block.config(twin)[key] == block.config(base)[key]
+    r = blocks[twin]
+    assert r["ours"] == [] and not [c for c in r["cells"] if c.startswith("ufa_")]
+    mk = (_work(twin) / "ufa_sg13g2.mk").read_text()
+    assert str(block.LIB) not in mk and "ADDER_MAP_FILE" not in mk and "DONT_USE_CELLS" not in mk
+    sta = (_work(twin) / "sta" / "signoff.tcl").read_text()
+    assert "ufa_sg13g2" not in sta.split("read_verilog")[0]
+    assert r["failures"] == [], r["failures"]
+    assert r["sim"]["checked"] == r["sim"]["expected_vectors"] and r["sim"]["errors"] == 0

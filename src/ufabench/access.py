@@ -7,7 +7,8 @@ while the platform's Metal2 tracks have a 0.42 um pitch, so the tracks cross a c
 different offsets (0.48 k mod 0.42, k = 0..6); a cell is placed as drawn (R0) or mirrored (MY)
 in a row, and flipped (MX) or turned (R180) in the next, flipped row. This module places the
 cell at each offset in each orientation, fixed, every signal pin on a net of its own, and runs
-OpenROAD's `pin_access` with the platform's tech LEF, tracks and routing layers, one placement
+OpenROAD's `pin_access` with the kit's tech and cell LEF from libs.ref (the ones the blocks'
+flow reads), the platform's tracks and routing layers, one placement
 at a time (the router stops a placement at its first pin without access: DRT-0073), counting
 the access points of every pin.
 
@@ -39,8 +40,9 @@ FIRST_SITE = 2
 
 
 def platform() -> Path:
+    """ORFS's ihp-sg13g2 platform, for its routing tracks (make_tracks.tcl)."""
     p = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
-    if not (p / "lef" / "sg13g2_tech.lef").is_file():
+    if not (p / "make_tracks.tcl").is_file():
         raise paths.SetupError(f"no ihp-sg13g2 platform under FLOW_HOME ({p})")
     return p
 
@@ -127,13 +129,14 @@ def run(cell: str, lef: Path, width_um: float, pins: list[str], out: Path, step:
     """pin_access at every placement. Returns, per placement, the access points of each pin
     (and the pin the router found none for); raises StepError when OpenROAD itself fails."""
     plat = platform()
+    kit = paths.stdcell_ref("lef")
     out.mkdir(parents=True, exist_ok=True)
     deff = out / f"access_{cell}.def"
     deff.write_text(def_text(cell, width_um, pins))
     result = out / "access.json"
     script = out / "access.py"
     script.write_text(SCRIPT.format(
-        lefs=[str(plat / "lef" / "sg13g2_tech.lef"), str(plat / "lef" / "sg13g2_stdcell.lef"), str(lef)],
+        lefs=[str(kit / "sg13g2_tech.lef"), str(kit / "sg13g2_stdcell.lef"), str(lef)],
         deff=str(deff), tracks=plat / "make_tracks.tcl", layers="Metal2-Metal5",
         placements=placements(), result=str(result)))
     log = out / "openroad_access.log"

@@ -51,6 +51,47 @@ def source_dir(name: str) -> Path:
     return paths.BLOCKS_DIR / name
 
 
+def config(name: str) -> dict[str, str]:
+    """The variables a block's config.mk sets (`export KEY = value`, the last one of a key),
+    with `$(dir $(DESIGN_CONFIG))` read as the block's folder."""
+    f = source_dir(name) / "config.mk"
+    if not f.is_file():
+        raise StepError(name, "prepare", f"no blocks/{name}/config.mk", f)
+    here = str(source_dir(name)) + "/"
+    out = {}
+    for k, v in re.findall(r"^export\s+(\w+)\s*\??=\s*(.*?)\s*$", f.read_text(), re.M):
+        out[k] = v.replace("$(dir $(DESIGN_CONFIG))", here)
+    return out
+
+
+def top(name: str) -> str:
+    """The block's top module (DESIGN_NAME): its own name, or for a twin the name of the
+    block whose RTL it shares, whose specification entry and reference function it takes."""
+    t = config(name).get("DESIGN_NAME")
+    if not t:
+        raise StepError(name, "prepare", f"blocks/{name}/config.mk sets no DESIGN_NAME",
+                        source_dir(name) / "config.mk")
+    return t
+
+
+def kit_only(name: str) -> bool:
+    """A kit-only twin (UFA_KIT_ONLY = 1 in its config.mk): none of our views enter the flow."""
+    return config(name).get("UFA_KIT_ONLY", "0") == "1"
+
+
+def source_file(name: str, key: str) -> Path:
+    """The file a block's config.mk names in VERILOG_FILES or SDC_FILE (exactly one)."""
+    v = config(name).get(key, "").split()
+    if len(v) != 1:
+        raise StepError(name, "prepare", f"blocks/{name}/config.mk: {key} names {len(v)} files, "
+                        "ufabench reads one", source_dir(name) / "config.mk")
+    return Path(v[0]).resolve()
+
+
+def sdc_file(name: str) -> Path:
+    return source_file(name, "SDC_FILE")
+
+
 def work_dir(name: str) -> Path:
     return paths.BUILD / "blocks" / name
 
@@ -63,6 +104,10 @@ def all_blocks() -> list[str]:
 
 def orfs_results(work: Path, name: str) -> Path:
     return work / "orfs" / "results" / "ihp-sg13g2" / name / "base"
+
+
+def orfs_logs(work: Path, name: str) -> Path:
+    return work / "orfs" / "logs" / "ihp-sg13g2" / name / "base"
 
 
 def library_files() -> dict[str, Path]:
@@ -101,22 +146,73 @@ def adder_cells(map_text: str) -> list[str]:
     return sorted(set(re.findall(rf"^\s*({LIBRARY.split('_')[0]}_\w+)\s+\w+\s*\(", map_text, re.M)))
 
 
-def library_mk(files: dict[str, Path], gds: Path, avoid: dict[str, str], sp: specmod.Spec) -> str:
-    """The ORFS settings through which the library enters a block: the platform's variables
-    for extra views, the adder maps, DONT_USE, the repair corners and ABC's driver and load
-    (the specification's)."""
+ORFS_LIB_VARS = {"typ": "TYP_LIB_FILES", "slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+# ORFS reads one HOLD_SLACK_MARGIN, in the hold repair after clock-tree synthesis (cts.tcl, its
+# target cts) and in the one after global routing (global_route.tcl, run by its target route);
+# `ufabench block` names the target in UFA_ORFS_TARGET, and the library settings give each
+# repair the specification's margin. The ORFS log lines that show it: ORFS_REPAIR_LOGS.
+ORFS_REPAIR_TARGETS = {"cts": "cts", "grt": "route"}
+ORFS_REPAIR_LOGS = {"cts": "4_1_cts.log", "grt": "5_1_grt.log"}
+
+
+def kit_views(sp: specmod.Spec) -> dict[str, Path]:
+    """The kit's views that ORFS reads, from the kit's libs.ref (the files sign-off reads):
+    tech and cell LEF, GDS, CDL, and the Liberty of each ORFS corner (typ, slow, fast) at the
+    specification's voltage and temperature. (The platform's RCX_RULES, which ORFS's own final
+    report extracts with and which the platform sets so that a design cannot, is byte for byte
+    the kit's IHP_rcx_patterns.rules: tests/test_blocks.py compares them.)"""
+    ref = paths.stdcell_ref
+    v = {"tech_lef": ref("lef") / "sg13g2_tech.lef", "sc_lef": ref("lef") / "sg13g2_stdcell.lef",
+         "gds": ref("gds") / "sg13g2_stdcell.gds", "cdl": ref("cdl") / "sg13g2_stdcell.cdl"}
+    for c in ORFS_LIB_VARS:
+        v[f"lib_{c}"] = ref("lib") / f"sg13g2_stdcell_{sp.corners[c].liberty}.lib"
+    return v
+
+
+def flow_liberty(sp: specmod.Spec, ours: bool) -> dict[str, list[Path]]:
+    """The Liberty files of each ORFS corner: the kit's from libs.ref and, unless the block is
+    a kit-only twin, ours from lib/."""
+    kit, lib = kit_views(sp), library_files()
+    return {c: [kit[f"lib_{c}"]] + ([lib[f"lib_{c}"]] if ours else []) for c in ORFS_LIB_VARS}
+
+
+def library_mk(files: dict[str, Path] | None, gds: Path | None, avoid: dict[str, str],
+               sp: specmod.Spec) -> str:
+    """The ORFS settings of a block: the kit's views from libs.ref in place of the platform's
+    copies, the specification's repair corners and hold margins, ABC's driver and load (the
+    specification's) and, unless the block is a kit-only twin (`files` None), our views, the
+    adder maps and DONT_USE."""
     corners = f"{sp.setup_corner} {sp.hold_corner}"
+    kit = kit_views(sp)
+    libs = flow_liberty(sp, files is not None)
     L = ["# Written by `ufabench block` from lib/, this build's cell results and the",
          f"# specification ({specmod.path()}); do not edit.",
-         f"export ADDITIONAL_LEFS = {files['lef']}",
-         f"export ADDITIONAL_GDS = {gds}"]
-    L += [f"export ADDITIONAL_{c.upper()}_LIBS = {files[f'lib_{c}']}" for c in CORNER_NAMES]
-    L += [f"export ADDER_MAP_FILE = {files['adder_map']}",
-          f"export SYNTH_OPERATIONS_ARGS = -extra-map {files['lcu_map']}",
-          "# the repairs see the setup and the hold sign-off corners (ORFS defines both from",
+         "# the kit's views from its libs.ref, the files sign-off reads (the platform's copies are",
+         "# older: its Liberty is revision 0.1.3, libs.ref's 0.1.4; see README.md, \"Blocks\")",
+         f"export TECH_LEF = {kit['tech_lef']}",
+         f"export SC_LEF = {kit['sc_lef']}",
+         f"export CDL_FILE = {kit['cdl']}"]
+    L += [f"export {ORFS_LIB_VARS[c]} = {' '.join(map(str, f))}" for c, f in libs.items()]
+    L += ["export LIB_FILES = $(TYP_LIB_FILES)"]
+    if files is not None:
+        L += [f"export ADDITIONAL_LEFS = {files['lef']}",
+              f"export ADDITIONAL_GDS = {gds}",
+              f"export GDS_FILES = {kit['gds']} {gds}",
+              f"export ADDER_MAP_FILE = {files['adder_map']}",
+              f"export SYNTH_OPERATIONS_ARGS = -extra-map {files['lcu_map']}"]
+    else:
+        L += ["# a kit-only twin: none of our views, free synthesis",
+              f"export GDS_FILES = {kit['gds']}"]
+    L += ["# the repairs see the setup and the hold sign-off corners (ORFS defines both from",
           "# SLOW_LIB_FILES and FAST_LIB_FILES)",
           f"export CORNERS = {corners}",
-          f"export ABC_DRIVER_CELL = {sp.driving_cell}",
+          "# hold repair margins (the specification's repair:): ORFS reads one HOLD_SLACK_MARGIN,",
+          "# in the repair after clock-tree synthesis (target cts) and after global routing (run",
+          "# by target route); `ufabench block` names the target in UFA_ORFS_TARGET"]
+    for step, margin in (("cts", sp.hold_margin_cts_ns), ("grt", sp.hold_margin_grt_ns)):
+        L += [f"ifeq ($(UFA_ORFS_TARGET),{ORFS_REPAIR_TARGETS[step]})",
+              f"export HOLD_SLACK_MARGIN = {margin:g}", "endif"]
+    L += [f"export ABC_DRIVER_CELL = {sp.driving_cell}",
           f"export ABC_LOAD_IN_FF = {sp.output_load_pf * 1000:g}"]
     for c, why in sorted(avoid.items()):
         L.append(f"# {c}: {why}")
@@ -205,7 +301,8 @@ def _orfs_env() -> dict[str, str]:
 def orfs(name: str, stage: str, work: Path, mk: Path, log: Path) -> None:
     home = paths.flow_home()
     cmd = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={source_dir(name) / 'config.mk'}",
-           f"WORK_HOME={work / 'orfs'}", f"UFA_LIBRARY_MK={mk}", f"NUM_CORES={paths.cores()}", stage]
+           f"WORK_HOME={work / 'orfs'}", f"UFA_LIBRARY_MK={mk}", f"UFA_ORFS_TARGET={stage}",
+           f"NUM_CORES={paths.cores()}", stage]
     tool(cmd, log, home, name, stage, timeout=7200, env=_orfs_env())
 
 
@@ -248,17 +345,24 @@ def scene_spefs(work: Path, sp: specmod.Spec) -> dict[str, Path]:
     return {c: spef_of(work, r) for c, r in rcx_rules(sp).items()}
 
 
+def scene_liberty(name: str, sp: specmod.Spec) -> dict[str, list[Path]]:
+    """The Liberty files each scene reads: the kit's of its corner (libs.ref) and, unless the
+    block is a kit-only twin, ours."""
+    ours = not kit_only(name)
+    return {c: [paths.stdcell_ref("lib") / f"sg13g2_stdcell_{k.liberty}.lib"]
+            + ([LIB / f"{LIBRARY}_{k.liberty}.lib"] if ours else []) for c, k in sp.corners.items()}
+
+
 def sta_script(name: str, work: Path, sdc: Path, sp: specmod.Spec, netlist: Path | None = None,
                spefs: dict[str, Path] | None = None) -> str:
     """The sign-off STA: one scene per corner/RC pair of the specification, the kit's and our
     Liberty of that corner, the SPEF that OpenRCX extracted with that corner's rules; the
     block's own SDC with the routed clock tree propagated."""
-    kit = {c: paths.stdcell_ref("lib") / f"sg13g2_stdcell_{k.liberty}.lib" for c, k in sp.corners.items()}
-    ours = {c: LIB / f"{LIBRARY}_{k.liberty}.lib" for c, k in sp.corners.items()}
-    liberties = list(dict.fromkeys(f for c in sp.corners for f in (kit[c], ours[c])))
+    libs = scene_liberty(name, sp)
+    liberties = list(dict.fromkeys(f for c in sp.corners for f in libs[c]))
     spefs = spefs or scene_spefs(work, sp)
     return TEMPLATES.get_template("block_sta.tcl.j2").render(
-        block=name, corners=list(sp.corners.values()), kit=kit, ours=ours, spefs=spefs,
+        block=name, top=top(name), corners=list(sp.corners.values()), libs=libs, spefs=spefs,
         liberties=liberties, netlist=netlist or orfs_results(work, name) / "6_final.v", sdc=sdc,
         setup=sp.setup_scenes, hold=sp.hold_scenes, spec=specmod.path())
 
@@ -462,10 +566,15 @@ def bound_extremes(totals: dict[str, dict[str, tuple[Decimal, Decimal]]],
     return out
 
 
+_END_ROW = re.compile(r"(\S.*?) \(([^()]+)\)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+"
+                      r"(-?\d+(?:\.\d+)?) \((MET|VIOLATED)\)")
+
+
 def parse_sta(out: str) -> dict:
     """The sections the sign-off script prints between 'UFA section <kind> <scene>' markers:
-    worst slack per path group (setup, hold) and limit violators. A line in a section that is
-    not understood is an error; a section missing leaves its value out (the judges fail it)."""
+    the worst slack over path groups (setup, hold) with its endpoint, and limit violators. A
+    line in a section that is not understood is an error; a section missing leaves its value
+    out (the judges fail it)."""
     parts = re.split(r"^UFA section (\S+) (\S+)\s*$", out, flags=re.M)
     if len(parts) < 3:
         raise ParseError("no 'UFA section' in the STA output")
@@ -475,15 +584,23 @@ def parse_sta(out: str) -> dict:
         sc = res.setdefault(scene, {})
         lines = [l.rstrip() for l in body.splitlines() if l.strip()]
         if kind in ("setup", "hold"):
-            slacks = []
+            rows = []        # (slack, endpoint), the worst path of each group (report_checks -format end)
+            group = "min_delay/hold" if kind == "hold" else "max_delay/setup"
             for l in lines:
-                if l.startswith(("Group", "---")) or l.strip() == "No paths found.":
+                if re.fullmatch(rf"{group} group \S+", l) or l.strip() == "No paths found." \
+                        or l.startswith("---") or re.fullmatch(r"\s*Required\s+Actual", l) \
+                        or re.fullmatch(r"Endpoint\s+Delay\s+Delay\s+Slack", l):
                     continue
-                m = re.fullmatch(r"\s*(\S+)\s+(-?\d+(?:\.\d+)?)", l)
+                m = _END_ROW.fullmatch(l.strip())
                 if not m:
                     raise ParseError(f"{kind} {scene}: cannot read '{l}'")
-                slacks.append(float(m.group(2)))
-            sc[kind] = min(slacks) if slacks else None
+                slack = float(m.group(5))
+                if (slack < 0) != (m.group(6) == "VIOLATED"):
+                    raise ParseError(f"{kind} {scene}: slack {m.group(5)} marked {m.group(6)}")
+                rows.append((slack, f"{m.group(1)} ({m.group(2)})"))
+            worst = min(rows, default=None)
+            sc[kind] = worst[0] if worst else None
+            sc[f"{kind}_endpoint"] = worst[1] if worst else None
         elif kind == "limits":
             counts = {"max slew": 0, "max capacitance": 0, "max fanout": 0}
             cur = None
@@ -511,6 +628,69 @@ def parse_sim(out: str) -> dict:
             "mismatches": bad[:10]}
 
 
+def liberty_read(log: str) -> list[str]:
+    """The Liberty files a tool's log says it read: every .lib path on a line that names
+    Liberty (OpenROAD's `read_liberty`, Yosys's "Executing Liberty frontend:", abc's and
+    dfflibmap's `-liberty`)."""
+    out = []
+    for line in re.findall(r"^.*liberty.*$", log, re.M | re.I):
+        out += [w.strip("'\"{}") for w in line.split() if w.strip("'\"{}").endswith(".lib")]
+    return list(dict.fromkeys(out))
+
+
+def repair_hold_margins(log: str) -> list[float | None]:
+    """The -hold_margin of every `repair_timing` command line in an ORFS log (None: not given)."""
+    out: list[float | None] = []
+    for line in re.findall(r"^repair_timing\b.*$", log, re.M):
+        m = re.search(r"-hold_margin\s+(\S+)", line)
+        try:
+            out.append(float(m.group(1)) if m else None)
+        except ValueError:
+            out.append(None)
+    return out
+
+
+# ORFS's own worst hold slack (both its corners, its parasitics) after each repair and at the
+# end: the metric, and what the parasitics were
+ORFS_HOLD_METRICS = {"cts": ("4_1_cts.json", "cts__timing__hold__ws"),
+                     "grt": ("5_1_grt.json", "globalroute__timing__hold__ws"),
+                     "finish": ("6_report.json", "finish__timing__hold__ws")}
+
+
+def orfs_inputs(name: str, logs: Path) -> dict:
+    """What ORFS read and where its hold repair ended, from its own logs: every Liberty and LEF
+    file (with the logs that read it), the hold margin of every `repair_timing` in the repairs after
+    clock-tree synthesis and after global routing, and ORFS's worst hold slack after each and
+    at the end. A log or metric missing, or no Liberty file named, stops the block."""
+    lib: dict[str, list[str]] = {}
+    logs_read = sorted(logs.glob("*.log")) if logs.is_dir() else []
+    if not logs_read:
+        raise StepError(name, "finish", f"no ORFS logs in {logs}", logs)
+    lef: dict[str, list[str]] = {}
+    for f in logs_read:
+        text = f.read_text(errors="replace")
+        for path in liberty_read(text):
+            lib.setdefault(path, []).append(f.name)
+        for path in re.findall(r"^\[INFO ODB-0227\] LEF file: (\S+?),", text, re.M):
+            lef.setdefault(path, []).append(f.name)
+    if not lib or not lef:
+        raise StepError(name, "finish", f"the ORFS logs name no {'Liberty' if not lib else 'LEF'} file read", logs)
+    margins: dict[str, list[float | None]] = {}
+    for step, log in ORFS_REPAIR_LOGS.items():
+        f = logs / log
+        if not f.is_file():
+            raise StepError(name, "finish", f"no ORFS log {log}", logs)
+        margins[step] = repair_hold_margins(f.read_text(errors="replace"))
+    ws = {}
+    for step, (file, key) in ORFS_HOLD_METRICS.items():
+        try:
+            ws[step] = float(json.loads((logs / file).read_text())[key])
+        except (OSError, KeyError, ValueError, TypeError) as e:
+            raise StepError(name, "finish", f"cannot read {key} from {file}: {e}", logs / file) from None
+    return {"liberty": dict(sorted(lib.items())), "lef": dict(sorted(lef.items())),
+            "hold_margins": margins, "hold_ws": ws}
+
+
 # --- judges: values in, verdict out (a list of what fails; empty passes) -----------------
 
 def judge_drc(counts: dict[str, int]) -> list[str]:
@@ -521,17 +701,21 @@ def judge_lvs(match: bool, line: str) -> list[str]:
     return [] if match else [f"LVS: {line}"]
 
 
-def judge_timing(scenes: dict, sp: specmod.Spec) -> list[str]:
+def judge_timing(scenes: dict, sp: specmod.Spec, kinds: tuple[str, ...] = ("setup", "hold")) -> list[str]:
     """Setup met (worst slack >= 0) at every setup scene and hold met at every hold scene of
-    the specification; a scene or a slack missing fails."""
+    the specification (`kinds`: the checks judged); a scene or a slack missing fails. A miss
+    names the scene and the worst endpoint."""
     bad = []
     for kind, where in (("setup", sp.setup_scenes), ("hold", sp.hold_scenes)):
+        if kind not in kinds:
+            continue
         for c in where:
             v = scenes.get(c, {}).get(kind)
             if v is None:
                 bad.append(f"STA {c}: no {kind} path reported")
             elif v < 0:
-                bad.append(f"STA {c}: {kind} slack {v:.4f} ns")
+                end = scenes[c].get(f"{kind}_endpoint")
+                bad.append(f"STA {c}: {kind} slack {v:.4f} ns" + (f" at {end}" if end else ""))
     return bad
 
 
@@ -563,6 +747,29 @@ def judge_sim(r: dict, expected_vectors: int) -> list[str]:
         bad.append(f"simulation: {r['checked']} of {expected_vectors} vectors checked")
     if r["errors"]:
         bad.append(f"simulation: {r['errors']} wrong outputs (first: {'; '.join(r['mismatches'][:3])})")
+    return bad
+
+
+def judge_flow(flow: dict, views: dict[str, list[str]], margins: dict[str, float]) -> list[str]:
+    """ORFS read exactly the Liberty and LEF files named in `views` (kind -> files: those
+    sign-off reads), each at least once and no other, and every hold repair after clock-tree
+    synthesis and after global routing ran with its margin (`margins`: step -> ns); a repair
+    step that ran no repair_timing fails."""
+    bad = []
+    for kind, want in views.items():
+        read = flow.get(kind)
+        if not read:
+            bad.append(f"flow: no {kind} file read in ORFS's logs")
+            continue
+        bad += [f"flow: ORFS read {f} ({', '.join(logs)}), not a {kind} file sign-off reads"
+                for f, logs in sorted(read.items()) if f not in want]
+        bad += [f"flow: ORFS never read {f}" for f in want if f not in read]
+    for step, want in margins.items():
+        got = flow["hold_margins"].get(step) or []
+        if not got:
+            bad.append(f"flow: no hold repair after {step} in ORFS's log")
+        bad += [f"flow: hold repair after {step} with margin {g} ns, specification {want:g} ns"
+                for g in got if g is None or abs(g - want) > 1e-9]
     return bad
 
 
@@ -624,6 +831,19 @@ def sdc_values(text: str) -> dict:
     return v
 
 
+def mk_hold_margins(mk: str) -> dict[str, float]:
+    """The HOLD_SLACK_MARGIN the library settings give each ORFS target (its `ifeq
+    ($(UFA_ORFS_TARGET),<target>)` blocks); a value that is not a number is left out."""
+    out = {}
+    for target, v in re.findall(r"^ifeq \(\$\(UFA_ORFS_TARGET\),(\w+)\)\n"
+                                r"export HOLD_SLACK_MARGIN = (\S+)\nendif$", mk, re.M):
+        try:
+            out[target] = float(v)
+        except ValueError:
+            pass
+    return out
+
+
 def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
                     sp: specmod.Spec, kit_rules: list[Path] | None = None) -> list[str]:
     """Every value of the block's SDC, flow settings, RC extraction scripts (`rcx`: script
@@ -637,7 +857,7 @@ def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
         got = v.get(key)
         if got is None or (abs(got - want) > 1e-9 if isinstance(want, float) else got != want):
             bad.append(f"{what}: SDC has {got}, specification {want}")
-    eq("period", sp.period(name), "clock period (ns)")
+    eq("period", sp.period(top(name)), "clock period (ns)")
     eq("clock_port", sp.clock_port, "clock port")
     eq("uncertainty", sp.uncertainty_ns, "clock uncertainty (ns)")
     eq("clock_transition", sp.clock_transition_ns, "clock transition (ns)")
@@ -664,6 +884,15 @@ def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
     load = mk_value("ABC_LOAD_IN_FF")
     if load is None or abs(float(load) - sp.output_load_pf * 1000) > 1e-9:
         bad.append(f"flow output load: {load} fF, specification {sp.output_load_pf * 1000:g} fF")
+    margins = mk_hold_margins(mk)
+    for step, want in (("cts", sp.hold_margin_cts_ns), ("grt", sp.hold_margin_grt_ns)):
+        got = margins.get(ORFS_REPAIR_TARGETS[step])
+        if got is None or abs(got - want) > 1e-9:
+            bad.append(f"flow hold margin after {step}: {got} ns, specification {want:g} ns")
+    for c, files in flow_liberty(sp, not kit_only(name)).items():
+        got = (mk_value(ORFS_LIB_VARS[c]) or "").split()
+        if got != [str(f) for f in files]:
+            bad.append(f"flow Liberty {c} ({ORFS_LIB_VARS[c]}): {got}, want {[str(f) for f in files]}")
 
     rules = rcx_rules(sp)
     written: dict[str, list[str]] = {}          # rule file -> the SPEFs extracted with it
@@ -684,9 +913,10 @@ def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
         bad.append(f"STA scenes: {list(scenes)}, specification {list(sp.corners)}")
     read_libs = {Path(x).stem for x in re.findall(r"^read_liberty (\S+)$", sta, re.M)}
     read_spefs = dict(re.findall(r"^read_spef -name (\S+) (\S+)$", sta, re.M))
+    scene_libs = scene_liberty(name, sp)
     for c, k in sp.corners.items():
         libs, spef = scenes.get(c, ("", ""))
-        want = {f"sg13g2_stdcell_{k.liberty}", f"{LIBRARY}_{k.liberty}"}
+        want = {f.stem for f in scene_libs[c]}
         if set(libs.split()) != want or not want <= read_libs:
             bad.append(f"STA {c} Liberty: {libs.split()}, specification {sorted(want)}")
         if read_spefs.get(spef) is None or read_spefs.get(spef) not in spef_of[c]:
@@ -701,19 +931,23 @@ def spec_mismatches(name: str, sdc: str, mk: str, sta: str, rcx: dict[str, str],
 # --- one run ----------------------------------------------------------------------------
 
 def fingerprint(name: str) -> str:
-    """What a block's result depends on: its sources, the library views, the cells' GDS and
-    CDL, the specification and the package code."""
+    """What a block's result depends on: its sources (a twin's RTL and SDC where they lie), the
+    kit's views and RC rules, the specification, the package code and, unless it is a
+    kit-only twin, the library views and the cells' GDS, CDL and admission."""
     from .flow import _code_hash, read_status
     h = hashlib.sha256(_code_hash().encode())
     h.update(_code_hash(("block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2")).encode())
-    files = sorted(source_dir(name).iterdir()) + sorted(library_files().values()) + [specmod.path()]
-    files += rule_files()
-    for c in library_cells():
+    files = sorted(source_dir(name).iterdir()) + [source_file(name, "VERILOG_FILES"), sdc_file(name)]
+    files += [specmod.path()] + rule_files() + sorted(kit_views(specmod.load()).values())
+    ours = [] if kit_only(name) else library_cells()
+    if ours:
+        files += sorted(library_files().values())
+    for c in ours:
         files += [paths.cell_build(c) / "layout" / f"{c}.gds", paths.CELLS_DIR / c / f"{c}.cdl"]
     for f in files:
         h.update(str(f.name).encode())
         h.update(f.read_bytes() if f.is_file() else b"(missing)")
-    for c in library_cells():
+    for c in ours:
         st = read_status(c, "admit")
         h.update(json.dumps([st.get("status"), st.get("data"), st.get("fingerprint")],
                             sort_keys=True, default=str).encode())
@@ -778,11 +1012,16 @@ def _timed(times: dict, name: str, stage: str, fn):
 
 def prepare(name: str, work: Path, sp: specmod.Spec) -> dict:
     paths.flow_home()
-    for f in ("config.mk", f"{name}.v", "constraint.sdc"):
-        if not (source_dir(name) / f).is_file():
-            raise StepError(name, "prepare", f"no blocks/{name}/{f}")
-    if name not in REFERENCES:
-        raise StepError(name, "prepare", f"no reference function for '{name}' in block.REFERENCES")
+    t = top(name)
+    for f in (source_file(name, "VERILOG_FILES"), sdc_file(name)):
+        if not f.is_file():
+            raise StepError(name, "prepare", f"no {f}", source_dir(name) / "config.mk")
+    if t not in REFERENCES:
+        raise StepError(name, "prepare", f"no reference function for '{t}' in block.REFERENCES")
+    mk = work / f"{LIBRARY}.mk"
+    if kit_only(name):
+        mk.write_text(library_mk(None, None, {}, sp))
+        return {"admitted": [], "dont_use": {}, "adder_cells": [], "mk": str(mk), "kit_only": True}
     files = library_files()
     missing = [str(f) for f in files.values() if not f.is_file()]
     if missing:
@@ -802,17 +1041,16 @@ def prepare(name: str, work: Path, sp: specmod.Spec) -> dict:
         merge_gds({c: paths.cell_build(c) / "layout" / f"{c}.gds" for c in admitted}, gds)
     except (ValueError, RuntimeError, OSError) as e:
         raise StepError(name, "prepare", f"merging the cells' GDS: {e}") from None
-    mk = work / f"{LIBRARY}.mk"
     mk.write_text(library_mk(files, gds, avoid, sp))
-    return {"admitted": admitted, "dont_use": avoid, "adder_cells": adders, "mk": str(mk)}
+    return {"admitted": admitted, "dont_use": avoid, "adder_cells": adders, "mk": str(mk), "kit_only": False}
 
 
 def drc_block(name: str, gds: Path, run_dir: Path) -> dict[str, int]:
-    return dict(signoff.drc(gds, name, run_dir, name, "drc", mp=paths.cores()))
+    return dict(signoff.drc(gds, top(name), run_dir, name, "drc", mp=paths.cores()))
 
 
 def lvs_block(name: str, gds: Path, cdl: Path, run_dir: Path) -> tuple[bool, str]:
-    return signoff.lvs(gds, cdl, name, run_dir, name, "lvs")
+    return signoff.lvs(gds, cdl, top(name), run_dir, name, "lvs")
 
 
 def lvs_masters(cells: list[str]) -> list[Path]:
@@ -846,6 +1084,26 @@ def sta(name: str, work: Path, sdc: Path, sp: specmod.Spec, run_dir: Path,
     return scenes
 
 
+def timing(name: str, work: Path, sdc: Path, sp: specmod.Spec, run_dir: Path,
+           period: float) -> tuple[dict, float | None, int]:
+    """The sign-off STA at the SDC's period (setup and hold judged there), then the least
+    period by setup alone at every setup scene: a flip-flop-to-flip-flop hold path does not
+    move with the period, so a search that asked for hold too would find no period when hold
+    misses. Returns the scenes, the least period (None: none found) and the probes run."""
+    scenes = sta(name, work, sdc, sp, run_dir)
+    sdc_text = sdc.read_text()
+    n = [0]
+
+    def closes(p):
+        n[0] += 1
+        d = run_dir / "period" / f"{n[0]:02d}"
+        d.mkdir(parents=True)
+        f = d / "constraint.sdc"
+        f.write_text(sdc_at_period(sdc_text, p))
+        return not judge_timing(sta(name, work, f, sp, d), sp, kinds=("setup",))
+    return scenes, least_period(closes, period), n[0]
+
+
 def sdc_at_period(sdc_text: str, period: float) -> str:
     new, n = re.subn(r"^set clk_period \S+\s*$", f"set clk_period {period:.6f}", sdc_text, flags=re.M)
     if n != 1:
@@ -855,8 +1113,10 @@ def sdc_at_period(sdc_text: str, period: float) -> str:
 
 def simulate(name: str, netlist: Path, run_dir: Path) -> dict:
     """The routed netlist in Icarus with our models and the kit's, on the block's reference
-    vectors; returns what the testbench counted."""
-    ref = REFERENCES[name]
+    vectors (those of its top module: a twin is checked against the block whose RTL it shares);
+    returns what the testbench counted."""
+    t = top(name)
+    ref = REFERENCES[t]
     run_dir.mkdir(parents=True, exist_ok=True)
     vecs = ref.vectors(random.Random(SEED))
     exp = [ref.function(v) for v in vecs]
@@ -872,11 +1132,12 @@ def simulate(name: str, netlist: Path, run_dir: Path) -> dict:
     (run_dir / "expected.hex").write_text("".join(f"{pack(e, ref.outputs):x}\n" for e in exp))
     tb = run_dir / "tb.v"
     tb.write_text(TEMPLATES.get_template("block_tb.v.j2").render(
-        block=name, ref=ref, n=len(vecs), win=win, wout=wout, clock=specmod.load().clock_port))
+        block=name, top=t, ref=ref, n=len(vecs), win=win, wout=wout, clock=specmod.load().clock_port))
     kitv = paths.stdcell_ref("verilog")
     exe = run_dir / "tb.vvp"
+    ours = [] if kit_only(name) else [str(LIB / f"{LIBRARY}.v")]
     tool([paths.tool("iverilog"), "-g2012", "-o", str(exe), "-s", "tb", str(tb), str(netlist),
-          str(LIB / f"{LIBRARY}.v"), str(kitv / "sg13g2_stdcell.v"), str(kitv / "sg13g2_udp.v")],
+          *ours, str(kitv / "sg13g2_stdcell.v"), str(kitv / "sg13g2_udp.v")],
          run_dir / "iverilog.log", run_dir, name, "sim")
     out = tool([paths.tool("vvp"), "-n", str(exe)], run_dir / "vvp.log", run_dir, name, "sim")
     try:
@@ -889,7 +1150,7 @@ def simulate(name: str, netlist: Path, run_dir: Path) -> dict:
 
 def _run(name: str, work: Path) -> dict:
     sp = specmod.load()
-    sp.period(name)
+    period = sp.period(top(name))
     times: dict[str, float] = {}
     res: dict = {"block": name, "cores": paths.cores(), "commit": commit(),
                  "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
@@ -904,7 +1165,7 @@ def _run(name: str, work: Path) -> dict:
     for k, f in final.items():
         if not f.is_file():
             raise StepError(name, "finish", f"the flow wrote no {f.name}", logs / "orfs_finish.log")
-    report = work / "orfs" / "logs" / "ihp-sg13g2" / name / "base" / "6_report.json"
+    report = orfs_logs(work, name) / "6_report.json"
     try:
         m = json.loads(report.read_text())
         res["cells"] = def_components(final["def"].read_text())
@@ -914,6 +1175,7 @@ def _run(name: str, work: Path) -> dict:
                        "utilisation": m["finish__design__instance__utilization"]}
     except (OSError, KeyError, ValueError) as e:
         raise StepError(name, "finish", f"cannot read the flow's figures: {e}", report) from None
+    res["flow"] = orfs_inputs(name, orfs_logs(work, name))
     inst = netlist_instances(final["v"].read_text())
     res["ours"] = sorted(m for m, _ in inst.values() if m.startswith(LIBRARY.split("_")[0] + "_"))
 
@@ -950,26 +1212,13 @@ def _run(name: str, work: Path) -> dict:
     nets = routed_nets(final["v"].read_text())
     res["bounds"] = _timed(times, name, "bounds", lambda: bounds(name, work, rule_files(), nets))
 
-    sdc = source_dir(name) / "constraint.sdc"
+    sdc = sdc_file(name)
 
     def do_sta():
-        scenes = sta(name, work, sdc, sp, work / "sta")
-        sdc_text = sdc.read_text()
-        n = [0]
-
-        def closes(p):
-            n[0] += 1
-            d = work / "sta" / "period" / f"{n[0]:02d}"
-            d.mkdir(parents=True)
-            f = d / "constraint.sdc"
-            f.write_text(sdc_at_period(sdc_text, p))
-            return not judge_timing(sta(name, work, f, sp, d), sp)
-        least = least_period(closes, sp.period(name))
-        return scenes, least, n[0]
+        return timing(name, work, sdc, sp, work / "sta", period)
     scenes, least, probes = _timed(times, name, "sta", do_sta)
     res["sta"] = {"scenes": scenes, "least_period_ns": least, "period_probes": probes,
-                  "period_ns": sp.period(name), "nets": len(nets)}
-
+                  "period_ns": period, "nets": len(nets)}
     res["sim"] = _timed(times, name, "sim", lambda: simulate(name, final["v"], work / "sim"))
     res["seconds"] = times
     res["failures"] = verdict(res, sp)
@@ -1002,8 +1251,21 @@ def bound_inputs(b: dict, sp: specmod.Spec) -> tuple:
     return totals, setup, hold
 
 
+def flow_expectations(name: str, sp: specmod.Spec) -> tuple[dict[str, list[str]], dict[str, float]]:
+    """What judge_flow holds ORFS to: the Liberty and LEF files sign-off reads (the kit's from
+    libs.ref, of the ORFS corners, and, but in a kit-only twin, ours) and the specification's
+    hold repair margins."""
+    ours = not kit_only(name)
+    libs = flow_liberty(sp, ours)
+    kit = kit_views(sp)
+    lefs = [kit["tech_lef"], kit["sc_lef"]] + ([library_files()["lef"]] if ours else [])
+    return ({"liberty": [str(f) for c in libs for f in libs[c]], "lef": [str(f) for f in lefs]},
+            {"cts": sp.hold_margin_cts_ns, "grt": sp.hold_margin_grt_ns})
+
+
 def verdict(res: dict, sp: specmod.Spec) -> list[str]:
-    bad = judge_drc(res["drc"]["by_rule"]) + judge_lvs(res["lvs"]["match"], res["lvs"]["result"])
+    bad = judge_flow(res["flow"], *flow_expectations(res["block"], sp))
+    bad += judge_drc(res["drc"]["by_rule"]) + judge_lvs(res["lvs"]["match"], res["lvs"]["result"])
     totals, setup, hold = bound_inputs(res["bounds"], sp)
     bad += judge_bounds(res["block"], totals, res["bounds"]["rules"], setup, hold, res["bounds"]["nets"])
     bad += judge_sta(res["sta"]["scenes"], sp)
@@ -1069,11 +1331,13 @@ def report(r: dict) -> str:
                  f"{viol.get('fanout', '-')} |")
     least = r["sta"]["least_period_ns"]
     L += ["", f"Setup is judged at {', '.join(sp.setup_scenes)} and hold at {', '.join(sp.hold_scenes)} "
-              "(the specification's sign-off scenes); the other scenes are reported.", "",
-          f"Least period that closes (setup at {', '.join(sp.setup_scenes)}, hold at "
-          f"{', '.join(sp.hold_scenes)}, IO delays {100 * sp.io_fraction:g} % of the period, routed "
-          f"netlist fixed; bisection, {r['sta']['period_probes']} OpenSTA runs): "
-          + ("none up to the search's limit" if least is None else f"{least:.3f} ns") + ".", ""]
+              "(the specification's sign-off scenes), at the stated period; the other scenes are reported.", "",
+          f"Least period by setup (setup met at {', '.join(sp.setup_scenes)}, IO delays "
+          f"{100 * sp.io_fraction:g} % of the period, routed netlist fixed; bisection, "
+          f"{r['sta']['period_probes']} OpenSTA runs): "
+          + ("none up to the search's limit" if least is None else f"{least:.3f} ns")
+          + f"; hold is judged at the stated {r['sta']['period_ns']} ns and reported beside it.", ""]
+    L += hold_report(r, sp)
     L += bounds_report(r, sp)
     L += [f"Kit DRC (`run_drc.py --no_density`) on the merged GDS: {r['drc']['errors']} errors"
           + (f" ({', '.join(f'{k} {n}' for k, n in r['drc']['by_rule'].items())})" if r['drc']['errors'] else "")
@@ -1088,6 +1352,39 @@ def report(r: dict) -> str:
           + f"; total {sum(r['seconds'].values()):.0f} s.", "",
           "Verdict: " + ("pass" if not r["failures"] else "FAIL: " + "; ".join(r["failures"])), ""]
     return "\n".join(L)
+
+
+def hold_report(r: dict, sp: specmod.Spec) -> list[str]:
+    """Where ORFS's hold repair ended on its own parasitics, beside the sign-off hold at each
+    hold scene, and what the flow read (from ORFS's logs)."""
+    f, s = r["flow"], r["sta"]["scenes"]
+    ws = f["hold_ws"]
+    L = [f"Hold: ORFS repairs hold at its corners ({sp.setup_corner} {sp.hold_corner}) with the "
+         f"specification's margins, {sp.hold_margin_cts_ns:g} ns after clock-tree synthesis and "
+         f"{sp.hold_margin_grt_ns:g} ns after global routing (HOLD_SLACK_MARGIN per ORFS target; its logs: "
+         + ", ".join(f"{k} {'/'.join(f'{m:g}' for m in v if m is not None) or 'none'} ns"
+                     for k, v in f["hold_margins"].items()) + "). Its worst hold slack on its own "
+         "parasitics, and the sign-off hold:", "",
+         "| where | parasitics | worst hold slack ns | endpoint |", "|---|---|---|---|",
+         f"| ORFS, after the repair after clock-tree synthesis | placement estimate | {_slack(ws['cts'])} | - |",
+         f"| ORFS, after the repair after global routing | global-route estimate | {_slack(ws['grt'])} | - |",
+         f"| ORFS, final report | OpenRCX, the platform's rules (the kit's nominal set) | {_slack(ws['finish'])} | - |"]
+    for c in sp.hold_scenes:
+        k = sp.corners[c]
+        L.append(f"| sign-off {c} ({k.liberty}) | OpenRCX, {Path(k.rcx_rules).name} | "
+                 f"{_slack(s.get(c, {}).get('hold'))} | {s.get(c, {}).get('hold_endpoint') or '-'} |")
+    L += ["", "Liberty and LEF files ORFS read (its logs): " + ", ".join(
+        f"`{_where(x)}`" for x in list(f["liberty"]) + list(f["lef"])) + ".", ""]
+    return L
+
+
+def _where(f: str) -> str:
+    """A path as the report gives it: under the kit as $PDK_ROOT/..., under the project relative."""
+    p = Path(f)
+    for root, label in ((paths.ROOT, ""), (paths.pdk_root().parent, "$PDK_ROOT/")):
+        if p.is_relative_to(root):
+            return label + p.relative_to(root).as_posix()
+    return f
 
 
 def bounds_report(r: dict, sp: specmod.Spec) -> list[str]:

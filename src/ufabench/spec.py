@@ -43,6 +43,8 @@ class Spec:
     hold_scenes: tuple[str, ...]    # where hold is signed off: every one must meet it
     setup_corner: str               # ORFS's repair corners (its CORNERS): Liberty corners
     hold_corner: str
+    hold_margin_cts_ns: float       # the flow's hold repair margins (not sign-off limits): after
+    hold_margin_grt_ns: float       # clock-tree synthesis and after global routing
     blocks: dict[str, dict]
 
     def period(self, block: str) -> float:
@@ -79,12 +81,18 @@ def load(file: Path | None = None) -> Spec:
                  setup_scenes=tuple(str(x) for x in d["setup_scenes"]),
                  hold_scenes=tuple(str(x) for x in d["hold_scenes"]),
                  setup_corner=str(d["setup_corner"]),
-                 hold_corner=str(d["hold_corner"]), blocks=dict(d["blocks"]))
+                 hold_corner=str(d["hold_corner"]),
+                 hold_margin_cts_ns=float(d["repair"]["hold_margin_after_cts_ns"]),
+                 hold_margin_grt_ns=float(d["repair"]["hold_margin_after_grt_ns"]),
+                 blocks=dict(d["blocks"]))
     except (yaml.YAMLError, KeyError, TypeError, ValueError, AttributeError) as e:
         raise SpecError(f"{f}: not a block specification ({type(e).__name__}: {e})") from None
     for c in (s.setup_corner, s.hold_corner):
         if c not in s.corners:
             raise SpecError(f"{f}: repair corner '{c}' is not among its corners")
+    for k in ("hold_margin_cts_ns", "hold_margin_grt_ns"):
+        if getattr(s, k) < 0:
+            raise SpecError(f"{f}: repair: a hold margin below 0 ({getattr(s, k)} ns)")
     for kind, scenes in (("setup_scenes", s.setup_scenes), ("hold_scenes", s.hold_scenes)):
         if not scenes or isinstance(d[kind], str):
             raise SpecError(f"{f}: {kind} must list at least one scene")
