@@ -36,7 +36,7 @@ def facts(**over) -> dict:
                                "ufa_fa_bad_1": {"patterns", "netlists"}},
                    "sized": ["ufa_fa_x_1"], "kit_units": {"k": ["typ", "slow"]}},
          "blocks": {"b": {"source": True, "current": True,
-                          "result": {"drc": {}, "lvs": {}, "bounds": {}, "sta": {}, "sim": {}, "failures": [],
+                          "result": {"flow": {}, "drc": {}, "lvs": {}, "bounds": {}, "sta": {}, "sim": {}, "failures": [],
                                      "ours": list(admitted)}}},
          "tile": {"rings": ["ufa_fa_x_1"], "pads": True, "sealring": True, "drc_errors": 0},
          "array": {"status": "ok", "errors": 0, "instances": 9, "cells": list(cells)},
@@ -181,7 +181,7 @@ def test_count_items_just_short_are_listed():
     f["blocks"]["b"]["current"] = False
     assert not verdict(ITEMS["block"], f)
     assert verdict(ITEMS["block"], facts())
-    for k in ("drc", "lvs", "bounds", "sta", "sim"):      # one sign-off result missing, the rest there
+    for k in ("flow", "drc", "lvs", "bounds", "sta", "sim"):   # one sign-off result missing, the rest there
         f = facts()
         del f["blocks"]["b"]["result"][k]
         assert unmet.unmet([ITEMS["block"]], f)[0][1] == f"no {k} result", k

@@ -146,7 +146,7 @@ def judge_block(item: dict, f: dict) -> tuple[bool, str]:
         return False, "not run in this build"
     if not b.get("current"):
         return False, "its result predates a change of its sources, the library or the code"
-    missing = [k for k in ("drc", "lvs", "bounds", "sta", "sim") if k not in r]
+    missing = [k for k in ("flow", "drc", "lvs", "bounds", "sta", "sim") if k not in r]
     if missing:
         return False, f"no {', '.join(missing)} result"
     if r.get("failures"):

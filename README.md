@@ -108,7 +108,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | make target | what it does, per cell |
 |---|---|
 | `layout` | place, route, render `build/cells/<cell>/layout/<cell>.tcl`; Magic writes `.mag`, GDS and the LEF frame; the project writes the LEF's pins and OBS (see "How a cell is drawn") |
-| `access` | OpenROAD's `pin_access` (the block router's own search) with the platform's tech LEF, tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: 789 -> 620 CPU s summed over the 20 cells, commit 7f38634 against 67f5cf3, OpenROAD's CPU around `access.run` on three cores, 2026-12-17; the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
+| `access` | OpenROAD's `pin_access` (the block router's own search) with the kit's tech and cell LEF from libs.ref (the ones the blocks' flow reads; with the platform's older copies the access points of all 20 cells were the same, compared on 2026-12-18 at commit 6986905), the platform's tracks and routing layers (Metal2-Metal5), the cell fixed at every offset of the 0.42 um Metal2 tracks against the 0.48 um site (7) in R0, MY and, in a flipped row, MX and R180: 28 placements, one at a time (OpenROAD with jemalloc preloaded where the system has it, glibc's malloc cache deepened otherwise: 789 -> 620 CPU s summed over the 20 cells, commit 7f38634 against 67f5cf3, OpenROAD's CPU around `access.run` on three cores, 2026-12-17; the same access points). Fails, naming the pin and the placement, when a pin has no access point or a Via1 access point lies closer than 0.195 um to a side edge |
 | `drc` | `run_drc.py --no_density`; errors counted from every report database, nothing waived; the run counts only when it finished (its "Total DRC Run time" line), gave its verdict (its list of violated rules, each found in the reports, or its pass line) and exited 0, or 1 with violations listed. The deck runs KLayout with one thread (`--density_thr=1`, which sets every table's threads; its default is the machine's 8): with 8 threads on 2 cores KLayout 0.30.8 crashed with signal 11 in its threaded deep mode in 3 runs in a row on one abutment-array GDS (`.ci/run` on a clean clone of 0d2a24a, 2026-12-18) and in 1 of 21 runs of that GDS by hand (3 at a time, 2 cores each), with one thread in none of 30, in the same time (the backtrace is a std::set insert inside KLayout's threaded region processing). A run in which KLayout dies of a signal before the deck finishes is run again, up to 3 runs (`signoff.DRC_TRIES`; the crashed run's log kept as `run_drc.crash<N>.log`, its reports never read): KLayout 0.30.8's threaded deep mode crashed with signal 11 in the deck's second pass in 6 of 50 runs on one abutment-array GDS (2026-12-18, 2 cores each), which failed two `.ci/run`. The same for the array and the blocks |
 | `lvs` | `run_lvs.py --run_mode=deep`, strict port mode (never `--ignore_top_ports_mismatch`), against the hand-written CDL as every netlist uses it: a wrapper whose top subcircuit has the declared pin order (cell.yaml's inputs, outputs, then VDD VSS) and calls the hand-written subcircuit, verbatim but renamed `<cell>_handwritten`, by position; the step also checks the CDL's `.SUBCKT` line against that order. Two ports swapped in the `.SUBCKT` line passed the kit's LVS of the bare CDL, which matches ports by name (the six swaps of `tests/test_faults.py` on the built layouts, KLayout 0.30.8, 2026-12-18), and fail it through the wrapper. The deck sets no tolerance for MOS W and L, so KLayout's own comparison applies: one device 0.01 nm wider or longer fails. `run_lvs.py` exits 0 on a mismatch, so the verdict is its "Comparison mode: PASS/FAIL" line, and it counts only with the layout log saying strict port mode and a readable report database that does not hold a mismatch |
 | `extract` | Magic `extract all`, `ext2spice lvs` then `cthresh 0` / `rthresh 0` (keeps every capacitor); capacitors then sorted by node pair, because Magic writes them in hash order and ngspice's results follow element order |
@@ -178,7 +178,12 @@ and per bench point; the wall time goes into `reports/bench.md`.
 ## Blocks
 
 A block is `blocks/<block>/{config.mk, <block>.v, constraint.sdc}`, as an ORFS design is;
-nothing else in it is hand-written. `make block BLOCK=<block>` (`python -m ufabench block`) runs
+nothing else in it is hand-written. A kit-only twin is a `config.mk` alone: it names the RTL and
+SDC of the block it twins (`VERILOG_FILES`, `SDC_FILE`, read in place), that block's module as
+its `DESIGN_NAME` (whose specification entry and reference function it takes), its own
+`DESIGN_NICKNAME`, the same die, and `UFA_KIT_ONLY = 1`: none of our views enter its flow
+(no LEF, GDS, Liberty, adder maps or DONT_USE of ours), so ORFS synthesises it freely from the
+kit's cells. `blocks/rca8_kit/` is rca8's. `make block BLOCK=<block>` (`python -m ufabench block`) runs
 it in `build/blocks/.<block>.tmp`, printing each stage and its time, and swaps that folder in for
 `build/blocks/<block>` only when every stage produced its result (a failed run keeps the last
 result, leaves its logs in `build/blocks/<block>.failed` and prints one line naming the block,
@@ -194,13 +199,35 @@ again. Stages:
   with an input that carries an output's charge: derived from the hand-written CDL as inputs
   joined to an output through transistor channels alone (`Cell.pass_inputs`): today
   ufa_fa_16t_*, ufa_fa_n14t_*, ufa_xor2_6t_* and ufa_xnor2_*. The library enters ORFS through
-  a generated `ufa_sg13g2.mk` that the block's `config.mk` includes: `ADDITIONAL_LEFS`
-  (lib/ufa_sg13g2.lef), `ADDITIONAL_GDS`, `ADDITIONAL_{TYP,SLOW,FAST}_LIBS`, `ADDER_MAP_FILE`
+  a generated `ufa_sg13g2.mk` that the block's `config.mk` includes: the kit's views from
+  libs.ref in place of the platform's copies (see "The kit's views in the flow" below:
+  `TECH_LEF`, `SC_LEF`, `GDS_FILES`, `CDL_FILE`, and `{TYP,SLOW,FAST}_LIB_FILES` = the kit's
+  Liberty of that corner and ours), `ADDITIONAL_LEFS` (lib/ufa_sg13g2.lef), `ADDITIONAL_GDS`, `ADDER_MAP_FILE`
   (lib/yosys/ufa_sg13g2_adder_map.v: each `$fa` becomes ufa_fa_cmos28_1),
   `SYNTH_OPERATIONS_ARGS = -extra-map lib/yosys/ufa_sg13g2_lcu_ripple.v` (a ripple `$lcu`, so
   that `extract_fa` finds a full adder in every bit; ORFS's default Kogge-Stone map leaves 4 of
   8), `CORNERS` = the specification's setup and hold corners (slow fast: ORFS's repairs, hold
-  buffers included, see both), and ABC's driving cell and load from the specification.
+  buffers included, see both), the hold repair margins (below) and ABC's driving cell and load
+  from the specification.
+- **hold repair margins**: the specification's `repair:` values, 0.10 ns after clock-tree
+  synthesis and 0.05 ns after global routing (the flow repairs on estimated parasitics before
+  sign-off extracts, so it repairs with room). ORFS reads one variable, `HOLD_SLACK_MARGIN`, in
+  two places: the repair in `cts.tcl` (ORFS target `cts`) and the one in `global_route.tcl`
+  (run by target `route`). `ufabench block` passes `UFA_ORFS_TARGET=<target>` on each ORFS
+  command line, and `ufa_sg13g2.mk` sets `HOLD_SLACK_MARGIN` inside `ifeq
+  ($(UFA_ORFS_TARGET),cts)` to the first and inside `ifeq ($(UFA_ORFS_TARGET),route)` to the
+  second (floorplan's repair is setup only; no other stage repairs hold). ORFS's own logs show
+  what it did: each `repair_timing` command line in `4_1_cts.log` and `5_1_grt.log` carries its
+  `-hold_margin`.
+- **flow inputs** (read after finish from ORFS's logs, judged in the verdict by
+  `block.judge_flow`): every Liberty file any ORFS log names (OpenROAD's `read_liberty`,
+  Yosys's Liberty frontend, abc's and dfflibmap's `-liberty`) and every LEF file OpenROAD read
+  (`ODB-0227`) must be one that sign-off reads (the kit's libs.ref of the ORFS corners, and ours
+  from lib/ except in a kit-only twin), each read at least once; every hold repair after
+  clock-tree synthesis and after global routing must have run with the specification's margin.
+  ORFS's worst hold slack on its own parasitics after each repair and in its final report
+  (`cts__timing__hold__ws`, `globalroute__timing__hold__ws`, `finish__timing__hold__ws`) goes
+  into `reports/blocks.md` beside the sign-off hold at each hold scene.
 - **synth, floorplan, place, cts, route, finish**: ORFS (`make -f $FLOW_HOME/Makefile`, one
   target each, `NUM_CORES` = the cores this process may use), the platform's fill (decaps
   included).
@@ -239,11 +266,16 @@ again. Stages:
   `report_parasitic_annotation` reported the same drivers whichever SPEF was named, and a
   SPEF read with `-name` but in no scene left the timing without parasitics, so neither is
   relied on; a test triples one scene's capacitances and checks that only that scene's slack
-  moves). Any OpenSTA warning or error fails the stage. The least period that closes (setup
-  at every setup scene and hold at every hold scene): 12 bisections of the SDC's period (IO
-  delays scale with it) on the routed netlist.
-- **sim**: the routed netlist in Icarus with lib/ufa_sg13g2.v and the kit's models, against the
-  block's reference function in `block.REFERENCES`: for rca8 4096 seeded random vectors after a
+  moves). Any OpenSTA warning or error fails the stage. Setup and hold are judged at the
+  stated period; each scene's worst endpoint is read (`report_checks -format end`), so a miss
+  names block, scene and endpoint on one line (`ufabench: rca8: STA fast_nom: hold slack
+  -0.0110 ns at co$_DFF_P_/D (sg13g2_dfrbpq_1)`). The least period is found by setup alone at
+  every setup scene: 12 bisections of the SDC's period (IO delays scale with it) on the routed
+  netlist. Hold is not asked there: a flip-flop-to-flip-flop hold path does not move with the
+  period, so a search that asked for it found no period at all when hold missed; hold is
+  reported beside the least period, at the stated one.
+- **sim**: the routed netlist in Icarus with lib/ufa_sg13g2.v (not in a kit-only twin) and the
+  kit's models, against the reference function of the block's module in `block.REFERENCES`: for rca8 4096 seeded random vectors after a
   carry made at every bit and by `ci` rippling to `co`, and the extremes (4126 in all).
 
 The SDC and the flow take their values from `../shared/spec/blocks.yaml` (`spec.py`): period,
@@ -251,11 +283,44 @@ clock uncertainty and transition, IO delays (20 % of the period), driving cell, 
 derates (0.95 / 1.05), max fanout and transition (max capacitance: each pin's Liberty value).
 `tests/test_blocks.py` reads the committed SDC, the generated flow settings, RC extraction
 scripts and STA script and compares every value with the specification; a copy with one value
-off (period, uncertainty, IO delay, each derate, fanout limit, flow corners, an RC rule file of
-the wrong corner, a rule file of the kit not extracted, a SPEF read into the wrong scene, a
+off (period, uncertainty, IO delay, each derate, fanout limit, flow corners, each hold repair
+margin 0.01 ns off or under another ORFS target, a Liberty file of the flow that is the
+platform's copy, an RC rule file of the wrong corner, a rule file of the kit not extracted, a SPEF read into the wrong scene, a
 statement missing, the setup or hold check dropped at one sign-off scene, one scene at a time)
-must fail. The specification's `setup_scenes` and `hold_scenes` must name its scenes (a scene
-not among them, an empty list, a scene named twice fail to load).
+must fail; every block of `blocks/` is compared, twins included. The specification's
+`setup_scenes` and `hold_scenes` must name its scenes (a scene not among them, an empty list, a
+scene named twice fail to load); a hold repair margin missing or below 0 fails to load.
+
+### The kit's views in the flow
+
+ORFS's ihp-sg13g2 platform carries its own copies of the kit's views, older than the kit's
+libs.ref (ihp-sg13g2 0.3.0 here). The blocks' flow reads the kit's: the Liberty, tech LEF,
+cell LEF, GDS and CDL come from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/`, so that ORFS
+times and repairs with what sign-off reads. What differs in the platform's copies (read with
+`diff` and `cmp` on 2026-12-18):
+- Liberty: revision 0.1.3 (13 June 2025) against libs.ref's 0.1.4 (4 November 2025, re-
+  characterised: the kit's release notes say timing and power values can differ). The
+  sign-off STA script of rca8 (routed at commit 6986905) run once more with the platform's
+  Liberty in place of libs.ref's gave hold at fast +0.1053 ns against +0.0988 ns: 6.5 ps
+  better than the kit's own tables (2026-12-18, one `sta` run outside the flow).
+- tech LEF: a `WIREEXTENSION 0.10` on Metal2 that libs.ref dropped, TopMetal1 pitch 2.28
+  against 3.28, no TopMetal2 spacing table, and the TopVia1/TopVia2 generate rules under other
+  names (viagen56/67 against viaTop1Array/viaTop2Array) with enclosures that the release notes
+  say were changed to agree with the DRC rules (Metal5 over TopVia1 0 against 0.1 um, TopMetal1
+  0.61 against 0.42, TopMetal2 0.55 against 0.5). With the kit's tech LEF rca8 and rca8_kit
+  route and pass the kit's DRC (0 errors).
+- cell LEF: `BUSBITCHARS "<>"` against `"[]"`, nothing else.
+- CDL: the transistors of some cells listed in another order (instance names changed in 0.1.4);
+  the flow's LVS never read the platform's (it reads the kit's), and `CDL_FILE` now names the
+  kit's too.
+- GDS: the same bytes.
+The access step (`access`) reads the same two kit LEFs. Kept from the platform, because they are
+the flow's own set-up rather than kit views: `make_tracks.tcl` (the routing tracks),
+`pdn.tcl`, `tapcell.tcl`, `fastroute.tcl`, `setRC.tcl` (the per-layer R and C of ORFS's
+estimates before extraction), the fill settings and the Yosys latch and clock-gate maps; and
+`rcx_patterns.rules`, the rules of ORFS's own final report, which the platform sets with `=` so
+that a design cannot change it: it is the kit's `IHP_rcx_patterns.rules` byte for byte (a test
+compares them). Sign-off extracts with the kit's rule files in any case.
 
 Each check has its case just past the limit, which must fail: the merged GDS with our adder
 replaced by a copy with a Metal1 spacing cut (kit DRC: M1.b); with a lone poly contact removed
@@ -268,9 +333,18 @@ less C) and at fast_nom alone (Magic min gives less R), each on exactly the nets
 and rule files that the SPEFs show; a rule file without its SPEF, a net missing from one SPEF,
 and a SPEF garbled (a value, an `*END`, a unit, a line, no nets) fail. The judges
 (`block.judge_*`, values in, verdict out) are tested at their limits (slack 0 passes, -0.0001
-ns fails, at each sign-off scene alone, and the other scenes are not judged; one violation at
-one scene fails; a bound met with equality passes, one digit past fails, on unequal values in
-both orders) and the readers of the tools' output fail on a missing or garbled section.
+ns fails, at each sign-off scene alone, and the other scenes are not judged; a miss names its
+own scene's endpoint; the least-period search's judge fails a setup miss and not a hold miss at
+either hold scene; one violation at one scene fails; a bound met with equality passes, one digit past fails, on unequal values in
+both orders) and the readers of the tools' output fail on a missing or garbled section (the
+worst endpoint of several path groups, in either order, is the least slack's; a slack marked
+MET below 0 fails). The flow inputs, on copies of rca8's ORFS logs: one line of one log reading
+the platform's copy of a kit Liberty (OpenROAD's read_liberty in the CTS log, abc's `-liberty`,
+Yosys's Liberty frontend) fails naming the file and the log; the tech LEF read from the
+platform fails; a hold repair with margin 0, without `-hold_margin`, or not run, after CTS
+and after global routing, each fails; a log or metric file missing stops the block. A copy of
+rca8's SDC with a hold uncertainty that its hold cannot meet still gets the block's least
+period (the same 13 probes) and fails on hold at fast and fast_nom, each naming its endpoint.
 
 rca8, from `.ci/run` on a clean clone of commit 37e8df8 (2026-12-18, 2 cores by `taskset -c
 0,1`, empty HOME, the machine's default `PDK=sky130A` in the environment): 8 ufa_fa_cmos28_1,
@@ -398,8 +472,8 @@ router's congestion counts), pytest, pytest-xdist (the test stage on every core)
 klayout-pex into its own Python 3.12 venv `.venv-kpex` (for the bench). All
 were served; no substitute was needed. EDA tools are used where the machine has them and none
 of their files is copied into the repository: the blocks run OpenROAD-flow-scripts from
-`$FLOW_HOME` as installed (its ihp-sg13g2 platform's views for the flow; the kit's libs.ref
-Liberty and CDL for sign-off), OpenROAD for the CDL and OpenRCX, OpenSTA as `sta`.
+`$FLOW_HOME` as installed (its ihp-sg13g2 platform's scripts, tracks and power grid; the kit's
+libs.ref views for the flow and sign-off alike, see "The kit's views in the flow"), OpenROAD for the CDL and OpenRCX, OpenSTA as `sta`.
 
 ## CI
 
