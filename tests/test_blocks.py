@@ -942,6 +942,29 @@ def test_orfs_logs_missing_stop_the_block(rca8, tmp_path, gone):
         block.orfs_inputs(BLOCK, d)
 
 
+@pytest.mark.parametrize("file,garble", [
+    ("4_1_cts.json", lambda t: t[: len(t) // 2]),                                   # cut short
+    ("6_report.json", lambda t: t.replace('"finish__timing__hold__ws"', '"finish__timing__hold"')),
+    ("5_1_grt.json", lambda t: re.sub(r'("globalroute__timing__hold__ws": )[^,}]+', r'\1"n/a"', t)),
+])
+def test_orfs_metrics_garbled_stop_the_block(rca8, tmp_path, file, garble):
+    d = _orfs_logs_copy(tmp_path)
+    text = (d / file).read_text()
+    (d / file).write_text(garble(text))
+    assert (d / file).read_text() != text
+    with pytest.raises(StepError, match=file.replace(".", r"\.")):
+        block.orfs_inputs(BLOCK, d)
+
+
+def test_no_liberty_or_lef_named_in_the_logs_stops_the_block(rca8, tmp_path):
+    for pattern in (r"liberty", r"LEF file: "):
+        d = _orfs_logs_copy(tmp_path / pattern[:3])
+        for f in d.glob("*.log"):
+            f.write_text(re.sub(rf"^.*{pattern}.*\n", "", f.read_text(), flags=re.M | re.I))
+        with pytest.raises(StepError, match="name no"):
+            block.orfs_inputs(BLOCK, d)
+
+
 def test_the_platform_s_rcx_rules_are_the_kit_s_nominal_set():
     """ORFS's final report extracts with the platform's RCX_RULES (the platform sets it with
     `=`, so a design cannot): byte for byte the kit's IHP_rcx_patterns.rules."""
