@@ -661,7 +661,8 @@ def orfs_inputs(name: str, logs: Path) -> dict:
     """What ORFS read and where its hold repair ended, from its own logs: every Liberty and LEF
     file (with the logs that read it), the hold margin of every `repair_timing` in the repairs after
     clock-tree synthesis and after global routing, and ORFS's worst hold slack after each and
-    at the end. A log or metric missing, or no Liberty file named, stops the block."""
+    at the end. A log or metric missing or unreadable, or no Liberty or LEF file named, stops
+    the block."""
     lib: dict[str, list[str]] = {}
     logs_read = sorted(logs.glob("*.log")) if logs.is_dir() else []
     if not logs_read:

@@ -346,22 +346,32 @@ and after global routing, each fails; a log or metric file missing stops the blo
 rca8's SDC with a hold uncertainty that its hold cannot meet still gets the block's least
 period (the same 13 probes) and fails on hold at fast and fast_nom, each naming its endpoint.
 
-rca8, from `.ci/run` on a clean clone of commit 37e8df8 (2026-12-18, 2 cores by `taskset -c
-0,1`, empty HOME, the machine's default `PDK=sky130A` in the environment): 8 ufa_fa_cmos28_1,
-26 kit flip-flops and 15 hold buffers among 308 instances (fillers and decaps included); kit
-DRC 0, LVS match; setup slack at slow (Magic max rules) +0.182 ns; hold at fast (Magic min)
-+0.022 ns and at fast_nom (the kit's nominal rules) +0.001 ns, the least of the two; typ
-+1.960 / +0.137; least closing period 4.818 ns; RC bound check met on all 132 routed nets
-(summed C: kit nominal 174.2 fF, Magic min 262.5, nom 299.6, max 334.9; the least C comes
-from the kit's nominal set on 130 nets and from Magic min on 2, the least R from Magic min on
-130 and from the kit's nominal set on 2, the greatest R and C from Magic max on all 132);
-4126 vectors, 0 wrong; 165 s (ORFS 78 s, DRC 69 s with one KLayout thread per process, LVS
-6.6 s, RC extraction with all four rule files 0.9 s, STA with four scenes and 13 period probes
-9.2 s). These figures moved from those of the runs before (ddf1d0d: 301 instances, slow setup
-+0.207, fast hold +0.105, fast_nom hold +0.099, least period 4.794 ns, 133 nets) because
-ufa_fa_cmos28_1's Liberty changed with the characteriser (its tables by up to 1 %), and the
-flow synthesised, buffered and routed the block differently; the fast_nom hold slack of
-+0.001 ns is met with no margin to spare, and it was not looked into further.
+rca8 and rca8_kit, from `.ci/run` on a clean clone of commit 7b92071 (2026-12-18, 2 cores by
+`taskset -c 0,1`, empty HOME, the machine's default `PDK=sky130A` in the environment):
+
+| | rca8 (8 ufa_fa_cmos28_1) | rca8_kit (the kit's cells alone) |
+|---|---|---|
+| instances (fillers and decaps included) | 294, 26 kit flip-flops, 16 hold buffers | 336, 26 kit flip-flops, 25 hold buffers |
+| cell area (the flow's figure) | 2258.9 um2 | 2903.0 um2 |
+| kit DRC, LVS | 0, match | 0, match |
+| setup at slow (Magic max rules) | +0.158 ns | +0.914 ns |
+| hold at fast (Magic min) / fast_nom (kit nominal) | +0.099 / +0.098 ns | +0.207 / +0.202 ns |
+| worst hold endpoint at both | co$_DFF_P_/D | s[0]$_DFF_P_/D |
+| ORFS's own hold after CTS / global-route repair / final report | +0.105 / +0.126 / +0.094 ns | +0.207 / +0.225 / +0.198 ns |
+| least period by setup | 4.843 ns | 4.087 ns |
+| routed nets, RC bound check | 133, met | 202, met |
+| simulation | 4126 vectors, 0 wrong | 4126 vectors, 0 wrong |
+| time | 131 s (ORFS 67 s, DRC 50 s) | 152 s (ORFS 84 s, DRC 58 s) |
+
+rca8's hold at fast_nom was +0.001 ns in the run before (37e8df8), when ORFS repaired with the
+platform's Liberty and hold margin 0 (ORFS's default); with the kit's
+Liberty and the specification's margins its global-route repair ended at +0.126 ns and sign-off
+finds +0.098 ns, so the 0.05 ns margin covered the 0.028 ns between ORFS's estimate and the
+sign-off extraction. The same figures came out of a `make block` of each in the work tree
+(4 cores each) before that run. ORFS's free synthesis of the same RTL from the kit's cells
+closes setup at a 16 % shorter period than rca8's ripple of our adders (4.087 against 4.843
+ns), in 29 % more instance area (2903.0 against 2258.9 um2).
+
 `reports/blocks.md` (`make blocks-report`) has the figures and times of the run it names.
 
 ## Planted faults
@@ -500,7 +510,18 @@ spare: setup 120 s, cells 1600 s, blocks 460 s, tests 340 s (`brief.yaml`, `fig.
 machine's default `PDK=sky130A` it stopped with "PDK is 'sky130A'" and failed a run whose
 `make test` had passed (clean clone of 6dbadef, 2026-12-18).
 
-Last measured on a clean clone of commit 37e8df8 (2026-12-18; 20 cells, the rca8 block, 564
+Last measured on a clean clone of commit 7b92071 (2026-12-18; 20 cells, the blocks rca8 and
+rca8_kit, 590 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty
+HOME and the machine's default `PDK=sky130A` in the environment (a `make test` of the work tree
+ran on cores 2-7 during its first 15 minutes): exit 0 in 1968 s (33 minutes): setup 36 s, cells
+1368 s (eight CI cells), `make block BLOCK=rca8` 132 s, `make block BLOCK=rca8_kit` 154 s (the
+blocks 286 s of their 460 s), the tests 276 s; the checkout was clean afterwards. Its list held
+23 of the 73 items of `brief.yaml`: rca8_kit left it; mul8, allcells and three kit-only twins,
+the bench parts, the tile, the regeneration of every Liberty (8 of 18 cells), the later issues'
+tests, and the figures pin access (470 CPU s against 300), `make lib` CPU, the characteriser's
+accuracy (not run in CI) and the chain check (not built) remain.
+
+Before that, on a clean clone of commit 37e8df8 (2026-12-18; 20 cells, the rca8 block, 564
 tests, none skipped), restricted to 2 cores with `taskset -c 0,1`, with an empty HOME and the
 machine's default `PDK=sky130A` in the environment, nothing else on cores 0 and 1: exit 0 in
 2077 s (35 minutes): setup 31 s, cells 1558 s, `make block BLOCK=rca8` 166 s, the tests 318
