@@ -109,13 +109,18 @@ OFF = {   # one value off per kind, in a copy
     "derate early": ("sdc", "set_timing_derate -early 0.95", "set_timing_derate -early 0.96", "early derate"),
     "fanout": ("sdc", "set_max_fanout 10", "set_max_fanout 11", "max fanout"),
     "flow corners": ("mk", "export CORNERS = slow fast", "export CORNERS = slow", "flow corners"),
-    # the hold repair margins of the specification, each 0.01 ns off
-    "hold margin cts": ("mk", f"ifeq ($(UFA_ORFS_TARGET),cts)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_cts_ns:g}\n",
-                        f"ifeq ($(UFA_ORFS_TARGET),cts)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_cts_ns - 0.01:g}\n",
-                        "flow hold margin after cts"),
-    "hold margin grt": ("mk", f"ifeq ($(UFA_ORFS_TARGET),route)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_grt_ns:g}\n",
-                        f"ifeq ($(UFA_ORFS_TARGET),route)\nexport HOLD_SLACK_MARGIN = {SP.hold_margin_grt_ns + 0.01:g}\n",
-                        "flow hold margin after grt"),
+    # the hold repair margins of the specification: each 0.001 ns off on either side, garbled,
+    # or its block gone
+    **{f"hold margin {step} {side}": (
+        "mk", f"ifeq ($(UFA_ORFS_TARGET),{target})\nexport HOLD_SLACK_MARGIN = {want:g}\n",
+        f"ifeq ($(UFA_ORFS_TARGET),{target})\nexport HOLD_SLACK_MARGIN = {new}\n",
+        f"flow hold margin after {step}")
+       for step, target, want in (("cts", "cts", SP.hold_margin_cts_ns), ("grt", "route", SP.hold_margin_grt_ns))
+       for side, new in (("below", f"{want - 0.001:g}"), ("above", f"{want + 0.001:g}"), ("garbled", f"{want:g}ns"))},
+    **{f"hold margin {step} missing": (
+        "mk", f"ifeq ($(UFA_ORFS_TARGET),{target})\nexport HOLD_SLACK_MARGIN = {want:g}\nendif\n", "",
+        f"flow hold margin after {step}")
+       for step, target, want in (("cts", "cts", SP.hold_margin_cts_ns), ("grt", "route", SP.hold_margin_grt_ns))},
     "hold margin grt target": ("mk", "ifeq ($(UFA_ORFS_TARGET),route)", "ifeq ($(UFA_ORFS_TARGET),grt)",
                                "flow hold margin after grt"),
     "flow liberty": ("mk", f"{paths.stdcell_ref('lib')}/sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -873,7 +878,7 @@ def test_orfs_reads_what_sign_off_reads_and_repairs_hold_with_the_margins(blocks
     assert sorted(f["liberty"]) == sorted(views["liberty"]) and sorted(f["lef"]) == sorted(views["lef"])
     assert not [x for x in list(f["liberty"]) + list(f["lef"]) if str(PLATFORM) in x]
     ours = [x for x in f["liberty"] if x.startswith(str(block.LIB))]
-    assert len(ours) == (0 if block.kit_only(name) else 3), ours
+    assert len(ours) == (0 if block.kit_only(name) else len(block.ORFS_LIB_VARS)), ours
     for step, want in (("cts", SP.hold_margin_cts_ns), ("grt", SP.hold_margin_grt_ns)):
         assert f["hold_margins"][step] and all(m == pytest.approx(want) for m in f["hold_margins"][step])
 
@@ -919,18 +924,46 @@ def test_orfs_reading_the_platform_s_tech_lef_is_caught(rca8, tmp_path):
 
 @pytest.mark.parametrize("step", ["cts", "grt"])
 def test_a_hold_repair_off_its_margin_or_missing_is_caught(rca8, tmp_path, step):
+    """In a copy of the logs, the one repair of this step (the other step's left as it ran):
+    its margin as the specification passes, 0.001 ns below or above fails, 0 fails, no
+    -hold_margin fails, the repair not run fails."""
     want = {"cts": SP.hold_margin_cts_ns, "grt": SP.hold_margin_grt_ns}[step]
     log = block.ORFS_REPAIR_LOGS[step]
     d = _orfs_logs_copy(tmp_path)
     text = (d / log).read_text()
     line = re.search(r"^repair_timing .*$", text, re.M).group(0)
     assert f"-hold_margin {want:g} " in line, line
-    (d / log).write_text(text.replace(line, line.replace(f"-hold_margin {want:g} ", "-hold_margin 0 ")))
-    assert _judge_logs(d) == [f"flow: hold repair after {step} with margin 0.0 ns, specification {want:g} ns"]
+    assert _judge_logs(d) == []
+    for got in (want - 0.001, want + 0.001, 0.0):
+        (d / log).write_text(text.replace(line, line.replace(f"-hold_margin {want:g} ", f"-hold_margin {got:g} ")))
+        assert _judge_logs(d) == [f"flow: hold repair after {step} with margin {float(f'{got:g}')} ns, "
+                                  f"specification {want:g} ns"], got
     (d / log).write_text(text.replace(line, line.replace(f"-hold_margin {want:g} ", "")))
     assert _judge_logs(d) == [f"flow: hold repair after {step} with margin None ns, specification {want:g} ns"]
     (d / log).write_text(re.sub(r"^repair_timing .*\n", "", text, flags=re.M))
     assert _judge_logs(d) == [f"flow: no hold repair after {step} in ORFS's log"]
+
+
+def test_flow_judge_on_one_file_off_among_several_in_either_order():
+    """The pure judge: every file wanted and read passes; one foreign file among the wanted
+    ones fails naming it whichever order the reads come in; a wanted file never read, and a
+    kind with nothing read, fail; one repair off among two passing ones fails alone."""
+    views = {"liberty": ["/k/a.lib", "/k/b.lib"], "lef": ["/k/t.lef"]}
+    margins = {"cts": 0.1, "grt": 0.05}
+    ok = {"liberty": {"/k/a.lib": ["1.log"], "/k/b.lib": ["1.log"]}, "lef": {"/k/t.lef": ["1.log"]},
+          "hold_margins": {"cts": [0.1], "grt": [0.05, 0.05]}}
+    assert block.judge_flow(ok, views, margins) == []
+    for order in (["/k/a.lib", "/p/a.lib", "/k/b.lib"], ["/p/a.lib", "/k/b.lib", "/k/a.lib"]):
+        f = dict(ok, liberty={x: ["2.log"] for x in order})
+        assert block.judge_flow(f, views, margins) == [
+            "flow: ORFS read /p/a.lib (2.log), not a liberty file sign-off reads"]
+    f = dict(ok, liberty={"/k/a.lib": ["1.log"]})
+    assert block.judge_flow(f, views, margins) == ["flow: ORFS never read /k/b.lib"]
+    f = dict(ok, lef={})
+    assert block.judge_flow(f, views, margins) == ["flow: no lef file read in ORFS's logs"]
+    f = dict(ok, hold_margins={"cts": [0.1], "grt": [0.05, 0.0]})
+    assert block.judge_flow(f, views, margins) == [
+        "flow: hold repair after grt with margin 0.0 ns, specification 0.05 ns"]
 
 
 @pytest.mark.parametrize("gone", ["4_1_cts.log", "5_1_grt.log", "5_1_grt.json", "all"])

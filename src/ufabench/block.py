@@ -165,15 +165,20 @@ def kit_views(sp: specmod.Spec) -> dict[str, Path]:
     v = {"tech_lef": ref("lef") / "sg13g2_tech.lef", "sc_lef": ref("lef") / "sg13g2_stdcell.lef",
          "gds": ref("gds") / "sg13g2_stdcell.gds", "cdl": ref("cdl") / "sg13g2_stdcell.cdl"}
     for c in ORFS_LIB_VARS:
-        v[f"lib_{c}"] = ref("lib") / f"sg13g2_stdcell_{sp.corners[c].liberty}.lib"
+        v[f"lib_{c}"] = liberty_files(sp.corners[c].liberty, ours=False)[0]
     return v
 
 
+def liberty_files(corner: str, ours: bool) -> list[Path]:
+    """The Liberty files of one Liberty corner (e.g. slow_1p08V_125C), as the flow and sign-off
+    read them: the kit's from libs.ref and, unless the block is a kit-only twin, ours from lib/."""
+    return ([paths.stdcell_ref("lib") / f"sg13g2_stdcell_{corner}.lib"]
+            + ([LIB / f"{LIBRARY}_{corner}.lib"] if ours else []))
+
+
 def flow_liberty(sp: specmod.Spec, ours: bool) -> dict[str, list[Path]]:
-    """The Liberty files of each ORFS corner: the kit's from libs.ref and, unless the block is
-    a kit-only twin, ours from lib/."""
-    kit, lib = kit_views(sp), library_files()
-    return {c: [kit[f"lib_{c}"]] + ([lib[f"lib_{c}"]] if ours else []) for c in ORFS_LIB_VARS}
+    """The Liberty files of each ORFS corner (typ, slow, fast)."""
+    return {c: liberty_files(sp.corners[c].liberty, ours) for c in ORFS_LIB_VARS}
 
 
 def library_mk(files: dict[str, Path] | None, gds: Path | None, avoid: dict[str, str],
@@ -197,7 +202,7 @@ def library_mk(files: dict[str, Path] | None, gds: Path | None, avoid: dict[str,
     if files is not None:
         L += [f"export ADDITIONAL_LEFS = {files['lef']}",
               f"export ADDITIONAL_GDS = {gds}",
-              f"export GDS_FILES = {kit['gds']} {gds}",
+              f"export GDS_FILES = {kit['gds']} $(ADDITIONAL_GDS)",
               f"export ADDER_MAP_FILE = {files['adder_map']}",
               f"export SYNTH_OPERATIONS_ARGS = -extra-map {files['lcu_map']}"]
     else:
@@ -349,8 +354,7 @@ def scene_liberty(name: str, sp: specmod.Spec) -> dict[str, list[Path]]:
     """The Liberty files each scene reads: the kit's of its corner (libs.ref) and, unless the
     block is a kit-only twin, ours."""
     ours = not kit_only(name)
-    return {c: [paths.stdcell_ref("lib") / f"sg13g2_stdcell_{k.liberty}.lib"]
-            + ([LIB / f"{LIBRARY}_{k.liberty}.lib"] if ours else []) for c, k in sp.corners.items()}
+    return {c: liberty_files(k.liberty, ours) for c, k in sp.corners.items()}
 
 
 def sta_script(name: str, work: Path, sdc: Path, sp: specmod.Spec, netlist: Path | None = None,
@@ -650,8 +654,8 @@ def repair_hold_margins(log: str) -> list[float | None]:
     return out
 
 
-# ORFS's own worst hold slack (both its corners, its parasitics) after each repair and at the
-# end: the metric, and what the parasitics were
+# ORFS's own worst hold slack (over its corners, on its own parasitics) after each hold repair
+# and in its final report: the metrics file and key of each
 ORFS_HOLD_METRICS = {"cts": ("4_1_cts.json", "cts__timing__hold__ws"),
                      "grt": ("5_1_grt.json", "globalroute__timing__hold__ws"),
                      "finish": ("6_report.json", "finish__timing__hold__ws")}

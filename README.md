@@ -284,7 +284,7 @@ derates (0.95 / 1.05), max fanout and transition (max capacitance: each pin's Li
 `tests/test_blocks.py` reads the committed SDC, the generated flow settings, RC extraction
 scripts and STA script and compares every value with the specification; a copy with one value
 off (period, uncertainty, IO delay, each derate, fanout limit, flow corners, each hold repair
-margin 0.01 ns off or under another ORFS target, a Liberty file of the flow that is the
+margin 0.001 ns off on either side, garbled, missing or under another ORFS target, a Liberty file of the flow that is the
 platform's copy, an RC rule file of the wrong corner, a rule file of the kit not extracted, a SPEF read into the wrong scene, a
 statement missing, the setup or hold check dropped at one sign-off scene, one scene at a time)
 must fail; every block of `blocks/` is compared, twins included. The specification's
@@ -341,8 +341,9 @@ worst endpoint of several path groups, in either order, is the least slack's; a 
 MET below 0 fails). The flow inputs, on copies of rca8's ORFS logs: one line of one log reading
 the platform's copy of a kit Liberty (OpenROAD's read_liberty in the CTS log, abc's `-liberty`,
 Yosys's Liberty frontend) fails naming the file and the log; the tech LEF read from the
-platform fails; a hold repair with margin 0, without `-hold_margin`, or not run, after CTS
-and after global routing, each fails; a log or metric file missing stops the block. A copy of
+platform fails; a hold repair with its margin 0.001 ns below or above the specification's,
+0, without `-hold_margin`, or not run, after CTS and after global routing, each fails alone
+(the pure judge also on one foreign file among the wanted ones, in either order); a log or metric file missing stops the block. A copy of
 rca8's SDC with a hold uncertainty that its hold cannot meet still gets the block's least
 period (the same 13 probes) and fails on hold at fast and fast_nom, each naming its endpoint.
 
