@@ -114,9 +114,12 @@ def test_each_load_of_a_run_is_its_own_transient(built, tmp_path):
     corner = sim.CORNERS["typ"]
     for d in ("both", "l2", "l5"):
         (tmp_path / d).mkdir()
-    both = characterise.characterise_pin(cell, netlist, corner, "A", arcs, tmp_path / "both", 3, loads=[2, 5])
+    leak = characterise.leakage(cell, netlist, corner, tmp_path / "leak")
+    both = characterise.characterise_pin(cell, netlist, corner, "A", arcs, tmp_path / "both", 3, table, leak,
+                                         loads=[2, 5])
     for li in (2, 5):
-        alone = characterise.characterise_pin(cell, netlist, corner, "A", arcs, tmp_path / f"l{li}", 3, loads=[li])
+        alone = characterise.characterise_pin(cell, netlist, corner, "A", arcs, tmp_path / f"l{li}", 3, table, leak,
+                                              loads=[li])
         assert alone == {k: v for k, v in both.items() if k[3] == li}
     d2 = [v["out"]["X"]["delay"] for k, v in both.items() if k[3] == 2]
     d5 = [v["out"]["X"]["delay"] for k, v in both.items() if k[3] == 5]

@@ -9,9 +9,13 @@ per output load (set by `alter` in between, so each grid point has time steps of
 the models are read once per run); in each, the other inputs step through the sensitising
 states, and the related input rises and falls once in each.
 
-Per grid point and edge the run also measures the energy drawn from the cell's supply and the
-charge drawn from the input source; the Liberty writer turns these into internal power and pin
-capacitance. Leakage is a DC operating point per input state."""
+Per grid point and edge the run also measures the energy drawn from the cell's supply, from the
+input's edge until the cell has settled (settle_rule(): every output within SETTLE_FRACTION of
+VDD of its final level and the supply current within SETTLE_CURRENT_A of the new state's
+leakage), and the charge drawn from the input source; characterise() turns these into internal
+energy (the supply's energy less the leakage over the same interval and less the charge the
+supply put on the loads of rising outputs) and pin capacitance. Leakage is a DC operating point
+per input state, run first, so that the deck knows each state's leakage."""
 from __future__ import annotations
 
 import itertools
@@ -34,6 +38,14 @@ EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input
 # WINDOW_TRIES times (a pass-gate output on 300 fF at the slow corner can need longer).
 WINDOW_TRIES = 3
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
+# When an edge's energy stops being counted: the cell has settled once every output is within
+# SETTLE_FRACTION of VDD of its final level and the supply current is within SETTLE_CURRENT_A of
+# the new state's leakage, and stays so to the end of the window. 1 uA, not less: after an edge
+# the SS16T-based cells draw a tail that falls as 1/t (ufa_cmp42_1, X2 rising, typ, 0.3 pF:
+# 1.3 uA at 20 ns, 0.2 uA at 50 ns, 0.016 uA at 1 us, its 1.3 nA leakage after some 20 us) while
+# an output creeps to the rail; a tighter current would need windows of microseconds.
+SETTLE_FRACTION = 0.01
+SETTLE_CURRENT_A = 1e-6
 # Time-step control: ngspice's own truncation-error control, tight, by the trapezoidal rule
 # (whose error constant, 1/12, is about a third of second-order gear's 2/9, so it takes
 # longer steps for the same error),
@@ -84,36 +96,52 @@ def _ramp(slew_ns: float) -> float:
     return slew_ns / (SLEW_HI - SLEW_LO)
 
 
+def settle_rule() -> str:
+    """The settling rule in words, for reports and messages."""
+    return (f"every output within {SETTLE_FRACTION * 100:g} % of VDD of its final level and the supply "
+            f"current within {SETTLE_CURRENT_A * 1e6:g} uA of the new state's leakage")
+
+
 def unsettled(pin_arcs: list[Arc], res: dict, vdd: float) -> str | None:
-    """The first arc whose output was not at its old level when the input moved, or not at
-    its new level at the end of the window; None when every output settled."""
+    """The first edge at which the cell had not settled (settle_rule) when the related input
+    moved, or was not settled at the end of its window; None when every edge settled. The
+    deck's indicators are in units of their limits: output deviation / (SETTLE_FRACTION * VDD)
+    and current excess / SETTLE_CURRENT_A."""
     for (state, edge, si, li), pt in res.items():
-        for a in pin_arcs:
-            if a.state != state or a.output not in pt["out"]:
-                continue
-            m = pt["out"][a.output]
-            want = vdd if (a.sense == "positive_unate") == (edge == "rise") else 0.0
-            if abs(m["start"] - (vdd - want)) > 0.1 * vdd:
-                return (f"{a.pin} {edge} -> {a.output} when {a.when} (slew {si}, load {li}): output "
-                        f"at {m['start']:.3f} V when the input moves, {pt['window_ns']:g} ns window")
-            if abs(m["final"] - want) > 0.1 * vdd:
-                return (f"{a.pin} {edge} -> {a.output} when {a.when} (slew {si}, load {li}): output "
-                        f"at {m['final']:.3f} V, not {want:g} V, after the {pt['window_ns']:g} ns window")
+        when = "&".join(p if v else f"!{p}" for p, v in state)
+        pin = pin_arcs[0].pin if pin_arcs else "?"
+        for at, (dv, di) in (("when the input moved", pt["settle_before"]),
+                             (f"at the end of the {pt['window_ns']:g} ns window", pt["settle_after"])):
+            if dv >= 1 or di >= 1:
+                outs = ", ".join(f"{o} {m['final' if 'end' in at else 'start']:.4f} V"
+                                 for o, m in sorted(pt["out"].items()))
+                return (f"{pin} {edge} when {when} (slew {si}, load {li}): not settled {at} "
+                        f"(outputs {dv * SETTLE_FRACTION * 100:.3g} % of VDD from their levels, supply "
+                        f"{di * SETTLE_CURRENT_A * 1e6:.3g} uA from leakage; {outs})")
     return None
 
 
+def expected_levels(cell, pin: str, table: dict, state, v: int) -> dict:
+    """Each output's level (0/1) with the other inputs in `state` and the related input at v."""
+    st = dict(state)
+    return table[tuple(v if p == pin else st[p] for p in cell.inputs)]
+
+
 def characterise_pin(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[Arc],
-                     workdir: Path, si: int, step: str = "char", loads: list[int] | None = None,
-                     tmax: str = TMAX) -> dict:
+                     workdir: Path, si: int, table: dict, leak: dict[str, float], step: str = "char",
+                     loads: list[int] | None = None, tmax: str = TMAX) -> dict:
     """Every load (or the given load indices) for one related input at one input transition.
-    A load point in which some output did not switch or settle is run again with its edge
-    window doubled, up to WINDOW_TRIES runs in all. tmax: the simulator's maximum time step
-    (the reference runs of charref.py use a small one)."""
+    table: the truth table (the outputs' final levels); leak: leakage() of the same corner.
+    A load point in which some output did not switch, or the cell did not settle before an
+    edge or by the end of its window (settle_rule), is run again with its edge window
+    doubled, up to WINDOW_TRIES runs in all. tmax: the simulator's maximum time step (the
+    reference runs of charref.py use a small one)."""
     win = EDGE_WINDOW_NS[corner.name]
     todo = list(range(len(LOADS_PF))) if loads is None else list(loads)
     res: dict = {}
     for k in range(WINDOW_TRIES):
-        got, failed = _pin_run(cell, netlist, corner, pin, pin_arcs, workdir, si, todo, step, win, k, tmax)
+        got, failed = _pin_run(cell, netlist, corner, pin, pin_arcs, workdir, si, todo, step, win, k,
+                               table, leak, tmax)
         bad = {}
         for li in todo:
             pts = {key: pt for key, pt in got.items() if key[3] == li}
@@ -138,8 +166,13 @@ def _tag(corner, pin: str, si: int, attempt: int) -> str:
     return f"char_{corner.name}_{pin}_{si}" + (f"_w{attempt + 1}" if attempt else "")
 
 
+def _pwl(pts: list[tuple[float, float]], fmt: str = "g") -> str:
+    return " ".join(f"{a:.6g}n {b:{fmt}}" for a, b in pts)
+
+
 def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[Arc], workdir: Path,
-             si: int, loads: list[int], step: str, win: float, attempt: int, tmax: str = TMAX):
+             si: int, loads: list[int], step: str, win: float, attempt: int, table: dict,
+             leak: dict[str, float], tmax: str = TMAX):
     """One ngspice run holding one copy of the cell, for one related input at one input
     transition: for each load index in `loads`, one transient in which the other inputs step
     through the sensitising states and the related input rises then falls in each, every edge
@@ -164,15 +197,38 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
             elif v != prev:
                 pts += [(t, prev), (t + STEP_EDGE_PS * 1e-3, v)]
             prev = v
-        levels[p] = " ".join(f"{a:.6g}n {b:g}" for a, b in pts)
+        levels[p] = _pwl(pts)
     ramp = _ramp(SLEWS_NS[si])
+    step_ns = STEP_EDGE_PS * 1e-3
     pts = [(0.0, 0.0)]
     for s in range(len(states)):
         tr = s * seg + settle
         tf = tr + win
         pts += [(tr, 0.0), (tr + ramp, vdd), (tf, vdd), (tf + ramp, 0.0)]
-    levels[pin] = " ".join(f"{a:.6g}n {b:g}" for a, b in pts)
+    levels[pin] = _pwl(pts)
+    # what the cell settles to: each output's level and the supply's leakage current (uA) in
+    # every state, as sources that move with the inputs (the same corners, so no new time
+    # points), for the settling indicators of char.sp.j2
+    def track(value) -> list[tuple[float, float]]:
+        pts = [(0.0, value(states[0], 0))]
+        for s, state in enumerate(states):
+            moves = ([] if s == 0 else [(s * seg, step_ns, 0)]) + \
+                [(s * seg + settle, ramp, 1), (s * seg + settle + win, ramp, 0)]
+            for t, dt, v in moves:
+                new = value(state, v)
+                if new != pts[-1][1]:
+                    pts += [(t, pts[-1][1]), (t + dt, new)]
+        return pts
+
+    def bits(state, v):
+        st = dict(state)
+        return "".join(str(v if p == pin else st[p]) for p in cell.inputs)
+
+    expected = [(o, _pwl(track(lambda st, v, o=o: expected_levels(cell, pin, table, st, v)[o] * vdd)))
+                for o in cell.outputs]
+    leak_ua = _pwl(track(lambda st, v: leak[bits(st, v)] / vdd * 1e6), ".6g")
     meas_by_load = {}
+    optional = set()
     for li in loads:
         meas = []
         for s in range(len(states)):
@@ -180,9 +236,15 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                 t1, t2 = t_edge, t_edge + win
                 tag = f"{s}{edge[0]}_{li}"
                 # charges integrated in the circuit (see char.sp.j2): 1 V is 1 pC
-                for q, node in (("e", "qdd"), ("q", "qin")):
-                    meas.append(f"{q}{tag}a find v({node}) at={t1:.6g}n")
-                    meas.append(f"{q}{tag}b find v({node}) at={t2:.6g}n")
+                settled = f"when set=1 fall=last from={t1:.6g}n to={t2:.6g}n"
+                meas += [f"e{tag}a find v(qdd) at={t1:.6g}n", f"e{tag}r find v(qdd) at={t1 + ramp:.6g}n",
+                         f"e{tag}s find v(qdd) {settled}", f"s{tag} {settled}",
+                         f"q{tag}a find v(qin) at={t1:.6g}n", f"q{tag}b find v(qin) at={t2:.6g}n"]
+                for x, at in (("a", t1), ("b", t2 - 0.05)):
+                    meas += [f"z{tag}{x}v find sdv at={at:.6g}n", f"z{tag}{x}i find sdi at={at:.6g}n"]
+                # the last fall of the indicator below its limit: none when the cell had settled
+                # by the end of the input's ramp
+                optional |= {f"e{tag}s", f"s{tag}"}
                 for o in cell.outputs:
                     arc = [a for a in pin_arcs if a.state == states[s] and a.output == o]
                     if not arc:
@@ -196,6 +258,9 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                                 f"targ v({o}) val={hi * vdd:g} {od}=1 td={t1:.6g}n")
                     meas.append(f"v{tag}{o} find v({o}) at={t2 - 0.05:.6g}n")
                     meas.append(f"b{tag}{o} find v({o}) at={t1:.6g}n")
+                    meas.append(f"o{tag}{o}r find v({o}) at={t1 + ramp:.6g}n")
+                    meas.append(f"o{tag}{o}s find v({o}) {settled}")
+                    optional.add(f"o{tag}{o}s")
         meas_by_load[li] = meas
     tstop = len(states) * seg
     ports = sim.subckt_ports(netlist, cell.name)
@@ -206,6 +271,8 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
         cell=cell, pin=pin, corner=corner, netlist=netlist, slew=SLEWS_NS[si], window=win,
         models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib",
         ports=[conn.get(p, p) for p in ports], inputs=[(p, levels[p]) for p in cell.inputs],
+        expected=expected, leak_ua=leak_ua, band_v=f"{SETTLE_FRACTION * vdd:.6g}",
+        itol_ua=f"{SETTLE_CURRENT_A * 1e6:.6g}",
         points=[(li, f"{LOADS_PF[li] * 1e3:g}f", meas_by_load[li]) for li in loads],
         options=OPTIONS, tstep=TSTEP, tstop=f"{tstop:g}n", tmax=tmax))
     log = workdir / f"{tag}.log"
@@ -223,21 +290,33 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
         vals = vals_by_load.get(li)
         if vals is None:
             raise StepError(cell.name, step, f"{tag}: no results for load {li}", log)
-        miss = [m.split()[0] for m in meas_by_load[li] if m.split()[0].lower() not in vals]
+        miss = [m.split()[0] for m in meas_by_load[li]
+                if m.split()[0].lower() not in vals and m.split()[0] not in optional]
         if miss:
             failed[li] = miss
             continue
         for s, state in enumerate(states):
             for edge in ("rise", "fall"):
                 t = f"{s}{edge[0]}_{li}"
-                e, q = ((vals[f"{x}{t}b"] - vals[f"{x}{t}a"]) * 1e-12 for x in "eq")
-                pt = {"energy": e * vdd, "charge": q, "out": {}, "window_ns": win}
+                t1 = s * seg + settle + (win if edge == "fall" else 0.0)
+                # the end of the interval: the indicator's last fall below its limit, or the end
+                # of the input's ramp if that is later (or the indicator never rose above it)
+                ts = vals.get(f"s{t}".lower())
+                late = ts is not None and ts * 1e9 > t1 + ramp
+                end = "s" if late else "r"
+                pt = {"energy": (vals[f"e{t}{end}"] - vals[f"e{t}a"]) * 1e-12 * vdd,
+                      "charge": (vals[f"q{t}b"] - vals[f"q{t}a"]) * 1e-12,
+                      "settle_ns": (ts * 1e9 if late else t1 + ramp) - t1,
+                      "settle_before": (vals[f"z{t}av"], vals[f"z{t}ai"]),
+                      "settle_after": (vals[f"z{t}bv"], vals[f"z{t}bi"]),
+                      "out": {}, "window_ns": win}
                 for o in cell.outputs:
                     if f"d{t}{o}".lower() in vals:
                         pt["out"][o] = {"delay": vals[f"d{t}{o}".lower()],
                                         "start": vals[f"b{t}{o}".lower()],
                                         "transition": abs(vals[f"t{t}{o}".lower()]),
-                                        "final": vals[f"v{t}{o}".lower()]}
+                                        "final": vals[f"v{t}{o}".lower()],
+                                        "settled": vals[f"o{t}{o}{end}".lower()]}
                 res[(state, edge, si, li)] = pt
     return res, failed
 
@@ -287,6 +366,22 @@ def leakage(cell, netlist: Path, corner: sim.Corner, workdir: Path, step: str = 
     return {format(v, f"0{n}b"): -got[v] * corner.vdd for v in sorted(got)}
 
 
+def internal_energy(pt: dict, rising: list[str], toggling: int, load_pf: float, p_leak: float,
+                    vdd: float) -> float:
+    """Internal energy (J) per output that toggles, of one edge at one grid point: the energy
+    drawn from the supply from the input's edge until the cell has settled (settle_rule), less
+    the leakage power of the new state over that interval, less the charge the supply put on
+    the load of each rising output (the load times the output's swing over the interval,
+    times VDD: the load's own charge, which a power tool counts as switching power), shared
+    evenly among the outputs that toggle. A falling output's load discharges to ground and
+    draws nothing from the supply."""
+    e = pt["energy"] - p_leak * pt["settle_ns"] * 1e-9
+    for o in rising:
+        m = pt["out"][o]
+        e -= load_pf * 1e-12 * (m["settled"] - m["start"]) * vdd
+    return e / toggling
+
+
 def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: Path,
                  jobs: int = 1, step: str = "char") -> dict:
     """Every arc on the 7x7 grid, pin capacitances, internal energies and leakage at one
@@ -296,12 +391,12 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
     workdir.mkdir(parents=True, exist_ok=True)
     runs = [(pin, si) for pin in cell.inputs for si in range(len(SLEWS_NS))
             if any(a.pin == pin for a in all_arcs)]
+    leak = leakage(cell, netlist, corner, workdir, step)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         futs = {r: ex.submit(characterise_pin, cell, netlist, corner, r[0],
-                             [a for a in all_arcs if a.pin == r[0]], workdir, r[1], step)
+                             [a for a in all_arcs if a.pin == r[0]], workdir, r[1], table, leak, step)
                 for r in runs}
         raw = {r: f.result() for r, f in futs.items()}
-    leak = leakage(cell, netlist, corner, workdir, step)
     vdd = corner.vdd
     n7 = range(len(SLEWS_NS))
     ins = cell.inputs
@@ -330,8 +425,7 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
                     drow.append(m["delay"])
                     trow.append(m["transition"])
                     rising = [o for o in toggling if table[after][o]]
-                    e = pt["energy"] - p_leak * pt["window_ns"] * 1e-9 - len(rising) * load * 1e-12 * vdd * vdd
-                    erow.append(e / len(toggling))
+                    erow.append(internal_energy(pt, rising, len(toggling), load, p_leak, vdd))
                 delay.append(drow)
                 trans.append(trow)
                 energy.append(erow)

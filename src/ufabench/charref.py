@@ -105,15 +105,16 @@ def _setup(cell_name: str, corner_name: str, pin: str, workdir: Path):
         (workdir / d).mkdir(parents=True, exist_ok=True)
     table = verilog.truth_table(cell, workdir / "truth", "char-accuracy")
     arcs = [a for a in characterise.arcs(cell, table) if a.pin == pin]
-    return cell, netlist, char_json, arcs
+    leak = characterise.leakage(cell, netlist, sim.CORNERS[corner_name], workdir / "leak", "char-accuracy")
+    return cell, netlist, char_json, arcs, table, leak
 
 
 def run_prod(cell_name: str, corner_name: str, pin: str, si: int, li: int, workdir: Path) -> dict:
     """The point as the char step runs it (its retries included)."""
-    cell, netlist, char_json, arcs = _setup(cell_name, corner_name, pin, workdir)
+    cell, netlist, char_json, arcs, table, leak = _setup(cell_name, corner_name, pin, workdir)
     t0 = time.time()
     prod = characterise.characterise_pin(cell, netlist, sim.CORNERS[corner_name], pin, arcs,
-                                         workdir / "prod", si, "char-accuracy", loads=[li])
+                                         workdir / "prod", si, table, leak, "char-accuracy", loads=[li])
     return {"raw": prod, "seconds": round(time.time() - t0, 2),
             "table_differs": table_agrees(json.loads(char_json.read_text()), pin, prod, si, li)}
 
@@ -122,12 +123,12 @@ def run_ref(cell_name: str, corner_name: str, pin: str, si: int, li: int, workdi
             win: float) -> tuple[dict | None, str]:
     """The same deck and window with REF_OPTIONS and a REF_TMAX maximum step; (None, why)
     when the reference run did not finish."""
-    cell, netlist, char_json, arcs = _setup(cell_name, corner_name, pin, workdir)
+    cell, netlist, char_json, arcs, table, leak = _setup(cell_name, corner_name, pin, workdir)
     attempt = [characterise.EDGE_WINDOW_NS[corner_name] * 2 ** k
                for k in range(characterise.WINDOW_TRIES)].index(win)
     try:
         ref, failed = characterise._pin_run(cell, netlist, sim.CORNERS[corner_name], pin, arcs, workdir / "ref",
-                                            si, [li], "char-accuracy", win, attempt, REF_TMAX)
+                                            si, [li], "char-accuracy", win, attempt, table, leak, REF_TMAX)
     except StepError as e:          # ngspice stopped, or printed no results
         stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", _read(e.log))
         return None, (f"ngspice stopped at {float(stop.group(1)) * 1e9:.3f} ns: timestep too small"
