@@ -26,7 +26,7 @@ CI_BENCH = ufa_fa_cmos28_1
 KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
 KPEX_VENV   := .venv-kpex
 
-.PHONY: all setup tools layout access drc lvs extract sim kitxor admit build bench size lib char-accuracy datasheets array block blocks-report waves report unmet release ci-flow test clean help
+.PHONY: all setup tools layout access drc lvs extract sim kitxor admit build bench size lib char-accuracy power-check datasheets array block blocks-report waves report unmet release ci-flow test clean help
 
 all: build array report
 
@@ -78,6 +78,9 @@ char-accuracy: setup  ## the characteriser against references with a maximum ste
 	$(UFA) char-accuracy -j $(JOBS)
 	$(UFA) lib-report
 
+power-check: setup  ## internal power of lib/ against a deck of its own, every cell at typ, slow and fast, and each table's smoothness (build/powercheck/result.json; reports/library.md reads it)
+	$(UFA) power-check -j $(JOBS) $(CELLS)
+
 datasheets: setup  ## doc/datasheets/<cell>.md for every characterised cell; pictures into build/datasheets/ (CELLS=...)
 	$(UFA) datasheets $(CELLS)
 
@@ -115,11 +118,13 @@ ci-flow: setup  ## the flow steps the tests read besides make all: char of CI_CE
 	  test $$r = 0 || echo "ci-flow: the bench step of $(CI_BENCH) could not run: see the lines above"; \
 	  test $$c = 0 && test $$r = 0
 
-test: setup  ## build everything and every block, then the test suite (also what CI runs); each stage's time into build/stage_times.txt
+test: setup  ## build everything, check the Liberty's internal power, build every block, then the test suite (also what CI runs); each stage's time into build/stage_times.txt
 	@mkdir -p build/tests && : > build/stage_times.txt
 	@t=$$(date +%s); $(MAKE) --no-print-directory all || { echo "make test: make all failed (a step could not run): see the lines above"; exit 1; }; \
 	  $(MAKE) --no-print-directory ci-flow || { echo "make test: make ci-flow failed: see the lines above"; exit 1; }; \
 	  s=$$(( $$(date +%s) - t )); echo "[time] cells, array, reports, CI char and bench: $$s s"; echo "cells $$s" >> build/stage_times.txt
+	@t=$$(date +%s); $(MAKE) --no-print-directory power-check CELLS= || { echo "make test: make power-check could not run: see the lines above"; exit 1; }; \
+	  s=$$(( $$(date +%s) - t )); echo "[time] power check: $$s s"; echo "power $$s" >> build/stage_times.txt
 	@for b in $(BLOCKS); do t=$$(date +%s); \
 	  $(MAKE) --no-print-directory block BLOCK=$$b || { echo "make test: block $$b failed: see the lines above"; exit 1; }; \
 	  s=$$(( $$(date +%s) - t )); echo "[time] block $$b: $$s s"; echo "block $$b $$s" >> build/stage_times.txt; done

@@ -32,18 +32,22 @@ SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 SLEW_LO, SLEW_HI = 0.2, 0.8          # the kit's slew thresholds
 EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input edge
-# after the other inputs change, as long as an edge window: a weak output on 300 fF must
-# have settled before the related input moves (checked: the output's level at the edge).
-# A run in which some output has not settled is run again with the window doubled, up to
-# WINDOW_TRIES times (a pass-gate output on 300 fF at the slow corner can need longer).
+# after the other inputs change, as long as an edge window: the cell must have settled
+# (SETTLE_*) before the related input moves, and again by the end of each edge's window (both
+# checked). A load point in which it has not is run again with the window doubled, up to
+# WINDOW_TRIES times (one run of every input of ten cells at the slowest input transition,
+# 2026-12-18: ufa_fa_ss16t_1 at 0.18 and 0.3 pF needed 28 ns at typ, 44 at slow and 24 at
+# fast; 16T, 26T, CMOS28, New-14T, XOR, XNOR and MAJ3 settled within these windows).
 WINDOW_TRIES = 3
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
 # When an edge's energy stops being counted: the cell has settled once every output is within
 # SETTLE_FRACTION of VDD of its final level and the supply current is within SETTLE_CURRENT_A of
 # the new state's leakage, and stays so to the end of the window. 1 uA, not less: after an edge
-# the SS16T-based cells draw a tail that falls as 1/t (ufa_cmp42_1, X2 rising, typ, 0.3 pF:
-# 1.3 uA at 20 ns, 0.2 uA at 50 ns, 0.016 uA at 1 us, its 1.3 nA leakage after some 20 us) while
-# an output creeps to the rail; a tighter current would need windows of microseconds.
+# the SS16T-based cells draw a tail that falls as 1/t while an output creeps to the rail
+# (ufa_cmp42_1, X2 rising when !CI&!X1&X3&X4, typ, 0.3 pF, one 5 us ngspice run from the DC
+# state on 2026-12-18: 1.3 uA at 20 ns, 0.2 uA at 50 ns, 0.016 uA at 1 us, 94 fJ drawn from
+# 20 ns to 5 us; the cell's leakage averages 1.3 nA); a tighter current would need windows of
+# microseconds.
 SETTLE_FRACTION = 0.01
 SETTLE_CURRENT_A = 1e-6
 # Time-step control: ngspice's own truncation-error control, tight, by the trapezoidal rule
@@ -382,6 +386,18 @@ def internal_energy(pt: dict, rising: list[str], toggling: int, load_pf: float, 
     return e / toggling
 
 
+def arc_energy(cell, table: dict, leak: dict[str, float], a: Arc, edge: str, pt: dict, load_pf: float,
+               vdd: float) -> float:
+    """internal_energy() of one arc's output for one edge of its related input (rise/fall) at
+    one grid point (pt, as _pin_run returns it)."""
+    st = dict(a.state)
+    before = tuple((0 if edge == "rise" else 1) if p == a.pin else st[p] for p in cell.inputs)
+    after = tuple((1 if edge == "rise" else 0) if p == a.pin else st[p] for p in cell.inputs)
+    toggling = [o for o in cell.outputs if table[before][o] != table[after][o]]
+    rising = [o for o in toggling if table[after][o]]
+    return internal_energy(pt, rising, len(toggling), load_pf, leak["".join(map(str, after))], vdd)
+
+
 def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: Path,
                  jobs: int = 1, step: str = "char") -> dict:
     """Every arc on the 7x7 grid, pin capacitances, internal energies and leakage at one
@@ -401,10 +417,6 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
     n7 = range(len(SLEWS_NS))
     ins = cell.inputs
 
-    def vec(state, pin, v):
-        st = dict(state)
-        return tuple(v if p == pin else st[p] for p in ins)
-
     out_arcs = []
     caps = {p: {"rise": 0.0, "fall": 0.0} for p in ins}
     for a in all_arcs:
@@ -412,10 +424,6 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
         for edge in ("rise", "fall"):
             out_rises = (a.sense == "positive_unate") == (edge == "rise")
             key = "rise" if out_rises else "fall"
-            before = vec(a.state, a.pin, 0 if edge == "rise" else 1)
-            after = vec(a.state, a.pin, 1 if edge == "rise" else 0)
-            toggling = [o for o in cell.outputs if table[before][o] != table[after][o]]
-            p_leak = leak["".join(map(str, after))]
             delay, trans, energy = [], [], []
             for si in n7:
                 drow, trow, erow = [], [], []
@@ -424,8 +432,7 @@ def characterise(cell, netlist: Path, corner: sim.Corner, table: dict, workdir: 
                     m = pt["out"][a.output]
                     drow.append(m["delay"])
                     trow.append(m["transition"])
-                    rising = [o for o in toggling if table[after][o]]
-                    erow.append(internal_energy(pt, rising, len(toggling), load, p_leak, vdd))
+                    erow.append(arc_energy(cell, table, leak, a, edge, pt, load, vdd))
                 delay.append(drow)
                 trans.append(trow)
                 energy.append(erow)

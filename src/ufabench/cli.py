@@ -107,6 +107,10 @@ def main(argv: list[str] | None = None) -> int:
     r = sub.add_parser("char-accuracy", help="the characteriser against references with a maximum step under 2 ps "
                        "on a fixed list of grid points (build/charref/result.json)")
     r.add_argument("-j", "--jobs", type=int, default=None, help="points in parallel")
+    pc = sub.add_parser("power-check", help="internal power of lib/ against a deck of its own, every cell at "
+                        "typ, slow and fast, and each power table's smoothness (build/powercheck/result.json)")
+    pc.add_argument("-j", "--jobs", type=int, default=None, help="cell-corners in parallel")
+    pc.add_argument("cells", nargs="*", help="cells (default: every cell of lib/)")
     args = ap.parse_args(argv)
 
     try:
@@ -143,6 +147,17 @@ def main(argv: list[str] | None = None) -> int:
             w = json.loads(f.read_text())["worst"]
             print(f"[ufabench] char-accuracy: wrote {f}: worst delay {w['delay_pct']['value']:.2f} %, "
                   f"transition {w['transition_pct']['value']:.2f} %, energy {w['energy_fJ']['value']:.3f} fJ")
+            return 0
+        if args.cmd == "power-check":
+            from . import powercheck
+            f = powercheck.run(args.jobs or paths.jobs(), args.cells or None)
+            res = json.loads(f.read_text())
+            cells = sorted(res["cells"])
+            off = powercheck.misses(res, cells)
+            print(f"[ufabench] power-check: wrote {f}: {len(cells)} cells at {', '.join(res['corners'])}, "
+                  f"{len(off)} cell-corners not within the limit (the one list holds them)")
+            for line in off:
+                print(f"[ufabench] power-check: {line}")
             return 0
         if args.cmd == "size":
             from . import sizing

@@ -43,7 +43,7 @@ OWN_CODE = {"access.py", "bench.py", "pex.py", "characterise.py", "char.sp.j2",
             "paper.py", "report.py", "waves.py", "cli.py", "__main__.py", "sizing.py", "liberty.py",
             "views.py", "datasheet.py", "libcheck.py", "lefcheck.py", "kitbench.py", "benchrun.py",
             "benchreport.py", "block.py", "spec.py", "block_sta.tcl.j2", "block_tb.v.j2",
-            "kitcompare.py", "admission.py", "unmet.py", "charref.py"}
+            "kitcompare.py", "admission.py", "unmet.py", "charref.py", "powercheck.py"}
 
 
 def step(name: str, needs: tuple[str, ...] = (), code: tuple[str, ...] = ()):

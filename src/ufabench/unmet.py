@@ -275,6 +275,21 @@ def judge_char_accuracy(item: dict, f: dict) -> tuple[bool, str]:
     return not why, "; ".join(why) or "met"
 
 
+@judge("power_check")
+def judge_power_check(item: dict, f: dict) -> tuple[bool, str]:
+    """The independent internal-power check (make power-check, build/powercheck): run in this
+    build on today's lib/, netlists and code, over every cell of the typ Liberty at typ, slow
+    and fast, each cell-corner within the limit; the measured value names each miss."""
+    from .powercheck import CORNER_ORDER, misses
+    p = f.get("powercheck")
+    if p is None:
+        return False, "not run in this build (make power-check)"
+    if not p["current"]:
+        return False, "the last make power-check read other Liberty files, netlists or code"
+    off = misses(p["result"], sorted(f["lib"].get("liberty_typ", [])), CORNER_ORDER)
+    return not off, "; ".join(off) or "met"
+
+
 @judge("figure")
 def judge_figure(item: dict, f: dict) -> tuple[bool, str]:
     """A measured figure at or under its limit (`max`), measured on `cores` cores if given."""
@@ -353,10 +368,10 @@ def read_stage_times(path: Path) -> dict[str, float]:
 
 def stage_figures(times: dict[str, float], cores: int) -> dict[str, tuple[float, int]]:
     """The stages of .ci/run from its stage times (make test writes all but setup, which
-    .ci/run adds): setup, cells and tests as they are, the blocks summed ("block <name>")."""
+    .ci/run adds): setup, cells, power and tests as they are, the blocks summed ("block <name>")."""
     out = {}
     for stage, key in (("setup", "stage_setup_seconds"), ("cells", "stage_cells_seconds"),
-                       ("tests", "tests_seconds")):
+                       ("power", "stage_power_seconds"), ("tests", "tests_seconds")):
         if stage in times:
             out[key] = (times[stage], cores)
     blocks = [v for k, v in times.items() if k.startswith("block ")]
@@ -450,6 +465,16 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
         r = json.loads(charref_f.read_text())
         charref_r = {"current": r.get("code") == charref.code_hash(), "asked": r["asked"],
                      "unfinished": r["unfinished"], "worst": r["worst"]}
+    power_f = paths.BUILD / "powercheck" / "result.json"
+    power_r = None
+    if power_f.is_file():
+        from . import powercheck
+        r = json.loads(power_f.read_text())
+        try:
+            cur = r.get("inputs") == powercheck.inputs_hash(sorted(r.get("cells", {})), tuple(r.get("corners", ())))
+        except OSError:
+            cur = False
+        power_r = {"current": cur, "result": r}
     chain = paths.BUILD / "chain" / "result.json"
     if chain.is_file():
         figures["chain_worst_pct"] = json.loads(chain.read_text()).get("worst_pct")
@@ -457,7 +482,7 @@ def gather(items: list[dict], ci_seconds: float | None = None) -> dict:
             "tile": json.loads(tile_f.read_text()) if tile_f.is_file() else None,
             "array": json.loads(arr_f.read_text()) if arr_f.is_file() else None,
             "tests": read_junit(paths.BUILD / JUNIT), "figures": figures, "times": times,
-            "charref": charref_r}
+            "charref": charref_r, "powercheck": power_r}
 
 
 def _lib_facts(views) -> dict:

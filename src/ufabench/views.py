@@ -302,6 +302,72 @@ def accuracy_lines() -> list[str]:
     return L + [""]
 
 
+def power_lines() -> list[str]:
+    """The internal-power convention, and the independent check and the tables' smoothness from
+    build/powercheck/result.json when it was made from today's lib/, netlists and code."""
+    from . import characterise as ch, powercheck as pc
+    L = ["## Internal power", "",
+         "What a `rise_power`/`fall_power` entry holds (pJ per edge, in the table of the output that "
+         "switches, for the related input and `when` of its group): the energy drawn from the cell's "
+         "VDD from the start of the related input's edge until the cell has settled (" + ch.settle_rule()
+         + ", and so to the end of the edge's window), less the new state's leakage power over "
+         "that interval, less the load's own charge: for each output that rises, the charge the "
+         "supply put on its load over the interval (load x the output's swing x VDD), which a power "
+         "tool counts as the net's switching power. A falling output's load discharges to ground and "
+         "draws nothing from VDD. When one edge switches several outputs, each output's table holds "
+         "an equal share of the edge's energy. The kit's Liberty states no convention in its text; "
+         "its `sg13g2_inv_1` rise_power at 0.3 pF is 1.5-3 fJ where the load's own charge is 432 fJ, "
+         "so its tables too leave the load's charge out (read from `sg13g2_stdcell_typ_1p20V_25C.lib`).",
+         "",
+         "Where an output is charged through a pass gate from an input (`ufa_xor2_6t`, `ufa_fa_16t`, "
+         "`ufa_fa_n14t`), much of the load's charge comes from the input's source, not from VDD; the "
+         "table still takes the load's charge off, so these entries are negative, by up to the load's "
+         "CV^2 at 0.3 pF. That energy is real, drawn by whatever drives the input, whose own tables "
+         "do not hold it (its load in Liberty is this pin's capacitance, the value at the smallest "
+         "load).", "",
+         f"After an edge the SS16T-based cells (`ufa_fa_ss16t`, `ufa_cmp42`) draw a tail current that "
+         f"falls about as 1/t while an output creeps to its rail; below {ch.SETTLE_CURRENT_A * 1e6:g} uA it "
+         "is not counted (the comment at SETTLE_CURRENT_A in src/ufabench/characterise.py gives one "
+         "such tail).", ""]
+    f = paths.BUILD / "powercheck" / "result.json"
+    if not f.is_file():
+        return L + ["Independent check: not run in this build (`make power-check`).", ""]
+    r = json.loads(f.read_text())
+    cells = sorted(r["cells"])
+    try:
+        current = r.get("inputs") == pc.inputs_hash(cells, tuple(r["corners"]))
+    except OSError:
+        current = False
+    if not current:
+        return L + ["Independent check: the last `make power-check` read other Liberty files, netlists "
+                    "or code; not run for these.", ""]
+    rows = [x for c in cells for k in r["corners"] for x in r["cells"][c][k].get("rows", [])]
+    off = pc.misses(r, cells, tuple(r["corners"]))
+    L += [f"Independent check (`{r['command']}`, {r['date']}, commit {r['commit']}, {r['cores']} cores, "
+          f"{r['jobs']} at a time, {r['seconds']} s; src/ufabench/powercheck.py): {len(cells)} cells at "
+          f"{', '.join(r['corners'])}, each related input in one of its states per corner (first, middle "
+          f"and last `when` in sorted order at typ, slow and fast), both edges, at the grid's four "
+          f"corners and middle: {len(rows)} entries against a deck of its own (one edge from the DC "
+          f"state, {pc.OPTIONS}, maximum step {pc.MAX_STEP}, the waveforms integrated outside the "
+          f"simulator), limit {r['limit']['fJ']:g} fJ + {r['limit']['rel'] * 100:g} % of the "
+          f"independent value. " + (f"{len(off)} cell-corners are not within it:" if off else
+                                    "Every entry is within it.")]
+    L += [f"- {x}" for x in off]
+    worst = pc.worst_row([x for x in rows if "diff_fJ" in x])
+    if worst:
+        L += ["", f"Largest difference against its limit: {worst['cell']} {worst['corner']}, {pc.describe(worst)}."]
+    L += ["", f"Smoothness of every power table (all rows, not only the checked ones): rows whose "
+          f"entry at the largest load is more than {r['trend_fJ']:g} fJ off the line through the two "
+          "loads before it, and the worst row.", "",
+          "| cell | corner | rows off / rows | worst (fJ off) | where |", "|---|---|---|---|---|"]
+    for c in cells:
+        for k in r["corners"]:
+            t = r["cells"][c][k].get("trend")
+            if t:
+                L.append(f"| {c} | {k} | {t['off']} / {t['rows']} | {t['worst'][0]:+.2f} | {t['worst'][1]} |")
+    return L + [""]
+
+
 def write_report(cells: list[str]) -> Path:
     """reports/library.md: what lib/ holds, per cell and corner, drive 1 against drive 2."""
     from .characterise import SLEWS_NS
@@ -363,6 +429,7 @@ def write_report(cells: list[str]) -> Path:
             d = [f"{worst_delay_ns(c, l):.3f}" for l in (0.01, 0.04, 0.3) for c in (ca, cb)]
             L.append(f"| {a[:-2]} | {ar[0]:.2f} | {ar[1]:.2f} | " + " | ".join(d)
                      + f" | {crossover_ff(ca, cb)} |")
+    L += [""] + power_lines()
     f = paths.REPORTS / "library.md"
     _write(f, "\n".join(L) + "\n")
     return f
