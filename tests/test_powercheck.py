@@ -373,3 +373,51 @@ def test_a_characteriser_that_ends_the_energy_interval_early_is_caught(built, tm
     assert bad, verdicts["bug"]
     line = powercheck.misses({"cells": {cell: {"typ": {"rows": verdicts["bug"]}}}}, [cell], ("typ",))[0]
     assert line.startswith(f"{cell} typ:") and f"{pin} " in line and f"slew {si}, load {li}" in line
+
+
+# ------------------------------------------------------------------ a check that cannot run fails
+
+def stand_in(monkeypatch, write):
+    """sim.ngspice replaced by a stand-in that writes the deck's data file with write(path,
+    vectors) and prints what write returns."""
+    def fake(deck, workdir, cell, step, timeout=3600):
+        text = (workdir / deck).read_text()
+        data = re.search(r"^wrdata (\S+) (.*)$", text, re.M)
+        return write(workdir / data.group(1), data.group(2).split())
+    monkeypatch.setattr(sim, "ngspice", fake)
+
+
+def netlist_stub(tmp_path):
+    f = tmp_path / "stub.spice"
+    f.write_text(".subckt ufa_xor2_6t_1 A B X VDD VSS\n.ends\n")
+    return f
+
+
+@pytest.mark.parametrize("damage, needle", [
+    ("unfinished", "ngspice did not finish"),
+    ("garbled", "cannot read"),
+    ("short", "before the end of the run"),
+    ("missing", "No such file"),
+])
+def test_a_run_that_does_not_finish_or_writes_garbled_waveforms_fails(monkeypatch, tmp_path, damage, needle):
+    def write(path, vectors):
+        rows = [[k * 1e-11] + [0.0] * len(vectors) for k in range(10)]
+        if damage == "garbled":
+            path.write_text(" ".join(f"{x:g}" for x in rows[0]) + "\nnot a number\n")
+        elif damage == "short":
+            path.write_text("\n".join(" ".join(f"{x:g}" for x in r) for r in rows) + "\n")
+        return "" if damage == "unfinished" else "UFA-POWERCHECK-DONE\n"
+    stand_in(monkeypatch, write)
+    with pytest.raises(powercheck.StepError, match=needle) as e:
+        powercheck.run_edge(load("ufa_xor2_6t_1"), netlist_stub(tmp_path), sim.CORNERS["typ"], "A", {"B": 1},
+                            "rise", tmp_path / "w")
+    assert e.value.cell == "ufa_xor2_6t_1" and e.value.step == "power-check" and "typ A rise when B" in e.value.msg
+
+
+def test_a_missing_liberty_or_netlist_stops_the_check(monkeypatch, tmp_path):
+    monkeypatch.setattr(powercheck, "lib_file", lambda corner, folder=None: tmp_path / f"none_{corner}.lib")
+    with pytest.raises(powercheck.StepError, match="make lib writes it"):
+        powercheck.run(1, ["ufa_xor2_6t_1"])
+    monkeypatch.setattr(paths, "cell_build", lambda c: tmp_path / c)
+    with pytest.raises(powercheck.StepError, match="no extracted netlist"):
+        powercheck.measure_cell("ufa_xor2_6t_1", "typ", {("X", "A", "B", "rise"): []}, tmp_path / "w")

@@ -15,6 +15,10 @@ from .conftest import run_tool
 ROOT = paths.ROOT
 
 
+POWER_ROW = {"ok": True, "arc": "A rise -> S when B", "slew": 0, "load": 6, "table_fJ": 20.0,
+             "measured_fJ": 20.5, "diff_fJ": -0.5, "limit_fJ": 2.025}
+
+
 def facts(**over) -> dict:
     """A build where everything the judges read is present and met; tests damage one part."""
     cells = {}
@@ -45,7 +49,9 @@ def facts(**over) -> dict:
          "figures": {"cpu": 100.0, "wall": (3600.0, 2)}, "times": {},
          "charref": {"current": True, "asked": 120, "unfinished": [],
                      "worst": {k: {"value": v, "point": "p"} for k, v in
-                               (("delay_pct", 1.6), ("transition_pct", 0.6), ("energy_fJ", 0.5))}}}
+                               (("delay_pct", 1.6), ("transition_pct", 0.6), ("energy_fJ", 0.5))}},
+         "powercheck": {"current": True, "result": {"cells": {
+             c: {k: {"rows": [dict(POWER_ROW)]} for k in ("typ", "slow", "fast")} for c in admitted}}}}
     f.update(over)
     return f
 
@@ -70,6 +76,7 @@ ITEMS = {
     "timed": {"id": "f", "what": "w", "judge": "figure", "figure": "wall", "max": 3600, "cores": 2},
     "char_accuracy": {"id": "a", "what": "w", "judge": "char_accuracy", "max_delay_pct": 1.6,
                       "max_transition_pct": 0.6, "max_energy_fJ": 0.5},
+    "power_check": {"id": "p", "what": "w", "judge": "power_check"},
 }
 
 
@@ -79,7 +86,7 @@ def test_every_judge_passes_the_whole_build(kind):
 
 
 def test_a_missing_result_is_listed_for_every_kind():
-    f = facts(tile=None, array=None, tests=None, figures={}, charref=None)
+    f = facts(tile=None, array=None, tests=None, figures={}, charref=None, powercheck=None)
     f["blocks"]["b"]["result"] = None
     f["lib"]["liberty_slow"] = []
     f["lib"]["stale"] = None
@@ -112,7 +119,7 @@ def test_figure_just_inside_passes_and_just_past_is_listed():
     assert rows and "7 of 18 cells" in rows[0][1] and "40 " in rows[0][1]
 
 
-STAGES = ("fig.stage_setup", "fig.stage_cells", "fig.stage_blocks", "fig.tests_time")
+STAGES = ("fig.stage_setup", "fig.stage_cells", "fig.stage_power", "fig.stage_blocks", "fig.tests_time")
 
 
 def _stage_rows() -> list[dict]:
@@ -127,6 +134,7 @@ def test_each_stage_budget_just_inside_passes_and_just_past_is_listed():
     rows = _stage_rows()
     budget = {it["figure"]: it["max"] for it in rows}
     at = {"setup": budget["stage_setup_seconds"], "cells": budget["stage_cells_seconds"],
+          "power": budget["stage_power_seconds"],
           "block a": budget["stage_blocks_seconds"] - 100, "block b": 100,
           "tests": budget["tests_seconds"]}
     assert unmet.unmet(rows, facts(figures=unmet.stage_figures(at, 2))) == []
@@ -134,7 +142,8 @@ def test_each_stage_budget_just_inside_passes_and_just_past_is_listed():
         past = dict(at, **{stage: at[stage] + 1})
         listed = unmet.unmet(rows, facts(figures=unmet.stage_figures(past, 2)))
         want = "fig.stage_blocks" if stage.startswith("block") else \
-            {"setup": "fig.stage_setup", "cells": "fig.stage_cells", "tests": "fig.tests_time"}[stage]
+            {"setup": "fig.stage_setup", "cells": "fig.stage_cells", "power": "fig.stage_power",
+             "tests": "fig.tests_time"}[stage]
         assert [it["id"] for it, _ in listed] == [want], (stage, listed)
 
 
@@ -143,7 +152,7 @@ def test_stage_budgets_need_their_stage_and_two_cores():
     missing = unmet.unmet(rows, facts(figures=unmet.stage_figures({"setup": 1}, 2)))
     assert sorted(it["id"] for it, _ in missing) == sorted(set(STAGES) - {"fig.stage_setup"})
     eight = unmet.unmet(rows, facts(figures=unmet.stage_figures(
-        {"setup": 1, "cells": 1, "block a": 1, "tests": 1}, 8)))
+        {"setup": 1, "cells": 1, "power": 1, "block a": 1, "tests": 1}, 8)))
     assert len(eight) == len(STAGES) and all("8 cores" in m for _, m in eight)
 
 
@@ -351,3 +360,31 @@ def test_char_accuracy_needs_every_reference_and_todays_code():
     f = facts()
     f["charref"]["current"] = False
     assert "other characteriser code" in unmet.unmet([item], f)[0][1]
+
+
+def test_the_power_check_needs_todays_run_over_every_cell_and_corner():
+    item = ITEMS["power_check"]
+    f = facts()
+    f["powercheck"]["current"] = False
+    assert "other Liberty files" in unmet.unmet([item], f)[0][1]
+    f = facts()
+    del f["powercheck"]["result"]["cells"]["ufa_fa_x_2"]["slow"]
+    assert unmet.unmet([item], f)[0][1] == "ufa_fa_x_2 slow: not checked"
+    f = facts()
+    f["powercheck"]["result"]["cells"]["ufa_fa_x_1"]["fast"] = {"error": "ufa_fa_x_1: power-check: not settled"}
+    assert "ufa_fa_x_1 fast: could not be checked: ufa_fa_x_1: power-check: not settled" == unmet.unmet([item], f)[0][1]
+
+
+@pytest.mark.parametrize("cell, corner", [("ufa_fa_x_1", "typ"), ("ufa_fa_x_2", "fast")])
+def test_one_power_entry_off_in_one_cell_corner_is_the_one_named(cell, corner):
+    """Every cell at every corner within the limit but one entry of one cell-corner: the list
+    names that cell, corner, arc and point with both figures, and nothing else."""
+    item = ITEMS["power_check"]
+    f = facts()
+    bad = dict(POWER_ROW, ok=False, table_fJ=10.0, diff_fJ=-10.5)
+    f["powercheck"]["result"]["cells"][cell][corner]["rows"].append(bad)
+    rows = unmet.unmet([item], f)
+    assert len(rows) == 1
+    text = rows[0][1]
+    assert text.startswith(f"{cell} {corner}: 1 of 2 entries off") and ";" not in text
+    assert "A rise -> S when B, slew 0, load 6" in text and "table 10.000 fJ, independent 20.500 fJ" in text

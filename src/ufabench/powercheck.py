@@ -38,7 +38,7 @@ from .liberty import CORNER_NAMES, LIB
 from .run import StepError
 
 GRID = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))     # (slew index, load index): corners and middle
-RUN_NS = {"typ": 80.0, "slow": 140.0, "fast": 60.0}  # after the input's ramp
+RUN_NS = {"typ": 40.0, "slow": 60.0, "fast": 30.0}    # after the slowest input ramp
 SETTLE_MARGIN_NS = 5.0
 T0_NS = 1.0                                         # the input's edge starts here
 MAX_STEP = "100p"
@@ -228,7 +228,7 @@ def run_edge(cell, netlist: Path, corner: sim.Corner, pin: str, state: dict[str,
         raise StepError(cell.name, step, f"{where}: ngspice did not finish", log)
     try:
         t, cols = sim.read_wrdata(workdir / f"{tag}.dat", vectors, tstop * 1e-9)
-    except ValueError as e:
+    except (ValueError, OSError) as e:
         raise StepError(cell.name, step, f"{where}: {e}", log) from None
     i_leak = -cols["i(Vddl)"][0]
     res = {}
@@ -359,8 +359,14 @@ def run(jobs: int, cells: list[str] | None = None, corners=CORNER_ORDER) -> Path
     (a miss), and the others still run."""
     out = paths.BUILD / "powercheck"
     t0 = time.time()
-    texts = {c: lib_file(c).read_text() for c in corners}
+    texts = {}
+    for k in corners:
+        if not lib_file(k).is_file():
+            raise StepError(LIB, "power-check", f"no {lib_file(k).name} (make lib writes it)", lib_file(k))
+        texts[k] = lib_file(k).read_text()
     todo = [(c, k) for k in corners for c in (cells or cells_in(texts[k]))]
+    if not todo:
+        raise StepError(LIB, "power-check", "no cell to check in the Liberty files", lib_file(corners[0]))
     print(f"[ufabench] power-check: {len(todo)} cell-corners, {len(GRID)} grid points per edge, "
           f"{jobs} at a time", flush=True)
 
