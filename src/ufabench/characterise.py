@@ -50,6 +50,13 @@ STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
 # microseconds.
 SETTLE_FRACTION = 0.01
 SETTLE_CURRENT_A = 1e-6
+# The supply current the rule reads is the charge's rate, never the simulator's instantaneous
+# current: under the trapezoidal rule the current through VDD rings from step to step after an
+# edge without dying away (ufa_fa_cmos28_2, fast, A rising when !B&!CI, 0.108 pF: +1.009 and
+# -1.002 uA on alternate 1 ns steps 10 to 48 ns after the edge, in the make lib of 2c4470c),
+# while the integrated charge grows by 3.3 fC per ns. Where the cell must have settled (just
+# before an edge, at the end of its window) the rate is taken over the AVERAGE_NS before.
+AVERAGE_NS = 1.0
 # Time-step control: ngspice's own truncation-error control, tight, by the trapezoidal rule
 # (whose error constant, 1/12, is about a third of second-order gear's 2/9, so it takes
 # longer steps for the same error),
@@ -244,8 +251,13 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                 meas += [f"e{tag}a find v(qdd) at={t1:.6g}n", f"e{tag}r find v(qdd) at={t1 + ramp:.6g}n",
                          f"e{tag}s find v(qdd) {settled}", f"s{tag} {settled}",
                          f"q{tag}a find v(qin) at={t1:.6g}n", f"q{tag}b find v(qin) at={t2:.6g}n"]
+                # settled before the edge and at the end of the window: the outputs there, and the
+                # supply current averaged over the AVERAGE_NS before (from the charge: the
+                # trapezoidal rule's step-to-step ringing of the current cancels in it)
                 for x, at in (("a", t1), ("b", t2 - 0.05)):
-                    meas += [f"z{tag}{x}v find sdv at={at:.6g}n", f"z{tag}{x}i find sdi at={at:.6g}n"]
+                    meas += [f"z{tag}{x}v find sdv at={at:.6g}n",
+                             f"z{tag}{x}q find v(qdd) at={at - AVERAGE_NS:.6g}n"]
+                meas.append(f"z{tag}bz find v(qdd) at={t2 - 0.05:.6g}n")
                 # the last fall of the indicator below its limit: none when the cell had settled
                 # by the end of the input's ramp
                 optional |= {f"e{tag}s", f"s{tag}"}
@@ -289,6 +301,12 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
     for k in range(1, len(blocks) - 1, 2):
         vals_by_load[int(blocks[k])] = {m.group(1).lower(): float(m.group(2)) for m in
                                         re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", blocks[k + 1], re.M)}
+    def current(dq_pc: float, after) -> float:
+        """The distance of the supply current (the charge dq_pc over AVERAGE_NS) from the
+        leakage of the state `after` ((other inputs, related input)), in SETTLE_CURRENT_A."""
+        i = dq_pc * 1e-12 / (AVERAGE_NS * 1e-9)
+        return abs(i - leak[bits(*after)] / vdd) / SETTLE_CURRENT_A
+
     res, failed = {}, {}
     for li in loads:
         vals = vals_by_load.get(li)
@@ -302,6 +320,7 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
         for s, state in enumerate(states):
             for edge in ("rise", "fall"):
                 t = f"{s}{edge[0]}_{li}"
+                up = 1 if edge == "rise" else 0
                 t1 = s * seg + settle + (win if edge == "fall" else 0.0)
                 # the end of the interval: the indicator's last fall below its limit, or the end
                 # of the input's ramp if that is later (or the indicator never rose above it)
@@ -311,8 +330,9 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                 pt = {"energy": (vals[f"e{t}{end}"] - vals[f"e{t}a"]) * 1e-12 * vdd,
                       "charge": (vals[f"q{t}b"] - vals[f"q{t}a"]) * 1e-12,
                       "settle_ns": (ts * 1e9 if late else t1 + ramp) - t1,
-                      "settle_before": (vals[f"z{t}av"], vals[f"z{t}ai"]),
-                      "settle_after": (vals[f"z{t}bv"], vals[f"z{t}bi"]),
+                      "settle_before": (vals[f"z{t}av"], current(vals[f"e{t}a"] - vals[f"z{t}aq"],
+                                                                 (state, 1 - up))),
+                      "settle_after": (vals[f"z{t}bv"], current(vals[f"z{t}bz"] - vals[f"z{t}bq"], (state, up))),
                       "out": {}, "window_ns": win}
                 for o in cell.outputs:
                     if f"d{t}{o}".lower() in vals:
