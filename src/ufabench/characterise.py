@@ -37,8 +37,11 @@ EDGE_WINDOW_NS = {"typ": 14.0, "fast": 12.0, "slow": 22.0}   # per related-input
 # checked). A load point in which it has not is run again with the window doubled, up to
 # WINDOW_TRIES times (one run of every input of ten cells at the slowest input transition,
 # 2026-12-18: ufa_fa_ss16t_1 at 0.18 and 0.3 pF needed 28 ns at typ, 44 at slow and 24 at
-# fast; 16T, 26T, CMOS28, New-14T, XOR, XNOR and MAJ3 settled within these windows).
-WINDOW_TRIES = 3
+# fast; 16T, 26T, CMOS28, New-14T, XOR, XNOR and MAJ3 settled within these windows). Four
+# tries, not three: in the make lib of 2e17b75, ufa_cmp42_2 at fast (X1 falling when
+# !CI&!X2&X3&X4, 0.0186 ns, 1 fF) still drew 1.2 uA above leakage 48 ns after the edge; with
+# a 96 ns window it settled at 61 ns.
+WINDOW_TRIES = 4
 STEP_EDGE_PS = 20.0                  # edges of the other inputs' steps
 # When an edge's energy stops being counted: the cell has settled once every output is within
 # SETTLE_FRACTION of VDD of its final level and the supply current is within SETTLE_CURRENT_A of

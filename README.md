@@ -501,15 +501,19 @@ compare, and `make report` writes cells.md and rejected.md byte for byte as comm
 test` stops when `make all` or a block fails to run (a refused cell is a result; a crashed step
 is not).
 
-`make test` has three stages, each timed into `build/stage_times.txt`: cells (`make all`: every
+`make test` has four stages, each timed into `build/stage_times.txt`: cells (`make all`: every
 cell's flow, the abutment array and the reports; then `make ci-flow`: the char step of the CI
-cells and the bench of one adder, which the tests read), the blocks (one `make block` each), and
-the tests (pytest on every core with pytest-xdist, one test file per worker; the tests read what
-the flow and the blocks computed and recompute only their planted faults and checks). The one
-list holds a budget per stage on 2 cores that keeps `.ci/run` within 45 minutes with 180 s to
-spare: setup 120 s, cells 1600 s, blocks 460 s, tests 340 s (`brief.yaml`, `fig.stage_*` and
-`fig.tests_time`); a later issue that adds work to a stage keeps to its row or edits the rows
-(the LVS damages and the replayed verdicts moved 40 s from blocks to tests, 2026-12-18).
+cells and the bench of one adder, which the tests read), power (`make power-check`: the
+internal power of every cell of `lib/` against the independent deck, on this build's extracted
+netlists), the blocks (one `make block` each), and the tests (pytest on every core with
+pytest-xdist, one test file per worker; the tests read what the flow and the blocks computed
+and recompute only their planted faults and checks). The one list holds a budget per stage on
+2 cores that keeps `.ci/run` within 45 minutes: setup 90 s, cells 1600 s, power 150 s, blocks
+460 s, tests 340 s, 60 s to spare (`brief.yaml`, `fig.stage_*` and `fig.tests_time`); a later
+issue that adds work to a stage keeps to its row or edits the rows (the LVS damages and the
+replayed verdicts moved 40 s from blocks to tests, 2026-12-18; the power stage took 30 s of
+setup's budget, 31-42 s used in every CI run since 37e8df8, and 120 s of the spare,
+2026-12-19).
 
 `.ci/run` sets `PDK=ihp-sg13g2` itself: its one-list call runs outside make, and under the
 machine's default `PDK=sky130A` it stopped with "PDK is 'sky130A'" and failed a run whose
@@ -603,3 +607,10 @@ datasheets in `doc/datasheets/`, and `reports/library.md`. Only cells admitted i
 get views (see "Admission"); a cell whose admit step has not run on today's sources stops
 `make lib` with a line naming it. `tests/test_views.py` holds the checks, including the two planted view
 faults (a halved Liberty delay, a LEF pin moved off its metal).
+
+Internal power: what an entry holds (the energy from the input's edge until the cell has
+settled, less leakage over that interval and the load's own charge), and what it leaves out
+(the charge a pass-gate output takes from its input, the sub-uA tail of the SS16T-based cells),
+heads "Internal power" in `reports/library.md`, beside the independent check of every cell at
+typ, slow and fast (`make power-check`, `src/ufabench/powercheck.py`, `tests/test_powercheck.py`)
+and how smooth each table is at its largest load.
