@@ -206,3 +206,44 @@ def test_the_library_report_gives_the_accuracy_only_of_todays_characteriser(tmp_
     assert "commit abc1234" in text and "hold the first run's numbers" in text
     f.write_text(json.dumps(dict(res, code=charref.code_hash(), tables_differ=["ufa_x typ: A rise"])))
     assert "differ from the same point run again in 1 entries" in views.accuracy_lines()[0]
+
+
+# ------------------------------------------------------------------ the settling rule and the energy
+
+def settle_point(before=(0.5, 0.5), after=(0.5, 0.5)):
+    return {(STATE, "rise", 0, 6): {"settle_before": before, "settle_after": after, "window_ns": 14.0,
+                                    "out": {"S": {"start": 0.0, "final": 1.2}}}}
+
+
+ARCS = [characterise.Arc("A", "S", STATE, "positive_unate")]
+
+
+def test_settled_just_inside_each_limit_and_not_just_past_it_in_each_place_and_term():
+    """The indicators are in units of their limits (SETTLE_FRACTION of VDD, SETTLE_CURRENT_A):
+    0.999 of each, before the edge and at the window's end, is settled; 1.0 of any one alone
+    is not, and the line says where and which."""
+    assert characterise.unsettled(ARCS, settle_point((0.999, 0.999), (0.999, 0.999)), 1.2) is None
+    cases = {("before", 0): "when the input moved", ("before", 1): "when the input moved",
+             ("after", 0): "at the end of the 14 ns window", ("after", 1): "at the end of the 14 ns window"}
+    for (place, term), where in cases.items():
+        vals = {"before": [0.999, 0.999], "after": [0.999, 0.999]}
+        vals[place][term] = 1.0
+        why = characterise.unsettled(ARCS, settle_point(tuple(vals["before"]), tuple(vals["after"])), 1.2)
+        assert why and where in why and "A rise when !B&CI (slew 0, load 6)" in why, why
+        pct, ua = (1.0, 0.999) if term == 0 else (0.999, 1.0)
+        assert f"{pct * characterise.SETTLE_FRACTION * 100:.3g} % of VDD" in why
+        assert f"{ua * characterise.SETTLE_CURRENT_A * 1e6:.3g} uA from leakage" in why
+
+
+def test_internal_energy_takes_off_leakage_over_the_interval_and_the_rising_loads_charge():
+    """200 fJ from the supply over 10 ns; 1 uW of leakage (10 fJ); S rose from 0.01 to 1.19 V on
+    0.1 pF at 1.2 V (0.1 pF x 1.18 V x 1.2 V = 141.6 fJ); CO fell (nothing from the supply);
+    two outputs toggled: (200 - 10 - 141.6) / 2 = 24.2 fJ each."""
+    pt = {"energy": 200e-15, "settle_ns": 10.0,
+          "out": {"S": {"start": 0.01, "settled": 1.19}, "CO": {"start": 1.2, "settled": 0.0}}}
+    e = characterise.internal_energy(pt, ["S"], 2, 0.1, 1e-6, 1.2)
+    assert e == pytest.approx(24.2e-15, rel=1e-9)
+    # the falling output's swing is not taken off; the interval, not a window, sets the leakage
+    assert characterise.internal_energy(pt, [], 2, 0.1, 1e-6, 1.2) == pytest.approx(95e-15, rel=1e-9)
+    assert characterise.internal_energy(dict(pt, settle_ns=20.0), ["S"], 2, 0.1, 1e-6, 1.2) == \
+        pytest.approx(19.2e-15, rel=1e-9)

@@ -250,7 +250,10 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                 t1, t2 = t_edge, t_edge + win
                 tag = f"{s}{edge[0]}_{li}"
                 # charges integrated in the circuit (see char.sp.j2): 1 V is 1 pC
-                settled = f"when set=1 fall=last from={t1:.6g}n to={t2:.6g}n"
+                # the last fall of the indicator below 1 up to AVERAGE_NS before the window's end
+                # (the rate of the charge there does not yet see the next edge), where the cell
+                # must still be settled (z..c); none when it had settled by the end of the ramp
+                settled = f"when set=1 fall=last from={t1:.6g}n to={t2 - AVERAGE_NS:.6g}n"
                 meas += [f"e{tag}a find v(qdd) at={t1:.6g}n", f"e{tag}r find v(qdd) at={t1 + ramp:.6g}n",
                          f"e{tag}s find v(qdd) {settled}", f"s{tag} {settled}",
                          f"q{tag}a find v(qin) at={t1:.6g}n", f"q{tag}b find v(qin) at={t2:.6g}n"]
@@ -261,8 +264,7 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                     meas += [f"z{tag}{x}v find sdv at={at:.6g}n",
                              f"z{tag}{x}q find v(qdd) at={at - AVERAGE_NS:.6g}n"]
                 meas.append(f"z{tag}bz find v(qdd) at={t2 - 0.05:.6g}n")
-                # the last fall of the indicator below its limit: none when the cell had settled
-                # by the end of the input's ramp
+                meas += [f"z{tag}cv find sdv at={t2 - AVERAGE_NS:.6g}n", f"z{tag}ci find sdi at={t2 - AVERAGE_NS:.6g}n"]
                 optional |= {f"e{tag}s", f"s{tag}"}
                 for o in cell.outputs:
                     arc = [a for a in pin_arcs if a.state == states[s] and a.output == o]
@@ -335,7 +337,8 @@ def _pin_run(cell, netlist: Path, corner: sim.Corner, pin: str, pin_arcs: list[A
                       "settle_ns": (ts * 1e9 if late else t1 + ramp) - t1,
                       "settle_before": (vals[f"z{t}av"], current(vals[f"e{t}a"] - vals[f"z{t}aq"],
                                                                  (state, 1 - up))),
-                      "settle_after": (vals[f"z{t}bv"], current(vals[f"z{t}bz"] - vals[f"z{t}bq"], (state, up))),
+                      "settle_after": (max(vals[f"z{t}bv"], vals[f"z{t}cv"]),
+                                       max(current(vals[f"z{t}bz"] - vals[f"z{t}bq"], (state, up)), vals[f"z{t}ci"])),
                       "out": {}, "window_ns": win}
                 for o in cell.outputs:
                     if f"d{t}{o}".lower() in vals:

@@ -38,7 +38,7 @@ from .liberty import CORNER_NAMES, LIB
 from .run import StepError
 
 GRID = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))     # (slew index, load index): corners and middle
-RUN_NS = {"typ": 40.0, "slow": 60.0, "fast": 30.0}    # after the slowest input ramp
+RUN_NS = {"typ": 60.0, "slow": 90.0, "fast": 90.0}    # after the slowest input ramp
 SETTLE_MARGIN_NS = 5.0
 T0_NS = 1.0                                         # the input's edge starts here
 MAX_STEP = "100p"
