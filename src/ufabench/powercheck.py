@@ -38,7 +38,10 @@ from .liberty import CORNER_NAMES, LIB
 from .run import StepError
 
 GRID = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))     # (slew index, load index): corners and middle
-RUN_NS = {"typ": 60.0, "slow": 90.0, "fast": 90.0}    # after the slowest input ramp
+# after the slowest input ramp; the characteriser's slowest settling seen so far was about 61 ns
+# after the edge (ufa_cmp42_2, fast, X1 falling, in the make lib of db8109d), so fast and slow get
+# 90 ns and typ 60 ns; a point still moving SETTLE_MARGIN_NS before the end is a miss, not a pass
+RUN_NS = {"typ": 60.0, "slow": 90.0, "fast": 90.0}
 SETTLE_MARGIN_NS = 5.0
 T0_NS = 1.0                                         # the input's edge starts here
 MAX_STEP = "100p"
