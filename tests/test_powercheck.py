@@ -421,3 +421,62 @@ def test_a_missing_liberty_or_netlist_stops_the_check(monkeypatch, tmp_path):
     monkeypatch.setattr(paths, "cell_build", lambda c: tmp_path / c)
     with pytest.raises(powercheck.StepError, match="no extracted netlist"):
         powercheck.measure_cell("ufa_xor2_6t_1", "typ", {("X", "A", "B", "rise"): []}, tmp_path / "w")
+
+
+# ------------------------------------------------------------------ the short run and the long one
+
+def settling_stand_in(monkeypatch, settled_at_ns: float, decks: list):
+    """sim.ngspice replaced by a stand-in that writes, for every copy of the deck, an output
+    rising over 1-2 ns with 100 uA drawn, then 1.5 uA above the leakage until settled_at_ns,
+    sampled every 10 ps to the deck's own stop time; decks collects the decks' names."""
+    def fake(deck, workdir, cell, step, timeout=3600):
+        decks.append(deck)
+        text = (workdir / deck).read_text()
+        tstop = float(re.search(r"^tran 1p ([0-9.]+)n", text, re.M).group(1))
+        data = re.search(r"^wrdata (\S+) (.*)$", text, re.M)
+        vectors = data.group(2).split()
+        rows = []
+        for k in range(int(tstop / 0.01) + 2):
+            x = min(k * 0.01, tstop)
+            i = 10e-9 + (100e-6 if 1.0 <= x < 2.0 else 1.5e-6 if 2.0 <= x < settled_at_ns else 0.0)
+            v = 0.0 if x < 1.0 else VDD if x >= 2.0 else VDD * (x - 1.0)
+            rows.append([x * 1e-9] + [-10e-9 if n == "i(Vddl)" else -i if n.startswith("i(") else v
+                                      for n in vectors])
+        (workdir / data.group(1)).write_text("\n".join(" ".join(f"{c:.9g}" for c in r) for r in rows) + "\n")
+        return "UFA-POWERCHECK-DONE\n"
+    monkeypatch.setattr(sim, "ngspice", fake)
+
+
+def first_end_ns() -> float:
+    """The last settling time the short run decides (its end less SETTLE_MARGIN_NS)."""
+    return (powercheck.T0_NS + powercheck._ramp_ns(powercheck.SLEWS_NS[-1]) + powercheck.FIRST_NS
+            - powercheck.SETTLE_MARGIN_NS)
+
+
+@pytest.mark.parametrize("late, runs", [(-0.2, 1), (0.2, 2)])
+def test_an_edge_undecided_in_the_short_run_is_decided_by_the_long_one(monkeypatch, tmp_path, late, runs):
+    """Settled 0.2 ns before the short run's margin: one run; 0.2 ns after it: a second run of
+    RUN_NS decides, and the tail until then is counted (1.5 uA x 1.2 V per ns; the trapezoid's
+    half-step at the end of the 100 uA pulse costs at most 0.6 fJ)."""
+    decks = []
+    settled = first_end_ns() + late
+    settling_stand_in(monkeypatch, settled, decks)
+    got = powercheck.run_edge(load("ufa_xor2_6t_1"), netlist_stub(tmp_path), sim.CORNERS["typ"], "A",
+                              {"B": 1}, "rise", tmp_path / "w")
+    assert len(decks) == runs and decks[-1].endswith("_long.sp") == (runs == 2)
+    for (si, li), g in got.items():
+        assert g["settle_ns"] == pytest.approx(settled - powercheck.T0_NS, abs=0.02), (si, li)
+        load_fJ = powercheck.LOADS_PF[li] * 1e3 * VDD * VDD
+        tail_fJ = 1.5e-6 * VDD * (settled - 2.0) * 1e6
+        assert g["fJ"] == pytest.approx(120.0 + tail_fJ - load_fJ, abs=0.7), (si, li)
+
+
+def test_an_edge_undecided_in_the_long_run_stops_with_one_line(monkeypatch, tmp_path):
+    decks = []
+    end = powercheck.T0_NS + powercheck._ramp_ns(powercheck.SLEWS_NS[-1]) + powercheck.RUN_NS["typ"]
+    settling_stand_in(monkeypatch, end - powercheck.SETTLE_MARGIN_NS + 0.2, decks)
+    with pytest.raises(powercheck.StepError, match="not settled") as e:
+        powercheck.run_edge(load("ufa_xor2_6t_1"), netlist_stub(tmp_path), sim.CORNERS["typ"], "A",
+                            {"B": 1}, "rise", tmp_path / "w")
+    assert len(decks) == 2 and e.value.cell == "ufa_xor2_6t_1" and "typ A rise when B" in e.value.msg
+    assert str(e.value.log).endswith("_long.log")

@@ -9,8 +9,11 @@ characteriser (characterise.py):
 - the five grid points of GRID as five copies of the cell in one deck, each with its own supply,
   input source and loads, and a sixth copy held in the state after the edge, whose supply
   current is the leakage (the characteriser takes leakage from a separate operating point);
-- second-order gear integration with a maximum step of MAX_STEP, one run of RUN_NS after the
-  input's ramp (the characteriser: the trapezoidal rule and an edge window doubled on demand);
+- the trapezoidal rule at reltol 1e-5 with ngspice's default truncation-error control and a
+  maximum step of MAX_STEP (the characteriser: reltol 1e-4, trtol 0.5, its charge tolerance
+  lowered, a 1 ns maximum step), a run of FIRST_NS after the input's slowest ramp and, for an edge
+  with a point undecided in it, one of RUN_NS (the characteriser: a window per edge, doubled on
+  demand);
 - the supply current and the outputs written out and integrated here, by the trapezoidal rule
   over the simulator's own time points (the characteriser integrates in the circuit);
 - which outputs toggle and which way, read off the waveforms (the characteriser takes them from
@@ -20,8 +23,14 @@ settle_rule): the supply's energy from the input's edge until the cell has settl
 new state's leakage over that interval and less the charge the supply put on the load of each
 rising output, per output that toggles.
 
-A point that has not settled RUN_NS after its edge (SETTLE_MARGIN_NS before the run's end) is
-undecided, and an undecided point is a miss, never a pass. An entry agrees when it is within
+Starting from the DC state, the check sees the cell after an arbitrarily long hold; where an
+entry depends on how long the state was held before the edge, the difference is that history,
+and it is a miss like any other (ufa_fa_ss16t_1, fast, A rising when B&CI, at (0.0186 ns,
+1 fF): 25.5 fJ from the characteriser's 12 ns window, 20.0 with 48 ns, 16.7 with 192 ns, 15.3
+here; runs of 2026-12-20 on the extracted netlist of 2a948ca).
+
+A point that has not settled SETTLE_MARGIN_NS before the end of the longer run is undecided, and
+an undecided point is a miss, never a pass. An entry agrees when it is within
 LIMIT_FJ + LIMIT_REL of the independent value (judge())."""
 from __future__ import annotations
 
@@ -42,10 +51,25 @@ GRID = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))     # (slew index, load index): 
 # after the edge (ufa_cmp42_2, fast, X1 falling, in the make lib of db8109d), so fast and slow get
 # 90 ns and typ 60 ns; a point still moving SETTLE_MARGIN_NS before the end is a miss, not a pass
 RUN_NS = {"typ": 60.0, "slow": 90.0, "fast": 90.0}
+# every edge is run first this long after the slowest ramp, and again for RUN_NS only when a point
+# is undecided in it: from the DC state, the cells without SS16T's pass-gate XOR settled within
+# 15 ns of the edge at every corner and the SS16T-based ones within 33 ns (make power-check on
+# the lib/ of 2a948ca, 2026-12-20), so most edges need one short run
+FIRST_NS = 20.0
 SETTLE_MARGIN_NS = 5.0
 T0_NS = 1.0                                         # the input's edge starts here
 MAX_STEP = "100p"
-OPTIONS = "method=gear maxord=2 reltol=1e-3"
+# The trapezoidal rule, because the supply current is integrated here by the trapezoidal rule:
+# under it that sum is the charge the simulator's own step put through the source; under
+# second-order gear it is not, and the difference is a few per cent of the load's charge
+# (ufa_maj3_2, typ, B rising when !A&CI, at (0.3294 ns, 0.0648 pF): gear at reltol 1e-3 gave
+# 1.18 fJ, gear at reltol 1e-5 with a 100 ps step 7.03 fJ but 7.05 against 8.07 at (0.0186 ns,
+# 0.3 pF); this setting 7.23 and 8.09; the trapezoidal rule at reltol 1e-5 with a 10 ps step
+# and gear at reltol 1e-4 with a 10 ps step, 7.19-7.21 and 8.07-8.09, at four to five times
+# the CPU). reltol 1e-5, not 1e-4: at 1e-4 ufa_fa_26t_2, fast, A falling when B&CI, at
+# (0.3294 ns, 0.0648 pF) came out 51.2 fJ against 59.7-60.8 with a 10 ps step (runs of
+# 2026-12-20 on the extracted netlists of 2a948ca).
+OPTIONS = "method=trap reltol=1e-5"
 LIMIT_FJ = 1.0        # absolute part of the limit, per entry
 LIMIT_REL = 0.05      # relative part, of the independent value
 TREND_FJ = 5.0        # smoothness: the largest-load entry off its row's trend by more than this
@@ -144,8 +168,9 @@ def _ramp_ns(slew_ns: float) -> float:
 
 
 def edge_deck(cell, netlist: Path, corner: sim.Corner, pin: str, state: dict[str, int], edge: str,
-              data: str) -> tuple[str, list[str], float]:
-    """The deck's text, the vectors it writes and its stop time (ns)."""
+              data: str, run_ns: float) -> tuple[str, list[str], float]:
+    """The deck's text, the vectors it writes and its stop time (ns): run_ns after the end of
+    the slowest ramp."""
     vdd = corner.vdd
     ports = sim.subckt_ports(netlist, cell.name)
     v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
@@ -167,7 +192,7 @@ def edge_deck(cell, netlist: Path, corner: sim.Corner, pin: str, state: dict[str
     body += ["Vddl vddl 0 {:g}".format(vdd), f"Vinl inl 0 {v1:g}",
              f"Xl {' '.join(conn[p] for p in ports)} {cell.name}"]
     vectors.append("i(Vddl)")
-    tstop = T0_NS + _ramp_ns(SLEWS_NS[-1]) + RUN_NS[corner.name]
+    tstop = T0_NS + _ramp_ns(SLEWS_NS[-1]) + run_ns
     text = DECK.format(cell=cell.name, pin=pin, edge=edge, when=_when(state), corner=corner.name,
                        models=paths.pdk_root() / "libs.tech/ngspice/models/cornerMOSlv.lib",
                        lib=corner.lib, temp=corner.temp, netlist=netlist, options=OPTIONS,
@@ -218,33 +243,44 @@ def edge_energy(t: list[float], i_dd: list[float], outs: dict[str, list[float]],
 
 def run_edge(cell, netlist: Path, corner: sim.Corner, pin: str, state: dict[str, int], edge: str,
              workdir: Path, step: str = "power-check") -> dict:
-    """Every GRID point of one edge: {(si, li): edge_energy(...)}. StepError (naming cell,
-    step and log) when the run fails or a point is undecided."""
+    """Every GRID point of one edge: {(si, li): edge_energy(...)}, from a run of FIRST_NS after
+    the slowest ramp, or, when a point is undecided in it, from a second run of RUN_NS. StepError
+    (naming cell, step and log) when a run fails or a point is undecided in the longer run."""
     workdir.mkdir(parents=True, exist_ok=True)
     tag = f"pc_{corner.name}_{pin}_{edge}_{''.join(str(state[p]) for p in sorted(state))}"
-    text, vectors, tstop = edge_deck(cell, netlist, corner, pin, state, edge, f"{tag}.dat")
-    (workdir / f"{tag}.sp").write_text(text)
-    log = workdir / f"{tag}.log"
-    out = sim.ngspice(f"{tag}.sp", workdir, cell.name, step)
     where = f"{corner.name} {pin} {edge} when {_when(state)}"
-    if "UFA-POWERCHECK-DONE" not in out:
-        raise StepError(cell.name, step, f"{where}: ngspice did not finish", log)
-    try:
-        t, cols = sim.read_wrdata(workdir / f"{tag}.dat", vectors, tstop * 1e-9)
-    except (ValueError, OSError) as e:
-        raise StepError(cell.name, step, f"{where}: {e}", log) from None
-    i_leak = -cols["i(Vddl)"][0]
-    res = {}
-    for k, (si, li) in enumerate(GRID):
+    runs = [(FIRST_NS, tag), (RUN_NS[corner.name], f"{tag}_long")]
+    for n, (run_ns, name) in enumerate(runs):
+        last = n == len(runs) - 1
+        text, vectors, tstop = edge_deck(cell, netlist, corner, pin, state, edge, f"{name}.dat", run_ns)
+        (workdir / f"{name}.sp").write_text(text)
+        log = workdir / f"{name}.log"
+        out = sim.ngspice(f"{name}.sp", workdir, cell.name, step)
+        if "UFA-POWERCHECK-DONE" not in out:
+            raise StepError(cell.name, step, f"{where}: ngspice did not finish", log)
         try:
-            res[(si, li)] = edge_energy(
-                t, [-x for x in cols[f"i(Vdd{k})"]], {o: cols[f"v(o{k}_{o})"] for o in cell.outputs},
-                i_leak, LOADS_PF[li] * 1e-12, corner.vdd, T0_NS * 1e-9, _ramp_ns(SLEWS_NS[si]) * 1e-9,
-                tstop * 1e-9)
-        except ValueError as e:
-            raise StepError(cell.name, step, f"{where} (slew {si}, load {li}): {e}", log) from None
-    (workdir / f"{tag}.dat").unlink()
-    return res
+            t, cols = sim.read_wrdata(workdir / f"{name}.dat", vectors, tstop * 1e-9)
+        except (ValueError, OSError) as e:
+            raise StepError(cell.name, step, f"{where}: {e}", log) from None
+        i_leak = -cols["i(Vddl)"][0]
+        res = {}
+        try:
+            for k, (si, li) in enumerate(GRID):
+                try:
+                    res[(si, li)] = edge_energy(
+                        t, [-x for x in cols[f"i(Vdd{k})"]], {o: cols[f"v(o{k}_{o})"] for o in cell.outputs},
+                        i_leak, LOADS_PF[li] * 1e-12, corner.vdd, T0_NS * 1e-9,
+                        _ramp_ns(SLEWS_NS[si]) * 1e-9, tstop * 1e-9)
+                except ValueError as e:
+                    raise StepError(cell.name, step, f"{where} (slew {si}, load {li}): {e}", log) from None
+        except StepError:
+            if last:
+                raise
+            continue                       # undecided in the short run: the long one decides
+        finally:
+            (workdir / f"{name}.dat").unlink(missing_ok=True)
+        return res
+    raise AssertionError("unreachable")
 
 
 # ------------------------------------------------------------------ judging
