@@ -119,7 +119,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
 | `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped; `lib` takes only admitted cells): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. One ngspice run per related input, input transition and corner holds one copy of the cell and runs one transient per output load (the load set by `alter` in between), so each grid point takes time steps of its own and the models are read once per seven points; in each transient the other inputs step through the sensitising states and the related input rises and falls once in each. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. Each edge's energy is counted from the related input's edge until the cell has settled: every output within 1 % of VDD of its final level and the supply current within 1 uA of the new state's leakage (the deck holds each state's output levels and leakage; the indicators are computed after each transient, so the simulation itself is not changed by them); the new state's leakage over that interval and the charge the supply put on each rising output's load are taken off (the convention, in full, heads "Internal power" in `reports/library.md`). A grid point in which the cell has not settled before an edge or by the end of its window is run again alone with the window doubled (up to 4 runs in all, windows up to 8x; the SS16T-based cells need it at 0.18 and 0.3 pF, `ufa_cmp42_2` at fast once needed 96 ns). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF), so ngspice's own time-step control may take long steps where nothing moves: the trapezoidal rule at `trtol=0.5 reltol=1e-4`, its charge tolerance lowered to 0.1 fC (without which a pass-gate output on 1 fF tracking a slow input came out 7 % early). Its accuracy against references with a maximum step under 2 ps (`make char-accuracy`; `fig.char_accuracy` in the one list) and the CPU time of the last `make lib` are in `reports/library.md`; what each change to the method bought, in `reports/characterisation.md` |
 | `char-accuracy` | after `make lib`: the characteriser against references with a maximum step under 2 ps (1.9 ps, gear) on 120 fixed grid points (`src/ufabench/charref.py`), into `build/charref/result.json` and `reports/library.md` |
-| `power-check` | after `make lib`: every internal-power table of `lib/` against a deck of its own (`src/ufabench/powercheck.py`: one edge from the DC state, the grid's four corners and middle as five copies of the cell, leakage from a sixth copy, second-order gear with a 100 ps maximum step, the waveforms integrated outside the simulator), every cell at typ, slow and fast, each related input in one state per corner (the first, middle and last of its `when`s), both edges; within 1 fJ + 5 % of the independent value, an undecided point a miss; and how far each table's largest-load entry leaves its row's trend. `build/powercheck/result.json`, read by `reports/library.md` and the one list (`fig.power_check`); `make test` runs it as a stage of its own |
+| `power-check` | after `make lib`: every internal-power table of `lib/` against a deck of its own (`src/ufabench/powercheck.py`: one edge from the DC state, the grid's four corners and middle as five copies of the cell, leakage from a sixth copy, the trapezoidal rule at reltol 1e-5 with a 100 ps maximum step, a run of 20 ns after the slowest ramp and, for an edge with a point not settled in it, one of 60 ns (typ) or 90 ns (slow, fast), the waveforms integrated outside the simulator by the trapezoidal rule: under second-order gear that sum is not the charge the simulator moved, and the check was off by up to 6 fJ where the table was right), every cell at typ, slow and fast, each related input in one state per corner (the first, middle and last of its `when`s), both edges; within 1 fJ + 5 % of the independent value, an undecided point a miss; and how far each table's largest-load entry leaves its row's trend. Starting from the DC state, it sees the cell after an arbitrarily long hold; where an entry depends on how long the state was held before the edge (the SS16T-based cells) the difference is a miss and stays one (`reports/library.md` lists them). On 2 cores (`taskset -c 0,1 make power-check JOBS=2`, lib/ of 2a948ca, 2026-12-20) it took 510 s. `build/powercheck/result.json`, read by `reports/library.md` and the one list (`fig.power_check`); `make test` runs it as a stage of its own |
 | `lib` | `admit` and `char` for every cell, then `lib/` of the admitted cells: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md` (no times in them: a rebuild writes the same bytes, and a test compares them with this build's) |
 | `bench-report` | `reports/bench.md`, with the reference paper's Table 2 (the document titled "SS16T: a low-power full adder built on one XOR module" in `../shared/references/INDEX.md`, section "Table 2"; a missing document, section or row fails with one line); `make bench` runs it |
@@ -508,12 +508,14 @@ internal power of every cell of `lib/` against the independent deck, on this bui
 netlists), the blocks (one `make block` each), and the tests (pytest on every core with
 pytest-xdist, one test file per worker; the tests read what the flow and the blocks computed
 and recompute only their planted faults and checks). The one list holds a budget per stage on
-2 cores that keeps `.ci/run` within 45 minutes: setup 90 s, cells 1600 s, power 150 s, blocks
-460 s, tests 340 s, 60 s to spare (`brief.yaml`, `fig.stage_*` and `fig.tests_time`); a later
+2 cores: setup 90 s, cells 1600 s, power 600 s, blocks 460 s, tests 340 s, and 60 s to spare
+(`brief.yaml`, `fig.stage_*` and `fig.tests_time`), 3150 s in all: within `.ci/run`'s 60
+minutes, no longer within the 45 of `fig.ci_45`, which is judged on the run's own time; a later
 issue that adds work to a stage keeps to its row or edits the rows (the LVS damages and the
 replayed verdicts moved 40 s from blocks to tests, 2026-12-18; the power stage took 30 s of
 setup's budget, 31-42 s used in every CI run since 37e8df8, and 120 s of the spare,
-2026-12-19).
+2026-12-19; on 2026-12-20 it grew to 600 s, from no other row, once its integration was made
+accurate: 510 s on 2 cores).
 
 `.ci/run` sets `PDK=ihp-sg13g2` itself: its one-list call runs outside make, and under the
 machine's default `PDK=sky130A` it stopped with "PDK is 'sky130A'" and failed a run whose
@@ -566,12 +568,18 @@ library's fingerprints were rewritten, so 4 view tests failed) on two cores whil
 run before the CI-speed work (7049df6, 2 cores, empty HOME): 3562 s, with the layout at 2463 CPU s and
 the tests at 1185 s (they ran the CI char and the bench themselves, on one core).
 
-The full `make lib` is not part of CI: it characterises every admitted cell. Last run with
-every cell's steps out of date (the kit-and-tools hash entered every fingerprint, common code),
-2026-12-18 in the work tree at commit 9e4f85b (`make lib JOBS=8`, 8 cores, nothing else
-running): 1933 s wall for layout to char of 20 cells (the flow call, as `reports/library.md`
-records it); the char steps of the 18 library cells took 13,604 CPU s (each step's status
-records its CPU), of which the two 4:2 compressors 9,572 s. The target is 2400 CPU s
+The full `make lib` is not part of CI: it characterises every admitted cell. Last run,
+2026-12-20 on a fresh checkout of commit 2a948ca (no build/; `make lib JOBS=8`, 8 cores,
+nothing else running): 7083 s wall for layout to char of 20 cells (118.6 min for the whole
+command); the char steps of the 18 library cells took 51,027 CPU s (each step's status records
+its CPU), of which `ufa_cmp42_2` 26,690 s and `ufa_cmp42_1` 14,424 s: energy is now counted
+until the cell has settled, and a grid point that has not is run again with the window
+doubled, with the whole state sequence of its input (at fast, `ufa_cmp42_2` ran all 245 of its
+grid points again with a 2x window and 196 of them with a 4x one). `reports/characterisation.md`, "Energy counted until the cell has
+settled", has the breakdown. The run before, with every step out of date (the kit-and-tools
+hash entered every fingerprint, common code), 2026-12-18 in the work tree at commit 9e4f85b
+(`make lib JOBS=8`, 8 cores, nothing else running): 1933 s wall for layout to char of 20 cells;
+the char steps took 13,604 CPU s, of which the two 4:2 compressors 9,572 s. The target is 2400 CPU s
 (`fig.lib_cpu` in the one list): not met; `reports/characterisation.md` says where the time
 goes and what each change bought. (Before, with seven copies of a cell per ngspice run: at
 3497f9a, 3429 s wall and 25116 CPU s of char; at 0fc176c, 8 cores with tests beside it for

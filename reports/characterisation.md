@@ -98,3 +98,72 @@ edge in every state measured, no edges spent on stepping the other inputs) cut t
 like). It was not taken: the tables moved by up to 4 % in `ufa_fa_cmos28_1` and 44 % in
 `ufa_cmp42_1`, because each edge then follows another input's edge rather than a state step,
 and these cells' outputs depend on what came before (the history issue of the Liberty work).
+
+## Energy counted until the cell has settled (2026-12-20)
+
+What changed (commits ee3b89c to 2a948ca): each edge's internal energy is counted from the
+related input's edge until the cell has settled (every output within 1 % of VDD of its final
+level and the supply current within 1 uA of the new state's leakage), not to the end of a fixed
+window; a grid point in which the cell had not settled before an edge or by the end of its window
+is run again with the window doubled, up to four runs. The convention is stated under "Internal
+power" in `reports/library.md`; the independent check (`make power-check`,
+`src/ufabench/powercheck.py`) is described there and in the README.
+
+The run: `make lib JOBS=8` on a fresh checkout of 2a948ca (no build/), 2026-12-20, 8 cores,
+nothing else running: 7083 s wall for layout to char of 20 cells; char 51,027 CPU s for the 18
+library cells, against 13,604 at 9e4f85b (2026-12-18, same command and machine size).
+
+| cell | char CPU s | grid points run per corner | run again at 2x (typ / slow / fast) | at 4x (fast) |
+|---|---|---|---|---|
+| ufa_cmp42_2 | 26,690 | 245 | 217 / 38 / 245 | 196 |
+| ufa_cmp42_1 | 14,424 | 245 | 73 / 51 / 224 | 0 |
+| ufa_fa_ss16t_2 | 1,213 | 147 | 35 / 12 / 147 | 0 |
+| ufa_fa_ss16t_1 | 765 | 147 | 40 / 26 / 35 | 0 |
+| the other 14 cells | 7,935 | 98 or 147 | none | none |
+
+(Counted from the decks each char step left in build/cells/<cell>/char/<corner>/: a rerun deck
+holds one transient per grid point run again.) A rerun repeats the whole state sequence of its
+input for that grid point, so the compressors' reruns cost as much as their first runs or more.
+The cells that needed no rerun also took more CPU than the same steps run on 2 cores at db8109d
+(the CI cells' char steps: `ufa_maj3_1` 216 s here against 92 s, `ufa_xor2_6t_1` 70 s against 29 s);
+the per-cell CPU of the 9e4f85b run was not kept, so how much of the rise is the machine under
+eight runs at a time was not measured. `fig.lib_cpu` (2400 CPU s) stays on the one list.
+
+What moved in the tables (lib/ of this run against the lib/ committed in cf677a3, made at
+9e4f85b; every entry compared by a scratch script): delays and transitions of the 14 cells without SS16T's pass-gate XOR by at most
+0.87 % (`ufa_maj3`, `ufa_xor2_6t`, `ufa_xnor2` 0.00 % but one 0.10 %); of the SS16T-based cells
+by up to 22.9 % (`ufa_cmp42_1` fast, S from X4 fall transition), 21.0 % (`ufa_cmp42_1` typ),
+17.9 % (`ufa_fa_ss16t_1` slow), 7.4 % (`ufa_cmp42_2`), 4.2 % (`ufa_fa_ss16t_2`). Those cells'
+delays depend on how long the state was held before the edge, and a rerun point now holds it
+longer. Internal power moved by up to 0.82 fJ in the CMOS28, 26T and MAJ3 cells, by 3.5 (slow) to
+5.4 fJ (fast) at 0.3 pF in the pass-gate outputs (`ufa_xor2_6t`, `ufa_xnor2`, `ufa_fa_16t`,
+`ufa_fa_n14t`: the leakage over a longer interval), and by up to 62 fJ in the SS16T-based cells.
+
+Smoothness (power-check's trend: rows whose entry at 0.3 pF is more than 5 fJ off the line
+through the two loads before it), before -> after: typ 757 -> 68 rows (`ufa_cmp42_1` 648 -> 0,
+`ufa_fa_ss16t_1` 85 -> 9, `ufa_cmp42_2` 8 -> 36), slow 240 -> 115 (`ufa_cmp42_1` 161 -> 52,
+`ufa_fa_ss16t_1` 73 -> 7, `ufa_cmp42_2` 0 -> 24, `ufa_fa_ss16t_2` 0 -> 26), fast 34 -> 52
+(`ufa_cmp42_1` 8 -> 19). The rows that are still off are in the SS16T-based cells where one load
+point of a row was run again and the others were not, so that point's state was held longer
+(`ufa_fa_ss16t_2`, slow, A rising when B&CI, 0.0966 ns: 17.40, 18.94, 0.07 fJ at 0.108, 0.18,
+0.3 pF), and in the pass-gate cells, whose entries at 0.3 pF are near -420 fJ and curve by a few
+fJ.
+
+Against the independent deck (`make power-check`, trapezoidal rule at reltol 1e-5, each edge
+from the DC state; 2020 entries of 18 cells at typ, slow and fast): every entry of the 14 cells
+without SS16T's XOR is within 1 fJ + 5 %; 76 entries of the four SS16T-based cells are not
+(26 of `ufa_cmp42_1` fast, 19 of `ufa_cmp42_2` fast, 9 of `ufa_fa_ss16t_1` fast, the rest 1-4 per
+cell-corner), all but one with the table above the independent value (the one:
+`ufa_cmp42_2`, typ, X2 falling when !CI&!X1&!X3&!X4, at (0.0186 ns, 0.3 pF): 28.75 fJ against
+31.34, 0.02 fJ past its limit). They are the same history: the
+characteriser's entry for `ufa_fa_ss16t_1`, fast, A rising when B&CI, at (0.0186 ns, 1 fF) is
+25.5 fJ with its 12 ns window, 20.0 fJ with 48 ns, 16.7 fJ with 192 ns (the characteriser run on
+that one point with EDGE_WINDOW_NS changed in a scratch copy), and 15.3 fJ from the DC state.
+Which hold a Liberty entry should stand for is the Liberty-in-context work's to decide; until
+then each miss is on the one list (`fig.power_check`).
+
+The first version of the check integrated second-order gear's supply current by the trapezoidal
+rule at reltol 1e-3: that sum is not the charge the simulator moved, and it put the check up to
+6 fJ away from tables that were right (`ufa_maj3_2`, typ, B rising when !A&CI, (0.3294 ns,
+0.0648 pF): 1.18 fJ against 7.21 in the table and 7.19 by gear with a 10 ps step); 175 of the
+2020 entries failed with it, in 16 of the 18 cells. The comment at OPTIONS in `src/ufabench/powercheck.py` has the settings tried.

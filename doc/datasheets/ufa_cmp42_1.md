@@ -45,9 +45,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 1201.8 | X3 rise -> C fall when CI&X1&!X2&!X4 | 117.2 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 15.39 | 1546.1 | 17.15 |
-| slow (1.08 V, 125 C) | 2321.8 | X3 rise -> C fall when CI&X1&!X2&!X4 | 186.8 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 14.77 | 4991.3 | 12.54 |
-| fast (1.32 V, -40 C) | 597.3 | X3 rise -> C fall when CI&X1&!X2&!X4 | 79.3 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 16.70 | 9902.6 | 26.46 |
+| typ (1.2 V, 25 C) | 1201.8 | X3 rise -> C fall when CI&X1&!X2&!X4 | 117.2 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 15.39 | 1546.1 | 14.14 |
+| slow (1.08 V, 125 C) | 2321.7 | X3 rise -> C fall when CI&X1&!X2&!X4 | 186.8 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 14.77 | 4991.3 | 9.71 |
+| fast (1.32 V, -40 C) | 598.6 | X3 rise -> C fall when CI&X1&!X2&!X4 | 79.8 | X1 rise -> CO rise when !CI&X2&!X3&X4 | 16.70 | 9902.6 | 25.09 |
 
 ## Beside the kit (typ)
 

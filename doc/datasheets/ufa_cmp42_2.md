@@ -31,8 +31,8 @@ X4 -->|             |
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
 | CI | input | | 19.27 | 9.99 |
-| X1 | input | | 8.17 | 8.17 |
-| X2 | input | | 13.42 | 13.41 |
+| X1 | input | | 8.24 | 8.24 |
+| X2 | input | | 13.42 | 13.42 |
 | X3 | input | | 19.21 | 10.10 |
 | X4 | input | | 13.56 | 13.56 |
 | C | output | `((X1 ^ X2 ^ X3) & X4) \| ((X1 ^ X2 ^ X3) & CI) \| (X4 & CI)` | | |
@@ -45,9 +45,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 1234.0 | X3 rise -> C fall when CI&X1&!X2&!X4 | 98.8 | X1 rise -> CO rise when CI&X2&!X3&X4 | 14.66 | 3498.7 | 29.59 |
-| slow (1.08 V, 125 C) | 2384.8 | X3 rise -> C fall when CI&X1&!X2&!X4 | 158.7 | X1 rise -> CO rise when !CI&X2&!X3&!X4 | 14.04 | 7170.4 | 21.17 |
-| fast (1.32 V, -40 C) | 613.5 | X3 rise -> C fall when CI&X1&!X2&!X4 | 67.9 | X1 rise -> CO rise when !CI&X2&!X3&!X4 | 16.02 | 25993.0 | 46.99 |
+| typ (1.2 V, 25 C) | 1237.4 | X3 rise -> C fall when CI&X1&!X2&!X4 | 99.7 | X1 rise -> CO rise when CI&X2&!X3&!X4 | 14.66 | 3498.7 | 27.88 |
+| slow (1.08 V, 125 C) | 2384.8 | X3 rise -> C fall when CI&X1&!X2&!X4 | 158.7 | X1 rise -> CO rise when !CI&X2&!X3&!X4 | 14.04 | 7170.4 | 17.28 |
+| fast (1.32 V, -40 C) | 617.3 | X3 rise -> C fall when CI&X1&!X2&!X4 | 69.6 | X1 rise -> CO rise when !CI&X2&!X3&!X4 | 16.00 | 25993.0 | 58.26 |
 
 ## Beside the kit (typ)
 
@@ -57,7 +57,7 @@ Kit figures are read from the kit's own Liberty (`sg13g2_stdcell_typ_1p20V_25C.l
 
 | cell | area um2 | largest input cap fF | worst delay ps | best delay ps | leakage pW |
 |---|---|---|---|---|---|
-| **ufa_cmp42_2** | 72.58 | 14.66 | 1234.0 | 98.8 | 3498.7 |
+| **ufa_cmp42_2** | 72.58 | 14.66 | 1237.4 | 99.7 | 3498.7 |
 | sg13g2_xor2_1 | 14.52 | 5.75 | 126.5 | 77.3 | 184.8 |
 | sg13g2_mux2_2 | 19.96 | 5.04 | 175.4 | 108.0 | 309.3 |
 | sg13g2_a21o_2 | 14.52 | 2.90 | 140.9 | 67.2 | 224.3 |

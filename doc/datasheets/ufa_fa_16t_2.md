@@ -51,8 +51,8 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
 | typ (1.2 V, 25 C) | 163.2 | A fall -> CO fall when !B&CI | 23.2 | CI rise -> S rise when !A&!B | 60.60 | 125.8 | -3.20 |
-| slow (1.08 V, 125 C) | 262.2 | A fall -> S rise when !B&CI | 37.1 | CI rise -> S rise when A&B | 56.40 | 2241.0 | -2.49 |
-| fast (1.32 V, -40 C) | 100.8 | A fall -> CO fall when !B&CI | 15.1 | CI rise -> S rise when !A&!B | 72.93 | 222.0 | -3.95 |
+| slow (1.08 V, 125 C) | 262.2 | A fall -> S rise when !B&CI | 37.1 | CI rise -> S rise when A&B | 56.40 | 2241.0 | -2.53 |
+| fast (1.32 V, -40 C) | 100.8 | A fall -> CO fall when !B&CI | 15.1 | CI rise -> S rise when !A&!B | 72.93 | 222.0 | -3.96 |
 
 ## Beside the kit (typ)
 

@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 307.7 | B rise -> S fall when A&!CI | 63.1 | CI fall -> S rise when !A&B | 41.73 | 398.7 | 12.28 |
-| slow (1.08 V, 125 C) | 494.4 | B rise -> S fall when A&!CI | 98.8 | CI fall -> S rise when !A&B | 36.29 | 2662.3 | 9.78 |
-| fast (1.32 V, -40 C) | 195.7 | B rise -> S fall when A&!CI | 42.3 | CI fall -> S rise when !A&B | 50.62 | 648.7 | 15.43 |
+| typ (1.2 V, 25 C) | 307.7 | B rise -> S fall when A&!CI | 63.1 | CI fall -> S rise when !A&B | 41.73 | 398.7 | 12.18 |
+| slow (1.08 V, 125 C) | 494.4 | B rise -> S fall when A&!CI | 98.8 | CI fall -> S rise when !A&B | 36.29 | 2662.3 | 9.66 |
+| fast (1.32 V, -40 C) | 195.7 | B rise -> S fall when A&!CI | 42.3 | CI fall -> S rise when !A&B | 50.62 | 648.7 | 15.33 |
 
 ## Beside the kit (typ)
 

@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 335.5 | A fall -> S rise when !B&CI | 118.2 | A rise -> S rise when !B&!CI | 14.84 | 407.5 | 14.84 |
-| slow (1.08 V, 125 C) | 525.2 | A fall -> S rise when !B&CI | 187.0 | A rise -> S rise when !B&!CI | 14.23 | 2129.1 | 11.84 |
-| fast (1.32 V, -40 C) | 219.4 | A fall -> S rise when !B&CI | 81.9 | A rise -> S rise when !B&!CI | 15.54 | 725.3 | 18.69 |
+| typ (1.2 V, 25 C) | 335.5 | A fall -> S rise when !B&CI | 118.2 | A rise -> S rise when !B&!CI | 14.84 | 407.5 | 14.63 |
+| slow (1.08 V, 125 C) | 525.2 | A fall -> S rise when !B&CI | 187.0 | A rise -> S rise when !B&!CI | 14.23 | 2129.1 | 11.60 |
+| fast (1.32 V, -40 C) | 219.4 | A fall -> S rise when !B&CI | 81.9 | A rise -> S rise when !B&!CI | 15.54 | 725.3 | 18.50 |
 
 ## Beside the kit (typ)
 

@@ -39,7 +39,7 @@ CI -->|               |
 | pin | direction | function | capacitance rise fF | fall fF |
 |---|---|---|---|---|
 | A | input | | 71.18 | 70.19 |
-| B | input | | 60.95 | 59.08 |
+| B | input | | 60.95 | 59.09 |
 | CI | input | | 22.24 | 22.24 |
 | CO | output | `(A & B) \| (A & CI) \| (B & CI)` | | |
 | S | output | `A ^ B ^ CI` | | |
@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 557.5 | A rise -> CO rise when B&!CI | 19.7 | CI rise -> S rise when A&B | 70.68 | 83.7 | -2.81 |
-| slow (1.08 V, 125 C) | 1114.6 | A rise -> S rise when B&CI | 30.1 | CI rise -> S rise when A&B | 60.84 | 1565.8 | -2.36 |
-| fast (1.32 V, -40 C) | 261.9 | A rise -> CO rise when B&!CI | 13.6 | CI rise -> S rise when A&B | 86.63 | 176.0 | -3.25 |
+| typ (1.2 V, 25 C) | 557.5 | A rise -> CO rise when B&!CI | 19.7 | CI rise -> S rise when A&B | 70.68 | 83.7 | -2.77 |
+| slow (1.08 V, 125 C) | 1114.6 | A rise -> S rise when B&CI | 30.1 | CI rise -> S rise when A&B | 60.84 | 1565.8 | -2.32 |
+| fast (1.32 V, -40 C) | 261.9 | A rise -> CO rise when B&!CI | 13.6 | CI rise -> S rise when A&B | 86.63 | 176.0 | -3.21 |
 
 ## Beside the kit (typ)
 

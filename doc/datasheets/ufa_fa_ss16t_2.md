@@ -50,9 +50,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 657.4 | CI rise -> CO rise when !A&B | 57.2 | A fall -> S rise when B&!CI | 14.08 | 2149.4 | 22.03 |
-| slow (1.08 V, 125 C) | 1203.9 | CI rise -> CO rise when !A&B | 86.4 | A fall -> S rise when B&!CI | 13.47 | 4029.2 | 15.50 |
-| fast (1.32 V, -40 C) | 345.6 | CI rise -> CO rise when !A&B | 40.2 | A fall -> S rise when B&!CI | 15.45 | 15712.5 | 35.73 |
+| typ (1.2 V, 25 C) | 657.4 | CI rise -> CO rise when !A&B | 57.2 | A fall -> S rise when B&!CI | 14.08 | 2149.4 | 18.92 |
+| slow (1.08 V, 125 C) | 1203.9 | CI rise -> CO rise when !A&B | 86.4 | A fall -> S rise when B&!CI | 13.47 | 4029.2 | 11.43 |
+| fast (1.32 V, -40 C) | 345.4 | CI rise -> CO rise when !A&B | 40.6 | A fall -> S rise when B&!CI | 15.43 | 15712.5 | 40.40 |
 
 ## Beside the kit (typ)
 

@@ -48,9 +48,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 148.6 | B fall -> CO fall when !A&CI | 110.7 | CI rise -> CO rise when A&!B | 7.20 | 151.8 | 9.56 |
-| slow (1.08 V, 125 C) | 231.3 | B fall -> CO fall when !A&CI | 175.5 | CI rise -> CO rise when A&!B | 6.90 | 810.9 | 7.70 |
-| fast (1.32 V, -40 C) | 97.4 | B fall -> CO fall when !A&CI | 75.8 | CI rise -> CO rise when A&!B | 7.55 | 269.7 | 11.80 |
+| typ (1.2 V, 25 C) | 148.6 | B fall -> CO fall when !A&CI | 110.7 | CI rise -> CO rise when A&!B | 7.20 | 151.8 | 9.40 |
+| slow (1.08 V, 125 C) | 231.3 | B fall -> CO fall when !A&CI | 175.5 | CI rise -> CO rise when A&!B | 6.90 | 810.9 | 7.52 |
+| fast (1.32 V, -40 C) | 97.4 | B fall -> CO fall when !A&CI | 75.8 | CI rise -> CO rise when A&!B | 7.55 | 269.7 | 11.64 |
 
 ## Beside the kit (typ)
 

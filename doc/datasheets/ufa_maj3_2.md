@@ -48,9 +48,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 167.4 | A fall -> CO fall when !B&CI | 116.2 | CI rise -> CO rise when A&!B | 7.05 | 211.9 | 13.65 |
-| slow (1.08 V, 125 C) | 258.1 | A fall -> CO fall when !B&CI | 184.8 | CI rise -> CO rise when A&!B | 6.73 | 1114.9 | 10.82 |
-| fast (1.32 V, -40 C) | 109.3 | A fall -> CO fall when !B&CI | 80.6 | CI rise -> CO rise when A&!B | 7.41 | 384.7 | 17.33 |
+| typ (1.2 V, 25 C) | 167.4 | A fall -> CO fall when !B&CI | 116.2 | CI rise -> CO rise when A&!B | 7.05 | 211.9 | 13.49 |
+| slow (1.08 V, 125 C) | 258.1 | A fall -> CO fall when !B&CI | 184.8 | CI rise -> CO rise when A&!B | 6.73 | 1114.9 | 10.63 |
+| fast (1.32 V, -40 C) | 109.3 | A fall -> CO fall when !B&CI | 80.6 | CI rise -> CO rise when A&!B | 7.41 | 384.7 | 17.17 |
 
 ## Beside the kit (typ)
 

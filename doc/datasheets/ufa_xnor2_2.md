@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 82.2 | B fall -> X rise when !A | 15.8 | A fall -> X fall when B | 21.06 | 180.3 | 3.23 |
-| slow (1.08 V, 125 C) | 126.4 | B fall -> X rise when !A | 22.8 | A fall -> X fall when B | 20.53 | 1569.3 | 2.75 |
-| fast (1.32 V, -40 C) | 54.0 | B fall -> X rise when !A | 11.4 | A fall -> X fall when B | 23.43 | 178.8 | 3.77 |
+| typ (1.2 V, 25 C) | 82.2 | B fall -> X rise when !A | 15.8 | A fall -> X fall when B | 21.06 | 180.3 | 3.26 |
+| slow (1.08 V, 125 C) | 126.4 | B fall -> X rise when !A | 22.8 | A fall -> X fall when B | 20.53 | 1569.3 | 2.77 |
+| fast (1.32 V, -40 C) | 54.0 | B fall -> X rise when !A | 11.4 | A fall -> X fall when B | 23.43 | 178.8 | 3.81 |
 
 ## Beside the kit (typ)
 

@@ -42,9 +42,9 @@ Input transition 18.6 ps (the grid's smallest, 20-80 %), load 10 fF (linear betw
 
 | corner | worst delay ps | worst arc | best delay ps | best arc | input cap fF | leakage pW | internal energy fJ |
 |---|---|---|---|---|---|---|---|
-| typ (1.2 V, 25 C) | 75.1 | A rise -> X fall when B | 19.9 | B rise -> X rise when !A | 15.96 | 83.7 | -4.54 |
-| slow (1.08 V, 125 C) | 121.1 | A rise -> X fall when B | 30.0 | B rise -> X rise when !A | 15.25 | 809.4 | -3.64 |
-| fast (1.32 V, -40 C) | 52.7 | A rise -> X fall when B | 13.7 | B rise -> X rise when !A | 18.04 | 119.0 | -5.52 |
+| typ (1.2 V, 25 C) | 75.1 | A rise -> X fall when B | 19.9 | B rise -> X rise when !A | 15.96 | 83.7 | -4.47 |
+| slow (1.08 V, 125 C) | 121.1 | A rise -> X fall when B | 30.0 | B rise -> X rise when !A | 15.25 | 809.4 | -3.58 |
+| fast (1.32 V, -40 C) | 52.7 | A rise -> X fall when B | 13.7 | B rise -> X rise when !A | 18.04 | 119.0 | -5.44 |
 
 ## Beside the kit (typ)
 
