@@ -380,7 +380,7 @@ def test_a_characteriser_that_ends_the_energy_interval_early_is_caught(built, tm
 def stand_in(monkeypatch, write):
     """sim.ngspice replaced by a stand-in that writes the deck's data file with write(path,
     vectors) and prints what write returns."""
-    def fake(deck, workdir, cell, step, timeout=3600):
+    def fake(deck, workdir, cell, step, **_options):
         text = (workdir / deck).read_text()
         data = re.search(r"^wrdata (\S+) (.*)$", text, re.M)
         return write(workdir / data.group(1), data.group(2).split())
@@ -429,7 +429,7 @@ def settling_stand_in(monkeypatch, settled_at_ns: float, decks: list):
     """sim.ngspice replaced by a stand-in that writes, for every copy of the deck, an output
     rising over 1-2 ns with 100 uA drawn, then 1.5 uA above the leakage until settled_at_ns,
     sampled every 10 ps to the deck's own stop time; decks collects the decks' names."""
-    def fake(deck, workdir, cell, step, timeout=3600):
+    def fake(deck, workdir, cell, step, **_options):
         decks.append(deck)
         text = (workdir / deck).read_text()
         tstop = float(re.search(r"^tran 1p ([0-9.]+)n", text, re.M).group(1))
@@ -472,11 +472,19 @@ def test_an_edge_undecided_in_the_short_run_is_decided_by_the_long_one(monkeypat
 
 
 def test_an_edge_undecided_in_the_long_run_stops_with_one_line(monkeypatch, tmp_path):
-    decks = []
+    """Settled 0.2 ns before the long run's margin: decided by it; 0.2 ns after: one line naming
+    cell, step, edge, point and the long run's log."""
     end = powercheck.T0_NS + powercheck._ramp_ns(powercheck.SLEWS_NS[-1]) + powercheck.RUN_NS["typ"]
+    decks = []
+    settling_stand_in(monkeypatch, end - powercheck.SETTLE_MARGIN_NS - 0.2, decks)
+    got = powercheck.run_edge(load("ufa_xor2_6t_1"), netlist_stub(tmp_path), sim.CORNERS["typ"], "A",
+                              {"B": 1}, "rise", tmp_path / "in")
+    assert len(decks) == 2 and len(got) == len(powercheck.GRID)
+    decks = []
     settling_stand_in(monkeypatch, end - powercheck.SETTLE_MARGIN_NS + 0.2, decks)
     with pytest.raises(powercheck.StepError, match="not settled") as e:
         powercheck.run_edge(load("ufa_xor2_6t_1"), netlist_stub(tmp_path), sim.CORNERS["typ"], "A",
                             {"B": 1}, "rise", tmp_path / "w")
     assert len(decks) == 2 and e.value.cell == "ufa_xor2_6t_1" and "typ A rise when B" in e.value.msg
+    assert "(slew 0, load 0)" in e.value.msg
     assert str(e.value.log).endswith("_long.log")

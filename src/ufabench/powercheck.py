@@ -249,9 +249,7 @@ def run_edge(cell, netlist: Path, corner: sim.Corner, pin: str, state: dict[str,
     workdir.mkdir(parents=True, exist_ok=True)
     tag = f"pc_{corner.name}_{pin}_{edge}_{''.join(str(state[p]) for p in sorted(state))}"
     where = f"{corner.name} {pin} {edge} when {_when(state)}"
-    runs = [(FIRST_NS, tag), (RUN_NS[corner.name], f"{tag}_long")]
-    for n, (run_ns, name) in enumerate(runs):
-        last = n == len(runs) - 1
+    for run_ns, name in ((FIRST_NS, tag), (RUN_NS[corner.name], f"{tag}_long")):
         text, vectors, tstop = edge_deck(cell, netlist, corner, pin, state, edge, f"{name}.dat", run_ns)
         (workdir / f"{name}.sp").write_text(text)
         log = workdir / f"{name}.log"
@@ -262,25 +260,27 @@ def run_edge(cell, netlist: Path, corner: sim.Corner, pin: str, state: dict[str,
             t, cols = sim.read_wrdata(workdir / f"{name}.dat", vectors, tstop * 1e-9)
         except (ValueError, OSError) as e:
             raise StepError(cell.name, step, f"{where}: {e}", log) from None
-        i_leak = -cols["i(Vddl)"][0]
-        res = {}
+        (workdir / f"{name}.dat").unlink()
         try:
-            for k, (si, li) in enumerate(GRID):
-                try:
-                    res[(si, li)] = edge_energy(
-                        t, [-x for x in cols[f"i(Vdd{k})"]], {o: cols[f"v(o{k}_{o})"] for o in cell.outputs},
-                        i_leak, LOADS_PF[li] * 1e-12, corner.vdd, T0_NS * 1e-9,
-                        _ramp_ns(SLEWS_NS[si]) * 1e-9, tstop * 1e-9)
-                except ValueError as e:
-                    raise StepError(cell.name, step, f"{where} (slew {si}, load {li}): {e}", log) from None
-        except StepError:
-            if last:
-                raise
-            continue                       # undecided in the short run: the long one decides
-        finally:
-            (workdir / f"{name}.dat").unlink(missing_ok=True)
-        return res
-    raise AssertionError("unreachable")
+            return _grid_energies(cell, corner, t, cols, tstop)
+        except ValueError as e:
+            undecided = e                  # in the short run: the long one decides
+    raise StepError(cell.name, step, f"{where} {undecided}", log)
+
+
+def _grid_energies(cell, corner: sim.Corner, t: list[float], cols: dict, tstop: float) -> dict:
+    """edge_energy of every GRID point of one run; ValueError naming the first undecided point."""
+    i_leak = -cols["i(Vddl)"][0]
+    res = {}
+    for k, (si, li) in enumerate(GRID):
+        try:
+            res[(si, li)] = edge_energy(
+                t, [-x for x in cols[f"i(Vdd{k})"]], {o: cols[f"v(o{k}_{o})"] for o in cell.outputs},
+                i_leak, LOADS_PF[li] * 1e-12, corner.vdd, T0_NS * 1e-9, _ramp_ns(SLEWS_NS[si]) * 1e-9,
+                tstop * 1e-9)
+        except ValueError as e:
+            raise ValueError(f"(slew {si}, load {li}): {e}") from None
+    return res
 
 
 # ------------------------------------------------------------------ judging

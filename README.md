@@ -119,7 +119,7 @@ Generated files (GDS, .mag, extraction, waveforms) are never committed; `make` r
 | `bench` | the paper's bench on every adder, `ufa_xor2_6t_1` and `ufa_xnor2_1` (`BENCH_CELLS=` to choose), on three netlists (Magic extraction, klayout-pex 2.5D, hand-written schematic): 27 square-wave patterns at f = 100 MHz, f/2, f/4 plus the transition walk, at typ and slow; worst delay and its arc, cell and driver power, PDP, fmax. For each passing adder also a 4-bit ripple-carry cascade (typ, slow) and supply (1.0-1.32 V) and load (5-40 fF) sweeps; beside them the kit composites and kit XOR2/XNOR2 (see below) |
 | `char` | NLDM characterisation on the extracted netlist at typ, slow and fast (cells rejected for function or swing are skipped; `lib` takes only admitted cells): the arcs come from the truth table (every input, output and sensitising state of the other inputs, with its sense), each on the kit's 7x7 grid (input transition 0.0186-2.5074 ns x load 0.001-0.3 pF), delay 50 %, transition 20-80 %; internal energy, pin capacitance, leakage per input state. One ngspice run per related input, input transition and corner holds one copy of the cell and runs one transient per output load (the load set by `alter` in between), so each grid point takes time steps of its own and the models are read once per seven points; in each transient the other inputs step through the sensitising states and the related input rises and falls once in each. Every output of the cell carries the grid point's load, not only the measured one: in the unbuffered cells (16T, SS16T) the other output's load slows the measured one through the shared pass gates, which Liberty cannot index. Each edge's energy is counted from the related input's edge until the cell has settled: every output within 1 % of VDD of its final level and the supply current within 1 uA of the new state's leakage (the deck holds each state's output levels and leakage; the indicators are computed after each transient, so the simulation itself is not changed by them); the new state's leakage over that interval and the charge the supply put on each rising output's load are taken off (the convention, in full, heads "Internal power" in `reports/library.md`). A grid point in which the cell has not settled before an edge or by the end of its window is run again alone with the window doubled (up to 4 runs in all, windows up to 8x; the SS16T-based cells need it at 0.18 and 0.3 pF, `ufa_cmp42_2` at fast once needed 96 ns). The supply energy and the input charge are integrated inside the circuit (a current-controlled source into 1 pF), so ngspice's own time-step control may take long steps where nothing moves: the trapezoidal rule at `trtol=0.5 reltol=1e-4`, its charge tolerance lowered to 0.1 fC (without which a pass-gate output on 1 fF tracking a slow input came out 7 % early). Its accuracy against references with a maximum step under 2 ps (`make char-accuracy`; `fig.char_accuracy` in the one list) and the CPU time of the last `make lib` are in `reports/library.md`; what each change to the method bought, in `reports/characterisation.md` |
 | `char-accuracy` | after `make lib`: the characteriser against references with a maximum step under 2 ps (1.9 ps, gear) on 120 fixed grid points (`src/ufabench/charref.py`), into `build/charref/result.json` and `reports/library.md` |
-| `power-check` | after `make lib`: every internal-power table of `lib/` against a deck of its own (`src/ufabench/powercheck.py`: one edge from the DC state, the grid's four corners and middle as five copies of the cell, leakage from a sixth copy, the trapezoidal rule at reltol 1e-5 with a 100 ps maximum step, a run of 20 ns after the slowest ramp and, for an edge with a point not settled in it, one of 60 ns (typ) or 90 ns (slow, fast), the waveforms integrated outside the simulator by the trapezoidal rule: under second-order gear that sum is not the charge the simulator moved, and the check was off by up to 6 fJ where the table was right), every cell at typ, slow and fast, each related input in one state per corner (the first, middle and last of its `when`s), both edges; within 1 fJ + 5 % of the independent value, an undecided point a miss; and how far each table's largest-load entry leaves its row's trend. Starting from the DC state, it sees the cell after an arbitrarily long hold; where an entry depends on how long the state was held before the edge (the SS16T-based cells) the difference is a miss and stays one (`reports/library.md` lists them). On 2 cores (`taskset -c 0,1 make power-check JOBS=2`, lib/ of 2a948ca, 2026-12-20) it took 510 s. `build/powercheck/result.json`, read by `reports/library.md` and the one list (`fig.power_check`); `make test` runs it as a stage of its own |
+| `power-check` | after `make lib`: every internal-power table of `lib/` against a deck of its own (`src/ufabench/powercheck.py`: one edge from the DC state, the grid's four corners and middle as five copies of the cell, leakage from a sixth copy, the trapezoidal rule at reltol 1e-5 with a 100 ps maximum step, a run of 20 ns after the slowest ramp and, for an edge with a point not settled in it, one of 60 ns (typ) or 90 ns (slow, fast), the waveforms integrated outside the simulator by the trapezoidal rule: under second-order gear that sum is not the charge the simulator moved, and the check was off by up to 6 fJ where the table was right), every cell at typ, slow and fast, each related input in one state per corner (the first, middle and last of its `when`s), both edges; within 1 fJ + 5 % of the independent value, an undecided point a miss; and how far each table's largest-load entry leaves its row's trend. Starting from the DC state, it sees the cell after an arbitrarily long hold; where an entry depends on how long the state was held before the edge (the SS16T-based cells) the difference is a miss and stays one (`reports/library.md` lists them). On 2 cores it took 510 s (`taskset -c 0,1 make power-check JOBS=2`, 2026-12-20, on the lib/ made at 2a948ca, with the check's code of 89c7942 before two comment edits) and 569 s as the power stage of `.ci/run` on a clean clone of af5deae (2 cores, empty HOME, 2026-12-20), a run in which every stage took about 2.2 times its time in the 7b92071 run below (setup 63 s, cells 3060 s, rca8 364 s, rca8_kit 385 s, tests 595 s, 5046 s in all, exit 0; `ci.time` listed). `build/powercheck/result.json`, read by `reports/library.md` and the one list (`fig.power_check`); `make test` runs it as a stage of its own |
 | `lib` | `admit` and `char` for every cell, then `lib/` of the admitted cells: `ufa_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`, `ufa_sg13g2.lef` (the cells' LEFs of the layout step), `ufa_sg13g2.v` (models with specify), `ufa_sg13g2.fingerprints` (what each cell's views were made from; see CI), the datasheets, `reports/library.md` (figures, drive 1 against 2, the method check on the kit's xor2, the time taken) |
 | `report` | `reports/cells.md`, `reports/rejected.md` (no times in them: a rebuild writes the same bytes, and a test compares them with this build's) |
 | `bench-report` | `reports/bench.md`, with the reference paper's Table 2 (the document titled "SS16T: a low-power full adder built on one XOR module" in `../shared/references/INDEX.md`, section "Table 2"; a missing document, section or row fails with one line); `make bench` runs it |
