@@ -55,7 +55,7 @@ Where an output is charged through a pass gate from an input (`ufa_xor2_6t`, `uf
 
 After an edge the SS16T-based cells (`ufa_fa_ss16t`, `ufa_cmp42`) draw a tail current that falls about as 1/t while an output creeps to its rail; below 1 uA it is not counted (the comment at SETTLE_CURRENT_A in src/ufabench/characterise.py gives one such tail).
 
-Independent check (`make power-check`, 2026-12-20, commit 89c7942, 8 cores, 8 at a time, 179 s; src/ufabench/powercheck.py): 18 cells at typ, slow, fast, each related input in one of its states per corner (first, middle and last `when` in sorted order at typ, slow and fast), both edges, at the grid's four corners and middle: 2020 entries against a deck of its own (one edge from the DC state, method=trap reltol=1e-5, maximum step 100p, the waveforms integrated outside the simulator), limit 1 fJ + 5 % of the independent value. 10 cell-corners are not within it:
+Independent check (`make power-check`, 2026-12-20, commit b3c5fbf, 8 cores, 8 at a time, 203 s; src/ufabench/powercheck.py): 18 cells at typ, slow, fast, each related input in one of its states per corner (first, middle and last `when` in sorted order at typ, slow and fast), both edges, at the grid's four corners and middle: 2020 entries against a deck of its own (one edge from the DC state, method=trap reltol=1e-5, maximum step 100p, the waveforms integrated outside the simulator), limit 1 fJ + 5 % of the independent value. 10 cell-corners are not within it:
 - ufa_cmp42_1 typ: 3 of 50 entries off, worst X3 fall -> S when !CI&!X1&!X2&!X4, slew 6, load 0: table 51.974 fJ, independent 47.436 fJ, +4.538 fJ against a limit of 3.372
 - ufa_cmp42_1 slow: 4 of 100 entries off, worst X4 rise -> C when !CI&X1&X2&X3, slew 6, load 0: table 5.000 fJ, independent 3.211 fJ, +1.788 fJ against a limit of 1.161
 - ufa_cmp42_1 fast: 26 of 50 entries off, worst X4 rise -> S when CI&X1&X2&X3, slew 6, load 0: table 29.484 fJ, independent 22.350 fJ, +7.134 fJ against a limit of 2.118
